@@ -1,0 +1,48 @@
+.subckt dunkar_core rfin in1 b1 nt1 c1 e1 x1 b2 c2 e2 x2 b3 c3 e3 rfout vcc gnd iref
++ t1b0 t1b1 t1b2 t2b0 t2b1 t2b2 t3b0 t3b1 t3b2
+
+* input
+xcin rfin in1 cap_cmim w=19.42u l=19.42u $ series c of the input high-pass match, 569 ff
+
+* stage 1
+xq1 c1 b1 e1 gnd npn13G2 Nx=5 $ 3 ma at 0.6 ma per emitter, near peak ft density
+xrb1 ref1 b1 gnd rppd w=0.5u l=5.63u b=0 $ 3 kohm, 0.1 db of noise against the 50 ohm source
+xqr1 ref1 bref1 gnd gnd npn13G2 Nx=1 $ one emitter at the density of q1
+xrr1 ref1 bref1 gnd rppd w=0.5u l=29.25u b=0 $ five times xrb1, so base-current drops cancel
+xcf1 ref1 gnd cap_cmim w=36.46u l=36.46u $ bias filter, corner near 2 ghz
+xdac1 nbias t1b0 t1b1 t1b2 ref1 vcc gnd trim_dac
+
+* neutralization and stabilizer
+xrn nt1 nn1 gnd rppd w=1u l=1.01u b=0 $ damps the over-cancelled band below 30 ghz
+xcn nn1 c1 cap_cmim w=28.23u l=28.23u $ dc block, branch resonance below 3.5 ghz
+xrst c1 st1 gnd rppd w=1u l=1.41u b=0 $ collector load for k above 1.1
+xcst st1 gnd cap_cmim w=30.41u l=30.41u $ stabilizer, 1392 ff
+xcc1 c1 x1 cap_cmim w=12.86u l=12.86u $ interstage 1 series c, 250 ff
+
+* stage 2
+xq2 c2 b2 e2 gnd npn13G2 Nx=7 $ 4.2 ma at 0.6 ma per emitter
+xrb2 ref2 b2 gnd rppd w=0.5u l=5.63u b=0 $ base feed
+xqr2 ref2 bref2 gnd gnd npn13G2 Nx=1
+xrr2 ref2 bref2 gnd rppd w=0.5u l=41.06u b=0 $ seven times xrb2
+xcf2 ref2 gnd cap_cmim w=36.46u l=36.46u $ bias filter
+xdac2 nbias t2b0 t2b1 t2b2 ref2 vcc gnd trim_dac
+xcc2 c2 x2 cap_cmim w=6.67u l=6.67u $ interstage 2 series c, 68 ff
+
+* stage 3
+xq3 c3 b3 e3 gnd npn13G2 Nx=10 $ 6 ma at 0.6 ma per emitter, sets the output swing
+xrb3 ref3 b3 gnd rppd w=0.5u l=5.63u b=0 $ base feed
+xqr3 ref3 bref3 gnd gnd npn13G2 Nx=1
+xrr3 ref3 bref3 gnd rppd w=0.5u l=58.78u b=0 $ ten times xrb3
+xcf3 ref3 gnd cap_cmim w=36.46u l=36.46u $ bias filter
+xdac3 nbias t3b0 t3b1 t3b2 ref3 vcc gnd trim_dac
+xcout c3 rfout cap_cmim w=19.89u l=19.89u $ output series c, 597 ff
+
+* bias
+xbias iref nbias vcc gnd bias_ref
+
+* supply bypass
+xcb1 vcc gnd cap_cmim w=57.68u l=57.68u $ 5 pf each, 20 pf with the feed's 0.5 nh puts the supply resonance near 1.6 ghz
+xcb2 vcc gnd cap_cmim w=57.68u l=57.68u
+xcb3 vcc gnd cap_cmim w=57.68u l=57.68u
+xcb4 vcc gnd cap_cmim w=57.68u l=57.68u
+.ends

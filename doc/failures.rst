@@ -1,0 +1,24 @@
+Design failures
+===============
+
+Each entry gives what failed, its cause and the fix. Figures name the run that produced them.
+
+Coil model could not reach Q of 12
+----------------------------------
+
+The first coil model scaled Cox with inductance (25 fF per nH) over a 400 ohm substrate resistance. For coils above about 1.7 nH the substrate branch alone then loses more than a Q of 12 allows at 35 GHz, and the series resistance solved from Y11 came out negative. The neutralization coil needs about 2.1 nH. Cox and Csub are now 2 fF each over 100 ohm, which keeps the series resistance positive up to 3 nH. The ``coil`` bench checks Q at 35 GHz for 0.1 nH and 2.5 nH.
+
+Collector stabilizer alone cost too much gain
+---------------------------------------------
+
+With only the collector series rppd and cap_cmim, the largest stage-1 MAG at 34 GHz that kept K at 1.15 from 1 to 100 GHz was 7.7 dB. This was found on a Python cascade of npn13G2 S-parameters that ngspice extracted at the typical corner at 0.6 mA per emitter. The optimum drove the stabilizer to 5 pF and 20 ohm and the collector choke to 0.08 nH, which leaves nothing for the interstage match. The cause is that the coil over-cancels Cbc below 30 GHz, where the bare device has its lowest K. A series rppd in the neutralization branch damps that band, and the same cascade then gave 14 dB of MAG at K of 1.15.
+
+First amplifier peaked out of band
+----------------------------------
+
+The first sizing maximized in-band gain at the typical corner only. The ``sparam`` bench at tt gave 36.4 dB minimum in band but a 39 to 43 dB peak at 22 GHz, and ``stability`` gave mu of 0.89 at 22 GHz at code 000. The sizing now penalizes gain outside the band above the in-band peak, and holds mu and the stage-1 K with margin at tt, ss_hot and ff_cold (codes 3 and 7).
+
+ngspice details
+---------------
+
+``pi`` is not defined in ngspice parameter expressions, so the coil model writes the number. The S-parameter vectors are ``s_1_1`` to ``s_2_2``, not ``s11``. The ``temp`` instance parameter of a resistor does not set its noise temperature to that value (it comes out as the value plus TNOM), so the noise figure is taken with a noiseless source instead.
