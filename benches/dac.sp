@@ -60,6 +60,8 @@ let idac0_ma = i(vout0)[last]*1e3
 let idac3_ma = i(vout3)[last]*1e3
 let idac7_ma = i(vout7)[last]*1e3
 let vref_v = v(ref3)[last]
-print idac0_ma idac3_ma idac7_ma vref_v
+let span_low_pct = 100*idac0_ma/idac3_ma
+let span_high_pct = 100*idac7_ma/idac3_ma
+print idac0_ma idac3_ma idac7_ma vref_v span_low_pct span_high_pct
 .endc
 .end

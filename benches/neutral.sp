@@ -37,10 +37,11 @@ rrfin rfin 0 50
 rrfout rfout 0 50
 
 * the amplifier cut at the q1 base and at x1
-* the input match hangs from an open node and the second stage from its own x1, so both stay biased but unloaded
+* the input match ends in 50 ohm instead of the q1 base, and the second stage hangs from its own x1
 xcore rfin in1 b1 nt1 c1 e1 x1 b2 c2 e2 x2 b3 c3 e3 rfout vcc 0 iref
 + t1b0 t1b1 t1b2 t2b0 t2b1 t2b2 t3b0 t3b1 t3b2 dunkar_core
 xinput rfin in1 b1open e1 0 input_match
+rb1open b1open 0 50
 xneutral b1 nt1 0 neutral_coil
 xinter1 c1 x1open b2 e2 vcc 0 interstage1
 xinter2 c2 x2 b3 e3 vcc 0 interstage2

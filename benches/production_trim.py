@@ -17,8 +17,9 @@ TESTER_TEMP = 27.0
 DEFAULT_CODE = (3, 3, 3)
 
 # the code is picked once on the tester at 1.2 v and 27 c and then held, so the floor carries the
-# largest simulated drop in minimum gain from there to any corner's supply and temperature
-FLOOR_DB = 11.0
+# largest simulated drop from the predicted minimum there to the verified minimum at a corner
+# (2.6 db, ss process at ss_hot) and 0.4 db of margin above the 10 db limit
+FLOOR_DB = 13.0
 
 HARNESS = """\
 vsupply supply 0 {vdd}
