@@ -18,8 +18,8 @@ DEFAULT_CODE = (3, 3, 3)
 
 # the code is picked once on the tester at 1.2 v and 27 c and then held, so the floor carries the
 # largest simulated drop from the predicted minimum there to the verified minimum at a corner
-# (2.6 db, ss process at ss_hot) and 0.4 db of margin above the 10 db limit
-FLOOR_DB = 13.0
+# (3.0 db, ss process at ss_hot) and 0.5 db of margin above the 10 db limit
+FLOOR_DB = 13.5
 
 HARNESS = """\
 vsupply supply 0 {vdd}
@@ -109,7 +109,9 @@ def main():
     table = procedure.read_table(procedure.DEFAULT_TABLE)
     tilt = table[:, :, 2] - table[:, :, 0]
     figures = {
-        "code": int(choice.code),
+        "code1": choice.stage_codes[0],
+        "code2": choice.stage_codes[1],
+        "code3": choice.stage_codes[2],
         "s21_min_db": rf.s21_min_db(freq, s),
         "flatness_db": rf.flatness_db(freq, s),
         "flatness_untrimmed_db": rf.flatness_db(untrimmed_freq, untrimmed),

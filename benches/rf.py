@@ -1,26 +1,4 @@
 #!/usr/bin/env python3
-"""S-parameter and noise figures of the Dunkar benches.
-
-The benches write their results with ngspice wrdata, and this module reads
-those files and prints figures as "name = number" lines.
-
-An S-parameter file must come from
-
-    wrdata FILE s_1_1 s_2_1 s_1_2 s_2_2
-
-after an sp analysis, in exactly that vector order. ngspice 45 names the
-vectors s_1_1 and so on (s11 is not defined). Every complex vector takes three
-columns (frequency, real, imaginary), so a row holds 12 numbers. A header
-line written under "set wr_vecnames" is accepted and its names are checked.
-
-A noise file must come from
-
-    wrdata FILE inoise_spectrum onoise_spectrum
-
-after "noise v(out) vin lin 1 34g 34g". Every real vector takes two columns
-(frequency, value). Only inoise_spectrum is used, in V/sqrt(Hz).
-"""
-
 import argparse
 import math
 import sys
@@ -44,6 +22,7 @@ class RFError(Exception):
 
 
 # reading
+# wrdata gives frequency, real and imaginary columns for each complex vector and two for a real one
 
 def _read_table(path, names, width):
     try:

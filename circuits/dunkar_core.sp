@@ -2,7 +2,7 @@
 + t1b0 t1b1 t1b2 t2b0 t2b1 t2b2 t3b0 t3b1 t3b2
 
 * input
-xcin rfin in1 cap_cmim w=17.68u l=17.68u $ series c of the input high-pass match, 472 ff
+xcin rfin in1 cap_cmim w=46.05u l=46.05u $ 3.2 pf dc block, about 1.5 ohm in band
 
 * stage 1
 xq1 c1 b1 e1 gnd npn13G2 Nx=5 $ 3 ma at 0.6 ma per emitter, near peak ft density
@@ -13,11 +13,11 @@ xcf1 ref1 gnd cap_cmim w=36.46u l=36.46u $ bias filter, corner near 2 ghz
 xdac1 nbias t1b0 t1b1 t1b2 ref1 vcc gnd trim_dac
 
 * neutralization and stabilizer
-xrn nt1 nn1 gnd rppd w=1u l=1.02u b=0 $ damps the over-cancelled band below 30 ghz
+xrn nt1 nn1 gnd rppd w=1u l=1.27u b=0 $ 390 ohm, damps the band below 30 ghz where the coil over-cancels cbc
 xcn nn1 c1 cap_cmim w=28.23u l=28.23u $ dc block, branch resonance below 3.5 ghz
-xrst c1 st1 gnd rppd w=4u l=1.0u b=0 $ 81 ohm collector load, wide so the heads stay a small part
-xcst st1 gnd cap_cmim w=21.21u l=21.21u $ stabilizer, 678 ff
-xcc1 c1 x1 cap_cmim w=5.86u l=5.86u $ interstage 1 series c, 52 ff
+xrst c1 st1 gnd rppd w=2u l=0.67u b=0 $ 120 ohm collector load, wide so the heads stay a small part
+xcst st1 gnd cap_cmim w=30.91u l=30.91u $ 1.4 pf, keeps the load resistive from 2 ghz up
+xcc1 c1 x1 cap_cmim w=5.49u l=5.49u $ 46 ff series c, with the choke the high-pass section into q2
 
 * stage 2
 xq2 c2 b2 e2 gnd npn13G2 Nx=7 $ 4.2 ma at 0.6 ma per emitter
@@ -26,7 +26,7 @@ xqr2 ref2 bref2 gnd gnd npn13G2 Nx=1
 xrr2 ref2 bref2 gnd rppd w=0.5u l=41.06u b=0 $ seven times xrb2
 xcf2 ref2 gnd cap_cmim w=36.46u l=36.46u $ bias filter
 xdac2 nbias t2b0 t2b1 t2b2 ref2 vcc gnd trim_dac
-xcc2 c2 x2 cap_cmim w=6.87u l=6.87u $ interstage 2 series c, 72 ff
+xcc2 c2 x2 cap_cmim w=8.06u l=8.06u $ 99 ff series c into q3
 
 * stage 3
 xq3 c3 b3 e3 gnd npn13G2 Nx=10 $ 6 ma at 0.6 ma per emitter, sets the output swing
@@ -35,7 +35,8 @@ xqr3 ref3 bref3 gnd gnd npn13G2 Nx=1
 xrr3 ref3 bref3 gnd rppd w=0.5u l=58.78u b=0 $ ten times xrb3
 xcf3 ref3 gnd cap_cmim w=36.46u l=36.46u $ bias filter
 xdac3 nbias t3b0 t3b1 t3b2 ref3 vcc gnd trim_dac
-xcout c3 rfout cap_cmim w=19.94u l=19.94u $ output series c, 600 ff
+xcout c3 rfout cap_cmim w=21.40u l=21.40u $ 690 ff series c of the output section
+xrbleed rfout gnd gnd rppd w=0.5u l=1.69u b=0 $ output bleed, loss below the band keeps mu above 1 at 1 ghz
 
 * bias
 xbias iref nbias vcc gnd bias_ref

@@ -22,3 +22,18 @@ ngspice details
 ---------------
 
 ``pi`` is not defined in ngspice parameter expressions, so the coil model writes the number. The S-parameter vectors are ``s_1_1`` to ``s_2_2``, not ``s11``. The ``temp`` instance parameter of a resistor does not set its noise temperature to that value (it comes out as the value plus TNOM), so the noise figure is taken with a noiseless source instead.
+
+Larger neutralization coil lost flatness at ff_cold
+---------------------------------------------------
+
+A second sizing raised the neutralization coil from 1.5 nH to 2.6 nH for more stage-1 gain and a lower noise figure. The Python cascade predicted 1.3 dB of flatness at ff_cold at code 333, but the ``sparam`` bench at ff_cold gave 4.1 dB, and the trimmed flatness there was 3.5 dB. The cascade leaves out the bias network, the rppd parasitics and the supply feed, and the higher-gain cascade is more sensitive to them. The coils, the coupling capacitors and the stabilizer resistor were then tuned with ngspice in the loop at tt, ss_hot and ff_cold, which brought the code-333 flatness to 0.9 to 1.5 dB at the four corners (``trim`` bench).
+
+Mu only just above 1 at 1 GHz
+-----------------------------
+
+Below the band the amplifier is nearly lossless at its output, so mu tends to 1/|S22| and read 1.009 at ff_cold and 1 GHz in the tuning runs. A 1 kohm rppd from rfout to ground adds loss below the band and lifts mu to 1.11 at every corner (``stability`` bench) for 0.2 dB of gain.
+
+Trim DAC headroom at ss_cold
+----------------------------
+
+At ss_cold and code 7 the PMOS output mirror of the DAC has 0.15 V across it, and its current is 7.8 % below the value with the output held at 0.7 V. Its Vdsat is 0.16 V where 0.1 V was budgeted. A plain mirror would need about 2.4 mm of width at 0.5 um length to bring Vdsat under 0.1 V and would still lose 6 to 8 %. The loss compresses the top of the trim range at ss_cold (code 7 gives 135 % of nominal instead of 140 %, ``dac`` bench). This is open and listed in ``signoff/pending``.
