@@ -1,6 +1,7 @@
 .subckt coil a b gnd l=0.3n
 .param q=12 fq=35g
 .param cox=2f csub=2f rsub=100
+* estimated for a topmetal2 spiral of 0.1 to 3 nh, small enough that a q of 12 stays reachable at 3 nh
 
 * series r for a q of 12 at 35 ghz from y11, so the substrate branch at port a is counted
 .param wq={2*3.14159265*fq}
