@@ -107,7 +107,7 @@ Changes after the review
      - Fix or reason for none
      - Covered by
    * - N1
-     - The plan's collector stabilizer alone gives at most 7.7 dB of stage-1 MAG at 34 GHz for K of 1.15 at tt, and only with a 5 pF, 20 ohm load and a 0.08 nH choke that leaves no room for the interstage match.
+     - The plan's collector stabilizer alone gives at most 7.7 dB of stage-1 MAG at 34 GHz for K of 1.15 at tt (Python cascade of typical-corner device S-parameters, see the failure notes), and only with a 5 pF, 20 ohm load and a 0.08 nH choke that leaves no room for the interstage match.
      - major
      - A series rppd in the neutralization branch damps the band below 30 GHz where the coil over-cancels Cbc. This is a change to the plan and has not had an independent review.
      - ``neutral``; listed as open in ``signoff/pending``

@@ -11,7 +11,7 @@ The first coil model scaled Cox with inductance (25 fF per nH) over a 400 ohm su
 Collector stabilizer alone cost too much gain
 ---------------------------------------------
 
-With only the collector series rppd and cap_cmim, the largest stage-1 MAG at 34 GHz that kept K at 1.15 from 1 to 100 GHz was 7.7 dB. This was found on a Python cascade of npn13G2 S-parameters that ngspice extracted at the typical corner at 0.6 mA per emitter. The optimum drove the stabilizer to 5 pF and 20 ohm and the collector choke to 0.08 nH, which leaves nothing for the interstage match. The cause is that the coil over-cancels Cbc below 30 GHz, where the bare device has its lowest K. A series rppd in the neutralization branch damps that band, and the same cascade then gave 14 dB of MAG at K of 1.15.
+With only the collector series rppd and cap_cmim, the largest stage-1 MAG at 34 GHz that kept K at 1.15 from 1 to 100 GHz was 7.7 dB. This was found on a Python cascade of npn13G2 S-parameters that ngspice extracted at the typical corner at 0.6 mA per emitter, a sizing aid that is not kept in the project. The optimum drove the stabilizer to 5 pF and 20 ohm and the collector choke to 0.08 nH, which leaves nothing for the interstage match. The cause is that the coil over-cancels Cbc below 30 GHz, where the bare device has its lowest K. A series rppd in the neutralization branch damps that band, and the same cascade then gave 14 dB of MAG at K of 1.15.
 
 First amplifier peaked out of band
 ----------------------------------
