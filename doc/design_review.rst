@@ -111,3 +111,8 @@ Changes after the review
      - major
      - A series rppd in the neutralization branch damps the band below 30 GHz where the coil over-cancels Cbc. This is a change to the plan and has not had an independent review.
      - ``neutral``; listed as open in ``signoff/pending``
+   * - N2
+     - Below the band the output is nearly lossless, so mu tends to 1/\|S22\| and read 1.009 at ff_cold and 1 GHz during sizing.
+     - minor
+     - A 1 kohm rppd from rfout to ground inside the core. This is a change to the plan and has not had an independent review.
+     - ``stability`` at codes 000 and 777; listed as open in ``signoff/pending``
