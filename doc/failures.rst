@@ -18,6 +18,11 @@ First amplifier peaked out of band
 
 The first sizing maximized in-band gain at the typical corner only. The ``sparam`` bench at tt gave 36.4 dB minimum in band but a 39 to 43 dB peak at 22 GHz, and ``stability`` gave mu of 0.89 at 22 GHz at code 000. The sizing now penalizes gain outside the band above the in-band peak, and holds mu and the stage-1 K with margin at tt, ss_hot and ff_cold (codes 3 and 7).
 
+Neutral bench did not converge at ss_hot
+----------------------------------------
+
+The first ``neutral`` deck cut the input match off the Q1 base by leaving its base end open. The input coil and the core's ``in1`` pin then had no DC path, and at ss_hot ngspice stopped with a singular matrix at ``in1`` and a failed operating point. The open end now goes to ground through 50 ohm, and the bench runs at every corner.
+
 ngspice details
 ---------------
 
