@@ -38,14 +38,17 @@ rrfout rfout 0 50
 
 * the amplifier cut at the q1 base and at x1
 * the input match ends in 50 ohm instead of the q1 base, and the second stage hangs from its own x1
-xcore rfin in1 b1 nt1 c1 e1 x1 b2 c2 e2 x2 b3 c3 e3 rfout vcc 0 iref
+xcore rfin in1 b1 nt1 c1 e1 x1 b2 c2 e2 x2 b3 c3 e3 rfout vr1 vr2 vr3 vcc 0 iref
 + t1b0 t1b1 t1b2 t2b0 t2b1 t2b2 t3b0 t3b1 t3b2 dunkar_core
 xinput rfin in1 b1open e1 0 input_match
 rb1open b1open 0 50
 xneutral b1 nt1 0 neutral_coil
-xinter1 c1 x1open b2 e2 vcc 0 interstage1
-xinter2 c2 x2 b3 e3 vcc 0 interstage2
-xoutput c3 vcc 0 output_match
+xinter1 c1 x1open b2 e2 vr1 0 interstage1
+xinter2 c2 x2 b3 e3 vr2 0 interstage2
+xoutput c3 vr3 0 output_match
+xrail3 vcc vr3 0 wire length=55 width=10
+xrail2 vr3 vr2 0 wire length=55 width=10
+xrail1 vr2 vr1 0 wire length=55 width=10
 xwires b1 c1 nt1 b2 c2 b3 c3 0 core_wiring
 
 .control

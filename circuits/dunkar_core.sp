@@ -1,4 +1,4 @@
-.subckt dunkar_core rfin in1 b1 nt1 c1 e1 x1 b2 c2 e2 x2 b3 c3 e3 rfout vcc gnd iref
+.subckt dunkar_core rfin in1 b1 nt1 c1 e1 x1 b2 c2 e2 x2 b3 c3 e3 rfout vr1 vr2 vr3 vcc gnd iref
 + t1b0 t1b1 t1b2 t2b0 t2b1 t2b2 t3b0 t3b1 t3b2
 
 * input
@@ -40,6 +40,11 @@ xrbleed rfout gnd gnd rppd w=0.5u l=1.69u b=0 $ output bleed, loss below the ban
 
 * bias
 xbias iref nbias vcc gnd bias_ref
+
+* choke returns
+xcr1 vr1 gnd cap_cmim w=36.46u l=36.46u $ 2 pf beside the stage 1 choke pin, 2.3 ohm at 34 ghz
+xcr2 vr2 gnd cap_cmim w=36.46u l=36.46u $ 2 pf beside the stage 2 choke pin
+xcr3 vr3 gnd cap_cmim w=36.46u l=36.46u $ 2 pf beside the stage 3 choke pin
 
 * supply bypass
 xcb1 vcc gnd cap_cmim w=57.68u l=57.68u $ 5 pf each, 20 pf with the feed's 0.5 nh puts the supply resonance near 1.6 ghz

@@ -1,5 +1,5 @@
-.subckt interstage2 c2 x2 b3 e3 vcc gnd
-xlc c2 vcc gnd coil l=0.401n $ stage 2 choke
+.subckt interstage2 c2 x2 b3 e3 vr2 gnd
+xlc c2 vr2 gnd coil l=0.401n $ stage 2 choke
 xlb x2 b3 gnd coil l=0.437n $ series l into the q3 base
 
 * q3 emitter return
