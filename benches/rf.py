@@ -256,6 +256,10 @@ def _figures(options):
     if options.command == "stability":
         freq, s = read_sparams(options.files[0])
         return [(options.name, mu_min(freq, s))]
+    if options.command == "kmin":
+        return [(options.name, min(k_min(*read_sparams(path)) for path in options.files))]
+    if options.command == "mag":
+        return [(options.name, mag_db(*read_sparams(options.files[0])))]
     if options.command == "neutral":
         runs = [read_sparams(path) for path in options.files]
         return [("k_min", min(k_min(freq, s) for freq, s in runs)),
@@ -272,6 +276,12 @@ def main(argv=None):
     stability.add_argument("files", nargs=1, metavar="FILE")
     stability.add_argument("--name", default="mu_min")
     commands.add_parser("neutral").add_argument("files", nargs="+", metavar="FILE")
+    kmin = commands.add_parser("kmin")
+    kmin.add_argument("files", nargs="+", metavar="FILE")
+    kmin.add_argument("--name", default="k_min")
+    mag = commands.add_parser("mag")
+    mag.add_argument("files", nargs=1, metavar="FILE")
+    mag.add_argument("--name", default="mag34_db")
     noise = commands.add_parser("noise")
     noise.add_argument("files", nargs=1, metavar="FILE")
     noise.add_argument("--source", choices=("noiseless", "t0"), default="noiseless")

@@ -1,3 +1,3 @@
-.subckt neutral_coil b1 nt1 gnd
-xln b1 nt1 gnd coil l=2.61n $ resonates the 10 ff cbc of q1 near 30 ghz, in series with xrn and xcn in the core
+.subckt neutral_coil b1 nt1 gnd lscale=1
+xln b1 nt1 gnd coil outer=103.5 turns=2 width=4 lscale={lscale} $ resonates cbc of q1 in band, in series with xrn and xcn in the core
 .ends

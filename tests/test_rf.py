@@ -277,6 +277,20 @@ def test_cli_figures(tmp_path):
     assert second["mag34_db"] == pytest.approx(10 * math.log10(16), abs=1e-4)
 
 
+def test_cli_named_k_and_mag(tmp_path):
+    weak = two_port(0.5j, 2, 0.5, 0.5)
+    strong = two_port(0, 4, 0.05, 0)
+    weak_file = write_sparams(tmp_path / "weak.txt", GRID, weak)
+    strong_file = write_sparams(tmp_path / "strong.txt", GRID, strong)
+    for order in ((weak_file, strong_file), (strong_file, weak_file)):
+        assert figures(cli("kmin", *order, "--name", "stage2_k_min")) == {
+            "stage2_k_min": pytest.approx(0.78125, rel=1e-5)}
+    assert figures(cli("mag", strong_file, "--name", "mag34_low_db")) == {
+        "mag34_low_db": pytest.approx(10 * math.log10(16), abs=1e-4)}
+    assert_refused(cli("kmin", strong_file, tmp_path / "missing.txt"))
+    assert_refused(cli("mag", tmp_path / "missing.txt"))
+
+
 def test_cli_refuses_infinite_figure(tmp_path):
     unilateral = write_sparams(tmp_path / "u.txt", GRID, two_port(0.2, 3, 0, 0.25))
     assert_refused(cli("neutral", unilateral))

@@ -1,0 +1,115 @@
+dunkar stages 2 and 3, each alone with its loads, at stage codes 3, 0 and 7
+
+.param code2=3 code3=3
+
+* copy a: supply, reference and trim pins
+vsupplya supplya 0 {vdd}
+rfeeda supplya feeda 0.5
+lfeeda feeda vcca 0.5n
+irefa 0 irefa 10u
+rirefpara irefa 0 1meg
+vt1b0a s1b0a 0 {vdd}
+vt1b1a s1b1a 0 {vdd}
+vt1b2a s1b2a 0 0
+vt2b0a s2b0a 0 {vdd*(code2-2*floor(code2/2))}
+vt2b1a s2b1a 0 {vdd*(floor(code2/2)-2*floor(code2/4))}
+vt2b2a s2b2a 0 {vdd*floor(code2/4)}
+vt3b0a s3b0a 0 {vdd}
+vt3b1a s3b1a 0 {vdd}
+vt3b2a s3b2a 0 0
+rt1b0a s1b0a t1b0a 1k
+rt1b1a s1b1a t1b1a 1k
+rt1b2a s1b2a t1b2a 1k
+rt2b0a s2b0a t2b0a 1k
+rt2b1a s2b1a t2b1a 1k
+rt2b2a s2b2a t2b2a 1k
+rt3b0a s3b0a t3b0a 1k
+rt3b1a s3b1a t3b1a 1k
+rt3b2a s3b2a t3b2a 1k
+
+* copy b: supply, reference and trim pins
+vsupplyb supplyb 0 {vdd}
+rfeedb supplyb feedb 0.5
+lfeedb feedb vccb 0.5n
+irefb 0 irefb 10u
+rirefparb irefb 0 1meg
+vt1b0b s1b0b 0 {vdd}
+vt1b1b s1b1b 0 {vdd}
+vt1b2b s1b2b 0 0
+vt2b0b s2b0b 0 {vdd}
+vt2b1b s2b1b 0 {vdd}
+vt2b2b s2b2b 0 0
+vt3b0b s3b0b 0 {vdd*(code3-2*floor(code3/2))}
+vt3b1b s3b1b 0 {vdd*(floor(code3/2)-2*floor(code3/4))}
+vt3b2b s3b2b 0 {vdd*floor(code3/4)}
+rt1b0b s1b0b t1b0b 1k
+rt1b1b s1b1b t1b1b 1k
+rt1b2b s1b2b t1b2b 1k
+rt2b0b s2b0b t2b0b 1k
+rt2b1b s2b1b t2b1b 1k
+rt2b2b s2b2b t2b2b 1k
+rt3b0b s3b0b t3b0b 1k
+rt3b1b s3b1b t3b1b 1k
+rt3b2b s3b2b t3b2b 1k
+
+* copy a, stage 2 between the interstage 1 coil and x2
+* stage 1 drives 50 ohm from its x1 pin, and the interstage 2 coil ends in 50 ohm
+vin2 port1a 0 dc 0 ac 1 portnum 1 z0 50
+cblocka port1a x1coila 10p
+vout2 x2a 0 dc 0 ac 1 portnum 2 z0 50
+rrfina rfina 0 50
+rx1a x1a 0 50
+rx2a x2opena 0 50
+rrfouta rfouta 0 50
+xcorea rfina in1a b1a nt1a c1a e1a x1a b2a c2a e2a x2a b3a c3a e3a rfouta vr1a vr2a vr3a vcca 0 irefa
++ t1b0a t1b1a t1b2a t2b0a t2b1a t2b2a t3b0a t3b1a t3b2a dunkar_core
+xinputa rfina in1a b1a e1a 0 input_match
+xneutrala b1a nt1a 0 neutral_coil
+xinter1a c1a x1coila b2a e2a vr1a 0 interstage1
+xinter2a c2a x2opena b3a e3a vr2a 0 interstage2
+xoutputa c3a vr3a 0 output_match
+xrail3a vcca vr3a 0 wire length=55 width=10
+xrail2a vr3a vr2a 0 wire length=55 width=10
+xrail1a vr2a vr1a 0 wire length=55 width=10
+xwiresa b1a c1a nt1a b2a c2a b3a c3a 0 core_wiring
+
+* copy b, stage 3 between the interstage 2 coil and rfout
+* stage 2 drives 50 ohm from its x2 pin
+vin3 port1b 0 dc 0 ac 1 portnum 3 z0 50
+cblockb port1b x2coilb 10p
+vout3 rfoutb 0 dc 0 ac 1 portnum 4 z0 50
+rrfinb rfinb 0 50
+rx2b x2b 0 50
+xcoreb rfinb in1b b1b nt1b c1b e1b x1b b2b c2b e2b x2b b3b c3b e3b rfoutb vr1b vr2b vr3b vccb 0 irefb
++ t1b0b t1b1b t1b2b t2b0b t2b1b t2b2b t3b0b t3b1b t3b2b dunkar_core
+xinputb rfinb in1b b1b e1b 0 input_match
+xneutralb b1b nt1b 0 neutral_coil
+xinter1b c1b x1b b2b e2b vr1b 0 interstage1
+xinter2b c2b x2coilb b3b e3b vr2b 0 interstage2
+xoutputb c3b vr3b 0 output_match
+xrail3b vccb vr3b 0 wire length=55 width=10
+xrail2b vr3b vr2b 0 wire length=55 width=10
+xrail1b vr2b vr1b 0 wire length=55 width=10
+xwiresb b1b c1b nt1b b2b c2b b3b c3b 0 core_wiring
+
+.control
+set num_threads=1
+sp lin 199 1g 100g
+wrdata stage2_code3.txt s_1_1 s_2_1 s_1_2 s_2_2
+wrdata stage3_code3.txt s_3_3 s_4_3 s_3_4 s_4_4
+
+alterparam code2=0
+alterparam code3=0
+reset
+sp lin 199 1g 100g
+wrdata stage2_code0.txt s_1_1 s_2_1 s_1_2 s_2_2
+wrdata stage3_code0.txt s_3_3 s_4_3 s_3_4 s_4_4
+
+alterparam code2=7
+alterparam code3=7
+reset
+sp lin 199 1g 100g
+wrdata stage2_code7.txt s_1_1 s_2_1 s_1_2 s_2_2
+wrdata stage3_code7.txt s_3_3 s_4_3 s_3_4 s_4_4
+.endc
+.end
