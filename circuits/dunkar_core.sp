@@ -14,7 +14,7 @@ xdac1 nbias t1b0 t1b1 t1b2 ref1 vcc gnd trim_dac
 
 * neutralization and stabilizer
 xrn nt1 nn1 gnd rppd w=1u l=1.27u b=0 $ 390 ohm, damps the band below 30 ghz where the coil over-cancels cbc
-xcn nn1 c1 cap_cmim w=28.23u l=28.23u $ 1.2 pf dc block, branch resonance near 2.9 ghz
+xcn c1 nn1 cap_cmim w=28.23u l=28.23u $ 1.2 pf dc block, branch resonance near 2.9 ghz
 xrst c1 st1 gnd rppd w=2u l=0.67u b=0 $ 120 ohm collector load, wide so the heads stay a small part
 xcst st1 gnd cap_cmim w=30.91u l=30.91u $ 1.4 pf, keeps the load resistive from 2 ghz up
 xcc1 c1 x1 cap_cmim w=5.49u l=5.49u $ 46 ff series c, with the choke the high-pass section into q2

@@ -325,3 +325,297 @@ vwire 5 $out_line 0 [dict get $track2 out] 0.6
 label_on out 5 [expr {$out_line - 0.3}] 0 [expr {$out_line + 0.3}] 0.6
 label_on nbias 4 0 [expr {[dict get $track1 nbias] - 0.25}] 0.5 [expr {[dict get $track1 nbias] + 0.25}]
 puts "DAC $dac_width x $dac_height"
+
+# ---------------------------------------------------------------- core
+load dunkar_core
+
+# a terminal of a resistor or a MIM plate is left on metal2 above the ring, then stacked up
+proc lift {instance name dy high} {
+    set x [x_of $instance $name]
+    set y [y_of $instance $name]
+    set to [expr {$y + $dy}]
+    dot $x $y 1 2
+    vwire 2 $x $y $to 0.6
+    stack [expr {$x - 1.75}] [expr {$to - 1.75}] [expr {$x + 1.75}] [expr {$to + 1.75}] 2 $high
+    return [list $x $to]
+}
+
+proc pin {name level x1 y1 x2 y2} { label_on $name $level $x1 $y1 $x2 $y2 }
+
+# a cap_cmim with its lower left corner at x y: {instance left bottom right top}
+proc cap_at {size x y} {
+    set cell [device cap_cmim w $size l $size]
+    set instance [place $cell [expr {$x - [left_of $cell]}] [expr {$y - [bottom_of $cell]}]]
+    return [list $instance $x $y [expr {$x + [width_of $cell]}] [expr {$y + [height_of $cell]}]]
+}
+
+proc rppd_at {width length x y terminal} {
+    set cell [device rppd w $width l $length bar 0 vias 0]
+    survey $cell
+    set instance [place $cell $x [expr {$y - [lindex $::points($cell,$terminal) 1]}]]
+    return $instance
+}
+
+set gnd_rail 89.0
+set tier 92.5
+set dac_row 96.0
+
+# stage: transistor, emitter strap, base and collector stacks, reference HBT with its resistors and filter cap
+proc stage {n xq emitters rb_length rr_length cf_size} {
+    global gnd_rail
+    set length [expr {1.85 * ($emitters - 1)}]
+    set yq [expr {$length + 14.0}]
+    set ym [expr {$yq - $length / 2.0}]
+    set q [npn_at $emitters $xq $yq]
+    lassign [set ::origin($q,e)] ex1 ey1 ex2 ey2
+    lassign [set ::origin($q,b)] bx1 by1 bx2 by2
+    lassign [set ::origin($q,c)] cx1 cy1 cx2 cy2
+
+    # emitter strap, stacked at both ends
+    rect metal2 $ex1 [expr {$ey1 - 3.0}] $ex2 $ey1
+    rect metal2 $ex1 $ey2 $ex2 [expr {$ey2 + 3.0}]
+    stack [expr {$xq - 1.75}] [expr {$ey1 - 6.3}] [expr {$xq + 1.75}] [expr {$ey1 - 2.8}] 2 7
+    stack [expr {$xq - 1.75}] [expr {$ey2 + 2.8}] [expr {$xq + 1.75}] [expr {$ey2 + 6.3}] 2 7
+    rect metal7 [expr {$xq - 2.2}] 0 [expr {$xq + 2.2}] [expr {$ey2 + 6.3}]
+    pin e$n 7 [expr {$xq - 2.2}] 0 [expr {$xq + 2.2}] 4
+
+    # base and collector
+    rect metal1 [expr {$xq - 8.0}] [expr {$ym - 1.0}] $bx2 [expr {$ym + 1.0}]
+    stack [expr {$xq - 10.0}] [expr {$ym - 1.75}] [expr {$xq - 6.5}] [expr {$ym + 1.75}] 1 7
+    rect metal7 [expr {$xq - 10.0}] 0 [expr {$xq - 6.5}] [expr {$ym + 1.75}]
+    pin b$n 7 [expr {$xq - 10.0}] 0 [expr {$xq - 6.5}] 4
+    rect metal1 $cx1 [expr {$ym - 1.0}] [expr {$xq + 8.0}] [expr {$ym + 1.0}]
+    stack [expr {$xq + 6.5}] [expr {$ym - 1.75}] [expr {$xq + 10.0}] [expr {$ym + 1.75}] 1 7
+    rect metal7 [expr {$xq + 6.5}] 0 [expr {$xq + 10.0}] [expr {$ym + 1.75}]
+    pin c$n 7 [expr {$xq + 6.5}] 0 [expr {$xq + 10.0}] 4
+
+    # reference HBT, its emitter to the filter cap's ground plate
+    set xr [expr {$xq - 24.0}]
+    set qr [npn_at 1 $xr $ym]
+    lassign [set ::origin($qr,e)] rx1 ry1 rx2 ry2
+    lassign [set ::origin($qr,b)] rbx1 rby1 rbx2 rby2
+    lassign [set ::origin($qr,c)] rcx1 rcy1 rcx2 rcy2
+    set cf_bottom [expr {$yq + 14.0}]
+    rect metal2 $rx1 $ry2 $rx2 [expr {$ry2 + 3.0}]
+    stack [expr {$xr - 1.75}] [expr {$ry2 + 2.8}] [expr {$xr + 1.75}] [expr {$ry2 + 6.3}] 2 5
+    rect metal5 [expr {$xr - 1.75}] [expr {$ry2 + 2.8}] [expr {$xr + 1.75}] [expr {$cf_bottom + 1.0}]
+
+    # base resistor, b to ref
+    set rb [rppd_at 0.5 $rb_length [expr {$xq - 14.0}] $ym R2]
+    dot [x_of $rb R2] $ym 1 2
+    hwire 2 [x_of $rb R2] [expr {$xq - 8.0}] $ym 0.6
+
+    # reference base resistor, bref to ref
+    set rr [rppd_at 0.5 $rr_length [expr {$xq - 34.0}] $ym R2]
+    dot [x_of $rr R2] $ym 1 2
+    hwire 2 [x_of $rr R2] [expr {$xr - 5.0}] $ym 0.6
+    dot [expr {$xr - 5.0}] $ym 1 2
+    rect metal1 [expr {$xr - 5.2}] [expr {$ym - 0.3}] $rbx2 [expr {$ym + 0.3}]
+
+    # ref: collector, both resistors and the DAC meet on the filter cap's top plate
+    set cf [cap_at $cf_size [expr {$xq - 30.0}] $cf_bottom]
+    lassign $cf cf_instance cf_left cf_bottom cf_right cf_top
+    rect metal1 $rcx1 [expr {$ym - 0.3}] [expr {$xr + 5.2}] [expr {$ym + 0.3}]
+    dot [expr {$xr + 5.0}] $ym 1 2
+    set hub [expr {$xq - 15.0}]
+    set hub_y [expr {$cf_bottom - 3.5}]
+    hwire 2 [expr {$xr + 5.0}] $hub $ym 0.6
+    vwire 2 $hub $ym $hub_y 0.6
+    dot [x_of $rb R1] [y_of $rb R1] 1 2
+    hwire 2 [x_of $rb R1] $hub [y_of $rb R1] 0.6
+    stack [expr {$hub - 1.75}] [expr {$hub_y - 1.75}] [expr {$hub + 1.75}] [expr {$hub_y + 1.75}] 2 6
+    rect metal6 [expr {$hub - 1.75}] $hub_y [expr {$hub + 1.75}] [expr {$cf_bottom + 3.0}]
+    lassign [lift $rr R1 2.5 6] top_x top_y
+    rect metal6 [expr {$top_x - 1.75}] [expr {min($top_y, $cf_top - 5.0) - 1.75}] [expr {$top_x + 1.75}] [expr {$top_y + 1.75}]
+    rect metal6 $top_x [expr {min($top_y, $cf_top - 5.0) - 1.75}] [expr {$cf_left + 3.0}] [expr {min($top_y, $cf_top - 5.0) + 1.75}]
+
+    # filter cap ground plate up to the rail
+    set strap [expr {$cf_left + 4.0}]
+    rect metal5 [expr {$strap - 1.5}] $cf_top [expr {$strap + 1.5}] $gnd_rail
+    dot $strap $gnd_rail 4 5
+
+    return [dict create xq $xq ym $ym yq $yq cf_left $cf_left cf_right $cf_right cf_top $cf_top cf_bottom $cf_bottom]
+}
+
+# a cap_cmim between a net on the collector stack's topmetal1 and a pin under its bottom plate
+proc series_cap {size x ym from_x pin_name} {
+    set cap [cap_at $size $x [expr {$ym - ($size + 1.2) / 2.0}]]
+    lassign $cap instance left bottom right top
+    rect metal6 $from_x [expr {$ym - 1.75}] [expr {$left + 1.5}] [expr {$ym + 1.75}]
+    set middle [expr {($left + $right) / 2.0}]
+    rect metal5 [expr {$middle - 1.75}] 4.5 [expr {$middle + 1.75}] [expr {$bottom + 0.6}]
+    stack [expr {$middle - 1.75}] 3.0 [expr {$middle + 1.75}] 6.5 5 7
+    pin $pin_name 7 [expr {$middle - 2.0}] 0 [expr {$middle + 2.0}] 6.5
+    return $cap
+}
+
+# a choke return bypass, its top plate down to its pin
+proc return_cap {size x pin_name} {
+    global gnd_rail
+    set cap [cap_at $size $x 8.0]
+    lassign $cap instance left bottom right top
+    stack [expr {$left + 1.0}] 3.0 [expr {$left + 4.5}] 6.5 6 7
+    rect metal6 [expr {$left + 1.0}] 3.0 [expr {$left + 4.5}] [expr {$bottom + 3.0}]
+    pin $pin_name 7 [expr {$left + 0.75}] 0 [expr {$left + 4.75}] 6.5
+    set strap [expr {$right - 4.0}]
+    rect metal5 [expr {$strap - 1.5}] $top [expr {$strap + 1.5}] $gnd_rail
+    dot $strap $gnd_rail 4 5
+    return $cap
+}
+
+# input DC block, rfin on the top plate
+lassign [cap_at 46.05 8.0 8.0] cin cin_left cin_bottom cin_right cin_top
+stack 8.25 3.0 11.75 6.5 6 7
+rect metal6 8.25 3.0 11.75 [expr {$cin_bottom + 3.0}]
+pin rfin 7 8.0 0 12.0 6.5
+rect metal5 [expr {$cin_right - 5.75}] 4.5 [expr {$cin_right - 2.25}] [expr {$cin_bottom + 0.6}]
+stack [expr {$cin_right - 5.75}] 3.0 [expr {$cin_right - 2.25}] 6.5 5 7
+pin in1 7 [expr {$cin_right - 6.0}] 0 [expr {$cin_right - 2.0}] 6.5
+
+# stage 1 with the neutralization branch and the collector stabilizer
+set s1 [stage 1 110.0 5 5.63 29.25 36.46]
+set xq 110.0
+set ym [dict get $s1 ym]
+set cc1 [series_cap 5.49 [expr {$xq + 13.0}] $ym [expr {$xq + 8.0}] x1]
+set xcn_bottom [dict get $s1 cf_bottom]
+lassign [cap_at 28.23 [expr {$xq + 12.0}] $xcn_bottom] cn cn_left cn_bottom cn_right cn_top
+rect metal6 [expr {$xq + 14.0}] $ym [expr {$xq + 17.5}] [expr {$cn_bottom + 3.0}]
+set rn [rppd_at 1 1.27 [expr {$xq + 26.0}] 10.0 R2]
+lassign [lift $rn R1 3.0 5] nn_x nn_y
+rect metal5 [expr {$nn_x - 1.75}] $nn_y [expr {$nn_x + 1.75}] [expr {$cn_bottom + 1.0}]
+dot [x_of $rn R2] [y_of $rn R2] 1 2
+vwire 2 [x_of $rn R2] 5.0 [y_of $rn R2] 0.6
+stack [expr {[x_of $rn R2] - 1.75}] 3.0 [expr {[x_of $rn R2] + 1.75}] 6.5 2 7
+pin nt1 7 [expr {[x_of $rn R2] - 2.0}] 0 [expr {[x_of $rn R2] + 2.0}] 6.5
+set rst [rppd_at 2 0.67 [expr {$xq + 33.0}] [expr {$ym - 3.0}] R1]
+lassign [lift $rst R1 3.0 6] c1_x c1_y
+rect metal6 [expr {$xq + 17.0}] [expr {$ym - 1.75}] [expr {$c1_x + 1.75}] [expr {$ym + 1.75}]
+lassign [cap_at 30.91 [expr {$xq + 44.0}] 8.0] cst cst_left cst_bottom cst_right cst_top
+dot [x_of $rst R2] [y_of $rst R2] 1 2
+vwire 2 [x_of $rst R2] 12.0 [y_of $rst R2] 0.6
+stack [expr {[x_of $rst R2] - 1.75}] 10.25 [expr {[x_of $rst R2] + 1.75}] 13.75 2 6
+rect metal6 [x_of $rst R2] 10.25 [expr {$cst_left + 3.0}] 13.75
+rect metal5 [expr {$cst_right - 5.5}] $cst_top [expr {$cst_right - 2.5}] $gnd_rail
+dot [expr {$cst_right - 4.0}] $gnd_rail 4 5
+return_cap 36.46 [expr {$xq + 82.0}] vr1
+
+# stage 2
+set s2 [stage 2 282.0 7 5.63 41.06 36.46]
+set xq 282.0
+set cc2 [series_cap 8.06 [expr {$xq + 13.0}] [dict get $s2 ym] [expr {$xq + 8.0}] x2]
+return_cap 36.46 [expr {$xq + 28.0}] vr2
+
+# stage 3 and the output
+set s3 [stage 3 390.0 10 5.63 58.78 36.46]
+set xq 390.0
+set cout [series_cap 21.40 [expr {$xq + 13.0}] [dict get $s3 ym] [expr {$xq + 8.0}] rfout]
+lassign $cout cout_instance cout_left cout_bottom cout_right cout_top
+set cr3 [return_cap 36.46 [expr {$xq + 44.0}] vr3]
+set bleed [rppd_at 0.5 1.69 [expr {$xq + 39.0}] 14.0 R1]
+lassign [lift $bleed R1 3.0 5] bleed_x bleed_y
+rect metal5 [expr {$cout_right - 3.0}] [expr {$bleed_y - 1.75}] $bleed_x [expr {$bleed_y + 1.75}]
+dot [x_of $bleed R2] [y_of $bleed R2] 1 2
+vwire 2 [x_of $bleed R2] 7.0 [y_of $bleed R2] 0.6
+stack [expr {[x_of $bleed R2] - 1.75}] 5.5 [expr {[x_of $bleed R2] + 1.75}] 9.0 2 5
+rect metal5 [x_of $bleed R2] 5.5 [expr {[lindex $cr3 1] + 3.0}] 9.0
+
+# ground rail under the DAC row
+set core_right 476.0
+hwire 4 2.0 $core_right $gnd_rail 2.0
+
+# DACs, each output down to its filter cap's top plate
+set dac_x {42.0 180.4 318.8}
+set dac_top [expr {$dac_row + $dac_height}]
+foreach n {1 2 3} x $dac_x {
+    set s [set s$n]
+    place trim_dac $x $dac_row
+    set out_x [expr {$x + $out_line}]
+    set drop [expr {[dict get $s xq] - 15.0}]
+    set cf_top [dict get $s cf_top]
+    vwire 5 $out_x $tier [expr {$dac_row + 0.6}] 0.6
+    hwire 5 $drop $out_x $tier 0.6
+    vwire 5 $drop [expr {$cf_top + 2.0}] $tier 0.6
+    stack [expr {$drop - 1.75}] [expr {$cf_top + 0.5}] [expr {$drop + 1.75}] [expr {$cf_top + 4.0}] 5 6
+    rect metal6 [expr {$drop - 1.75}] [expr {$cf_top - 3.0}] [expr {$drop + 1.75}] [expr {$cf_top + 4.0}]
+    vwire 5 [expr {$x + 7.0}] $gnd_rail [expr {$dac_row + 0.6}] 0.6
+    dot [expr {$x + 7.0}] $gnd_rail 4 5
+}
+foreach left [lrange $dac_x 0 end-1] right [lrange $dac_x 1 end] {
+    hwire 4 [expr {$left + $dac_width - 0.5}] [expr {$right + 0.5}] [expr {$dac_row + [dict get $track1 nbias]}] 0.5
+}
+
+# bias reference: diode pair, gate line filter
+set nbias_y [expr {$dac_row + [dict get $track1 nbias]}]
+set iref_y [expr {$dac_row + [dict get $track1 gnd]}]
+set diodes {}
+foreach k {0 1} {
+    set instance [place $unit [expr {2.0 - [left_of $unit] + $k * $pitch}] [expr {$dac_row - [bottom_of $unit]}]]
+    lappend diodes $instance
+    set y [lindex $origin($instance) 1]
+    rect metal1 [x_of $instance S] [expr {$y - 0.4}] [expr {[lindex $origin($instance) 0] + [lindex $extent($unit) 2] - 0.38}] [expr {$y + 0.4}]
+    to_track [x_of $instance D] [y_of $instance D] $iref_y
+    to_track [x_of $instance G] [y_of $instance G] $iref_y
+}
+set ring_bottom [y_of [lindex $diodes 0] B]
+rect metal1 2.38 [expr {$ring_bottom - 0.08}] [expr {2.0 + 2 * $pitch - 0.38}] [expr {$ring_bottom + 0.08}]
+dot 2.6 $ring_bottom 1 5
+hwire 4 2.0 36.0 $iref_y 0.5
+hwire 4 2.0 [expr {[lindex $dac_x 0] + 0.5}] $nbias_y 0.5
+
+set filter [rppd_at 0.5 39 35.0 [expr {$iref_y + 4.0}] R2]
+to_track [x_of $filter R2] [y_of $filter R2] $iref_y
+dot [x_of $filter R2] [y_of $filter R2] 1 2
+dot [x_of $filter R1] [y_of $filter R1] 1 2
+hwire 2 [x_of $filter R1] 38.8 [y_of $filter R1] 0.6
+to_track 38.5 [y_of $filter R1] $nbias_y
+lassign [cap_at 20 2.0 [expr {$iref_y + 6.0}]] xc xc_left xc_bottom xc_right xc_top
+rect metal6 [expr {$xc_right - 3.0}] [expr {$xc_bottom + 5.0}] 29.5 [expr {$xc_bottom + 8.5}]
+stack 26.0 [expr {$xc_bottom + 5.0}] 29.5 [expr {$xc_bottom + 8.5}] 3 6
+vwire 3 27.75 $nbias_y [expr {$xc_bottom + 5.0}] 0.6
+dot 27.75 $nbias_y 3 4
+vwire 5 2.6 $gnd_rail [expr {$xc_bottom + 1.0}] 0.6
+dot 2.6 $gnd_rail 4 5
+
+# supply: rail on topmetal1 over the DACs, bypass caps above it
+set vcc_rail [expr {$dac_top + 4.5}]
+set caps_bottom [expr {$vcc_rail + 5.0}]
+hwire 6 20.0 $core_right $vcc_rail 3.0
+foreach x $dac_x {
+    vwire 4 [expr {$x + 5.0}] [expr {$dac_top - 0.6}] $vcc_rail 0.6
+    stack [expr {$x + 3.25}] [expr {$vcc_rail - 1.75}] [expr {$x + 6.75}] [expr {$vcc_rail + 1.75}] 4 6
+}
+set cb_x 60.0
+set cb_plates {}
+foreach k {1 2 3 4} {
+    lassign [cap_at 57.68 $cb_x $caps_bottom] cb left bottom right top
+    set middle [expr {($left + $right) / 2.0}]
+    rect metal6 [expr {$middle - 2.5}] [expr {$vcc_rail - 1.5}] [expr {$middle + 2.5}] [expr {$bottom + 3.0}]
+    lappend cb_plates $left $right
+    set cb_x [expr {$right + 3.0}]
+}
+set top_edge [expr {$top + 8.0}]
+rect metal5 40.0 [expr {$caps_bottom + 10.0}] [lindex $cb_plates end] [expr {$caps_bottom + 13.0}]
+vwire 5 40.5 $gnd_rail [expr {$top_edge - 4.0}] 1.0
+dot 40.5 $gnd_rail 4 5
+stack 38.75 [expr {$top_edge - 7.5}] 42.25 [expr {$top_edge - 4.0}] 5 7
+pin gnd 7 38.5 [expr {$top_edge - 7.5}] 42.5 $top_edge
+stack 22.25 [expr {$top_edge - 7.5}] 25.75 [expr {$top_edge - 4.0}] 6 7
+vwire 6 24.0 $vcc_rail [expr {$top_edge - 4.0}] 3.5
+pin vcc 7 22.0 [expr {$top_edge - 7.5}] 26.0 $top_edge
+
+# reference input and trim bits, on metal3 at the top edge
+dot 31.0 $iref_y 3 4
+vwire 3 31.0 $iref_y $top_edge 0.6
+pin iref 3 30.7 [expr {$top_edge - 1.0}] 31.3 $top_edge
+foreach n {1 2 3} x $dac_x {
+    foreach bit {0 1 2} {
+        set line [expr {$x + 1.0 + $bit}]
+        vwire 3 $line [expr {$dac_top - 0.6}] $top_edge 0.3
+        pin t${n}b$bit 3 [expr {$line - 0.15}] [expr {$top_edge - 1.0}] [expr {$line + 0.15}] $top_edge
+    }
+}
+
+select top cell
+puts "CORE [box values]"
+gds write $out/dunkar_core_magic.gds
+quit -noprompt
