@@ -2,7 +2,7 @@
 + t1b0 t1b1 t1b2 t2b0 t2b1 t2b2 t3b0 t3b1 t3b2
 
 * input
-xcin rfin in1 cap_cmim w=46.05u l=46.05u $ 3.2 pf dc block, about 1.5 ohm in band
+xcin in1 rfin cap_cmim w=46.05u l=46.05u $ 3.2 pf dc block, about 1.5 ohm in band
 
 * stage 1
 xq1 c1 b1 e1 gnd npn13G2 Nx=5 $ 3 ma at 0.6 ma per emitter, near peak ft density

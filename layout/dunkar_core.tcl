@@ -382,12 +382,12 @@ proc stage {n xq emitters rb_length rr_length cf_size} {
     # base and collector
     rect metal1 [expr {$xq - 8.0}] [expr {$ym - 1.0}] $bx2 [expr {$ym + 1.0}]
     stack [expr {$xq - 10.0}] [expr {$ym - 1.75}] [expr {$xq - 6.5}] [expr {$ym + 1.75}] 1 7
-    rect metal7 [expr {$xq - 10.0}] 0 [expr {$xq - 6.5}] [expr {$ym + 1.75}]
-    pin b$n 7 [expr {$xq - 10.0}] 0 [expr {$xq - 6.5}] 4
+    rect metal7 [expr {$xq - 9.25}] 0 [expr {$xq - 7.25}] [expr {$ym + 1.75}]
+    pin b$n 7 [expr {$xq - 9.25}] 0 [expr {$xq - 7.25}] 4
     rect metal1 $cx1 [expr {$ym - 1.0}] [expr {$xq + 8.0}] [expr {$ym + 1.0}]
     stack [expr {$xq + 6.5}] [expr {$ym - 1.75}] [expr {$xq + 10.0}] [expr {$ym + 1.75}] 1 7
-    rect metal7 [expr {$xq + 6.5}] 0 [expr {$xq + 10.0}] [expr {$ym + 1.75}]
-    pin c$n 7 [expr {$xq + 6.5}] 0 [expr {$xq + 10.0}] 4
+    rect metal7 [expr {$xq + 7.25}] 0 [expr {$xq + 9.25}] [expr {$ym + 1.75}]
+    pin c$n 7 [expr {$xq + 7.25}] 0 [expr {$xq + 9.25}] 4
 
     # reference HBT, its emitter to the filter cap's ground plate
     set xr [expr {$xq - 24.0}]
@@ -395,7 +395,7 @@ proc stage {n xq emitters rb_length rr_length cf_size} {
     lassign [set ::origin($qr,e)] rx1 ry1 rx2 ry2
     lassign [set ::origin($qr,b)] rbx1 rby1 rbx2 rby2
     lassign [set ::origin($qr,c)] rcx1 rcy1 rcx2 rcy2
-    set cf_bottom [expr {$yq + 14.0}]
+    set cf_bottom [expr {$yq + 16.0}]
     rect metal2 $rx1 $ry2 $rx2 [expr {$ry2 + 3.0}]
     stack [expr {$xr - 1.75}] [expr {$ry2 + 2.8}] [expr {$xr + 1.75}] [expr {$ry2 + 6.3}] 2 5
     rect metal5 [expr {$xr - 1.75}] [expr {$ry2 + 2.8}] [expr {$xr + 1.75}] [expr {$cf_bottom + 1.0}]
@@ -463,55 +463,61 @@ proc return_cap {size x pin_name} {
     return $cap
 }
 
-# input DC block, rfin on the top plate
+# input DC block, its bottom plate on the port
 lassign [cap_at 46.05 8.0 8.0] cin cin_left cin_bottom cin_right cin_top
-stack 8.25 3.0 11.75 6.5 6 7
-rect metal6 8.25 3.0 11.75 [expr {$cin_bottom + 3.0}]
+rect metal5 8.25 4.5 11.75 [expr {$cin_bottom + 0.6}]
+stack 8.25 3.0 11.75 6.5 5 7
 pin rfin 7 8.0 0 12.0 6.5
-rect metal5 [expr {$cin_right - 5.75}] 4.5 [expr {$cin_right - 2.25}] [expr {$cin_bottom + 0.6}]
-stack [expr {$cin_right - 5.75}] 3.0 [expr {$cin_right - 2.25}] 6.5 5 7
+stack [expr {$cin_right - 5.75}] 3.0 [expr {$cin_right - 2.25}] 6.5 6 7
+rect metal6 [expr {$cin_right - 5.75}] 3.0 [expr {$cin_right - 2.25}] [expr {$cin_bottom + 3.0}]
 pin in1 7 [expr {$cin_right - 6.0}] 0 [expr {$cin_right - 2.0}] 6.5
 
 # stage 1 with the neutralization branch and the collector stabilizer
 set s1 [stage 1 110.0 5 5.63 29.25 36.46]
 set xq 110.0
 set ym [dict get $s1 ym]
-set cc1 [series_cap 5.49 [expr {$xq + 13.0}] $ym [expr {$xq + 8.0}] x1]
-set xcn_bottom [dict get $s1 cf_bottom]
-lassign [cap_at 28.23 [expr {$xq + 12.0}] $xcn_bottom] cn cn_left cn_bottom cn_right cn_top
-rect metal6 [expr {$xq + 14.0}] $ym [expr {$xq + 17.5}] [expr {$cn_bottom + 3.0}]
-set rn [rppd_at 1 1.27 [expr {$xq + 26.0}] 10.0 R2]
+# neutralization cap beside the collector stack, its top plate the c1 hub
+lassign [cap_at 28.23 [expr {$xq + 13.0}] 8.0] cn cn_left cn_bottom cn_right cn_top
+rect metal6 [expr {$xq + 8.0}] [expr {$ym - 1.75}] [expr {$cn_left + 1.5}] [expr {$ym + 1.75}]
+
+# nn1 from the bottom plate through the damping resistor to nt1
+set column [expr {$xq + 54.0}]
+set rn [rppd_at 1 1.27 $column 10.0 R2]
 lassign [lift $rn R1 3.0 5] nn_x nn_y
-rect metal5 [expr {$nn_x - 1.75}] $nn_y [expr {$nn_x + 1.75}] [expr {$cn_bottom + 1.0}]
+rect metal5 [expr {$cn_right - 1.0}] [expr {$nn_y - 1.75}] $nn_x [expr {$nn_y + 1.75}]
 dot [x_of $rn R2] [y_of $rn R2] 1 2
 vwire 2 [x_of $rn R2] 5.0 [y_of $rn R2] 0.6
-stack [expr {[x_of $rn R2] - 1.75}] 3.0 [expr {[x_of $rn R2] + 1.75}] 6.5 2 7
-pin nt1 7 [expr {[x_of $rn R2] - 2.0}] 0 [expr {[x_of $rn R2] + 2.0}] 6.5
-set rst [rppd_at 2 0.67 [expr {$xq + 33.0}] [expr {$ym - 3.0}] R1]
+stack [expr {$column - 1.75}] 3.0 [expr {$column + 1.75}] 6.5 2 7
+pin nt1 7 [expr {$column - 2.0}] 0 [expr {$column + 2.0}] 6.5
+
+# series cap to x1, and the stabilizer from c1 through st1
+set cc1 [series_cap 5.49 [expr {$xq + 59.0}] $ym [expr {$cn_right - 2.0}] x1]
+set column [expr {$xq + 62.35}]
+set rst [rppd_at 2 0.67 $column 27.0 R1]
 lassign [lift $rst R1 3.0 6] c1_x c1_y
-rect metal6 [expr {$xq + 17.0}] [expr {$ym - 1.75}] [expr {$c1_x + 1.75}] [expr {$ym + 1.75}]
-lassign [cap_at 30.91 [expr {$xq + 44.0}] 8.0] cst cst_left cst_bottom cst_right cst_top
+rect metal6 [expr {$cn_right - 2.0}] [expr {$c1_y - 1.75}] [expr {$c1_x + 1.75}] [expr {$c1_y + 1.75}]
+lassign [cap_at 30.91 [expr {$xq + 72.0}] 8.0] cst cst_left cst_bottom cst_right cst_top
 dot [x_of $rst R2] [y_of $rst R2] 1 2
-vwire 2 [x_of $rst R2] 12.0 [y_of $rst R2] 0.6
-stack [expr {[x_of $rst R2] - 1.75}] 10.25 [expr {[x_of $rst R2] + 1.75}] 13.75 2 6
-rect metal6 [x_of $rst R2] 10.25 [expr {$cst_left + 3.0}] 13.75
+hwire 2 [x_of $rst R2] [expr {$xq + 68.0}] [y_of $rst R2] 0.6
+stack [expr {$xq + 66.25}] [expr {[y_of $rst R2] - 1.75}] [expr {$xq + 69.75}] [expr {[y_of $rst R2] + 1.75}] 2 6
+rect metal6 [expr {$xq + 68.0}] [expr {[y_of $rst R2] - 1.75}] [expr {$cst_left + 3.0}] [expr {[y_of $rst R2] + 1.75}]
 rect metal5 [expr {$cst_right - 5.5}] $cst_top [expr {$cst_right - 2.5}] $gnd_rail
 dot [expr {$cst_right - 4.0}] $gnd_rail 4 5
-return_cap 36.46 [expr {$xq + 82.0}] vr1
+return_cap 36.46 [expr {$xq + 114.0}] vr1
 
 # stage 2
-set s2 [stage 2 282.0 7 5.63 41.06 36.46]
-set xq 282.0
+set s2 [stage 2 300.0 7 5.63 41.06 36.46]
+set xq 300.0
 set cc2 [series_cap 8.06 [expr {$xq + 13.0}] [dict get $s2 ym] [expr {$xq + 8.0}] x2]
 return_cap 36.46 [expr {$xq + 28.0}] vr2
 
 # stage 3 and the output
-set s3 [stage 3 390.0 10 5.63 58.78 36.46]
-set xq 390.0
+set s3 [stage 3 404.0 10 5.63 58.78 36.46]
+set xq 404.0
 set cout [series_cap 21.40 [expr {$xq + 13.0}] [dict get $s3 ym] [expr {$xq + 8.0}] rfout]
 lassign $cout cout_instance cout_left cout_bottom cout_right cout_top
-set cr3 [return_cap 36.46 [expr {$xq + 44.0}] vr3]
-set bleed [rppd_at 0.5 1.69 [expr {$xq + 39.0}] 14.0 R1]
+set cr3 [return_cap 36.46 [expr {$xq + 48.0}] vr3]
+set bleed [rppd_at 0.5 1.69 [expr {$xq + 43.5}] 14.0 R1]
 lassign [lift $bleed R1 3.0 5] bleed_x bleed_y
 rect metal5 [expr {$cout_right - 3.0}] [expr {$bleed_y - 1.75}] $bleed_x [expr {$bleed_y + 1.75}]
 dot [x_of $bleed R2] [y_of $bleed R2] 1 2
@@ -520,7 +526,7 @@ stack [expr {[x_of $bleed R2] - 1.75}] 5.5 [expr {[x_of $bleed R2] + 1.75}] 9.0 
 rect metal5 [x_of $bleed R2] 5.5 [expr {[lindex $cr3 1] + 3.0}] 9.0
 
 # ground rail under the DAC row
-set core_right 476.0
+set core_right 494.0
 hwire 4 2.0 $core_right $gnd_rail 2.0
 
 # DACs, each output down to its filter cap's top plate
