@@ -153,7 +153,7 @@ proc ring_row {instance} {
     rect metal1 [expr {$x + $left + 0.38}] [expr {$row - 0.08}] [expr {$x + $right - 0.38}] [expr {$row + 0.08}]
 }
 
-# ---------------------------------------------------------------- trim DAC
+# trim DAC
 load trim_dac
 
 set unit [device sg13_lv_nmos w 4 l 4 nf 1 guard 1]
@@ -164,7 +164,7 @@ set switch(2) [device sg13_lv_nmos w 4 l 0.13 nf 1 guard 1]
 set inverter_n [device sg13_lv_nmos w 0.5 l 0.13 nf 1 guard 1 viasrc 50 viadrn 50 viagate 0]
 set inverter_p [device sg13_lv_pmos w 1 l 0.13 nf 1 guard 1]
 # output mirror: 60 fingers of 9.5 um in six devices, between five single 10 um fingers of the diode.
-# Full-length drain and source vias put metal2 within 0.15 um of the gate pads, so they are shortened.
+# full-length drain and source vias put metal2 within 0.15 um of the gate pads, so they are shortened.
 set mirror_out [device sg13_lv_pmos w 9.5 l 1 nf 10 guard 1 conn_gates 1 viasrc 70 viadrn 70]
 set mirror_diode [device sg13_lv_pmos w 10 l 1 nf 1 guard 1 viasrc 70 viadrn 70]
 
@@ -324,9 +324,8 @@ dot $out_line [dict get $track2 out] 4 5
 vwire 5 $out_line 0 [dict get $track2 out] 0.6
 label_on out 5 [expr {$out_line - 0.3}] 0 [expr {$out_line + 0.3}] 0.6
 label_on nbias 4 0 [expr {[dict get $track1 nbias] - 0.25}] 0.5 [expr {[dict get $track1 nbias] + 0.25}]
-puts "DAC $dac_width x $dac_height"
 
-# ---------------------------------------------------------------- core
+# core
 load dunkar_core
 
 # a terminal of a resistor or a MIM plate is left on metal2 above the ring, then stacked up
@@ -493,7 +492,7 @@ pin nt1 7 [expr {$column - 2.0}] 0 [expr {$column + 2.0}] 6.5
 # series cap to x1, and the stabilizer from c1 through st1
 set cc1 [series_cap 5.49 [expr {$xq + 59.0}] $ym [expr {$cn_right - 2.0}] x1]
 set column [expr {$xq + 62.35}]
-set rst [rppd_at 2 0.67 $column 27.0 R1]
+set rst [rppd_at 2 0.67 $column [expr {$ym + 9.3}] R1]
 lassign [lift $rst R1 3.0 6] c1_x c1_y
 rect metal6 [expr {$cn_right - 2.0}] [expr {$c1_y - 1.75}] [expr {$c1_x + 1.75}] [expr {$c1_y + 1.75}]
 lassign [cap_at 30.91 [expr {$xq + 72.0}] 8.0] cst cst_left cst_bottom cst_right cst_top

@@ -1,5 +1,3 @@
-"""GDS steps around the Magic script: the npn13G2 cells from the kit's PCell, and EXTBlock over rppd bodies."""
-
 import os
 import sys
 
@@ -32,7 +30,7 @@ def npn(folder):
 
 
 def extblock(source, target):
-    # Magic drops EXTBlock from its rppd cells, and without it the resistor is no device.
+    # magic drops EXTBlock from its rppd cells, and without it the resistor is no device
     layout = db.Layout()
     layout.read(source)
     top = layout.top_cell()
