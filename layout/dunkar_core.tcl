@@ -1,0 +1,626 @@
+set out build/layout
+source $out/npn13g2.tcl
+gds readonly true
+gds rescale false
+gds read $out/npn13g2.gds
+
+# drawing helpers, all in um
+set metals {metal1 metal2 metal3 metal4 metal5 metal6 metal7}
+set cuts {via1 via2 via3 via4 via5 via6}
+
+proc snap {value} { return [expr {round($value * 200) / 200.0}] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [snap [expr {min($x1, $x2)}]] [snap [expr {min($y1, $y2)}]] [snap [expr {max($x1, $x2)}]] [snap [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+# metals low to high over a box, with the cuts between them
+proc stack {x1 y1 x2 y2 low high} {
+    global metals cuts
+    for {set level $low} {$level <= $high} {incr level} {
+        rect [lindex $metals [expr {$level - 1}]] $x1 $y1 $x2 $y2
+    }
+    for {set level $low} {$level < $high} {incr level} {
+        set inset [expr {$level >= 5 ? 0.6 : 0.06}]
+        rect [lindex $cuts [expr {$level - 1}]] [expr {$x1 + $inset}] [expr {$y1 + $inset}] [expr {$x2 - $inset}] [expr {$y2 - $inset}]
+    }
+}
+
+# one cut of each level at a point, up to metal5
+proc dot {x y low high} { stack [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}] $low $high }
+
+# the same on a device's own narrow metal, which gets no wider pad
+proc tap {x y low high} {
+    global cuts
+    rect [lindex $cuts [expr {$low - 1}]] [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    if {$high > $low + 1} { dot $x $y [expr {$low + 1}] $high }
+}
+
+proc hwire {level x1 x2 y {width 0.4}} {
+    global metals
+    set half [expr {$width / 2.0}]
+    rect [lindex $metals [expr {$level - 1}]] $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
+}
+
+proc vwire {level x y1 y2 {width 0.4}} {
+    global metals
+    set half [expr {$width / 2.0}]
+    rect [lindex $metals [expr {$level - 1}]] [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
+}
+
+proc label_on {name level x1 y1 x2 y2} {
+    global metals
+    rect [lindex $metals [expr {$level - 1}]] $x1 $y1 $x2 $y2
+    label $name c [lindex $metals [expr {$level - 1}]]
+}
+
+# kit device cells, drawn once for each size
+proc device {kind args} { return [magic::gencell_makecell sg13g2::$kind {*}$args] }
+
+# cell extent and label points, read once for each cell
+array set extent {}
+array set points {}
+proc survey {cell} {
+    global extent points
+    if {[info exists extent($cell)]} return
+    set parent [cellname list self]
+    load $cell
+    select top cell
+    set extent($cell) [box values]
+    for {set port [port first]} {$port != -1} {set port [port $port next]} {
+        set name [port $port name]
+        findlabel $name
+        set points($cell,$name) [lrange [box values] 0 1]
+    }
+    load $parent
+}
+
+# instance origin at x y; returns the instance name
+array set origin {}
+proc place {cell x y {orient 0}} {
+    global origin
+    survey $cell
+    box values [snap $x] [snap $y] [snap $x] [snap $y]
+    set instance [getcell $cell $orient child 0 0]
+    set origin($instance) [list [snap $x] [snap $y] $cell]
+    return $instance
+}
+
+proc width_of {cell} { global extent; survey $cell; return [expr {[lindex $extent($cell) 2] - [lindex $extent($cell) 0]}] }
+proc height_of {cell} { global extent; survey $cell; return [expr {[lindex $extent($cell) 3] - [lindex $extent($cell) 1]}] }
+proc left_of {cell} { global extent; survey $cell; return [lindex $extent($cell) 0] }
+proc bottom_of {cell} { global extent; survey $cell; return [lindex $extent($cell) 1] }
+
+# a terminal of an unturned instance, as x y in the parent
+proc at {instance name} {
+    global origin points
+    lassign $origin($instance) x y cell
+    lassign $points($cell,$name) dx dy
+    return [list [expr {$x + $dx}] [expr {$y + $dy}]]
+}
+proc x_of {instance name} { return [lindex [at $instance $name] 0] }
+proc y_of {instance name} { return [lindex [at $instance $name] 1] }
+
+# a terminal with a metal2 strip, taken to a metal4 track along a vertical stub:
+# metal3 stubs go up from the row below a track, metal5 stubs come down from the row above
+proc to_track {x y track} {
+    if {$track > $y} {
+        tap $x $y 2 3
+        rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+        vwire 3 $x $y $track 0.3
+        dot $x $track 3 4
+    } else {
+        tap $x $y 2 5
+        vwire 5 $x $track $y 0.3
+        dot $x $track 4 5
+    }
+}
+
+# npn13G2 from the PCell, turned so that its base faces left and its emitters run downwards
+proc npn_at {emitters x y} {
+    global npn origin
+    set instance [place npn13g2_nx$emitters $x $y 90]
+    foreach key {b c e} {
+        lassign $npn($emitters,$key) x1 y1 x2 y2
+        set origin($instance,$key) [list [expr {$x + $y1}] [expr {$y - $x2}] [expr {$x + $y2}] [expr {$y - $x1}]]
+    }
+    return $instance
+}
+
+# a terminal of a short-channel device, moved sideways on metal2 before it goes to its track
+proc to_track_aside {x y side track} {
+    set moved [expr {$x + 0.5 * $side}]
+    hwire 2 [expr {$x + 0.05 * $side}] [expr {$moved + 0.2 * $side}] $y 0.4
+    to_track $moved $y $track
+}
+
+# a short device's gate pads are under the metal2 minimum area, so both are lengthened away from the channel
+proc gate_pads {instance} {
+    set gx [x_of $instance G]
+    set gy [y_of $instance G]
+    set cy [lindex [set ::origin($instance)] 1]
+    rect metal2 [expr {$gx - 0.1}] [expr {$gy - 0.145}] [expr {$gx + 0.1}] [expr {$gy + 0.6}]
+    rect metal2 [expr {$gx - 0.1}] [expr {2 * $cy - $gy + 0.145}] [expr {$gx + 0.1}] [expr {2 * $cy - $gy - 0.6}]
+}
+
+# the ring's metal1 row along the bottom of a guarded device
+proc ring_row {instance} {
+    global origin extent
+    lassign $origin($instance) x y cell
+    lassign $extent($cell) left bottom right top
+    set row [y_of $instance B]
+    rect metal1 [expr {$x + $left + 0.38}] [expr {$row - 0.08}] [expr {$x + $right - 0.38}] [expr {$row + 0.08}]
+}
+
+# trim DAC
+load trim_dac
+
+set unit [device sg13_lv_nmos w 4 l 4 nf 1 guard 1]
+set switch(0) [device sg13_lv_nmos w 1 l 0.13 nf 1 guard 1]
+set switch(1) [device sg13_lv_nmos w 2 l 0.13 nf 1 guard 1]
+set switch(2) [device sg13_lv_nmos w 4 l 0.13 nf 1 guard 1]
+# the narrowest device has no room for metal2 on both gate pads beside its drain and source vias
+set inverter_n [device sg13_lv_nmos w 0.5 l 0.13 nf 1 guard 1 viasrc 50 viadrn 50 viagate 0]
+set inverter_p [device sg13_lv_pmos w 1 l 0.13 nf 1 guard 1]
+# output mirror: 60 fingers of 9.5 um in six devices, between five single 10 um fingers of the diode.
+# full-length drain and source vias put metal2 within 0.15 um of the gate pads, so they are shortened.
+set mirror_out [device sg13_lv_pmos w 9.5 l 1 nf 10 guard 1 conn_gates 1 viasrc 70 viadrn 70]
+set mirror_diode [device sg13_lv_pmos w 10 l 1 nf 1 guard 1 viasrc 70 viadrn 70]
+
+# tracks on metal4, two channels
+set margin 12.0
+set track1 [dict create nbias 7.5 gnd 8.5 sum 9.5 tail0 10.5 tail1 11.5 tail2 12.5 vcc 13.5 nb0 14.5 nb1 15.5 nb2 16.5]
+set row_b 18.0
+set track2 [dict create sum 25.5 out 26.5 b0 27.5 b1 28.5 b2 29.5 nb0 30.5 nb1 31.5 nb2 32.5 vcc 33.5]
+set row_c 35.0
+
+# unit sinks with a dummy at each end: f fixed, 0 to 2 bit tails, d dummy
+set order {d f 2 f 1 2 f 0 f f 2 1 f 2 f d}
+set pitch 6.4
+set x [expr {$margin - [left_of $unit]}]
+set y [expr {-[bottom_of $unit]}]
+set units {}
+foreach role $order {
+    set instance [place $unit $x $y]
+    lappend units $instance
+    set sx [x_of $instance S]
+    set ring [expr {$x + [lindex $extent($unit) 2] - 0.38}]
+    rect metal1 $sx [expr {$y - 0.4}] $ring [expr {$y + 0.4}]
+    if {$role eq "d"} {
+        set dx [x_of $instance D]
+        rect metal1 [expr {$x - ($ring - $x)}] [expr {$y - 0.4}] $dx [expr {$y + 0.4}]
+        rect metal1 [expr {[x_of $instance G] - 0.2}] [y_of $instance G] [expr {[x_of $instance G] + 0.2}] [expr {$y - [y_of $instance B] + $y + 0.08}]
+    } else {
+        set net [expr {$role eq "f" ? "sum" : "tail$role"}]
+        to_track [x_of $instance D] [y_of $instance D] [dict get $track1 $net]
+        to_track [x_of $instance G] [y_of $instance G] [dict get $track1 nbias]
+    }
+    set x [expr {$x + $pitch}]
+}
+set first [lindex $units 0]
+set last [lindex $units end]
+set ring_top [expr {2 * $y - [y_of $first B]}]
+rect metal1 [expr {$margin + 0.38}] [expr {$ring_top - 0.08}] [expr {$x - $pitch + [lindex $extent($unit) 2] - 0.38}] [expr {$ring_top + 0.08}]
+rect metal1 [expr {$margin + 0.38}] [expr {[y_of $first B] - 0.08}] [expr {$x - $pitch + [lindex $extent($unit) 2] - 0.38}] [expr {[y_of $first B] + 0.08}]
+foreach k {3 11} {
+    set tap [expr {[lindex $origin([lindex $units $k]) 0] + $pitch / 2}]
+    dot $tap $ring_top 1 3
+    vwire 3 $tap $ring_top [dict get $track1 gnd] 0.3
+    dot $tap [dict get $track1 gnd] 3 4
+}
+
+# switches and bit inverters, bottom-aligned so that their ring rows line up
+set x $margin
+set row_b_devices {}
+foreach {cell role bit} [list \
+        $switch(0) out 0 $switch(0) vcc 0 $switch(1) out 1 $switch(1) vcc 1 $switch(2) out 2 $switch(2) vcc 2 \
+        $inverter_n inv 0 $inverter_n inv 1 $inverter_n inv 2] {
+    set instance [place $cell [expr {$x - [left_of $cell]}] [expr {$row_b - [bottom_of $cell]}]]
+    lappend row_b_devices $instance
+    ring_row $instance
+    set cx [lindex $origin($instance) 0]
+    set cy [lindex $origin($instance) 1]
+    switch $role {
+        out {
+            gate_pads $instance
+            to_track_aside [x_of $instance D] $cy -1 [dict get $track1 sum]
+            to_track_aside [x_of $instance S] $cy 1 [dict get $track1 tail$bit]
+            to_track [x_of $instance G] [y_of $instance G] [dict get $track2 b$bit]
+        }
+        vcc {
+            gate_pads $instance
+            to_track_aside [x_of $instance D] $cy -1 [dict get $track1 vcc]
+            to_track_aside [x_of $instance S] $cy 1 [dict get $track1 tail$bit]
+            to_track [x_of $instance G] [y_of $instance G] [dict get $track2 nb$bit]
+        }
+        inv {
+            to_track_aside [x_of $instance D] $cy -1 [dict get $track1 nb$bit]
+            set gx [x_of $instance G]
+            set gy [y_of $instance G]
+            foreach pad [list $gy [expr {2 * $cy - $gy}]] {
+                rect metal1 [expr {$gx - 0.3}] [expr {$pad - 0.105}] [expr {$gx + 0.3}] [expr {$pad + 0.105}]
+            }
+            rect via1 [expr {$gx - 0.1}] [expr {$gy - 0.1}] [expr {$gx + 0.1}] [expr {$gy + 0.1}]
+            rect metal2 [expr {$gx - 0.15}] [expr {$gy - 0.1}] [expr {$gx + 0.15}] [expr {$gy + 0.75}]
+            to_track $gx [expr {$gy + 0.45}] [dict get $track2 b$bit]
+            rect metal1 [x_of $instance S] [expr {$cy - 0.18}] [expr {$cx + [lindex $extent($cell) 2] - 0.38}] [expr {$cy + 0.18}]
+            hwire 2 [x_of $instance S] [expr {[x_of $instance S] + 0.5}] $cy 0.3
+        }
+    }
+    set x [expr {$x + [width_of $cell]}]
+}
+set row_b_ring [y_of [lindex $row_b_devices 0] B]
+rect metal1 [expr {$margin - 1.2}] [expr {$row_b_ring - 0.08}] [expr {$x - 0.38}] [expr {$row_b_ring + 0.08}]
+dot [expr {$margin - 1.0}] $row_b_ring 1 5
+vwire 5 [expr {$margin - 1.0}] [dict get $track1 gnd] $row_b_ring 0.3
+dot [expr {$margin - 1.0}] [dict get $track1 gnd] 4 5
+
+# links between the channels, between unit sinks
+foreach net {sum vcc nb0 nb1 nb2} k {5 6 7 8 9} {
+    set link [expr {[lindex $origin([lindex $units $k]) 0] + $pitch / 2}]
+    dot $link [dict get $track1 $net] 3 4
+    vwire 3 $link [dict get $track1 $net] [dict get $track2 $net] 0.3
+    dot $link [dict get $track2 $net] 3 4
+}
+
+# pmos row: bit inverters, then the mirror interdigitated
+set x $margin
+set row_c_devices {}
+foreach {cell role} [list $inverter_p 0 $inverter_p 1 $inverter_p 2 \
+        $mirror_out o $mirror_diode d $mirror_out o $mirror_diode d $mirror_out o $mirror_diode d \
+        $mirror_out o $mirror_diode d $mirror_out o $mirror_diode d $mirror_out o] {
+    set instance [place $cell [expr {$x - [left_of $cell]}] [expr {$row_c - [bottom_of $cell]}]]
+    lappend row_c_devices $instance
+    ring_row $instance
+    set cy [lindex $origin($instance) 1]
+    switch $role {
+        o {
+            set step [expr {[x_of $instance S1] - [x_of $instance D0]}]
+            for {set finger 0} {$finger <= 10} {incr finger} {
+                set net [expr {$finger % 2 ? "vcc" : "out"}]
+                to_track [expr {[x_of $instance D0] + $finger * $step}] $cy [dict get $track2 $net]
+            }
+            to_track [x_of $instance G] [y_of $instance G] [dict get $track2 sum]
+        }
+        d {
+            to_track [x_of $instance D] $cy [dict get $track2 sum]
+            to_track [x_of $instance S] $cy [dict get $track2 vcc]
+            to_track [x_of $instance G] [y_of $instance G] [dict get $track2 sum]
+        }
+        default {
+            gate_pads $instance
+            to_track_aside [x_of $instance D] $cy -1 [dict get $track2 nb$role]
+            to_track_aside [x_of $instance S] $cy 1 [dict get $track2 vcc]
+            to_track [x_of $instance G] [y_of $instance G] [dict get $track2 b$role]
+        }
+    }
+    set x [expr {$x + [width_of $cell]}]
+}
+set row_c_ring [y_of [lindex $row_c_devices 0] B]
+rect metal1 [expr {$margin - 1.2}] [expr {$row_c_ring - 0.08}] [expr {$x - 0.38}] [expr {$row_c_ring + 0.08}]
+dot [expr {$margin - 1.0}] $row_c_ring 1 5
+vwire 5 [expr {$margin - 1.0}] [dict get $track2 vcc] $row_c_ring 0.3
+dot [expr {$margin - 1.0}] [dict get $track2 vcc] 4 5
+set dac_width [expr {$x + 4.0}]
+set dac_height [expr {$row_c + [height_of $mirror_diode]}]
+
+# tracks, and the wires that leave the cell
+dict for {net y} $track1 { hwire 4 0 $dac_width $y 0.5 }
+dict for {net y} $track2 { hwire 4 0.5 $dac_width $y 0.5 }
+foreach bit {0 1 2} {
+    set line [expr {1.0 + $bit}]
+    dot $line [dict get $track2 b$bit] 3 4
+    vwire 3 $line [dict get $track2 b$bit] $dac_height 0.3
+    label_on b$bit 3 [expr {$line - 0.15}] [expr {$dac_height - 0.6}] [expr {$line + 0.15}] $dac_height
+}
+vwire 4 5.0 [dict get $track2 vcc] $dac_height 0.6
+label_on vcc 4 4.7 [expr {$dac_height - 0.6}] 5.3 $dac_height
+vwire 5 7.0 0 [dict get $track1 gnd] 0.6
+dot 7.0 [dict get $track1 gnd] 4 5
+label_on gnd 5 6.7 0 7.3 0.6
+set out_line [expr {$dac_width - 2.0}]
+dot $out_line [dict get $track2 out] 4 5
+vwire 5 $out_line 0 [dict get $track2 out] 0.6
+label_on out 5 [expr {$out_line - 0.3}] 0 [expr {$out_line + 0.3}] 0.6
+label_on nbias 4 0 [expr {[dict get $track1 nbias] - 0.25}] 0.5 [expr {[dict get $track1 nbias] + 0.25}]
+
+# core
+load dunkar_core
+
+# a terminal of a resistor or a MIM plate is left on metal2 above the ring, then stacked up
+proc lift {instance name dy high} {
+    set x [x_of $instance $name]
+    set y [y_of $instance $name]
+    set to [expr {$y + $dy}]
+    dot $x $y 1 2
+    vwire 2 $x $y $to 0.6
+    stack [expr {$x - 1.75}] [expr {$to - 1.75}] [expr {$x + 1.75}] [expr {$to + 1.75}] 2 $high
+    return [list $x $to]
+}
+
+proc pin {name level x1 y1 x2 y2} { label_on $name $level $x1 $y1 $x2 $y2 }
+
+# a cap_cmim with its lower left corner at x y: {instance left bottom right top}
+proc cap_at {size x y} {
+    set cell [device cap_cmim w $size l $size]
+    set instance [place $cell [expr {$x - [left_of $cell]}] [expr {$y - [bottom_of $cell]}]]
+    return [list $instance $x $y [expr {$x + [width_of $cell]}] [expr {$y + [height_of $cell]}]]
+}
+
+proc rppd_at {width length x y terminal} {
+    set cell [device rppd w $width l $length bar 0 vias 0]
+    survey $cell
+    set instance [place $cell $x [expr {$y - [lindex $::points($cell,$terminal) 1]}]]
+    return $instance
+}
+
+set gnd_rail 89.0
+set tier 92.5
+set dac_row 96.0
+
+# stage: transistor, emitter strap, base and collector stacks, reference HBT with its resistors and filter cap
+proc stage {n xq emitters rb_length rr_length cf_size} {
+    global gnd_rail
+    set length [expr {1.85 * ($emitters - 1)}]
+    set yq [expr {$length + 14.0}]
+    set ym [expr {$yq - $length / 2.0}]
+    set q [npn_at $emitters $xq $yq]
+    lassign [set ::origin($q,e)] ex1 ey1 ex2 ey2
+    lassign [set ::origin($q,b)] bx1 by1 bx2 by2
+    lassign [set ::origin($q,c)] cx1 cy1 cx2 cy2
+
+    # emitter strap, stacked at both ends
+    rect metal2 $ex1 [expr {$ey1 - 3.0}] $ex2 $ey1
+    rect metal2 $ex1 $ey2 $ex2 [expr {$ey2 + 3.0}]
+    stack [expr {$xq - 1.75}] [expr {$ey1 - 6.3}] [expr {$xq + 1.75}] [expr {$ey1 - 2.8}] 2 7
+    stack [expr {$xq - 1.75}] [expr {$ey2 + 2.8}] [expr {$xq + 1.75}] [expr {$ey2 + 6.3}] 2 7
+    rect metal7 [expr {$xq - 2.2}] 0 [expr {$xq + 2.2}] [expr {$ey2 + 6.3}]
+    pin e$n 7 [expr {$xq - 2.2}] 0 [expr {$xq + 2.2}] 4
+
+    # base and collector
+    rect metal1 [expr {$xq - 8.0}] [expr {$ym - 1.0}] $bx2 [expr {$ym + 1.0}]
+    stack [expr {$xq - 10.0}] [expr {$ym - 1.75}] [expr {$xq - 6.5}] [expr {$ym + 1.75}] 1 7
+    rect metal7 [expr {$xq - 9.25}] 0 [expr {$xq - 7.25}] [expr {$ym + 1.75}]
+    pin b$n 7 [expr {$xq - 9.25}] 0 [expr {$xq - 7.25}] 4
+    rect metal1 $cx1 [expr {$ym - 1.0}] [expr {$xq + 8.0}] [expr {$ym + 1.0}]
+    stack [expr {$xq + 6.5}] [expr {$ym - 1.75}] [expr {$xq + 10.0}] [expr {$ym + 1.75}] 1 7
+    rect metal7 [expr {$xq + 7.25}] 0 [expr {$xq + 9.25}] [expr {$ym + 1.75}]
+    pin c$n 7 [expr {$xq + 7.25}] 0 [expr {$xq + 9.25}] 4
+
+    # reference HBT, its emitter to the filter cap's ground plate
+    set xr [expr {$xq - 24.0}]
+    set qr [npn_at 1 $xr $ym]
+    lassign [set ::origin($qr,e)] rx1 ry1 rx2 ry2
+    lassign [set ::origin($qr,b)] rbx1 rby1 rbx2 rby2
+    lassign [set ::origin($qr,c)] rcx1 rcy1 rcx2 rcy2
+    set cf_bottom [expr {$yq + 16.0}]
+    rect metal2 $rx1 $ry2 $rx2 [expr {$ry2 + 3.0}]
+    stack [expr {$xr - 1.75}] [expr {$ry2 + 2.8}] [expr {$xr + 1.75}] [expr {$ry2 + 6.3}] 2 5
+    rect metal5 [expr {$xr - 1.75}] [expr {$ry2 + 2.8}] [expr {$xr + 1.75}] [expr {$cf_bottom + 1.0}]
+
+    # base resistor, b to ref
+    set rb [rppd_at 0.5 $rb_length [expr {$xq - 14.0}] $ym R2]
+    dot [x_of $rb R2] $ym 1 2
+    hwire 2 [x_of $rb R2] [expr {$xq - 8.0}] $ym 0.6
+
+    # reference base resistor, bref to ref
+    set rr [rppd_at 0.5 $rr_length [expr {$xq - 34.0}] $ym R2]
+    dot [x_of $rr R2] $ym 1 2
+    hwire 2 [x_of $rr R2] [expr {$xr - 5.0}] $ym 0.6
+    dot [expr {$xr - 5.0}] $ym 1 2
+    rect metal1 [expr {$xr - 5.2}] [expr {$ym - 0.3}] $rbx2 [expr {$ym + 0.3}]
+
+    # ref: collector, both resistors and the DAC meet on the filter cap's top plate
+    set cf [cap_at $cf_size [expr {$xq - 30.0}] $cf_bottom]
+    lassign $cf cf_instance cf_left cf_bottom cf_right cf_top
+    rect metal1 $rcx1 [expr {$ym - 0.3}] [expr {$xr + 5.2}] [expr {$ym + 0.3}]
+    dot [expr {$xr + 5.0}] $ym 1 2
+    set hub [expr {$xq - 15.0}]
+    set hub_y [expr {$cf_bottom - 3.5}]
+    hwire 2 [expr {$xr + 5.0}] $hub $ym 0.6
+    vwire 2 $hub $ym $hub_y 0.6
+    dot [x_of $rb R1] [y_of $rb R1] 1 2
+    hwire 2 [x_of $rb R1] $hub [y_of $rb R1] 0.6
+    stack [expr {$hub - 1.75}] [expr {$hub_y - 1.75}] [expr {$hub + 1.75}] [expr {$hub_y + 1.75}] 2 6
+    rect metal6 [expr {$hub - 1.75}] $hub_y [expr {$hub + 1.75}] [expr {$cf_bottom + 3.0}]
+    lassign [lift $rr R1 2.5 6] top_x top_y
+    rect metal6 [expr {$top_x - 1.75}] [expr {min($top_y, $cf_top - 5.0) - 1.75}] [expr {$top_x + 1.75}] [expr {$top_y + 1.75}]
+    rect metal6 $top_x [expr {min($top_y, $cf_top - 5.0) - 1.75}] [expr {$cf_left + 3.0}] [expr {min($top_y, $cf_top - 5.0) + 1.75}]
+
+    # filter cap ground plate up to the rail
+    set strap [expr {$cf_left + 4.0}]
+    rect metal5 [expr {$strap - 1.5}] $cf_top [expr {$strap + 1.5}] $gnd_rail
+    dot $strap $gnd_rail 4 5
+
+    return [dict create xq $xq ym $ym yq $yq cf_left $cf_left cf_right $cf_right cf_top $cf_top cf_bottom $cf_bottom]
+}
+
+# a cap_cmim between a net on the collector stack's topmetal1 and a pin under its bottom plate
+proc series_cap {size x ym from_x pin_name} {
+    set cap [cap_at $size $x [expr {$ym - ($size + 1.2) / 2.0}]]
+    lassign $cap instance left bottom right top
+    rect metal6 $from_x [expr {$ym - 1.75}] [expr {$left + 1.5}] [expr {$ym + 1.75}]
+    set middle [expr {($left + $right) / 2.0}]
+    rect metal5 [expr {$middle - 1.75}] 4.5 [expr {$middle + 1.75}] [expr {$bottom + 0.6}]
+    stack [expr {$middle - 1.75}] 3.0 [expr {$middle + 1.75}] 6.5 5 7
+    pin $pin_name 7 [expr {$middle - 2.0}] 0 [expr {$middle + 2.0}] 6.5
+    return $cap
+}
+
+# a choke return bypass, its top plate down to its pin
+proc return_cap {size x pin_name} {
+    global gnd_rail
+    set cap [cap_at $size $x 8.0]
+    lassign $cap instance left bottom right top
+    stack [expr {$left + 1.0}] 3.0 [expr {$left + 4.5}] 6.5 6 7
+    rect metal6 [expr {$left + 1.0}] 3.0 [expr {$left + 4.5}] [expr {$bottom + 3.0}]
+    pin $pin_name 7 [expr {$left + 0.75}] 0 [expr {$left + 4.75}] 6.5
+    set strap [expr {$right - 4.0}]
+    rect metal5 [expr {$strap - 1.5}] $top [expr {$strap + 1.5}] $gnd_rail
+    dot $strap $gnd_rail 4 5
+    return $cap
+}
+
+# input DC block, its bottom plate on the port
+lassign [cap_at 46.05 8.0 8.0] cin cin_left cin_bottom cin_right cin_top
+rect metal5 8.25 4.5 11.75 [expr {$cin_bottom + 0.6}]
+stack 8.25 3.0 11.75 6.5 5 7
+pin rfin 7 8.0 0 12.0 6.5
+stack [expr {$cin_right - 5.75}] 3.0 [expr {$cin_right - 2.25}] 6.5 6 7
+rect metal6 [expr {$cin_right - 5.75}] 3.0 [expr {$cin_right - 2.25}] [expr {$cin_bottom + 3.0}]
+pin in1 7 [expr {$cin_right - 6.0}] 0 [expr {$cin_right - 2.0}] 6.5
+
+# stage 1 with the neutralization branch and the collector stabilizer
+set s1 [stage 1 110.0 5 5.63 29.25 36.46]
+set xq 110.0
+set ym [dict get $s1 ym]
+# neutralization cap beside the collector stack, its top plate the c1 hub
+lassign [cap_at 28.23 [expr {$xq + 13.0}] 8.0] cn cn_left cn_bottom cn_right cn_top
+rect metal6 [expr {$xq + 8.0}] [expr {$ym - 1.75}] [expr {$cn_left + 1.5}] [expr {$ym + 1.75}]
+
+# nn1 from the bottom plate through the damping resistor to nt1
+set column [expr {$xq + 54.0}]
+set rn [rppd_at 1 1.27 $column 10.0 R2]
+lassign [lift $rn R1 3.0 5] nn_x nn_y
+rect metal5 [expr {$cn_right - 1.0}] [expr {$nn_y - 1.75}] $nn_x [expr {$nn_y + 1.75}]
+dot [x_of $rn R2] [y_of $rn R2] 1 2
+vwire 2 [x_of $rn R2] 5.0 [y_of $rn R2] 0.6
+stack [expr {$column - 1.75}] 3.0 [expr {$column + 1.75}] 6.5 2 7
+pin nt1 7 [expr {$column - 2.0}] 0 [expr {$column + 2.0}] 6.5
+
+# series cap to x1, and the stabilizer from c1 through st1
+set cc1 [series_cap 5.49 [expr {$xq + 59.0}] $ym [expr {$cn_right - 2.0}] x1]
+set column [expr {$xq + 62.35}]
+set rst [rppd_at 2 0.67 $column [expr {$ym + 9.3}] R1]
+lassign [lift $rst R1 3.0 6] c1_x c1_y
+rect metal6 [expr {$cn_right - 2.0}] [expr {$c1_y - 1.75}] [expr {$c1_x + 1.75}] [expr {$c1_y + 1.75}]
+lassign [cap_at 30.91 [expr {$xq + 72.0}] 8.0] cst cst_left cst_bottom cst_right cst_top
+dot [x_of $rst R2] [y_of $rst R2] 1 2
+hwire 2 [x_of $rst R2] [expr {$xq + 68.0}] [y_of $rst R2] 0.6
+stack [expr {$xq + 66.25}] [expr {[y_of $rst R2] - 1.75}] [expr {$xq + 69.75}] [expr {[y_of $rst R2] + 1.75}] 2 6
+rect metal6 [expr {$xq + 68.0}] [expr {[y_of $rst R2] - 1.75}] [expr {$cst_left + 3.0}] [expr {[y_of $rst R2] + 1.75}]
+rect metal5 [expr {$cst_right - 5.5}] $cst_top [expr {$cst_right - 2.5}] $gnd_rail
+dot [expr {$cst_right - 4.0}] $gnd_rail 4 5
+return_cap 36.46 [expr {$xq + 114.0}] vr1
+
+# stage 2
+set s2 [stage 2 300.0 7 5.63 41.06 36.46]
+set xq 300.0
+set cc2 [series_cap 8.06 [expr {$xq + 13.0}] [dict get $s2 ym] [expr {$xq + 8.0}] x2]
+return_cap 36.46 [expr {$xq + 28.0}] vr2
+
+# stage 3 and the output
+set s3 [stage 3 404.0 10 5.63 58.78 36.46]
+set xq 404.0
+set cout [series_cap 21.40 [expr {$xq + 13.0}] [dict get $s3 ym] [expr {$xq + 8.0}] rfout]
+lassign $cout cout_instance cout_left cout_bottom cout_right cout_top
+set cr3 [return_cap 36.46 [expr {$xq + 48.0}] vr3]
+set bleed [rppd_at 0.5 1.69 [expr {$xq + 43.5}] 14.0 R1]
+lassign [lift $bleed R1 3.0 5] bleed_x bleed_y
+rect metal5 [expr {$cout_right - 3.0}] [expr {$bleed_y - 1.75}] $bleed_x [expr {$bleed_y + 1.75}]
+dot [x_of $bleed R2] [y_of $bleed R2] 1 2
+vwire 2 [x_of $bleed R2] 7.0 [y_of $bleed R2] 0.6
+stack [expr {[x_of $bleed R2] - 1.75}] 5.5 [expr {[x_of $bleed R2] + 1.75}] 9.0 2 5
+rect metal5 [x_of $bleed R2] 5.5 [expr {[lindex $cr3 1] + 3.0}] 9.0
+
+# ground rail under the DAC row
+set core_right 494.0
+hwire 4 2.0 $core_right $gnd_rail 2.0
+
+# DACs, each output down to its filter cap's top plate
+set dac_x {42.0 180.4 318.8}
+set dac_top [expr {$dac_row + $dac_height}]
+foreach n {1 2 3} x $dac_x {
+    set s [set s$n]
+    place trim_dac $x $dac_row
+    set out_x [expr {$x + $out_line}]
+    set drop [expr {[dict get $s xq] - 15.0}]
+    set cf_top [dict get $s cf_top]
+    vwire 5 $out_x $tier [expr {$dac_row + 0.6}] 0.6
+    hwire 5 $drop $out_x $tier 0.6
+    vwire 5 $drop [expr {$cf_top + 2.0}] $tier 0.6
+    stack [expr {$drop - 1.75}] [expr {$cf_top + 0.5}] [expr {$drop + 1.75}] [expr {$cf_top + 4.0}] 5 6
+    rect metal6 [expr {$drop - 1.75}] [expr {$cf_top - 3.0}] [expr {$drop + 1.75}] [expr {$cf_top + 4.0}]
+    vwire 5 [expr {$x + 7.0}] $gnd_rail [expr {$dac_row + 0.6}] 0.6
+    dot [expr {$x + 7.0}] $gnd_rail 4 5
+}
+foreach left [lrange $dac_x 0 end-1] right [lrange $dac_x 1 end] {
+    hwire 4 [expr {$left + $dac_width - 0.5}] [expr {$right + 0.5}] [expr {$dac_row + [dict get $track1 nbias]}] 0.5
+}
+
+# bias reference: diode pair, gate line filter
+set nbias_y [expr {$dac_row + [dict get $track1 nbias]}]
+set iref_y [expr {$dac_row + [dict get $track1 gnd]}]
+set diodes {}
+foreach k {0 1} {
+    set instance [place $unit [expr {2.0 - [left_of $unit] + $k * $pitch}] [expr {$dac_row - [bottom_of $unit]}]]
+    lappend diodes $instance
+    set y [lindex $origin($instance) 1]
+    rect metal1 [x_of $instance S] [expr {$y - 0.4}] [expr {[lindex $origin($instance) 0] + [lindex $extent($unit) 2] - 0.38}] [expr {$y + 0.4}]
+    to_track [x_of $instance D] [y_of $instance D] $iref_y
+    to_track [x_of $instance G] [y_of $instance G] $iref_y
+}
+set ring_bottom [y_of [lindex $diodes 0] B]
+rect metal1 2.38 [expr {$ring_bottom - 0.08}] [expr {2.0 + 2 * $pitch - 0.38}] [expr {$ring_bottom + 0.08}]
+dot 2.6 $ring_bottom 1 5
+hwire 4 2.0 36.0 $iref_y 0.5
+hwire 4 2.0 [expr {[lindex $dac_x 0] + 0.5}] $nbias_y 0.5
+
+set filter [rppd_at 0.5 39 35.0 [expr {$iref_y + 4.0}] R2]
+to_track [x_of $filter R2] [y_of $filter R2] $iref_y
+dot [x_of $filter R2] [y_of $filter R2] 1 2
+dot [x_of $filter R1] [y_of $filter R1] 1 2
+hwire 2 [x_of $filter R1] 38.8 [y_of $filter R1] 0.6
+to_track 38.5 [y_of $filter R1] $nbias_y
+lassign [cap_at 20 2.0 [expr {$iref_y + 6.0}]] xc xc_left xc_bottom xc_right xc_top
+rect metal6 [expr {$xc_right - 3.0}] [expr {$xc_bottom + 5.0}] 29.5 [expr {$xc_bottom + 8.5}]
+stack 26.0 [expr {$xc_bottom + 5.0}] 29.5 [expr {$xc_bottom + 8.5}] 3 6
+vwire 3 27.75 $nbias_y [expr {$xc_bottom + 5.0}] 0.6
+dot 27.75 $nbias_y 3 4
+vwire 5 2.6 $gnd_rail [expr {$xc_bottom + 1.0}] 0.6
+dot 2.6 $gnd_rail 4 5
+
+# supply: rail on topmetal1 over the DACs, bypass caps above it
+set vcc_rail [expr {$dac_top + 4.5}]
+set caps_bottom [expr {$vcc_rail + 5.0}]
+hwire 6 20.0 $core_right $vcc_rail 3.0
+foreach x $dac_x {
+    vwire 4 [expr {$x + 5.0}] [expr {$dac_top - 0.6}] $vcc_rail 0.6
+    stack [expr {$x + 3.25}] [expr {$vcc_rail - 1.75}] [expr {$x + 6.75}] [expr {$vcc_rail + 1.75}] 4 6
+}
+set cb_x 60.0
+set cb_plates {}
+foreach k {1 2 3 4} {
+    lassign [cap_at 57.68 $cb_x $caps_bottom] cb left bottom right top
+    set middle [expr {($left + $right) / 2.0}]
+    rect metal6 [expr {$middle - 2.5}] [expr {$vcc_rail - 1.5}] [expr {$middle + 2.5}] [expr {$bottom + 3.0}]
+    lappend cb_plates $left $right
+    set cb_x [expr {$right + 3.0}]
+}
+set top_edge [expr {$top + 8.0}]
+rect metal5 40.0 [expr {$caps_bottom + 10.0}] [lindex $cb_plates end] [expr {$caps_bottom + 13.0}]
+vwire 5 40.5 $gnd_rail [expr {$top_edge - 4.0}] 1.0
+dot 40.5 $gnd_rail 4 5
+stack 38.75 [expr {$top_edge - 7.5}] 42.25 [expr {$top_edge - 4.0}] 5 7
+pin gnd 7 38.5 [expr {$top_edge - 7.5}] 42.5 $top_edge
+stack 22.25 [expr {$top_edge - 7.5}] 25.75 [expr {$top_edge - 4.0}] 6 7
+vwire 6 24.0 $vcc_rail [expr {$top_edge - 4.0}] 3.5
+pin vcc 7 22.0 [expr {$top_edge - 7.5}] 26.0 $top_edge
+
+# reference input and trim bits, on metal3 at the top edge
+dot 31.0 $iref_y 3 4
+vwire 3 31.0 $iref_y $top_edge 0.6
+pin iref 3 30.7 [expr {$top_edge - 1.0}] 31.3 $top_edge
+foreach n {1 2 3} x $dac_x {
+    foreach bit {0 1 2} {
+        set line [expr {$x + 1.0 + $bit}]
+        vwire 3 $line [expr {$dac_top - 0.6}] $top_edge 0.3
+        pin t${n}b$bit 3 [expr {$line - 0.15}] [expr {$top_edge - 1.0}] [expr {$line + 0.15}] $top_edge
+    }
+}
+
+select top cell
+puts "CORE [box values]"
+gds write $out/dunkar_core_magic.gds
+quit -noprompt
