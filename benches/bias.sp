@@ -33,6 +33,7 @@ rt3b2 s3b2 t3b2 1k
 rin rfin 0 50
 rout rfout 0 50
 
+.include circuits/dunkar.sp
 xdut rfin rfout vcc 0 iref t1b0 t1b1 t1b2 t2b0 t2b1 t2b2 t3b0 t3b1 t3b2 dunkar
 
 .control

@@ -49,7 +49,6 @@ xoutput c3 vr3 0 output_match
 xrail3 vcc vr3 0 wire length=55 width=10
 xrail2 vr3 vr2 0 wire length=55 width=10
 xrail1 vr2 vr1 0 wire length=55 width=10
-xwires b1 c1 nt1 b2 c2 b3 c3 0 core_wiring
 
 .control
 set num_threads=1

@@ -61,6 +61,7 @@ def run(work, name, header, netlist, code, vdd, analyses):
         f"dunkar {name} at code {''.join(map(str, code))}\n"
         + header
         + f".include {netlist}\n"
+        + f".include {ROOT / 'circuits' / 'dunkar.sp'}\n"
         + HARNESS
         + trim_pins(code, vdd)
         + ".control\nset num_threads=1\n"

@@ -71,7 +71,6 @@ xoutputa c3a vr3a 0 output_match
 xrail3a vcca vr3a 0 wire length=55 width=10
 xrail2a vr3a vr2a 0 wire length=55 width=10
 xrail1a vr2a vr1a 0 wire length=55 width=10
-xwiresa b1a c1a nt1a b2a c2a b3a c3a 0 core_wiring
 
 * copy b, stage 3 between the interstage 2 coil and rfout
 * stage 2 drives 50 ohm from its x2 pin
@@ -90,7 +89,6 @@ xoutputb c3b vr3b 0 output_match
 xrail3b vccb vr3b 0 wire length=55 width=10
 xrail2b vr3b vr2b 0 wire length=55 width=10
 xrail1b vr2b vr1b 0 wire length=55 width=10
-xwiresb b1b c1b nt1b b2b c2b b3b c3b 0 core_wiring
 
 .control
 set num_threads=1

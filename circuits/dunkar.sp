@@ -13,7 +13,4 @@ xoutput c3 vr3 gnd output_match
 xrail3 vcc vr3 gnd wire length=55 width=10
 xrail2 vr3 vr2 gnd wire length=55 width=10
 xrail1 vr2 vr1 gnd wire length=55 width=10
-
-* estimated core wiring
-xwires b1 c1 nt1 b2 c2 b3 c3 gnd core_wiring
 .ends

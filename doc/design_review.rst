@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, by reviewers who had only the specification, the plan, the locked limits and the kit. They worked by hand from the model cards, so their figures are estimates. A second review of the plan and the specification followed, again by reading only. Each finding that held is listed below with the fix and the run that now covers it.
+The plan was reviewed before any circuit was designed, by reviewers who had only the specification, the plan, the locked limits and the kit. They worked by hand from the model cards, so their figures are estimates. A second review of the plan and the specification followed, again by reading only. The first circuit was then reviewed by a reviewer who read the specification, the plan, the circuits and their sign-off results and made three short ngspice runs. Each finding that held is listed below with the fix and the run that now covers it.
 
 First review
 ------------
@@ -109,10 +109,50 @@ Changes after the review
    * - N1
      - The plan's collector stabilizer alone gives at most 7.7 dB of stage-1 MAG at 34 GHz for K of 1.15 at tt (Python cascade of typical-corner device S-parameters, see the failure notes), and only with a 5 pF, 20 ohm load and a 0.08 nH choke that leaves no room for the interstage match.
      - major
-     - A series rppd in the neutralization branch damps the band below 30 GHz where the coil over-cancels Cbc. This is a change to the plan and has not had an independent review.
-     - ``neutral``; listed as open in ``signoff/pending``
+     - A series rppd in the neutralization branch damps the band below 30 GHz where the coil over-cancels Cbc. The review of the first circuit examined it (R13), and it is now sized by the rule.
+     - ``neutral``
    * - N2
      - Below the band the output is nearly lossless, so mu tends to 1/\|S22\| and read 1.009 at ff_cold and 1 GHz during sizing.
      - minor
-     - A 1 kohm rppd from rfout to ground inside the core. This is a change to the plan and has not had an independent review.
-     - ``stability`` at codes 000 and 777; listed as open in ``signoff/pending``
+     - A 1 kohm rppd from rfout to ground inside the core. The review of the first circuit found that it holds mu at 1.11 or more at every corner and both code extremes.
+     - ``stability`` at codes 000 and 777
+
+Review of the first circuit
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R11
+     - Every coil had 2 fF of oxide capacitance over 100 ohm whatever its size. A 2.61 nH TopMetal2 spiral carries 12 to 23 fF, and with that the trimmed flatness at ff_cold was 4.5 dB and \|S11\| -5.3 dB.
+     - blocker
+     - Each coil is given its drawn size (outer edge, turns, trace width). Its inductance comes from the modified Wheeler formula, its oxide capacitance from the kit's Magic extraction values and its substrate branch from the substrate conductivity of the kit's openEMS stack-up. The series resistance is solved for Q 12 at 35 GHz. Every coil must resonate at 60 GHz or above, so the neutralization coil is now 1.2 nH on an Nx=10 Q1, whose 18 fF of Cbc it resonates.
+     - ``coil`` at every corner, one Q row and one self-resonance row for each of the eight coils
+   * - R12
+     - The three chokes and the supply bypass met at one ideal node. 20 pH between them took mu to 0.38 at ff_cold.
+     - blocker
+     - Each choke returns to its own core pin with a 2 pF bypass, and the top level joins the pins and vcc through three TopMetal2 segments of 55 by 10 um (30 pH and 60 mohm each, from the segment's size). With the rail in place the amplifier oscillated near 27 GHz (see the failure notes), so each return also has a 4 ohm, 4 pF damper. Stages 2 and 3 have their own K rows.
+     - ``stability``, ``trim`` and ``stages`` at every corner
+   * - R13
+     - The 390 ohm branch resistor dominated the neutralization branch, and the coil value was picked for flatness, not by the specification's rule.
+     - major
+     - The coil is chosen by the rule. Stage-1 MAG at 34 GHz rises with the coil up to the largest coil that passes R11 while K stays above 1.2, so that coil is used. The branch resistor is 190 ohm, the least that keeps stage-1 K at 1.3 at ff_cold. The bench prints MAG and K at 0.8 and 1.2 times the coil.
+     - ``neutral`` at every corner and stage-1 codes 0, 3 and 7
+   * - R14
+     - No verify measurement confirms the procedure's code, and the command line's floor differed from the bench's.
+     - major
+     - Not built yet. It comes with the model and the datasheet, and is listed as open.
+     - ``signoff/pending``
+   * - R15
+     - The amplifier had 29.6 dB of gain at tt, so its input compression point was near -29 dBm.
+     - major
+     - Gain is taken out ahead of Q3 by the stage-2 base and collector loads and the stage-3 base load, which also hold each stage's K above 1. Code 333 now gives about 18 dB at tt on the schematic. A whole-amplifier transient gives the input 1 dB compression point.
+     - ``sparam``, ``trim`` and ``p1db`` at every corner
+
+The changes that these fixes brought beyond the plan (the stage-2 and stage-3 stabilizers, the dampers at the choke returns, Q1 at Nx=10 with its 1:10 mirror and a smaller DAC output) have had no independent review, and are listed as open in ``signoff/pending``.

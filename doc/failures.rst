@@ -42,3 +42,23 @@ Trim DAC headroom at ss_cold
 ----------------------------
 
 At ss_cold and code 7 the PMOS output mirror of the DAC has 0.15 V across it, and its current is 7.8 % below the value with the output held at 0.7 V. Its Vdsat is 0.16 V where 0.1 V was budgeted. A plain mirror would need about 2.4 mm of width at 0.5 um length to bring Vdsat under 0.1 V and would still lose 6 to 8 %. The loss compresses the top of the trim range at ss_cold (code 7 gives 135 % of nominal instead of 140 %, ``dac`` bench). This is open and listed in ``signoff/pending``.
+
+Coils with their drawn parasitics
+---------------------------------
+
+The coil model's fixed 2 fF over 100 ohm stood for no drawn coil. With the oxide and substrate branches taken from each coil's size, the 2.61 nH neutralization coil resonates near 31 GHz and needs a negative series resistance for Q 12, and the 1.2 nH input shunt coil resonates at 47.7 GHz (``coil`` bench, first run after the change). A coil near 1 nH is the largest that stays above 60 GHz, so Q1 became Nx=10 at the same 3 mA, whose 18 fF of Cbc a 1.2 nH coil of three turns resonates, and the input shunt coil dropped to 0.81 nH.
+
+Supply rail made the amplifier oscillate
+----------------------------------------
+
+With the chokes on their own return pins, 2 pF at each pin and 30 pH rail segments between them, the ``stability`` bench gave mu of 0.58 and 0.65 at tt on the first circuit's sizes, and a sizing run gave mu of -0.16 at 27 GHz, where the rail and the pin bypasses resonate. A larger plain bypass only moved the dip (mu 0.78 with 5 pF). Each return pin now also has a 4 ohm rppd in series with 4 pF, near the rail segment's own impedance against the bypass, and mu is 1.11 at every corner and code extreme.
+
+Plain second and third stages were not stable alone
+---------------------------------------------------
+
+The ``stages`` bench gave K of 0.45 for stage 2 and 0.54 for stage 3 at tt, lowest from 11 to 26 GHz, where an unloaded npn13G2 common-emitter stage has K below 1. A collector load on stage 2 alone reached 0.67 and a base load alone 0.75, because each acts on only part of that band. Stage 2 now has both, and stage 3 a base load only, so its collector swing is not lowered. The same loads take the gain out ahead of Q3.
+
+Noise figure at ss_hot after the gain cut
+-----------------------------------------
+
+With the stage loads in and a 0.87 nH neutralization coil of two turns, the noise figure at 34 GHz and ss_hot reached 7.0 dB in the sizing runs, because stage 1 had only 6.3 dB of MAG there and Q2's noise counted. A 4.5 mA Q1 brought it to 6.4 dB, but the larger 1.2 nH coil of three turns did better at the plan's 3 mA: 6.2 dB with more stage-1 gain, so Q1 stayed at 3 mA.
