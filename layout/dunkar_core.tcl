@@ -153,9 +153,7 @@ proc ring_row {instance} {
     rect metal1 [expr {$x + $left + 0.38}] [expr {$row - 0.08}] [expr {$x + $right - 0.38}] [expr {$row + 0.08}]
 }
 
-# trim DAC
-load trim_dac
-
+# trim DAC cells
 set unit [device sg13_lv_nmos w 4 l 4 nf 1 guard 1]
 set switch(0) [device sg13_lv_nmos w 1 l 0.13 nf 1 guard 1]
 set switch(1) [device sg13_lv_nmos w 2 l 0.13 nf 1 guard 1]
@@ -163,167 +161,182 @@ set switch(2) [device sg13_lv_nmos w 4 l 0.13 nf 1 guard 1]
 # the narrowest device has no room for metal2 on both gate pads beside its drain and source vias
 set inverter_n [device sg13_lv_nmos w 0.5 l 0.13 nf 1 guard 1 viasrc 50 viadrn 50 viagate 0]
 set inverter_p [device sg13_lv_pmos w 1 l 0.13 nf 1 guard 1]
-# output mirror: 60 fingers of 9.5 um in six devices, between five single 10 um fingers of the diode.
-# full-length drain and source vias put metal2 within 0.15 um of the gate pads, so they are shortened.
-set mirror_out [device sg13_lv_pmos w 9.5 l 1 nf 10 guard 1 conn_gates 1 viasrc 70 viadrn 70]
+# full-length drain and source vias put metal2 within 0.15 um of the gate pads, so they are shortened
 set mirror_diode [device sg13_lv_pmos w 10 l 1 nf 1 guard 1 viasrc 70 viadrn 70]
 
 # tracks on metal4, two channels
 set margin 12.0
-set track1 [dict create nbias 7.5 gnd 8.5 sum 9.5 tail0 10.5 tail1 11.5 tail2 12.5 vcc 13.5 nb0 14.5 nb1 15.5 nb2 16.5]
-set row_b 18.0
-set track2 [dict create sum 25.5 out 26.5 b0 27.5 b1 28.5 b2 29.5 nb0 30.5 nb1 31.5 nb2 32.5 vcc 33.5]
-set row_c 35.0
+set track1 [dict create nbias 12.7 gnd 13.7 sum 14.7 tail0 15.7 tail1 16.7 tail2 17.7 vcc 18.7 nb0 19.7 nb1 20.7 nb2 21.7]
+set row_b 23.2
+set track2 [dict create sum 30.7 out 31.7 b0 32.7 b1 33.7 b2 34.7 nb0 35.7 nb1 36.7 nb2 37.7 vcc 38.7]
+set row_c 40.2
 
-# unit sinks with a dummy at each end: f fixed, 0 to 2 bit tails, d dummy
-set order {d f 2 f 1 2 f 0 f f 2 1 f 2 f d}
+# unit sinks in two rows that share a ring, each unit between dummies: f fixed, 0 to 2 bit tails, d dummy
+# a unit in the lower row reaches its tracks on metal3 over the dummy above it.
+set rows {
+    {d d 2 d 1 d f d f d 2 d f d f d}
+    {d f d f d 2 d 0 d f d 1 d 2 d d}
+}
 set pitch 6.4
-set x [expr {$margin - [left_of $unit]}]
-set y [expr {-[bottom_of $unit]}]
-set units {}
-foreach role $order {
-    set instance [place $unit $x $y]
-    lappend units $instance
-    set sx [x_of $instance S]
-    set ring [expr {$x + [lindex $extent($unit) 2] - 0.38}]
-    rect metal1 $sx [expr {$y - 0.4}] $ring [expr {$y + 0.4}]
-    if {$role eq "d"} {
-        set dx [x_of $instance D]
-        rect metal1 [expr {$x - ($ring - $x)}] [expr {$y - 0.4}] $dx [expr {$y + 0.4}]
-        rect metal1 [expr {[x_of $instance G] - 0.2}] [y_of $instance G] [expr {[x_of $instance G] + 0.2}] [expr {$y - [y_of $instance B] + $y + 0.08}]
-    } else {
-        set net [expr {$role eq "f" ? "sum" : "tail$role"}]
-        to_track [x_of $instance D] [y_of $instance D] [dict get $track1 $net]
-        to_track [x_of $instance G] [y_of $instance G] [dict get $track1 nbias]
-    }
-    set x [expr {$x + $pitch}]
-}
-set first [lindex $units 0]
-set last [lindex $units end]
-set ring_top [expr {2 * $y - [y_of $first B]}]
-rect metal1 [expr {$margin + 0.38}] [expr {$ring_top - 0.08}] [expr {$x - $pitch + [lindex $extent($unit) 2] - 0.38}] [expr {$ring_top + 0.08}]
-rect metal1 [expr {$margin + 0.38}] [expr {[y_of $first B] - 0.08}] [expr {$x - $pitch + [lindex $extent($unit) 2] - 0.38}] [expr {[y_of $first B] + 0.08}]
-foreach k {3 11} {
-    set tap [expr {[lindex $origin([lindex $units $k]) 0] + $pitch / 2}]
-    dot $tap $ring_top 1 3
-    vwire 3 $tap $ring_top [dict get $track1 gnd] 0.3
-    dot $tap [dict get $track1 gnd] 3 4
-}
+set row_pitch 5.18
 
-# switches and bit inverters, bottom-aligned so that their ring rows line up
-set x $margin
-set row_b_devices {}
-foreach {cell role bit} [list \
-        $switch(0) out 0 $switch(0) vcc 0 $switch(1) out 1 $switch(1) vcc 1 $switch(2) out 2 $switch(2) vcc 2 \
-        $inverter_n inv 0 $inverter_n inv 1 $inverter_n inv 2] {
-    set instance [place $cell [expr {$x - [left_of $cell]}] [expr {$row_b - [bottom_of $cell]}]]
-    lappend row_b_devices $instance
-    ring_row $instance
-    set cx [lindex $origin($instance) 0]
-    set cy [lindex $origin($instance) 1]
-    switch $role {
-        out {
-            gate_pads $instance
-            to_track_aside [x_of $instance D] $cy -1 [dict get $track1 sum]
-            to_track_aside [x_of $instance S] $cy 1 [dict get $track1 tail$bit]
-            to_track [x_of $instance G] [y_of $instance G] [dict get $track2 b$bit]
-        }
-        vcc {
-            gate_pads $instance
-            to_track_aside [x_of $instance D] $cy -1 [dict get $track1 vcc]
-            to_track_aside [x_of $instance S] $cy 1 [dict get $track1 tail$bit]
-            to_track [x_of $instance G] [y_of $instance G] [dict get $track2 nb$bit]
-        }
-        inv {
-            to_track_aside [x_of $instance D] $cy -1 [dict get $track1 nb$bit]
-            set gx [x_of $instance G]
-            set gy [y_of $instance G]
-            foreach pad [list $gy [expr {2 * $cy - $gy}]] {
-                rect metal1 [expr {$gx - 0.3}] [expr {$pad - 0.105}] [expr {$gx + 0.3}] [expr {$pad + 0.105}]
+# the output mirror has 60 fingers in six devices between the diode's five, 9.5 um wide for 570u
+# and 4.88 um for the 293u of stage 1
+foreach {dac finger_width} {trim_dac 9.5 trim_dac_narrow 4.88} {
+    load $dac
+    set mirror_out [device sg13_lv_pmos w $finger_width l 1 nf 10 guard 1 conn_gates 1 viasrc 70 viadrn 70]
+
+    set units {}
+    foreach row $rows level {0 1} {
+        set x [expr {$margin - [left_of $unit]}]
+        set y [expr {$level * $row_pitch - [bottom_of $unit]}]
+        foreach role $row {
+            set instance [place $unit $x $y]
+            lappend units $instance
+            set sx [x_of $instance S]
+            set ring [expr {$x + [lindex $extent($unit) 2] - 0.38}]
+            rect metal1 $sx [expr {$y - 0.4}] $ring [expr {$y + 0.4}]
+            if {$role eq "d"} {
+                set dx [x_of $instance D]
+                rect metal1 [expr {$x - ($ring - $x)}] [expr {$y - 0.4}] $dx [expr {$y + 0.4}]
+                rect metal1 [expr {[x_of $instance G] - 0.2}] [y_of $instance G] [expr {[x_of $instance G] + 0.2}] [expr {$y - [y_of $instance B] + $y + 0.08}]
+            } else {
+                set net [expr {$role eq "f" ? "sum" : "tail$role"}]
+                to_track [x_of $instance D] [y_of $instance D] [dict get $track1 $net]
+                to_track [x_of $instance G] [y_of $instance G] [dict get $track1 nbias]
             }
-            rect via1 [expr {$gx - 0.1}] [expr {$gy - 0.1}] [expr {$gx + 0.1}] [expr {$gy + 0.1}]
-            rect metal2 [expr {$gx - 0.15}] [expr {$gy - 0.1}] [expr {$gx + 0.15}] [expr {$gy + 0.75}]
-            to_track $gx [expr {$gy + 0.45}] [dict get $track2 b$bit]
-            rect metal1 [x_of $instance S] [expr {$cy - 0.18}] [expr {$cx + [lindex $extent($cell) 2] - 0.38}] [expr {$cy + 0.18}]
-            hwire 2 [x_of $instance S] [expr {[x_of $instance S] + 0.5}] $cy 0.3
+            set x [expr {$x + $pitch}]
         }
     }
-    set x [expr {$x + [width_of $cell]}]
-}
-set row_b_ring [y_of [lindex $row_b_devices 0] B]
-rect metal1 [expr {$margin - 1.2}] [expr {$row_b_ring - 0.08}] [expr {$x - 0.38}] [expr {$row_b_ring + 0.08}]
-dot [expr {$margin - 1.0}] $row_b_ring 1 5
-vwire 5 [expr {$margin - 1.0}] [dict get $track1 gnd] $row_b_ring 0.3
-dot [expr {$margin - 1.0}] [dict get $track1 gnd] 4 5
+    set ring_bottom [y_of [lindex $units 0] B]
+    set ring_right [expr {$x - $pitch + [lindex $extent($unit) 2] - 0.38}]
+    foreach k {0 1 2} {
+        set ring [expr {$ring_bottom + $k * $row_pitch}]
+        rect metal1 [expr {$margin + 0.38}] [expr {$ring - 0.08}] $ring_right [expr {$ring + 0.08}]
+    }
+    set ring_top [expr {$ring_bottom + 2 * $row_pitch}]
+    foreach k {3 11} {
+        set tap [expr {[lindex $origin([lindex $units $k]) 0] + $pitch / 2}]
+        dot $tap $ring_top 1 3
+        vwire 3 $tap $ring_top [dict get $track1 gnd] 0.3
+        dot $tap [dict get $track1 gnd] 3 4
+    }
 
-# links between the channels, between unit sinks
-foreach net {sum vcc nb0 nb1 nb2} k {5 6 7 8 9} {
-    set link [expr {[lindex $origin([lindex $units $k]) 0] + $pitch / 2}]
-    dot $link [dict get $track1 $net] 3 4
-    vwire 3 $link [dict get $track1 $net] [dict get $track2 $net] 0.3
-    dot $link [dict get $track2 $net] 3 4
-}
-
-# pmos row: bit inverters, then the mirror interdigitated
-set x $margin
-set row_c_devices {}
-foreach {cell role} [list $inverter_p 0 $inverter_p 1 $inverter_p 2 \
-        $mirror_out o $mirror_diode d $mirror_out o $mirror_diode d $mirror_out o $mirror_diode d \
-        $mirror_out o $mirror_diode d $mirror_out o $mirror_diode d $mirror_out o] {
-    set instance [place $cell [expr {$x - [left_of $cell]}] [expr {$row_c - [bottom_of $cell]}]]
-    lappend row_c_devices $instance
-    ring_row $instance
-    set cy [lindex $origin($instance) 1]
-    switch $role {
-        o {
-            set step [expr {[x_of $instance S1] - [x_of $instance D0]}]
-            for {set finger 0} {$finger <= 10} {incr finger} {
-                set net [expr {$finger % 2 ? "vcc" : "out"}]
-                to_track [expr {[x_of $instance D0] + $finger * $step}] $cy [dict get $track2 $net]
+    # switches and bit inverters, bottom-aligned so that their ring rows line up
+    set x $margin
+    set row_b_devices {}
+    foreach {cell role bit} [list \
+            $switch(0) out 0 $switch(0) vcc 0 $switch(1) out 1 $switch(1) vcc 1 $switch(2) out 2 $switch(2) vcc 2 \
+            $inverter_n inv 0 $inverter_n inv 1 $inverter_n inv 2] {
+        set instance [place $cell [expr {$x - [left_of $cell]}] [expr {$row_b - [bottom_of $cell]}]]
+        lappend row_b_devices $instance
+        ring_row $instance
+        set cx [lindex $origin($instance) 0]
+        set cy [lindex $origin($instance) 1]
+        switch $role {
+            out {
+                gate_pads $instance
+                to_track_aside [x_of $instance D] $cy -1 [dict get $track1 sum]
+                to_track_aside [x_of $instance S] $cy 1 [dict get $track1 tail$bit]
+                to_track [x_of $instance G] [y_of $instance G] [dict get $track2 b$bit]
             }
-            to_track [x_of $instance G] [y_of $instance G] [dict get $track2 sum]
+            vcc {
+                gate_pads $instance
+                to_track_aside [x_of $instance D] $cy -1 [dict get $track1 vcc]
+                to_track_aside [x_of $instance S] $cy 1 [dict get $track1 tail$bit]
+                to_track [x_of $instance G] [y_of $instance G] [dict get $track2 nb$bit]
+            }
+            inv {
+                to_track_aside [x_of $instance D] $cy -1 [dict get $track1 nb$bit]
+                set gx [x_of $instance G]
+                set gy [y_of $instance G]
+                foreach pad [list $gy [expr {2 * $cy - $gy}]] {
+                    rect metal1 [expr {$gx - 0.3}] [expr {$pad - 0.105}] [expr {$gx + 0.3}] [expr {$pad + 0.105}]
+                }
+                rect via1 [expr {$gx - 0.1}] [expr {$gy - 0.1}] [expr {$gx + 0.1}] [expr {$gy + 0.1}]
+                rect metal2 [expr {$gx - 0.15}] [expr {$gy - 0.1}] [expr {$gx + 0.15}] [expr {$gy + 0.75}]
+                to_track $gx [expr {$gy + 0.45}] [dict get $track2 b$bit]
+                rect metal1 [x_of $instance S] [expr {$cy - 0.18}] [expr {$cx + [lindex $extent($cell) 2] - 0.38}] [expr {$cy + 0.18}]
+                hwire 2 [x_of $instance S] [expr {[x_of $instance S] + 0.5}] $cy 0.3
+            }
         }
-        d {
-            to_track [x_of $instance D] $cy [dict get $track2 sum]
-            to_track [x_of $instance S] $cy [dict get $track2 vcc]
-            to_track [x_of $instance G] [y_of $instance G] [dict get $track2 sum]
-        }
-        default {
-            gate_pads $instance
-            to_track_aside [x_of $instance D] $cy -1 [dict get $track2 nb$role]
-            to_track_aside [x_of $instance S] $cy 1 [dict get $track2 vcc]
-            to_track [x_of $instance G] [y_of $instance G] [dict get $track2 b$role]
-        }
+        set x [expr {$x + [width_of $cell]}]
     }
-    set x [expr {$x + [width_of $cell]}]
-}
-set row_c_ring [y_of [lindex $row_c_devices 0] B]
-rect metal1 [expr {$margin - 1.2}] [expr {$row_c_ring - 0.08}] [expr {$x - 0.38}] [expr {$row_c_ring + 0.08}]
-dot [expr {$margin - 1.0}] $row_c_ring 1 5
-vwire 5 [expr {$margin - 1.0}] [dict get $track2 vcc] $row_c_ring 0.3
-dot [expr {$margin - 1.0}] [dict get $track2 vcc] 4 5
-set dac_width [expr {$x + 4.0}]
-set dac_height [expr {$row_c + [height_of $mirror_diode]}]
+    set row_b_ring [y_of [lindex $row_b_devices 0] B]
+    rect metal1 [expr {$margin - 1.2}] [expr {$row_b_ring - 0.08}] [expr {$x - 0.38}] [expr {$row_b_ring + 0.08}]
+    dot [expr {$margin - 1.0}] $row_b_ring 1 5
+    vwire 5 [expr {$margin - 1.0}] [dict get $track1 gnd] $row_b_ring 0.3
+    dot [expr {$margin - 1.0}] [dict get $track1 gnd] 4 5
 
-# tracks, and the wires that leave the cell
-dict for {net y} $track1 { hwire 4 0 $dac_width $y 0.5 }
-dict for {net y} $track2 { hwire 4 0.5 $dac_width $y 0.5 }
-foreach bit {0 1 2} {
-    set line [expr {1.0 + $bit}]
-    dot $line [dict get $track2 b$bit] 3 4
-    vwire 3 $line [dict get $track2 b$bit] $dac_height 0.3
-    label_on b$bit 3 [expr {$line - 0.15}] [expr {$dac_height - 0.6}] [expr {$line + 0.15}] $dac_height
+    # links between the channels, between unit sinks
+    foreach net {sum vcc nb0 nb1 nb2} k {5 6 7 8 9} {
+        set link [expr {[lindex $origin([lindex $units $k]) 0] + $pitch / 2}]
+        dot $link [dict get $track1 $net] 3 4
+        vwire 3 $link [dict get $track1 $net] [dict get $track2 $net] 0.3
+        dot $link [dict get $track2 $net] 3 4
+    }
+
+    # pmos row: bit inverters, then the mirror interdigitated
+    set x $margin
+    set row_c_devices {}
+    foreach {cell role} [list $inverter_p 0 $inverter_p 1 $inverter_p 2 \
+            $mirror_out o $mirror_diode d $mirror_out o $mirror_diode d $mirror_out o $mirror_diode d \
+            $mirror_out o $mirror_diode d $mirror_out o $mirror_diode d $mirror_out o] {
+        set instance [place $cell [expr {$x - [left_of $cell]}] [expr {$row_c - [bottom_of $cell]}]]
+        lappend row_c_devices $instance
+        ring_row $instance
+        set cy [lindex $origin($instance) 1]
+        switch $role {
+            o {
+                set step [expr {[x_of $instance S1] - [x_of $instance D0]}]
+                for {set finger 0} {$finger <= 10} {incr finger} {
+                    set net [expr {$finger % 2 ? "vcc" : "out"}]
+                    to_track [expr {[x_of $instance D0] + $finger * $step}] $cy [dict get $track2 $net]
+                }
+                to_track [x_of $instance G] [y_of $instance G] [dict get $track2 sum]
+            }
+            d {
+                to_track [x_of $instance D] $cy [dict get $track2 sum]
+                to_track [x_of $instance S] $cy [dict get $track2 vcc]
+                to_track [x_of $instance G] [y_of $instance G] [dict get $track2 sum]
+            }
+            default {
+                gate_pads $instance
+                to_track_aside [x_of $instance D] $cy -1 [dict get $track2 nb$role]
+                to_track_aside [x_of $instance S] $cy 1 [dict get $track2 vcc]
+                to_track [x_of $instance G] [y_of $instance G] [dict get $track2 b$role]
+            }
+        }
+        set x [expr {$x + [width_of $cell]}]
+    }
+    set row_c_ring [y_of [lindex $row_c_devices 0] B]
+    rect metal1 [expr {$margin - 1.2}] [expr {$row_c_ring - 0.08}] [expr {$x - 0.38}] [expr {$row_c_ring + 0.08}]
+    dot [expr {$margin - 1.0}] $row_c_ring 1 5
+    vwire 5 [expr {$margin - 1.0}] [dict get $track2 vcc] $row_c_ring 0.3
+    dot [expr {$margin - 1.0}] [dict get $track2 vcc] 4 5
+    set dac_width [expr {$x + 4.0}]
+    set dac_height [expr {$row_c + [height_of $mirror_diode]}]
+
+    # tracks, and the wires that leave the cell
+    dict for {net y} $track1 { hwire 4 0 $dac_width $y 0.5 }
+    dict for {net y} $track2 { hwire 4 0.5 $dac_width $y 0.5 }
+    foreach bit {0 1 2} {
+        set line [expr {1.0 + $bit}]
+        dot $line [dict get $track2 b$bit] 3 4
+        vwire 3 $line [dict get $track2 b$bit] $dac_height 0.3
+        label_on b$bit 3 [expr {$line - 0.15}] [expr {$dac_height - 0.6}] [expr {$line + 0.15}] $dac_height
+    }
+    vwire 4 5.0 [dict get $track2 vcc] $dac_height 0.6
+    label_on vcc 4 4.7 [expr {$dac_height - 0.6}] 5.3 $dac_height
+    vwire 5 7.0 0 [dict get $track1 gnd] 0.6
+    dot 7.0 [dict get $track1 gnd] 4 5
+    label_on gnd 5 6.7 0 7.3 0.6
+    set out_line [expr {$dac_width - 2.0}]
+    dot $out_line [dict get $track2 out] 4 5
+    vwire 5 $out_line 0 [dict get $track2 out] 0.6
+    label_on out 5 [expr {$out_line - 0.3}] 0 [expr {$out_line + 0.3}] 0.6
+    label_on nbias 4 0 [expr {[dict get $track1 nbias] - 0.25}] 0.5 [expr {[dict get $track1 nbias] + 0.25}]
 }
-vwire 4 5.0 [dict get $track2 vcc] $dac_height 0.6
-label_on vcc 4 4.7 [expr {$dac_height - 0.6}] 5.3 $dac_height
-vwire 5 7.0 0 [dict get $track1 gnd] 0.6
-dot 7.0 [dict get $track1 gnd] 4 5
-label_on gnd 5 6.7 0 7.3 0.6
-set out_line [expr {$dac_width - 2.0}]
-dot $out_line [dict get $track2 out] 4 5
-vwire 5 $out_line 0 [dict get $track2 out] 0.6
-label_on out 5 [expr {$out_line - 0.3}] 0 [expr {$out_line + 0.3}] 0.6
-label_on nbias 4 0 [expr {[dict get $track1 nbias] - 0.25}] 0.5 [expr {[dict get $track1 nbias] + 0.25}]
 
 # core
 load dunkar_core
@@ -339,7 +352,27 @@ proc lift {instance name dy high} {
     return [list $x $to]
 }
 
+# a narrow stack for an RF terminal, because a full 3.5 um stack adds about 2 fF to its node
+proc pillar {x y low high} {
+    global metals cuts
+    for {set level $low} {$level <= $high} {incr level} {
+        set half [expr {$level >= 6 ? 1.0 : 0.75}]
+        rect [lindex $metals [expr {$level - 1}]] [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    }
+    for {set level $low} {$level < $high} {incr level} {
+        set half [lindex {0.69 0.69 0.69 0.69 0.45 0.95} [expr {$level - 1}]]
+        rect [lindex $cuts [expr {$level - 1}]] [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    }
+}
+
 proc pin {name level x1 y1 x2 y2} { label_on $name $level $x1 $y1 $x2 $y2 }
+
+# a MIM bottom plate taken down to a pin on the lower edge
+proc plate_pin {name x top} {
+    rect metal5 [expr {$x - 0.75}] 1.5 [expr {$x + 0.75}] $top
+    pillar $x 1.5 5 7
+    pin $name 7 [expr {$x - 1.0}] 0 [expr {$x + 1.0}] 2.5
+}
 
 # a cap_cmim with its lower left corner at x y: {instance left bottom right top}
 proc cap_at {size x y} {
@@ -355,15 +388,21 @@ proc rppd_at {width length x y terminal} {
     return $instance
 }
 
-set gnd_rail 89.0
-set tier 92.5
-set dac_row 96.0
-
-# stage: transistor, emitter strap, base and collector stacks, reference HBT with its resistors and filter cap
-proc stage {n xq emitters rb_length rr_length cf_size} {
+# a ground plate's strap up to the rail
+proc to_rail {x y} {
     global gnd_rail
+    rect metal5 [expr {$x - 1.5}] $y [expr {$x + 1.5}] $gnd_rail
+    dot $x $gnd_rail 4 5
+}
+
+set gnd_rail 111.5
+set tier 115.0
+set dac_row 118.5
+
+# stage: transistor, emitter strap, base and collector pillars, reference HBT with its resistors and filter cap
+proc stage {n xq emitters feed reference filter} {
     set length [expr {1.85 * ($emitters - 1)}]
-    set yq [expr {$length + 14.0}]
+    set yq [expr {$length + 7.725}]
     set ym [expr {$yq - $length / 2.0}]
     set q [npn_at $emitters $xq $yq]
     lassign [set ::origin($q,e)] ex1 ey1 ex2 ey2
@@ -375,48 +414,46 @@ proc stage {n xq emitters rb_length rr_length cf_size} {
     rect metal2 $ex1 $ey2 $ex2 [expr {$ey2 + 3.0}]
     stack [expr {$xq - 1.75}] [expr {$ey1 - 6.3}] [expr {$xq + 1.75}] [expr {$ey1 - 2.8}] 2 7
     stack [expr {$xq - 1.75}] [expr {$ey2 + 2.8}] [expr {$xq + 1.75}] [expr {$ey2 + 6.3}] 2 7
-    rect metal7 [expr {$xq - 2.2}] 0 [expr {$xq + 2.2}] [expr {$ey2 + 6.3}]
-    pin e$n 7 [expr {$xq - 2.2}] 0 [expr {$xq + 2.2}] 4
+    rect metal7 [expr {$xq - 1.75}] 0 [expr {$xq + 1.75}] [expr {$ey2 + 6.3}]
+    pin e$n 7 [expr {$xq - 1.75}] 0 [expr {$xq + 1.75}] 3
 
-    # base and collector
-    rect metal1 [expr {$xq - 8.0}] [expr {$ym - 1.0}] $bx2 [expr {$ym + 1.0}]
-    stack [expr {$xq - 10.0}] [expr {$ym - 1.75}] [expr {$xq - 6.5}] [expr {$ym + 1.75}] 1 7
-    rect metal7 [expr {$xq - 9.25}] 0 [expr {$xq - 7.25}] [expr {$ym + 1.75}]
-    pin b$n 7 [expr {$xq - 9.25}] 0 [expr {$xq - 7.25}] 4
-    rect metal1 $cx1 [expr {$ym - 1.0}] [expr {$xq + 8.0}] [expr {$ym + 1.0}]
-    stack [expr {$xq + 6.5}] [expr {$ym - 1.75}] [expr {$xq + 10.0}] [expr {$ym + 1.75}] 1 7
-    rect metal7 [expr {$xq + 7.25}] 0 [expr {$xq + 9.25}] [expr {$ym + 1.75}]
-    pin c$n 7 [expr {$xq + 7.25}] 0 [expr {$xq + 9.25}] 4
+    # base and collector, straight down to their pins
+    foreach {name edge side} [list b $bx2 -1 c $cx1 1] {
+        set x [expr {$xq + 8.25 * $side}]
+        rect metal1 $x [expr {$ym - 0.5}] $edge [expr {$ym + 0.5}]
+        pillar $x $ym 1 7
+        rect metal7 [expr {$x - 1.0}] 0 [expr {$x + 1.0}] $ym
+        pin $name$n 7 [expr {$x - 1.0}] 0 [expr {$x + 1.0}] 3
+    }
 
-    # reference HBT, its emitter to the filter cap's ground plate
+    # reference HBT, its emitter up to the filter cap's ground plate
     set xr [expr {$xq - 24.0}]
     set qr [npn_at 1 $xr $ym]
     lassign [set ::origin($qr,e)] rx1 ry1 rx2 ry2
     lassign [set ::origin($qr,b)] rbx1 rby1 rbx2 rby2
     lassign [set ::origin($qr,c)] rcx1 rcy1 rcx2 rcy2
-    set cf_bottom [expr {$yq + 16.0}]
+    set cf_bottom [expr {$ey2 + 7.5}]
     rect metal2 $rx1 $ry2 $rx2 [expr {$ry2 + 3.0}]
     stack [expr {$xr - 1.75}] [expr {$ry2 + 2.8}] [expr {$xr + 1.75}] [expr {$ry2 + 6.3}] 2 5
     rect metal5 [expr {$xr - 1.75}] [expr {$ry2 + 2.8}] [expr {$xr + 1.75}] [expr {$cf_bottom + 1.0}]
 
-    # base resistor, b to ref
-    set rb [rppd_at 0.5 $rb_length [expr {$xq - 14.0}] $ym R2]
+    # base feed, b to ref
+    set rb [rppd_at 0.5 $feed [expr {$xq - 12.0}] $ym R2]
     dot [x_of $rb R2] $ym 1 2
-    hwire 2 [x_of $rb R2] [expr {$xq - 8.0}] $ym 0.6
+    hwire 2 [x_of $rb R2] [expr {$xq - 8.25}] $ym 0.6
 
     # reference base resistor, bref to ref
-    set rr [rppd_at 0.5 $rr_length [expr {$xq - 34.0}] $ym R2]
+    set rr [rppd_at 0.5 $reference [expr {$xq - 40.5}] $ym R2]
     dot [x_of $rr R2] $ym 1 2
     hwire 2 [x_of $rr R2] [expr {$xr - 5.0}] $ym 0.6
     dot [expr {$xr - 5.0}] $ym 1 2
     rect metal1 [expr {$xr - 5.2}] [expr {$ym - 0.3}] $rbx2 [expr {$ym + 0.3}]
 
     # ref: collector, both resistors and the DAC meet on the filter cap's top plate
-    set cf [cap_at $cf_size [expr {$xq - 30.0}] $cf_bottom]
-    lassign $cf cf_instance cf_left cf_bottom cf_right cf_top
+    lassign [cap_at $filter [expr {$xq - 36.0}] $cf_bottom] cf cf_left cf_bottom cf_right cf_top
     rect metal1 $rcx1 [expr {$ym - 0.3}] [expr {$xr + 5.2}] [expr {$ym + 0.3}]
     dot [expr {$xr + 5.0}] $ym 1 2
-    set hub [expr {$xq - 15.0}]
+    set hub [expr {$xq - 16.0}]
     set hub_y [expr {$cf_bottom - 3.5}]
     hwire 2 [expr {$xr + 5.0}] $hub $ym 0.6
     vwire 2 $hub $ym $hub_y 0.6
@@ -425,117 +462,160 @@ proc stage {n xq emitters rb_length rr_length cf_size} {
     stack [expr {$hub - 1.75}] [expr {$hub_y - 1.75}] [expr {$hub + 1.75}] [expr {$hub_y + 1.75}] 2 6
     rect metal6 [expr {$hub - 1.75}] $hub_y [expr {$hub + 1.75}] [expr {$cf_bottom + 3.0}]
     lassign [lift $rr R1 2.5 6] top_x top_y
-    rect metal6 [expr {$top_x - 1.75}] [expr {min($top_y, $cf_top - 5.0) - 1.75}] [expr {$top_x + 1.75}] [expr {$top_y + 1.75}]
-    rect metal6 $top_x [expr {min($top_y, $cf_top - 5.0) - 1.75}] [expr {$cf_left + 3.0}] [expr {min($top_y, $cf_top - 5.0) + 1.75}]
+    set join [expr {min($top_y, $cf_top - 5.0)}]
+    rect metal6 [expr {$top_x - 1.75}] [expr {$join - 1.75}] [expr {$top_x + 1.75}] [expr {$top_y + 1.75}]
+    rect metal6 $top_x [expr {$join - 1.75}] [expr {$cf_left + 3.0}] [expr {$join + 1.75}]
+    to_rail [expr {$cf_left + 4.0}] $cf_top
 
-    # filter cap ground plate up to the rail
-    set strap [expr {$cf_left + 4.0}]
-    rect metal5 [expr {$strap - 1.5}] $cf_top [expr {$strap + 1.5}] $gnd_rail
-    dot $strap $gnd_rail 4 5
-
-    return [dict create xq $xq ym $ym yq $yq cf_left $cf_left cf_right $cf_right cf_top $cf_top cf_bottom $cf_bottom]
+    return [dict create xq $xq ym $ym hub $hub cf_bottom $cf_bottom cf_top $cf_top]
 }
 
-# a cap_cmim between a net on the collector stack's topmetal1 and a pin under its bottom plate
-proc series_cap {size x ym from_x pin_name} {
-    set cap [cap_at $size $x [expr {$ym - ($size + 1.2) / 2.0}]]
+# base stabilizer on the base pillar
+# its capacitor lies beyond the reference and is reached under the filter cap, away from the base pin.
+proc base_stabilizer {stage width length size} {
+    set xq [dict get $stage xq]
+    set ym [dict get $stage ym]
+    set x [expr {$xq - 8.25}]
+    set r [rppd_at $width $length $x [expr {$ym + 2.2}] R2]
+    dot $x [y_of $r R2] 1 2
+    vwire 2 $x $ym [y_of $r R2] 0.6
+    set route [expr {[dict get $stage cf_bottom] + 2.5}]
+    set column [expr {$xq - 46.45}]
+    dot $x [y_of $r R1] 1 3
+    vwire 3 $x [y_of $r R1] $route 0.4
+    hwire 3 $column $x $route 0.4
+    stack [expr {$column - 1.75}] [expr {$route - 1.75}] [expr {$column + 1.75}] [expr {$route + 1.75}] 3 6
+    lassign [cap_at $size [expr {$xq - 50.0 - $size}] [expr {$route - ($size + 1.2) / 2.0}]] cap left bottom right top
+    rect metal6 [expr {$right - 1.5}] [expr {$route - 1.75}] $column [expr {$route + 1.75}]
+    to_rail [expr {$left + 4.0}] $top
+}
+
+# collector stabilizer on the collector pillar, its capacitor above and clear of the pin
+proc collector_stabilizer {stage width length size floor} {
+    set xq [dict get $stage xq]
+    set ym [dict get $stage ym]
+    set x [expr {$xq + 8.0}]
+    set r [rppd_at $width $length $x [expr {$ym + 2.2}] R2]
+    dot $x [y_of $r R2] 1 2
+    vwire 2 $x $ym [y_of $r R2] 0.6
+    set lift_y [expr {[y_of $r R1] + 3.3}]
+    dot $x [y_of $r R1] 1 2
+    vwire 2 $x [y_of $r R1] $lift_y 0.6
+    stack [expr {$x - 1.75}] [expr {$lift_y - 1.75}] [expr {$x + 1.75}] [expr {$lift_y + 1.75}] 2 6
+    lassign [cap_at $size [expr {$xq + 3.0}] [expr {max($lift_y + 2.4, $floor)}]] cap left bottom right top
+    rect metal6 [expr {$x - 1.75}] $lift_y [expr {$x + 1.75}] [expr {$bottom + 3.0}]
+    to_rail [expr {$right - 4.0}] $top
+}
+
+# a series cap beside the collector pillar: {instance left bottom right top}
+proc series_cap {stage size} {
+    set xq [dict get $stage xq]
+    set ym [dict get $stage ym]
+    set cap [cap_at $size [expr {$xq + 11.0}] [expr {$ym - ($size + 1.2) / 2.0}]]
     lassign $cap instance left bottom right top
-    rect metal6 $from_x [expr {$ym - 1.75}] [expr {$left + 1.5}] [expr {$ym + 1.75}]
-    set middle [expr {($left + $right) / 2.0}]
-    rect metal5 [expr {$middle - 1.75}] 4.5 [expr {$middle + 1.75}] [expr {$bottom + 0.6}]
-    stack [expr {$middle - 1.75}] 3.0 [expr {$middle + 1.75}] 6.5 5 7
-    pin $pin_name 7 [expr {$middle - 2.0}] 0 [expr {$middle + 2.0}] 6.5
+    rect metal6 [expr {$xq + 7.25}] [expr {$ym - 1.0}] [expr {$left + 1.5}] [expr {$ym + 1.0}]
     return $cap
 }
 
-# a choke return bypass, its top plate down to its pin
-proc return_cap {size x pin_name} {
-    global gnd_rail
-    set cap [cap_at $size $x 8.0]
-    lassign $cap instance left bottom right top
+# choke return pin with its bypass, and the damper resistor and its cap stacked above
+proc choke_return {name x bypass width length damper} {
+    lassign [cap_at $bypass $x 8.0] cr left bottom right top
     stack [expr {$left + 1.0}] 3.0 [expr {$left + 4.5}] 6.5 6 7
     rect metal6 [expr {$left + 1.0}] 3.0 [expr {$left + 4.5}] [expr {$bottom + 3.0}]
-    pin $pin_name 7 [expr {$left + 0.75}] 0 [expr {$left + 4.75}] 6.5
-    set strap [expr {$right - 4.0}]
-    rect metal5 [expr {$strap - 1.5}] $top [expr {$strap + 1.5}] $gnd_rail
-    dot $strap $gnd_rail 4 5
-    return $cap
+    pin $name 7 [expr {$left + 0.75}] 0 [expr {$left + 4.75}] 6.5
+
+    # both heads of the wide resistor strapped on metal2 over their whole width
+    set r [rppd_at $width $length [expr {$left + $width / 2.0 + 1.02}] [expr {$top + 4.9}] R2]
+    set low [y_of $r R2]
+    set high [y_of $r R1]
+    set x1 [expr {$left + 3.0}]
+    set x2 [expr {$left + 34.0}]
+    foreach y [list $low $high] {
+        stack [expr {$left + 1.5}] [expr {$y - 0.2}] [expr {$left + $width + 0.5}] [expr {$y + 0.2}] 1 2
+    }
+    stack $x1 [expr {$top + 0.7}] $x2 [expr {$top + 4.2}] 2 6
+    rect metal6 $x1 [expr {$top - 3.0}] $x2 [expr {$top + 4.2}]
+    rect metal2 $x1 [expr {$top + 0.7}] $x2 $low
+    stack $x1 [expr {$high + 1.4}] $x2 [expr {$high + 4.9}] 2 6
+    rect metal2 $x1 $high $x2 [expr {$high + 1.4}]
+    lassign [cap_at $damper $left [expr {$high + 5.6}]] cd damper_left damper_bottom damper_right damper_top
+    rect metal6 $x1 [expr {$high + 1.4}] $x2 [expr {$damper_bottom + 3.0}]
+
+    # the bypass ground plate joins the damper's beside the resistor
+    set column [expr {$left + $width + 4.0}]
+    rect metal5 [expr {$right - 1.0}] 20.0 [expr {$column + 1.5}] 23.0
+    rect metal5 [expr {$column - 1.5}] 20.0 [expr {$column + 1.5}] [expr {$damper_bottom + 1.0}]
+    to_rail [expr {$damper_right - 4.0}] $damper_top
+    return [list $cr $left $bottom $right $top]
 }
 
 # input DC block, its bottom plate on the port
-lassign [cap_at 46.05 8.0 8.0] cin cin_left cin_bottom cin_right cin_top
-rect metal5 8.25 4.5 11.75 [expr {$cin_bottom + 0.6}]
-stack 8.25 3.0 11.75 6.5 5 7
-pin rfin 7 8.0 0 12.0 6.5
+lassign [cap_at 51.64 2.0 8.0] cin cin_left cin_bottom cin_right cin_top
+rect metal5 4.25 4.5 7.75 [expr {$cin_bottom + 0.6}]
+stack 4.25 3.0 7.75 6.5 5 7
+pin rfin 7 4.0 0 8.0 6.5
 stack [expr {$cin_right - 5.75}] 3.0 [expr {$cin_right - 2.25}] 6.5 6 7
 rect metal6 [expr {$cin_right - 5.75}] 3.0 [expr {$cin_right - 2.25}] [expr {$cin_bottom + 3.0}]
 pin in1 7 [expr {$cin_right - 6.0}] 0 [expr {$cin_right - 2.0}] 6.5
 
-# stage 1 with the neutralization branch and the collector stabilizer
-set s1 [stage 1 110.0 5 5.63 29.25 36.46]
-set xq 110.0
+# stage 1, with the series cap to x1, the neutralization cap and its damping resistor at nt1
+set s1 [stage 1 100.0 10 5.63 58.78 36.46]
+lassign [series_cap $s1 6.47] cc1 cc1_left cc1_bottom cc1_right cc1_top
+plate_pin x1 [expr {($cc1_left + $cc1_right) / 2.0}] [expr {$cc1_bottom + 0.6}]
 set ym [dict get $s1 ym]
-# neutralization cap beside the collector stack, its top plate the c1 hub
-lassign [cap_at 28.23 [expr {$xq + 13.0}] 8.0] cn cn_left cn_bottom cn_right cn_top
-rect metal6 [expr {$xq + 8.0}] [expr {$ym - 1.75}] [expr {$cn_left + 1.5}] [expr {$ym + 1.75}]
-
-# nn1 from the bottom plate through the damping resistor to nt1
-set column [expr {$xq + 54.0}]
-set rn [rppd_at 1 1.27 $column 10.0 R2]
-lassign [lift $rn R1 3.0 5] nn_x nn_y
-rect metal5 [expr {$cn_right - 1.0}] [expr {$nn_y - 1.75}] $nn_x [expr {$nn_y + 1.75}]
-dot [x_of $rn R2] [y_of $rn R2] 1 2
-vwire 2 [x_of $rn R2] 5.0 [y_of $rn R2] 0.6
-stack [expr {$column - 1.75}] 3.0 [expr {$column + 1.75}] 6.5 2 7
-pin nt1 7 [expr {$column - 2.0}] 0 [expr {$column + 2.0}] 6.5
-
-# series cap to x1, and the stabilizer from c1 through st1
-set cc1 [series_cap 5.49 [expr {$xq + 59.0}] $ym [expr {$cn_right - 2.0}] x1]
-set column [expr {$xq + 62.35}]
-set rst [rppd_at 2 0.67 $column [expr {$ym + 9.3}] R1]
-lassign [lift $rst R1 3.0 6] c1_x c1_y
-rect metal6 [expr {$cn_right - 2.0}] [expr {$c1_y - 1.75}] [expr {$c1_x + 1.75}] [expr {$c1_y + 1.75}]
-lassign [cap_at 30.91 [expr {$xq + 72.0}] 8.0] cst cst_left cst_bottom cst_right cst_top
-dot [x_of $rst R2] [y_of $rst R2] 1 2
-hwire 2 [x_of $rst R2] [expr {$xq + 68.0}] [y_of $rst R2] 0.6
-stack [expr {$xq + 66.25}] [expr {[y_of $rst R2] - 1.75}] [expr {$xq + 69.75}] [expr {[y_of $rst R2] + 1.75}] 2 6
-rect metal6 [expr {$xq + 68.0}] [expr {[y_of $rst R2] - 1.75}] [expr {$cst_left + 3.0}] [expr {[y_of $rst R2] + 1.75}]
-rect metal5 [expr {$cst_right - 5.5}] $cst_top [expr {$cst_right - 2.5}] $gnd_rail
-dot [expr {$cst_right - 4.0}] $gnd_rail 4 5
-return_cap 36.46 [expr {$xq + 114.0}] vr1
+lassign [cap_at 28.23 [expr {$cc1_right + 2.5}] 1.0] cn cn_left cn_bottom cn_right cn_top
+rect metal6 [expr {$cc1_right - 1.5}] [expr {$ym - 1.0}] [expr {$cn_left + 1.5}] [expr {$ym + 1.0}]
+set rn [rppd_at 2 1.23 [expr {$cn_right + 3.5}] 2.2 R2]
+set x [x_of $rn R2]
+dot $x 2.2 1 2
+pillar $x 2.2 2 7
+pin nt1 7 [expr {$x - 1.0}] 0 [expr {$x + 1.0}] 2.2
+set y [expr {[y_of $rn R1] + 2.2}]
+dot $x [y_of $rn R1] 1 2
+vwire 2 $x [y_of $rn R1] $y 0.6
+pillar $x $y 2 5
+rect metal5 [expr {$cn_right - 1.0}] [expr {$y - 0.75}] $x [expr {$y + 0.75}]
+collector_stabilizer $s1 2 0.45 30.5 [expr {$cn_top + 4.0}]
+choke_return vr1 [expr {[dict get $s1 xq] + 59.0}] 36.46 40 0.4 51.59
 
 # stage 2
-set s2 [stage 2 300.0 7 5.63 41.06 36.46]
-set xq 300.0
-set cc2 [series_cap 8.06 [expr {$xq + 13.0}] [dict get $s2 ym] [expr {$xq + 8.0}] x2]
-return_cap 36.46 [expr {$xq + 28.0}] vr2
+set s2 [stage 2 295.0 7 5.63 41.06 36.46]
+base_stabilizer $s2 2 0.4 30.5
+collector_stabilizer $s2 2 0.46 30.5 0
+lassign [series_cap $s2 9.18] cc2 cc2_left cc2_bottom cc2_right cc2_top
+plate_pin x2 [expr {($cc2_left + $cc2_right) / 2.0}] [expr {$cc2_bottom + 0.6}]
+choke_return vr2 [expr {[dict get $s2 xq] + 37.0}] 36.46 40 0.4 51.59
 
-# stage 3 and the output
-set s3 [stage 3 404.0 10 5.63 58.78 36.46]
-set xq 404.0
-set cout [series_cap 21.40 [expr {$xq + 13.0}] [dict get $s3 ym] [expr {$xq + 8.0}] rfout]
-lassign $cout cout_instance cout_left cout_bottom cout_right cout_top
-set cr3 [return_cap 36.46 [expr {$xq + 48.0}] vr3]
-set bleed [rppd_at 0.5 1.69 [expr {$xq + 43.5}] 14.0 R1]
-lassign [lift $bleed R1 3.0 5] bleed_x bleed_y
-rect metal5 [expr {$cout_right - 3.0}] [expr {$bleed_y - 1.75}] $bleed_x [expr {$bleed_y + 1.75}]
-dot [x_of $bleed R2] [y_of $bleed R2] 1 2
-vwire 2 [x_of $bleed R2] 7.0 [y_of $bleed R2] 0.6
-stack [expr {[x_of $bleed R2] - 1.75}] 5.5 [expr {[x_of $bleed R2] + 1.75}] 9.0 2 5
-rect metal5 [x_of $bleed R2] 5.5 [expr {[lindex $cr3 1] + 3.0}] 9.0
+# stage 3 and the output, with the bleed resistor from rfout to the bypass ground plate
+set s3 [stage 3 468.0 10 5.63 58.78 36.46]
+base_stabilizer $s3 2 0.4 30.5
+lassign [series_cap $s3 23.55] cout cout_left cout_bottom cout_right cout_top
+plate_pin rfout [expr {($cout_left + $cout_right) / 2.0}] [expr {$cout_bottom + 0.6}]
+set cr3 [choke_return vr3 [expr {[dict get $s3 xq] + 43.0}] 36.46 40 0.4 51.59]
+set bleed [rppd_at 0.5 1.69 [expr {[dict get $s3 xq] + 39.4}] 20.0 R1]
+set x [x_of $bleed R1]
+dot $x 20.0 1 2
+vwire 2 $x 20.0 21.8 0.6
+pillar $x 21.8 2 5
+rect metal5 [expr {$cout_right - 0.6}] 21.05 $x 22.55
+set y [y_of $bleed R2]
+dot $x $y 1 2
+vwire 2 $x $y [expr {$y - 1.8}] 0.6
+pillar $x [expr {$y - 1.8}] 2 5
+rect metal5 $x [expr {$y - 2.55}] [expr {[lindex $cr3 1] + 0.6}] [expr {$y - 1.05}]
 
 # ground rail under the DAC row
-set core_right 494.0
+set core_right [expr {[dict get $s3 xq] + 98.0}]
 hwire 4 2.0 $core_right $gnd_rail 2.0
 
 # DACs, each output down to its filter cap's top plate
 set dac_x {42.0 180.4 318.8}
 set dac_top [expr {$dac_row + $dac_height}]
-foreach n {1 2 3} x $dac_x {
+foreach n {1 2 3} x $dac_x cell {trim_dac_narrow trim_dac trim_dac} {
     set s [set s$n]
-    place trim_dac $x $dac_row
+    place $cell $x $dac_row
     set out_x [expr {$x + $out_line}]
-    set drop [expr {[dict get $s xq] - 15.0}]
+    set drop [dict get $s hub]
     set cf_top [dict get $s cf_top]
     vwire 5 $out_x $tier [expr {$dac_row + 0.6}] 0.6
     hwire 5 $drop $out_x $tier 0.6
