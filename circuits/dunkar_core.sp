@@ -15,7 +15,7 @@ xdac1 nbias t1b0 t1b1 t1b2 ref1 vcc gnd trim_dac wout=293u $ half the others' ou
 * neutralization and stabilizer
 xrn nt1 nn1 gnd rppd w=2u l=1.23u b=0 $ 190 ohm, the least damping that keeps stage-1 k at 1.3 at ff_cold
 xcn c1 nn1 cap_cmim w=28.23u l=28.23u $ 1.2 pf dc block, branch resonance near 4 ghz
-xrst c1 st1 gnd rppd w=2u l=0.45u b=0 $ 93 ohm collector load, wide so the heads stay a small part
+xrst c1 st1 gnd rppd w=2.14u l=0.5u b=0 $ 93 ohm collector load, wide so the heads stay a small part
 xcst st1 gnd cap_cmim w=30.5u l=30.5u $ 1.4 pf, keeps the load resistive from 2 ghz up
 xcc1 c1 x1 cap_cmim w=6.47u l=6.47u $ 64 ff series c, with the choke the high-pass section into q2
 
@@ -26,9 +26,9 @@ xqr2 ref2 bref2 gnd gnd npn13G2 Nx=1 $ one emitter at the density of q2
 xrr2 ref2 bref2 gnd rppd w=0.5u l=41.06u b=0 $ seven times xrb2
 xcf2 ref2 gnd cap_cmim w=36.46u l=36.46u $ 2 pf bias filter
 xdac2 nbias t2b0 t2b1 t2b2 ref2 vcc gnd trim_dac
-xrs2 b2 st2 gnd rppd w=2u l=0.4u b=0 $ 86 ohm base load, with xrt2 holds stage-2 k above 2
+xrs2 b2 st2 gnd rppd w=2.3u l=0.5u b=0 $ 86 ohm base load, with xrt2 holds stage-2 k above 2
 xcs2 st2 gnd cap_cmim w=30.5u l=30.5u $ 1.4 pf
-xrt2 c2 ct2 gnd rppd w=2u l=0.46u b=0 $ 94 ohm collector load, takes gain out ahead of q3
+xrt2 c2 ct2 gnd rppd w=2.11u l=0.5u b=0 $ 94 ohm collector load, takes gain out ahead of q3
 xct2 ct2 gnd cap_cmim w=30.5u l=30.5u $ 1.4 pf
 xcc2 c2 x2 cap_cmim w=9.18u l=9.18u $ 128 ff series c into q3
 
@@ -39,7 +39,7 @@ xqr3 ref3 bref3 gnd gnd npn13G2 Nx=1 $ one emitter at the density of q3
 xrr3 ref3 bref3 gnd rppd w=0.5u l=58.78u b=0 $ ten times xrb3
 xcf3 ref3 gnd cap_cmim w=36.46u l=36.46u $ 2 pf bias filter
 xdac3 nbias t3b0 t3b1 t3b2 ref3 vcc gnd trim_dac
-xrs3 b3 st3 gnd rppd w=2u l=0.4u b=0 $ 86 ohm base load, stage-3 k above 1.5 without loading the collector
+xrs3 b3 st3 gnd rppd w=2.3u l=0.5u b=0 $ 86 ohm base load, stage-3 k above 1.5 without loading the collector
 xcs3 st3 gnd cap_cmim w=30.5u l=30.5u $ 1.4 pf
 xcout c3 rfout cap_cmim w=23.55u l=23.55u $ 836 ff series c of the output section
 xrbleed rfout gnd gnd rppd w=0.5u l=1.69u b=0 $ output bleed, loss below the band keeps mu above 1 at 1 ghz
@@ -49,13 +49,13 @@ xbias iref nbias vcc gnd bias_ref
 
 * choke returns
 xcr1 vr1 gnd cap_cmim w=36.46u l=36.46u $ 2 pf beside the stage 1 choke pin, 2.3 ohm at 34 ghz
-xrd1 vr1 dm1 gnd rppd w=40u l=0.4u b=0 $ 4 ohm damper, near the impedance of the rail segment against the bypass
+xrd1 vr1 dm1 gnd rppd w=46u l=0.5u b=0 $ 4 ohm damper, near the impedance of the rail segment against the bypass
 xcd1 dm1 gnd cap_cmim w=51.59u l=51.59u $ 4 pf
 xcr2 vr2 gnd cap_cmim w=36.46u l=36.46u $ 2 pf beside the stage 2 choke pin
-xrd2 vr2 dm2 gnd rppd w=40u l=0.4u b=0
+xrd2 vr2 dm2 gnd rppd w=46u l=0.5u b=0
 xcd2 dm2 gnd cap_cmim w=51.59u l=51.59u
 xcr3 vr3 gnd cap_cmim w=36.46u l=36.46u $ 2 pf beside the stage 3 choke pin
-xrd3 vr3 dm3 gnd rppd w=40u l=0.4u b=0
+xrd3 vr3 dm3 gnd rppd w=46u l=0.5u b=0
 xcd3 dm3 gnd cap_cmim w=51.59u l=51.59u
 
 * supply bypass

@@ -575,23 +575,23 @@ dot $x [y_of $rn R1] 1 2
 vwire 2 $x [y_of $rn R1] $y 0.6
 pillar $x $y 2 5
 rect metal5 [expr {$cn_right - 1.0}] [expr {$y - 0.75}] $x [expr {$y + 0.75}]
-collector_stabilizer $s1 2 0.45 30.5 [expr {$cn_top + 4.0}]
-choke_return vr1 [expr {[dict get $s1 xq] + 59.0}] 36.46 40 0.4 51.59
+collector_stabilizer $s1 2.14 0.5 30.5 [expr {$cn_top + 4.0}]
+choke_return vr1 [expr {[dict get $s1 xq] + 59.0}] 36.46 46 0.5 51.59
 
 # stage 2
 set s2 [stage 2 295.0 7 5.63 41.06 36.46]
-base_stabilizer $s2 2 0.4 30.5
-collector_stabilizer $s2 2 0.46 30.5 0
+base_stabilizer $s2 2.3 0.5 30.5
+collector_stabilizer $s2 2.11 0.5 30.5 0
 lassign [series_cap $s2 9.18] cc2 cc2_left cc2_bottom cc2_right cc2_top
 plate_pin x2 [expr {($cc2_left + $cc2_right) / 2.0}] [expr {$cc2_bottom + 0.6}]
-choke_return vr2 [expr {[dict get $s2 xq] + 37.0}] 36.46 40 0.4 51.59
+choke_return vr2 [expr {[dict get $s2 xq] + 37.0}] 36.46 46 0.5 51.59
 
 # stage 3 and the output, with the bleed resistor from rfout to the bypass ground plate
 set s3 [stage 3 468.0 10 5.63 58.78 36.46]
-base_stabilizer $s3 2 0.4 30.5
+base_stabilizer $s3 2.3 0.5 30.5
 lassign [series_cap $s3 23.55] cout cout_left cout_bottom cout_right cout_top
 plate_pin rfout [expr {($cout_left + $cout_right) / 2.0}] [expr {$cout_bottom + 0.6}]
-set cr3 [choke_return vr3 [expr {[dict get $s3 xq] + 43.0}] 36.46 40 0.4 51.59]
+set cr3 [choke_return vr3 [expr {[dict get $s3 xq] + 43.0}] 36.46 46 0.5 51.59]
 set bleed [rppd_at 0.5 1.69 [expr {[dict get $s3 xq] + 39.4}] 20.0 R1]
 set x [x_of $bleed R1]
 dot $x 20.0 1 2
