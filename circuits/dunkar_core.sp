@@ -28,20 +28,20 @@ xcf2 ref2 gnd cap_cmim w=36.46u l=36.46u $ 2 pf bias filter
 xdac2 nbias t2b0 t2b1 t2b2 ref2 vcc gnd trim_dac
 xrs2 b2 st2 gnd rppd w=2.3u l=0.5u b=0 $ 86 ohm base load, with xrt2 holds stage-2 k above 2
 xcs2 st2 gnd cap_cmim w=30.5u l=30.5u $ 1.4 pf
-xrt2 c2 ct2 gnd rppd w=2.11u l=0.5u b=0 $ 94 ohm collector load, takes gain out ahead of q3
+xrt2 c2 ct2 gnd rppd w=1.8u l=0.5u b=0 $ 110 ohm collector load, takes gain out ahead of q3
 xct2 ct2 gnd cap_cmim w=30.5u l=30.5u $ 1.4 pf
-xcc2 c2 x2 cap_cmim w=9.18u l=9.18u $ 128 ff series c into q3
+xcc2 c2 x2 cap_cmim w=9.86u l=9.86u $ 147 ff series c into q3
 
 * stage 3
-xq3 c3 b3 e3 gnd npn13G2 Nx=10 $ 6 ma at 0.6 ma per emitter, sets the output swing
+xq3 c3 b3 e3 gnd npn13G2 Nx=6 $ 6 ma at 1 ma per emitter, near peak ft, so its small cbc leaves a high output resistance for the swing
 xrb3 ref3 b3 gnd rppd w=0.5u l=5.63u b=0 $ 3 kohm base feed, light against the q3 input
 xqr3 ref3 bref3 gnd gnd npn13G2 Nx=1 $ one emitter at the density of q3
-xrr3 ref3 bref3 gnd rppd w=0.5u l=58.78u b=0 $ ten times xrb3
+xrr3 ref3 bref3 gnd rppd w=0.5u l=33.78u b=0 $ six times xrb3
 xcf3 ref3 gnd cap_cmim w=36.46u l=36.46u $ 2 pf bias filter
-xdac3 nbias t3b0 t3b1 t3b2 ref3 vcc gnd trim_dac
-xrs3 b3 st3 gnd rppd w=2.3u l=0.5u b=0 $ 86 ohm base load, stage-3 k above 1.5 without loading the collector
+xdac3 nbias t3b0 t3b1 t3b2 ref3 vcc gnd trim_dac wout=1060u $ 1 ma into the 1:6 mirror
+xrs3 b3 st3 gnd rppd w=2.65u l=0.5u b=0 $ 75 ohm base load, stage-3 k above 1.5 without loading the collector
 xcs3 st3 gnd cap_cmim w=30.5u l=30.5u $ 1.4 pf
-xcout c3 rfout cap_cmim w=23.55u l=23.55u $ 836 ff series c of the output section
+xcout c3 rfout cap_cmim w=10.23u l=10.23u $ 159 ff series c, with the choke lifts the load on q3 to 38 ohm
 xrbleed rfout gnd gnd rppd w=0.5u l=1.69u b=0 $ output bleed, loss below the band keeps mu above 1 at 1 ghz
 
 * bias

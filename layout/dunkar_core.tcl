@@ -180,9 +180,9 @@ set rows {
 set pitch 6.4
 set row_pitch 5.18
 
-# the output mirror has 60 fingers in six devices between the diode's five, 9.5 um wide for 570u
-# and 4.88 um for the 293u of stage 1
-foreach {dac finger_width} {trim_dac 9.5 trim_dac_narrow 4.88} {
+# the output mirror has 60 fingers in six devices between the diode's five, 9.5 um wide for 570u,
+# 4.88 um for the 293u of stage 1 and 17.67 um for the 1060u of stage 3
+foreach {dac finger_width} {trim_dac 9.5 trim_dac_narrow 4.88 trim_dac_wide 17.67} {
     load $dac
     set mirror_out [device sg13_lv_pmos w $finger_width l 1 nf 10 guard 1 conn_gates 1 viasrc 70 viadrn 70]
 
@@ -581,15 +581,15 @@ choke_return vr1 [expr {[dict get $s1 xq] + 59.0}] 36.46 46 0.5 51.59
 # stage 2
 set s2 [stage 2 295.0 7 5.63 41.06 36.46]
 base_stabilizer $s2 2.3 0.5 30.5
-collector_stabilizer $s2 2.11 0.5 30.5 0
-lassign [series_cap $s2 9.18] cc2 cc2_left cc2_bottom cc2_right cc2_top
+collector_stabilizer $s2 1.8 0.5 30.5 0
+lassign [series_cap $s2 9.86] cc2 cc2_left cc2_bottom cc2_right cc2_top
 plate_pin x2 [expr {($cc2_left + $cc2_right) / 2.0}] [expr {$cc2_bottom + 0.6}]
 choke_return vr2 [expr {[dict get $s2 xq] + 37.0}] 36.46 46 0.5 51.59
 
 # stage 3 and the output, with the bleed resistor from rfout to the bypass ground plate
-set s3 [stage 3 468.0 10 5.63 58.78 36.46]
-base_stabilizer $s3 2.3 0.5 30.5
-lassign [series_cap $s3 23.55] cout cout_left cout_bottom cout_right cout_top
+set s3 [stage 3 468.0 6 5.63 33.78 36.46]
+base_stabilizer $s3 2.65 0.5 30.5
+lassign [series_cap $s3 10.23] cout cout_left cout_bottom cout_right cout_top
 plate_pin rfout [expr {($cout_left + $cout_right) / 2.0}] [expr {$cout_bottom + 0.6}]
 set cr3 [choke_return vr3 [expr {[dict get $s3 xq] + 43.0}] 36.46 46 0.5 51.59]
 set bleed [rppd_at 0.5 1.69 [expr {[dict get $s3 xq] + 39.4}] 20.0 R1]
@@ -598,6 +598,7 @@ dot $x 20.0 1 2
 vwire 2 $x 20.0 21.8 0.6
 pillar $x 21.8 2 5
 rect metal5 [expr {$cout_right - 0.6}] 21.05 $x 22.55
+rect metal5 [expr {$cout_right - 1.5}] [expr {$cout_top - 1.5}] $cout_right 22.55
 set y [y_of $bleed R2]
 dot $x $y 1 2
 vwire 2 $x $y [expr {$y - 1.8}] 0.6
@@ -611,7 +612,7 @@ hwire 4 2.0 $core_right $gnd_rail 2.0
 # DACs, each output down to its filter cap's top plate
 set dac_x {42.0 180.4 318.8}
 set dac_top [expr {$dac_row + $dac_height}]
-foreach n {1 2 3} x $dac_x cell {trim_dac_narrow trim_dac trim_dac} {
+foreach n {1 2 3} x $dac_x cell {trim_dac_narrow trim_dac trim_dac_wide} {
     set s [set s$n]
     place $cell $x $dac_row
     set out_x [expr {$x + $out_line}]
