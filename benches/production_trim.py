@@ -16,10 +16,10 @@ TESTER_VDD = 1.2
 TESTER_TEMP = 27.0
 DEFAULT_CODE = (3, 3, 3)
 
-# the code is picked once on the tester at 1.2 v and 27 c and then held, so the floor carries the
-# largest simulated drop from the predicted minimum there to the verified minimum at a corner
-# (3.0 db, ss process at ss_hot) and 0.5 db of margin above the 10 db limit
-FLOOR_DB = 13.5
+# the code is picked once on the tester at 1.2 v and 27 c and then held, so the floor is the 13 db that
+# the design keeps at every corner plus the largest simulated drop from the predicted minimum there to
+# the measured minimum at a corner (2.8 db, ss process at ss_hot, code 527), rounded up
+FLOOR_DB = 16.0
 
 HARNESS = """\
 vsupply supply 0 {vdd}

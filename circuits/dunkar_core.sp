@@ -13,7 +13,7 @@ xcf1 ref1 gnd cap_cmim w=36.46u l=36.46u $ 2 pf bias filter, corner near 2 ghz w
 xdac1 nbias t1b0 t1b1 t1b2 ref1 vcc gnd trim_dac wout=293u $ half the others' output, 0.3 ma into the 1:10 mirror
 
 * neutralization and stabilizer
-xrn nt1 nn1 gnd rppd w=2u l=1.23u b=0 $ 190 ohm, the least damping that keeps stage-1 k at 1.3 at ff_cold
+xrn nt1 nn1 gnd rppd w=2u l=1.23u b=0 $ 190 ohm, keeps stage-1 k at 1.4 at ff_cold and code 7
 xcn c1 nn1 cap_cmim w=28.23u l=28.23u $ 1.2 pf dc block, branch resonance near 4 ghz
 xrst c1 st1 gnd rppd w=2.14u l=0.5u b=0 $ 93 ohm collector load, wide so the heads stay a small part
 xcst st1 gnd cap_cmim w=30.5u l=30.5u $ 1.4 pf, keeps the load resistive from 2 ghz up
@@ -33,7 +33,7 @@ xct2 ct2 gnd cap_cmim w=30.5u l=30.5u $ 1.4 pf
 xcc2 c2 x2 cap_cmim w=9.86u l=9.86u $ 147 ff series c into q3
 
 * stage 3
-xq3 c3 b3 e3 gnd npn13G2 Nx=6 $ 6 ma at 1 ma per emitter, near peak ft, so its small cbc leaves a high output resistance for the swing
+xq3 c3 b3 e3 gnd npn13G2 Nx=6 $ 5.8 ma at 1 ma per emitter, near peak ft, so its small cbc leaves a high output resistance for the swing
 xrb3 ref3 b3 gnd rppd w=0.5u l=5.63u b=0 $ 3 kohm base feed, light against the q3 input
 xqr3 ref3 bref3 gnd gnd npn13G2 Nx=1 $ one emitter at the density of q3
 xrr3 ref3 bref3 gnd rppd w=0.5u l=33.78u b=0 $ six times xrb3

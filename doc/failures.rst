@@ -58,7 +58,24 @@ Plain second and third stages were not stable alone
 
 The ``stages`` bench gave K of 0.45 for stage 2 and 0.54 for stage 3 at tt, lowest from 11 to 26 GHz, where an unloaded npn13G2 common-emitter stage has K below 1. A collector load on stage 2 alone reached 0.67 and a base load alone 0.75, because each acts on only part of that band. Stage 2 now has both, and stage 3 a base load only, so its collector swing is not lowered. The same loads take the gain out ahead of Q3.
 
-Noise figure at ss_hot after the gain cut
------------------------------------------
+Noise figure at ss_hot over the plan's budget
+---------------------------------------------
 
-With the stage loads in and a 0.87 nH neutralization coil of two turns, the noise figure at 34 GHz and ss_hot reached 7.0 dB in the sizing runs, because stage 1 had only 6.3 dB of MAG there and Q2's noise counted. A 4.5 mA Q1 brought it to 6.4 dB, but the larger 1.2 nH coil of three turns did better at the plan's 3 mA: 6.2 dB with more stage-1 gain, so Q1 stayed at 3 mA.
+The plan budgets 6.5 dB of noise figure at 34 GHz and ss_hot, and the specification allows 7 dB. Three attempts were recorded, all in sizing runs on the schematic unless named otherwise.
+
+1. With the stage loads in and a 0.87 nH neutralization coil of two turns, code 333 gave 7.0 dB, because stage 1 had only 6.3 dB of MAG there and Q2's noise counted.
+2. Q1 at 4.5 mA instead of 3 mA gave 6.4 dB and 1.2 dB more gain, but puts the stage currents at 14.7 mA against the specification's 13 mA, so it was not kept.
+3. The 1.2 nH coil of three turns at the plan's 3 mA gave 6.2 dB before the rest was resized. After the output stage was moved to Nx=6 and the gain ahead of Q3 cut for linearity, the ``trim`` bench on the extracted core gives 6.72 dB at ss_hot with the held code 527.
+
+The figure stays in ``signoff/pending`` with the 7 dB row met.
+
+Input compression point short of its target
+-------------------------------------------
+
+The target is an input 1 dB compression point of -17 dBm at 34 GHz, tt and code 333. Three attempts were recorded.
+
+1. The first repaired amplifier on the first drawn core (Q3 at Nx=10 and 6 mA) gave about -21.1 dBm with 17.8 dB of gain, from a ``p1db`` deck run by hand at tt on the extracted core. A transient probe showed that Q3 compresses first.
+2. A load-line output match was tried on the same core by sweeping the stage-3 choke from 0.15 to 0.5 nH and the output coupling cap from 100 to 400 fF. The resistance seen at c3 at 34 GHz never rose above 37 ohm, and only with \|S22\| at -3.5 dB. Q3's own output resistance through its Cbc is about 45 ohm and sits in parallel with the load, so no match lifts the swing much.
+3. Q3 was moved to Nx=6 at 1 mA per emitter, which halves its Cbc, with a 159 fF output cap and a 0.24 nH choke. The load at c3 rose from 22.5 to 37.6 ohm and the output 1 dB point from -4.6 to -2.9 dBm, but the gain at 34 GHz rose to 19.1 dB, so the input point stayed at -21.0 dBm (``p1db``, tt, extracted). Taking the gain back down costs the 13 dB at ss_hot.
+
+The row stays in ``signoff/pending`` with its best figure. The options left are more current in Q3 (beyond the specification's 13 mA in total) or less gain at code 333 with more of it in the trim.

@@ -235,7 +235,7 @@ def test_crossing_only_at_last_level(tmp_path):
 # the deck's own measurement on a cubic stage through ngspice
 
 DECK_A1 = 20.0
-DECK_A3 = 2.0e4
+DECK_A3 = 3.0e3
 
 
 def test_deck_on_cubic_stage(tmp_path):
@@ -250,6 +250,7 @@ def test_deck_on_cubic_stage(tmp_path):
              f"bstage amp 0 v = {DECK_A1}*v(rfin) - {DECK_A3}*v(rfin)*v(rfin)*v(rfin)\n"
              f"rstage amp rfout 50")
     title, rest = text.split("\n", 1)
+    rest = rest.replace(".include circuits/dunkar.sp\n", "")
     deck = title + "\n.param vdd=1.2\n" + rest.replace(instance.group(0), stage)
     (tmp_path / "p1db.sp").write_text(deck)
     result = subprocess.run(["ngspice", "-b", "p1db.sp"], cwd=tmp_path,
