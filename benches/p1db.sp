@@ -48,7 +48,7 @@ save v(drive) v(rfout)
 
 * available power in dbm, rising so each level starts from the bias of the one before
 * each value is in parentheses because compose reads -55 -50 as one difference
-compose schedule values (-48) (-44) (-32) (-26) (-24) (-23) (-22) (-21) (-20) (-19) (-18) (-17) (-16) (-15) (-14) (-13) (-12) (-11)
+compose schedule values (-48) (-44) (-30) (-26) (-23) (-22) (-21) (-20) (-19) (-18) (-17) (-16) (-15) (-14) (-13) (-12) (-11)
 let levels = length(schedule)
 
 * hold

@@ -49,14 +49,17 @@ xbias iref nbias vcc gnd bias_ref
 
 * choke returns
 xcr1 vr1 gnd cap_cmim w=36.46u l=36.46u $ 2 pf beside the stage 1 choke pin, 2.3 ohm at 34 ghz
-xrd1 vr1 dm1 gnd rppd w=46u l=0.5u b=0 $ 4 ohm damper, near the impedance of the rail segment against the bypass
-xcd1 dm1 gnd cap_cmim w=51.59u l=51.59u $ 4 pf
+xrd1a vr1 dm1 gnd rppd w=30u l=0.5u b=0 $ 3.3 ohm with its twin, damps the rail segments against the bypass near 22 ghz
+xrd1b vr1 dm1 gnd rppd w=30u l=0.5u b=0
+xcd1 dm1 gnd cap_cmim w=51.59u l=64.61u $ 5 pf, 2.5 times the bypass
 xcr2 vr2 gnd cap_cmim w=36.46u l=36.46u $ 2 pf beside the stage 2 choke pin
-xrd2 vr2 dm2 gnd rppd w=46u l=0.5u b=0
-xcd2 dm2 gnd cap_cmim w=51.59u l=51.59u
+xrd2a vr2 dm2 gnd rppd w=30u l=0.5u b=0
+xrd2b vr2 dm2 gnd rppd w=30u l=0.5u b=0
+xcd2 dm2 gnd cap_cmim w=51.59u l=64.61u
 xcr3 vr3 gnd cap_cmim w=36.46u l=36.46u $ 2 pf beside the stage 3 choke pin
-xrd3 vr3 dm3 gnd rppd w=46u l=0.5u b=0
-xcd3 dm3 gnd cap_cmim w=51.59u l=51.59u
+xrd3a vr3 dm3 gnd rppd w=30u l=0.5u b=0
+xrd3b vr3 dm3 gnd rppd w=30u l=0.5u b=0
+xcd3 dm3 gnd cap_cmim w=51.59u l=64.61u
 
 * supply bypass
 xcb1 vcc gnd cap_cmim w=57.68u l=57.68u $ 5 pf each, 20 pf with the feed's 0.5 nh puts the supply resonance near 1.6 ghz

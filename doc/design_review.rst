@@ -137,8 +137,8 @@ Review of the first circuit
    * - R12
      - The three chokes and the supply bypass met at one ideal node. 20 pH between them took mu to 0.38 at ff_cold.
      - blocker
-     - Each choke returns to its own core pin with a 2 pF bypass, and the top level joins the pins and vcc through three TopMetal2 segments of 55 by 10 um (30 pH and 60 mohm each, from the segment's size). With the rail in place the amplifier oscillated near 27 GHz (see the failure notes), so each return also has a 4 ohm, 4 pF damper. Stages 2 and 3 have their own K rows.
-     - ``stability``, ``trim`` and ``stages`` at every corner
+     - Each choke returns to its own core pin with a 2 pF bypass, and the top level joins the pins and vcc through three TopMetal2 segments of 55 by 10 um (30 pH and 60 mohm each, from the segment's size). With the rail in place the amplifier oscillated near 27 GHz (see the failure notes), so each return also has a damper, now 3.3 ohm in series with 5 pF after mu fell to 0.95 at a crossing corner. Stages 2 and 3 have their own K rows.
+     - ``stability``, ``trim`` and ``stages`` at every corner, and ``make crossings``
    * - R13
      - The 390 ohm branch resistor dominated the neutralization branch, and the coil value was picked for flatness, not by the specification's rule.
      - major

@@ -65,7 +65,7 @@ The plan budgets 6.5 dB of noise figure at 34 GHz and ss_hot, and the specificat
 
 1. With the stage loads in and a 0.87 nH neutralization coil of two turns, code 333 gave 7.0 dB, because stage 1 had only 6.3 dB of MAG there and Q2's noise counted.
 2. Q1 at 4.5 mA instead of 3 mA gave 6.4 dB and 1.2 dB more gain, but puts the stage currents at 14.7 mA against the specification's 13 mA, so it was not kept.
-3. The 1.2 nH coil of three turns at the plan's 3 mA gave 6.2 dB before the rest was resized. After the output stage was moved to Nx=6 and the gain ahead of Q3 cut for linearity, the ``trim`` bench on the extracted core gives 6.72 dB at ss_hot with the held code 527.
+3. The 1.2 nH coil of three turns at the plan's 3 mA gave 6.2 dB before the rest was resized. After the output stage was moved to Nx=6 and the gain ahead of Q3 cut for linearity, the ``trim`` bench on the extracted core gave 6.72 dB at ss_hot with the held code 527, and after the damper and coil changes of the rail-resonance fix it gives 6.90 dB with the held code 447, whose stage-1 current is lower.
 
 The figure stays in ``signoff/pending`` with the 7 dB row met.
 
@@ -76,6 +76,11 @@ The target is an input 1 dB compression point of -17 dBm at 34 GHz, tt and code 
 
 1. The first repaired amplifier on the first drawn core (Q3 at Nx=10 and 6 mA) gave about -21.1 dBm with 17.8 dB of gain, from a ``p1db`` deck run by hand at tt on the extracted core. A transient probe showed that Q3 compresses first.
 2. A load-line output match was tried on the same core by sweeping the stage-3 choke from 0.15 to 0.5 nH and the output coupling cap from 100 to 400 fF. The resistance seen at c3 at 34 GHz never rose above 37 ohm, and only with \|S22\| at -3.5 dB. Q3's own output resistance through its Cbc is about 45 ohm and sits in parallel with the load, so no match lifts the swing much.
-3. Q3 was moved to Nx=6 at 1 mA per emitter, which halves its Cbc, with a 159 fF output cap and a 0.24 nH choke. The load at c3 rose from 22.5 to 37.6 ohm and the output 1 dB point from -4.6 to -2.9 dBm, but the gain at 34 GHz rose to 19.1 dB, so the input point stayed at -21.0 dBm (``p1db``, tt, extracted). Taking the gain back down costs the 13 dB at ss_hot.
+3. Q3 was moved to Nx=6 at 1 mA per emitter, which halves its Cbc, with a 159 fF output cap and a 0.24 nH choke. The load at c3 rose from 22.5 to 37.6 ohm and the output 1 dB point from -4.6 to -2.9 dBm, but the gain at 34 GHz rose to 19.1 dB, so the input point stayed at -21.0 dBm (``p1db``, tt, extracted, run by hand) and -21.2 dBm in a sign-off run, whose level schedule starts lower. After the rail-resonance fix below it is -20.98 dBm with 18.7 dB of gain at 34 GHz (``p1db``, tt, extracted). Taking the gain back down costs the 13 dB at ss_hot.
 
 The row stays in ``signoff/pending`` with its best figure. The options left are more current in Q3 (beyond the specification's 13 mA in total) or less gain at code 333 with more of it in the trim.
+
+Rail resonance at a crossing corner
+-----------------------------------
+
+The first ``make crossings`` run on the drawn core gave mu of 0.954 at 22.5 GHz at code 777, fast HBT with the passives at wcs, 1.32 V and -40 C (``stability``, extracted), while the four sign-off corners held 1.097. The 30 pH rail segments resonate with the 2 pF return bypasses near 22 GHz, where the gain is still 29 dB, and the 4 ohm, 4 pF dampers left too little loss there. Tying any one return pin to an ideal ground in a hand-edited copy of the run restored mu; a larger plain bypass made it worse (0.78). Each damper is now two 30 um rppd in parallel (3.3 ohm) with 5 pF, and mu at that corner is 1.098, its floor at 1.5 GHz, and 1.16 from 12 to 60 GHz. The stronger damping lowers the return impedance in band and left a 0.9 dB hump at tt and code 333 (``sparam``, extracted), so five coils were resized from their sensitivities: the stage-1 choke to 75.5 um, the Q2 base coil to 60.5 um, the stage-2 choke to 47.5 um, the Q3 base coil to 78 um and the output choke to 53.5 um. The flatness at code 333 and tt is back at 0.53 dB.

@@ -21,7 +21,7 @@ def main(source, target):
     axis.set_ylim(-60, 40)
     axis.set_xlabel("frequency (GHz)")
     axis.set_ylabel("dB")
-    axis.set_title("sparam bench, tt, code 333, schematic")
+    axis.set_title("sparam bench, tt, code 333, extracted core")
     axis.grid(True, alpha=0.4)
     axis.legend(loc="lower right")
     figure.tight_layout()

@@ -375,8 +375,9 @@ proc plate_pin {name x top} {
 }
 
 # a cap_cmim with its lower left corner at x y: {instance left bottom right top}
-proc cap_at {size x y} {
-    set cell [device cap_cmim w $size l $size]
+proc cap_at {size x y {length ""}} {
+    if {$length eq ""} { set length $size }
+    set cell [device cap_cmim w $size l $length]
     set instance [place $cell [expr {$x - [left_of $cell]}] [expr {$y - [bottom_of $cell]}]]
     return [list $instance $x $y [expr {$x + [width_of $cell]}] [expr {$y + [height_of $cell]}]]
 }
@@ -395,9 +396,9 @@ proc to_rail {x y} {
     dot $x $gnd_rail 4 5
 }
 
-set gnd_rail 111.5
-set tier 115.0
-set dac_row 118.5
+set gnd_rail 129.5
+set tier 133.0
+set dac_row 136.5
 
 # stage: transistor, emitter strap, base and collector pillars, reference HBT with its resistors and filter cap
 proc stage {n xq emitters feed reference filter} {
@@ -517,31 +518,45 @@ proc series_cap {stage size} {
     return $cap
 }
 
-# choke return pin with its bypass, and the damper resistor and its cap stacked above
-proc choke_return {name x bypass width length damper} {
+# choke return pin with its bypass, and the two damper resistors and their cap stacked above
+proc choke_return {name x bypass width length damper_width damper_length} {
     lassign [cap_at $bypass $x 8.0] cr left bottom right top
     stack [expr {$left + 1.0}] 3.0 [expr {$left + 4.5}] 6.5 6 7
     rect metal6 [expr {$left + 1.0}] 3.0 [expr {$left + 4.5}] [expr {$bottom + 3.0}]
     pin $name 7 [expr {$left + 0.75}] 0 [expr {$left + 4.75}] 6.5
 
-    # both heads of the wide resistor strapped on metal2 over their whole width
-    set r [rppd_at $width $length [expr {$left + $width / 2.0 + 1.02}] [expr {$top + 4.9}] R2]
-    set low [y_of $r R2]
-    set high [y_of $r R1]
+    # two wide resistors in parallel, both heads strapped on metal2 over their whole width;
+    # the return reaches the upper one on metal3 at the right end, the damper side joins on metal4
+    set xr [expr {$left + $width / 2.0 + 1.02}]
+    set ra [rppd_at $width $length $xr [expr {$top + 4.9}] R2]
+    set low [y_of $ra R2]
+    set high [y_of $ra R1]
+    set rb [rppd_at $width $length $xr [expr {$high + 4.0}] R2]
+    set low_b [y_of $rb R2]
+    set high_b [y_of $rb R1]
     set x1 [expr {$left + 3.0}]
-    set x2 [expr {$left + 34.0}]
-    foreach y [list $low $high] {
+    set x2 [expr {$left + $width - 7.0}]
+    foreach y [list $low $high $low_b $high_b] {
         stack [expr {$left + 1.5}] [expr {$y - 0.2}] [expr {$left + $width + 0.5}] [expr {$y + 0.2}] 1 2
     }
     stack $x1 [expr {$top + 0.7}] $x2 [expr {$top + 4.2}] 2 6
     rect metal6 $x1 [expr {$top - 3.0}] $x2 [expr {$top + 4.2}]
     rect metal2 $x1 [expr {$top + 0.7}] $x2 $low
-    stack $x1 [expr {$high + 1.4}] $x2 [expr {$high + 4.9}] 2 6
-    rect metal2 $x1 $high $x2 [expr {$high + 1.4}]
-    lassign [cap_at $damper $left [expr {$high + 5.6}]] cd damper_left damper_bottom damper_right damper_top
-    rect metal6 $x1 [expr {$high + 1.4}] $x2 [expr {$damper_bottom + 3.0}]
+    set xv [expr {$left + $width - 4.0}]
+    foreach y [list $low $low_b] {
+        stack [expr {$xv - 1.5}] [expr {$y - 0.2}] [expr {$xv + 1.5}] [expr {$y + 0.2}] 2 3
+    }
+    rect metal3 [expr {$xv - 1.5}] [expr {$low - 0.2}] [expr {$xv + 1.5}] [expr {$low_b + 0.2}]
+    foreach y [list $high $high_b] {
+        stack $x1 [expr {$y - 0.2}] $x2 [expr {$y + 0.2}] 2 4
+    }
+    rect metal4 $x1 [expr {$high - 0.2}] $x2 [expr {$high_b + 0.2}]
+    stack $x1 [expr {$high_b + 1.4}] $x2 [expr {$high_b + 4.9}] 2 6
+    rect metal2 $x1 $high_b $x2 [expr {$high_b + 1.4}]
+    lassign [cap_at $damper_width $left [expr {$high_b + 5.6}] $damper_length] cd damper_left damper_bottom damper_right damper_top
+    rect metal6 $x1 [expr {$high_b + 1.4}] $x2 [expr {$damper_bottom + 3.0}]
 
-    # the bypass ground plate joins the damper's beside the resistor
+    # the bypass ground plate joins the damper's beside the resistors
     set column [expr {$left + $width + 4.0}]
     rect metal5 [expr {$right - 1.0}] 20.0 [expr {$column + 1.5}] 23.0
     rect metal5 [expr {$column - 1.5}] 20.0 [expr {$column + 1.5}] [expr {$damper_bottom + 1.0}]
@@ -576,7 +591,7 @@ vwire 2 $x [y_of $rn R1] $y 0.6
 pillar $x $y 2 5
 rect metal5 [expr {$cn_right - 1.0}] [expr {$y - 0.75}] $x [expr {$y + 0.75}]
 collector_stabilizer $s1 2.14 0.5 30.5 [expr {$cn_top + 4.0}]
-choke_return vr1 [expr {[dict get $s1 xq] + 59.0}] 36.46 46 0.5 51.59
+choke_return vr1 [expr {[dict get $s1 xq] + 59.0}] 36.46 30 0.5 51.59 64.61
 
 # stage 2
 set s2 [stage 2 295.0 7 5.63 41.06 36.46]
@@ -584,14 +599,14 @@ base_stabilizer $s2 2.3 0.5 30.5
 collector_stabilizer $s2 1.8 0.5 30.5 0
 lassign [series_cap $s2 9.86] cc2 cc2_left cc2_bottom cc2_right cc2_top
 plate_pin x2 [expr {($cc2_left + $cc2_right) / 2.0}] [expr {$cc2_bottom + 0.6}]
-choke_return vr2 [expr {[dict get $s2 xq] + 37.0}] 36.46 46 0.5 51.59
+choke_return vr2 [expr {[dict get $s2 xq] + 37.0}] 36.46 30 0.5 51.59 64.61
 
 # stage 3 and the output, with the bleed resistor from rfout to the bypass ground plate
 set s3 [stage 3 468.0 6 5.63 33.78 36.46]
 base_stabilizer $s3 2.65 0.5 30.5
 lassign [series_cap $s3 10.23] cout cout_left cout_bottom cout_right cout_top
 plate_pin rfout [expr {($cout_left + $cout_right) / 2.0}] [expr {$cout_bottom + 0.6}]
-set cr3 [choke_return vr3 [expr {[dict get $s3 xq] + 43.0}] 36.46 46 0.5 51.59]
+set cr3 [choke_return vr3 [expr {[dict get $s3 xq] + 43.0}] 36.46 30 0.5 51.59 64.61]
 set bleed [rppd_at 0.5 1.69 [expr {[dict get $s3 xq] + 39.4}] 20.0 R1]
 set x [x_of $bleed R1]
 dot $x 20.0 1 2
