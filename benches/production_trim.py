@@ -18,7 +18,7 @@ DEFAULT_CODE = (3, 3, 3)
 
 # the code is picked once on the tester at 1.2 v and 27 c and then held, so the floor is the 13 db that
 # the design keeps at every corner plus the largest simulated drop from the predicted minimum there to
-# the measured minimum at a corner (2.8 db, ss process at ss_hot, code 527), rounded up
+# the measured minimum at a corner (2.8 db, ss process at ss_hot, code 447), rounded up
 FLOOR_DB = 16.0
 
 HARNESS = """\

@@ -83,4 +83,4 @@ The row stays in ``signoff/pending`` with its best figure. The options left are 
 Rail resonance at a crossing corner
 -----------------------------------
 
-The first ``make crossings`` run on the drawn core gave mu of 0.954 at 22.5 GHz at code 777, fast HBT with the passives at wcs, 1.32 V and -40 C (``stability``, extracted), while the four sign-off corners held 1.097. The 30 pH rail segments resonate with the 2 pF return bypasses near 22 GHz, where the gain is still 29 dB, and the 4 ohm, 4 pF dampers left too little loss there. Tying any one return pin to an ideal ground in a hand-edited copy of the run restored mu; a larger plain bypass made it worse (0.78). Each damper is now two 30 um rppd in parallel (3.3 ohm) with 5 pF, and mu at that corner is 1.098, its floor at 1.5 GHz, and 1.16 from 12 to 60 GHz. The stronger damping lowers the return impedance in band and left a 0.9 dB hump at tt and code 333 (``sparam``, extracted), so five coils were resized from their sensitivities: the stage-1 choke to 75.5 um, the Q2 base coil to 60.5 um, the stage-2 choke to 47.5 um, the Q3 base coil to 78 um and the output choke to 53.5 um. The flatness at code 333 and tt is back at 0.53 dB.
+The first ``make crossings`` run on the drawn core gave mu of 0.954 at 22.5 GHz at code 777, fast HBT with the passives at wcs, 1.32 V and -40 C (``stability``, extracted), while the four sign-off corners held 1.097. The 30 pH rail segments resonate with the 2 pF return bypasses near 22 GHz, where the gain is still 29 dB, and the 4 ohm, 4 pF dampers left too little loss there. Tying any one return pin to an ideal ground in a hand-edited copy of the run lifted mu above 1; a larger plain bypass made it worse (0.78). Each damper is now two 30 um rppd in parallel (3.3 ohm) with 5 pF, and mu at that corner is 1.098, its floor at 1.5 GHz, and 1.157 from 12 to 60 GHz (``make crossings``, ``stability``, extracted, code 777, after the coil changes below). The stronger damping lowers the return impedance in band and left a 0.9 dB hump at tt and code 333 (``sparam``, extracted), so five coils were resized from their sensitivities: the stage-1 choke to 75.5 um, the Q2 base coil to 60.5 um, the stage-2 choke to 47.5 um, the Q3 base coil to 78 um and the output choke to 53.5 um. The flatness at code 333 and tt is back at 0.53 dB.
