@@ -16,11 +16,6 @@ TESTER_VDD = 1.2
 TESTER_TEMP = 27.0
 DEFAULT_CODE = (3, 3, 3)
 
-# the code is picked once on the tester at 1.2 v and 27 c and then held, so the floor is the 13 db that
-# the design keeps at every corner plus the largest simulated drop from the predicted minimum there to
-# the measured minimum at a corner (2.8 db, ss process at ss_hot, code 447), rounded up
-FLOOR_DB = 16.0
-
 HARNESS = """\
 vsupply supply 0 {vdd}
 rfeed supply feed 0.5
@@ -95,11 +90,23 @@ def main():
     (work / "readings.txt").write_text("".join(f"{f:g} {g:.4f}\n" for f, g in readings.items()))
 
     # procedure
-    choice = procedure.choose(readings, floor=FLOOR_DB)
+    choice = procedure.choose(readings, floor=procedure.FLOOR_DB)
     if choice.below_floor:
-        print(f"warning: no code reaches the {FLOOR_DB:g} dB floor, {choice.code} has the highest minimum")
+        print(f"warning: no code reaches the {procedure.FLOOR_DB:g} dB floor, {choice.code} has the highest minimum")
 
-    # verify and untrimmed runs at the corner
+    # tester verify at the chosen code
+    run(work, "tester_verify", tester, netlist, choice.stage_codes, TESTER_VDD, sparam_lines("tester_verify"))
+    freq, s = rf.read_sparams(work / "tester_verify.txt")
+    verify_readings = {f: rf.gain_db(freq, s, f * 1e9) for f in procedure.VERIFY_FREQUENCIES_GHZ}
+    (work / "verify_readings.txt").write_text("".join(f"{f:g} {g:.4f}\n" for f, g in verify_readings.items()))
+    verdict = procedure.verify(readings, choice, verify_readings, floor=procedure.FLOOR_DB)
+    differences = ", ".join(f"{d:+.3f}" for d in verdict.disagreement_db)
+    print(f"verify: code {verdict.code}, reading minus prediction {differences} dB at 26.5, 33 and 40 GHz",
+          file=sys.stderr)
+    for reason in verdict.reasons:
+        print(f"verify fail: {reason}", file=sys.stderr)
+
+    # held code and untrimmed runs at the corner
     verify_lines = sparam_lines("verify") + "noise v(rfout) vin lin 1 34g 34g\nwrdata noise.txt inoise_spectrum onoise_spectrum\n"
     run(work, "verify", header, netlist, choice.stage_codes, vdd, verify_lines)
     run(work, "untrimmed", header, netlist, DEFAULT_CODE, vdd, sparam_lines("untrimmed"))
@@ -126,6 +133,10 @@ def main():
     }
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    print(f"verify_pass = {int(verdict.passed)}")
+    print(f"verify_min_db = {verdict.minimum_db:.6g}")
+    print(f"verify_spread_db = {verdict.spread_db:.6g}")
+    print(f"verify_disagreement_db = {abs(verdict.worst_disagreement_db):.6g}")
     return 0
 
 
