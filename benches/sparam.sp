@@ -40,5 +40,8 @@ xdut rfin rfout vcc 0 iref t1b0 t1b1 t1b2 t2b0 t2b1 t2b2 t3b0 t3b1 t3b2 dunkar
 set num_threads=1
 sp lin 199 1g 100g
 wrdata sparam.txt s_1_1 s_2_1 s_1_2 s_2_2
+noise v(rfout) vin lin 28 26.5g 40g
+setplot noise1
+wrdata noise.txt inoise_spectrum onoise_spectrum
 .endc
 .end
