@@ -4,7 +4,7 @@ SIM := build/signoff/dunkar.sim.sparam/spec/sparam/tt
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: all sparam unit layout signoff test table crossings clean
+.PHONY: all sparam unit layout signoff test table crossings clean sparam-corners touchstone plots
 
 all: doc/sparam_tt.png
 
@@ -52,3 +52,14 @@ crossings: layout
 
 clean:
 	rm -rf build
+
+SHEET_CORNERS := tt,ss_hot,ss_cold,ff_cold
+
+sparam-corners: layout
+	signoff sim signoff/dunkar.toml sparam --corner $(SHEET_CORNERS)
+
+touchstone: sparam-corners
+	python3 doc/touchstone.py build/signoff build/touchstone --corner $(SHEET_CORNERS)
+
+plots: sparam-corners
+	python3 doc/plot_sheet.py build/signoff doc --corner $(SHEET_CORNERS)

@@ -1,0 +1,144 @@
+import re
+import sys
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+import rf  # noqa: E402
+
+CONFIGURATION = "dunkar"
+LIMITS = ROOT / "signoff" / "dunkar.limits.toml"
+CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
+SPAN = (1e9, 100e9)
+
+HEADER = re.compile(r"^\* run at (\w+), (\S+) V, (\S+) C(.*)$")
+CODE = re.compile(r"^\.param code1=([0-7]) code2=([0-7]) code3=([0-7])\s*$", re.MULTILINE)
+PORT = re.compile(r"^v\w+\s.*\bportnum\s+(\d+)\s+z0\s+(\S+)\s*$", re.MULTILINE | re.IGNORECASE)
+NETLISTS = {
+    "* dunkar_core, extracted by Magic": "extracted core",
+    "* dunkar_core": "schematic core",
+}
+
+
+class SheetError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Run:
+    folder: Path
+    bench: str
+    corner: str
+    vdd: str
+    temp: str
+    conditions: str
+    code: str
+    netlist: str
+    z0: float
+
+    def file(self, name):
+        return self.folder / name
+
+    def sparams(self):
+        """S-parameters of the run, which must span 1 to 100 GHz."""
+        path = self.file("sparam.txt")
+        freq, s = rf.read_sparams(path)
+        try:
+            rf.band_mask(freq, *SPAN)
+        except rf.RFError as error:
+            raise SheetError(f"{path}: {error}") from None
+        return freq, s
+
+    def noise(self):
+        """Input-referred noise of the run, which must cover the band and hold 34 GHz."""
+        path = self.file("noise.txt")
+        freq, inoise = rf.read_noise(path)
+        try:
+            rf.band_mask(freq, *rf.BAND)
+            rf.grid_index(freq, rf.NOISE_FREQUENCY)
+        except rf.RFError as error:
+            raise SheetError(f"{path}: {error}") from None
+        return freq, inoise
+
+
+def folder(root, bench, corner):
+    """Run folder that `signoff sim CONFIG BENCH --corner CORNER` leaves under build/signoff."""
+    return Path(root) / f"{CONFIGURATION}.sim.{bench}" / "spec" / bench / corner
+
+
+def _read(path):
+    try:
+        return path.read_text(errors="replace")
+    except OSError as error:
+        raise SheetError(f"{path}: {error.strerror}") from None
+
+
+def read(run_folder):
+    run_folder = Path(run_folder)
+    deck_path = run_folder / "run.sp"
+    deck = _read(deck_path)
+
+    # conditions from the title line that signoff writes
+    title = deck.splitlines()[0] if deck else ""
+    match = HEADER.match(title)
+    if not match:
+        raise SheetError(f"{deck_path}: no '* run at' title line")
+    process, vdd, temp, passives = match.groups()
+    try:
+        float(vdd), float(temp)
+    except ValueError:
+        raise SheetError(f"{deck_path}: unreadable supply or temperature in {title!r}") from None
+    conditions = f"{process}, {vdd} V, {temp} C{passives}"
+
+    codes = CODE.findall(deck)
+    if len(codes) != 1:
+        raise SheetError(f"{deck_path}: {len(codes)} trim code lines, expected one")
+
+    ports = dict(PORT.findall(deck))
+    if sorted(ports) != ["1", "2"]:
+        raise SheetError(f"{deck_path}: ports {sorted(ports)}, expected 1 and 2")
+    try:
+        impedances = {float(value) for value in ports.values()}
+    except ValueError:
+        raise SheetError(f"{deck_path}: unreadable port impedance") from None
+    if len(impedances) != 1:
+        raise SheetError(f"{deck_path}: the two ports have different impedances")
+
+    cells_path = run_folder / "cells.spice"
+    lines = {line.strip() for line in _read(cells_path).splitlines()}
+    found = [label for marker, label in NETLISTS.items() if marker in lines]
+    if len(found) != 1:
+        raise SheetError(f"{cells_path}: no single dunkar_core netlist")
+
+    return Run(run_folder, run_folder.parent.name, run_folder.name, vdd, temp, conditions,
+               "".join(codes[0]), found[0], impedances.pop())
+
+
+def read_corners(root, bench, corners):
+    runs = [read(folder(root, bench, corner)) for corner in corners]
+    for field in ("code", "netlist"):
+        values = {getattr(run, field) for run in runs}
+        if len(values) != 1:
+            raise SheetError(f"bench {bench}: the corners differ in {field} ({', '.join(sorted(values))})")
+    return runs
+
+
+def label(runs):
+    first = runs[0]
+    return f"bench {first.bench}, code {first.code}, {first.netlist}"
+
+
+def limit(row, bound):
+    """Bound ("min" or "max") of a row of the specification's limits."""
+    try:
+        with open(LIMITS, "rb") as handle:
+            rows = tomllib.load(handle).get("spec", [])
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise SheetError(f"{LIMITS}: {error}") from None
+    values = [entry[bound] for entry in rows if entry.get("name") == row and bound in entry]
+    if len(values) != 1:
+        raise SheetError(f"{LIMITS}: no single row {row} with a {bound}")
+    return float(values[0])
