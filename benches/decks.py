@@ -1,0 +1,85 @@
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+TESTER_VDD = 1.2
+TESTER_TEMP = 27.0
+
+HARNESS = """\
+vsupply supply 0 {vdd}
+rfeed supply feed 0.5
+lfeed feed vcc 0.5n
+iref 0 iref 10u
+rirefpar iref 0 1meg
+"""
+
+# trim pins from code1 to code3, so alterparam and reset step a stage's code
+TRIM_PINS = "".join(
+    f"vt{stage}b{bit} s{stage}b{bit} 0 {{vdd*(floor(code{stage}/{2 ** bit})-2*floor(code{stage}/{2 ** (bit + 1)}))}}\n"
+    f"rt{stage}b{bit} s{stage}b{bit} t{stage}b{bit} 1k\n"
+    for stage in (1, 2, 3) for bit in range(3))
+
+PINS = "t1b0 t1b1 t1b2 t2b0 t2b1 t2b2 t3b0 t3b1 t3b2"
+
+
+class DeckError(RuntimeError):
+    pass
+
+
+def header_at(header, vdd, temp):
+    """The sign-off header with its supply and temperature set to other values."""
+    header = re.sub(r"(?m)^\.temp .*$", f".temp {temp:g}", header)
+    header = re.sub(r"(?m)^\.param vdd=.*$", f".param vdd={vdd:g}", header)
+    if f".temp {temp:g}" not in header or f".param vdd={vdd:g}" not in header:
+        raise DeckError("the sign-off header has no .temp or vdd line to set")
+    return header
+
+
+def deck(title, header, netlist, body, control, codes=(3, 3, 3)):
+    return (f"{title}\n{header}"
+            f".include {netlist}\n"
+            f".include {ROOT / 'circuits' / 'dunkar.sp'}\n"
+            f".param code1={codes[0]} code2={codes[1]} code3={codes[2]}\n"
+            + HARNESS + TRIM_PINS + body
+            + ".control\nset num_threads=1\n" + control + ".endc\n.end\n")
+
+
+def run(folder, name, text, timeout=3600):
+    """Run one deck in folder with ngspice in batch mode, and fail on any ngspice error."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"{name}.sp").write_text(text)
+    log = folder / f"{name}.log"
+    with open(log, "w") as handle:
+        try:
+            result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=handle,
+                                    stderr=subprocess.STDOUT, timeout=timeout)
+        except subprocess.TimeoutExpired:
+            raise DeckError(f"ngspice ran past {timeout} s on {name}.sp, see {log}") from None
+    output = log.read_text(errors="replace")
+    if result.returncode != 0 or re.search(r"(?im)^\s*error|fatal", output):
+        raise DeckError(f"ngspice failed on {name}.sp, see {log}")
+    return log
+
+
+# the amplifier cut at the interstage coupling-cap pins: the dunkar_chain instance's cut nodes,
+# the section's input and output, and the 50 ohm ends of the parts that the section leaves out
+SECTIONS = {
+    1: ("x1 x1coil x2 x2", "rfin", "x1",
+        "cend1 x1coil end1 1u\nrend1 end1 0 50\nrendout rfout 0 50\n"),
+    2: ("x1 x1coil x2 x2coil", "x1coil", "x2",
+        "rendin rfin 0 50\nrend1 x1 0 50\ncend2 x2coil end2 1u\nrend2 end2 0 50\nrendout rfout 0 50\n"),
+    3: ("x1 x1 x2 x2coil", "x2coil", "rfout",
+        "rendin rfin 0 50\nrend2 x2 0 50\n"),
+}
+
+
+def section_fixture(section):
+    """Netlist lines and output node of one section. Its input is the node port, behind a
+    1 uF block because the interstage inputs carry base bias, and its output is its cut pin."""
+    cut, input_node, output_node, ends = SECTIONS[section]
+    lines = (f"* section {section}\n"
+             f"xdut rfin rfout vcc 0 iref {PINS} {cut} dunkar_chain\n"
+             f"cport port {input_node} 1u\n" + ends)
+    return lines, output_node
