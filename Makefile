@@ -4,7 +4,7 @@ SIM := build/signoff/dunkar.sim.sparam/spec/sparam/tt
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: all sparam unit layout signoff test table crossings clean sparam-corners touchstone plots
+.PHONY: all sparam unit layout signoff test table crossings clean sparam-corners touchstone plots model-corners compression-corners datasheet
 
 all: doc/sparam_tt.png
 
@@ -61,5 +61,15 @@ sparam-corners: layout
 touchstone: sparam-corners
 	python3 doc/touchstone.py build/signoff build/touchstone --corner $(SHEET_CORNERS)
 
-plots: sparam-corners
+model-corners: layout
+	signoff sim signoff/dunkar.toml model --corner $(SHEET_CORNERS)
+
+compression-corners: layout
+	signoff sim signoff/dunkar.toml compression --corner $(SHEET_CORNERS)
+
+plots: sparam-corners model-corners compression-corners
 	python3 doc/plot_sheet.py build/signoff doc --corner $(SHEET_CORNERS)
+
+# the datasheet's table of figures, from the last signoff run of signoff/dunkar.toml (make signoff)
+datasheet: doc/datasheet_table.py
+	python3 doc/datasheet_table.py build/signoff/dunkar doc/datasheet_figures.rst

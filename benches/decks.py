@@ -83,3 +83,18 @@ def section_fixture(section):
              f"xdut rfin rfout vcc 0 iref {PINS} {cut} dunkar_chain\n"
              f"cport port {input_node} 1u\n" + ends)
     return lines, output_node
+
+
+def schematic_netlist(netlist, folder):
+    """A copy of the sign-off netlist with the drawn core's schematic in place of its
+    extraction, for benches that the plan puts on the schematic."""
+    text = Path(netlist).read_text()
+    start = [m.start() for m in re.finditer(r"(?im)^\.subckt dunkar_core\b", text)]
+    end = [m.end() for m in re.finditer(r"(?im)^\.ends dunkar_core\b.*$", text)]
+    if len(start) != 1 or len(end) != 1 or end[0] < start[0]:
+        raise DeckError(f"{netlist} does not hold exactly one dunkar_core")
+    includes = "".join(f".include {ROOT / 'circuits' / name}\n"
+                       for name in ("dunkar_core.sp", "bias_ref.sp", "trim_dac.sp"))
+    path = Path(folder) / "schematic_cells.spice"
+    path.write_text(text[:start[0]] + includes + text[end[0]:])
+    return path

@@ -89,6 +89,7 @@ def main():
     write_codes(folder / "codes.csv", corner, tester)
 
     figures = {
+        "floor_db": procedure.FLOOR_DB,
         "gain34_model_db": gain_model,
         "gain34_transistors_db": gain_transistors,
         "gain34_error_db": abs(gain_model - gain_transistors),

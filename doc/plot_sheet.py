@@ -30,6 +30,7 @@ class Plot:
     bench: str
     height: float
     draw: Callable
+    command: bool = False
 
 
 # curves
@@ -125,10 +126,82 @@ def draw_noise(figure, group):
     return values
 
 
+def read_levels(path):
+    table = np.loadtxt(path, skiprows=1, ndmin=2)
+    if table.shape[1] != 5 or not np.all(np.isfinite(table)) or np.any(table[:, 1:3] <= 0):
+        raise runs.SheetError(f"{path}: not a levels file of the p1db control section")
+    return 10 * np.log10(table[:, 1]) + 30, 10 * np.log10(table[:, 2] / table[:, 1])
+
+
+def read_csv(path, columns):
+    try:
+        table = np.genfromtxt(path, delimiter=",", names=True, dtype=None, encoding=None)
+    except (OSError, ValueError) as error:
+        raise runs.SheetError(f"{path}: {error}") from None
+    if table.size == 0 or tuple(table.dtype.names) != columns:
+        raise runs.SheetError(f"{path}: columns {table.dtype.names}, expected {columns}")
+    return table
+
+
+def draw_compression(figure, group):
+    axis = figure.subplots()
+    values = []
+    for index, run in enumerate(group):
+        color = f"C{index}"
+        pin, gain = read_levels(run.file("whole/levels.txt"))
+        curve = read_csv(run.file("curve.csv"), ("pin_dbm", "model_pout_dbm"))
+        model = curve["model_pout_dbm"] - curve["pin_dbm"]
+        transistors = run.figures["ip1db_transistors_dbm"]
+        predicted = run.figures["ip1db_dbm"]
+        axis.plot(pin, gain - np.mean(gain[:2]), "o", color=color, markersize=4,
+                  label=f"{run.corner}: transistors {transistors:.1f} dBm, model {predicted:.1f} dBm")
+        axis.plot(curve["pin_dbm"], model - model[0], color=color)
+        values += [(run.corner, "ip1db_transistors_dbm", transistors), (run.corner, "ip1db_dbm", predicted)]
+    axis.axhline(-1, **LIMIT_STYLE)
+    axis.set_xlabel("available input power (dBm)")
+    axis.set_ylabel("gain change (dB)")
+    axis.set_ylim(-3, 0.5)
+    axis.set_title("Compression at 34 GHz, code 333: transistors (points, extracted core)\n"
+                   "and model (lines, sections on the schematic core)", fontsize=9)
+    axis.grid(True, alpha=0.35)
+    axis.legend(loc="lower left", fontsize=7)
+    return values
+
+
+def draw_codes(figure, group):
+    axes = figure.subplots(2, 2, sharex=False, sharey=True).flatten()
+    values = []
+    for axis, run in zip(axes, group):
+        table = read_csv(run.file("codes.csv"), ("code", "flatness_db", "minimum_db", "tester_flatness_db",
+                                                 "tester_table_minimum_db"))
+        axis.plot(table["tester_table_minimum_db"], table["tester_flatness_db"], ".", color="0.6", markersize=2)
+        for prefix, marker, label in (("procedure", "o", "procedure"), ("best", "x", "search")):
+            code = "".join(str(int(run.figures[f"{prefix}_code{stage}"])) for stage in (1, 2, 3))
+            row = table[np.array([str(c).zfill(3) for c in table["code"]]) == code]
+            if len(row) != 1:
+                raise runs.SheetError(f"{run.folder}: code {code} is not in codes.csv")
+            axis.plot(row["tester_table_minimum_db"], row["tester_flatness_db"], marker, color="C3",
+                      markersize=6, fillstyle="none", label=f"{label} {code}")
+        axis.axvline(run.figures["floor_db"], **LIMIT_STYLE)
+        axis.set_title(f"{run.corner}, regret {run.figures['trim_regret_db']:.2f} dB", fontsize=8)
+        axis.grid(True, alpha=0.35)
+        axis.legend(loc="upper left", fontsize=6)
+        values.append((run.corner, "trim_regret_db", run.figures["trim_regret_db"]))
+    for axis in axes[2:]:
+        axis.set_xlabel("lowest gain at 26.5, 33, 40 GHz (dB)", fontsize=8)
+    for axis in axes[::2]:
+        axis.set_ylabel("band flatness (dB)", fontsize=8)
+    figure.suptitle("Model flatness of all 512 codes at the tester's conditions (corner process, 1.2 V, 27 C)",
+                    fontsize=9)
+    return values
+
+
 # each plot draws one bench's files at every corner
 PLOTS = {
     "sparam_corners": Plot("sparam", 5.2, draw_sparam),
     "noise_corners": Plot("sparam", 3.4, draw_noise),
+    "compression_corners": Plot("compression", 3.6, draw_compression, command=True),
+    "codes_corners": Plot("model", 5.0, draw_codes, command=True),
 }
 
 
@@ -137,7 +210,8 @@ def render(root, corners, names):
     rendered = []
     for name in names:
         plot = PLOTS[name]
-        group = runs.read_corners(root, plot.bench, corners)
+        reader = runs.read_command_corners if plot.command else runs.read_corners
+        group = reader(root, plot.bench, corners)
         figure = plt.figure(figsize=(WIDTH, plot.height), dpi=DPI)
         values = plot.draw(figure, group)
         figure.text(0.995, 0.005, GENERATED, ha="right", va="bottom", fontsize=6, color="0.5")

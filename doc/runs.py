@@ -128,7 +128,8 @@ def read_corners(root, bench, corners):
 
 def label(runs):
     first = runs[0]
-    return f"bench {first.bench}, code {first.code}, {first.netlist}"
+    code = f", code {first.code}" if hasattr(first, "code") else ""
+    return f"bench {first.bench}{code}, {first.netlist}"
 
 
 def limit(row, bound):
@@ -142,3 +143,57 @@ def limit(row, bound):
     if len(values) != 1:
         raise SheetError(f"{LIMITS}: no single row {row} with a {bound}")
     return float(values[0])
+
+
+COMMAND_HEADER = re.compile(r"^\* (\w+)")
+FIGURE = re.compile(r"^(\w+) = (\S+)$", re.MULTILINE)
+
+
+@dataclass(frozen=True)
+class CommandRun:
+    folder: Path
+    bench: str
+    corner: str
+    vdd: str
+    temp: str
+    netlist: str
+    figures: dict
+
+    def file(self, name):
+        path = self.folder / name
+        if not path.is_file():
+            raise SheetError(f"{path}: no such file")
+        return path
+
+
+def read_command(run_folder):
+    """A run of a command bench: its corner from header.spice and its printed figures."""
+    run_folder = Path(run_folder)
+    header_path = run_folder / "header.spice"
+    header = _read(header_path)
+    match = COMMAND_HEADER.match(header)
+    temp = re.search(r"(?m)^\.temp (\S+)$", header)
+    vdd = re.search(r"(?m)^\.param vdd=(\S+)$", header)
+    if not (match and temp and vdd):
+        raise SheetError(f"{header_path}: no corner, .temp or vdd line")
+
+    figures = {}
+    for name, value in FIGURE.findall(_read(run_folder / "command.log")):
+        try:
+            figures[name] = float(value)
+        except ValueError:
+            raise SheetError(f"{run_folder / 'command.log'}: {name} = {value} is not a number") from None
+    if not figures:
+        raise SheetError(f"{run_folder / 'command.log'}: no figures")
+
+    cells_path = run_folder / "cells.spice"
+    lines = {line.strip() for line in _read(cells_path).splitlines()}
+    found = [label for marker, label in NETLISTS.items() if marker in lines]
+    if len(found) != 1:
+        raise SheetError(f"{cells_path}: no single dunkar_core netlist")
+    return CommandRun(run_folder, run_folder.parent.name, run_folder.name, vdd.group(1), temp.group(1),
+                      found[0], figures)
+
+
+def read_command_corners(root, bench, corners):
+    return [read_command(folder(root, bench, corner)) for corner in corners]

@@ -34,30 +34,32 @@ class AmAm:
     name: str = "section"
 
     @classmethod
-    def from_levels(cls, available_w, output_w, s11, name="section"):
-        """From stepped-power levels in a 50 ohm fixture.
+    def from_levels(cls, input_w, output_w, delivered_per_input, name="section"):
+        """From stepped-power levels of a fixture with linear source and load.
 
-        The fixture's transducer gain is |S21|^2, so the ratio is the square root of the gain
-        over its small-signal value (the mean of the lowest levels). The delivered power is
-        the available power less the small-signal input reflection.
+        input_w is the drive read as power and output_w the output read as power, each up to
+        a constant factor of the fixture's impedances, which cancels in the ratio: the square
+        root of the gain over its small-signal value (the mean of the lowest levels). The
+        power delivered into the section is input_w times delivered_per_input, from the
+        fixture's small-signal impedances.
         """
-        available_w = np.asarray(available_w, dtype=float)
+        input_w = np.asarray(input_w, dtype=float)
         output_w = np.asarray(output_w, dtype=float)
-        if available_w.shape != output_w.shape or available_w.ndim != 1:
+        if input_w.shape != output_w.shape or input_w.ndim != 1:
             raise ModelError(f"{name}: input and output levels differ in number")
-        if len(available_w) < MINIMUM_LEVELS:
-            raise ModelError(f"{name}: {len(available_w)} levels, at least {MINIMUM_LEVELS} needed")
-        if not (np.all(np.isfinite(available_w)) and np.all(np.isfinite(output_w))):
+        if len(input_w) < MINIMUM_LEVELS:
+            raise ModelError(f"{name}: {len(input_w)} levels, at least {MINIMUM_LEVELS} needed")
+        if not (np.all(np.isfinite(input_w)) and np.all(np.isfinite(output_w))):
             raise ModelError(f"{name}: non-finite level")
-        if np.any(available_w <= 0) or np.any(output_w <= 0):
+        if np.any(input_w <= 0) or np.any(output_w <= 0):
             raise ModelError(f"{name}: a level is not positive")
-        if np.any(np.diff(available_w) <= 0):
+        if np.any(np.diff(input_w) <= 0):
             raise ModelError(f"{name}: input power does not rise from level to level")
-        if not (math.isfinite(abs(s11)) and abs(s11) < 1):
-            raise ModelError(f"{name}: |S11| of {abs(s11):g} is not below 1")
-        gain = output_w / available_w
+        if not (math.isfinite(delivered_per_input) and delivered_per_input > 0):
+            raise ModelError(f"{name}: delivered power per input watt of {delivered_per_input:g} is not a positive number")
+        gain = output_w / input_w
         ratio = np.sqrt(gain / np.mean(gain[:SMALL_SIGNAL_LEVELS]))
-        return cls(available_w * (1 - abs(s11) ** 2), ratio, name)
+        return cls(input_w * delivered_per_input, ratio, name)
 
     @property
     def top_w(self):
@@ -78,6 +80,49 @@ def abcd(s):
     return skrf.network.s2a(np.asarray(s, dtype=complex).reshape(1, 2, 2), Z0)[0]
 
 
+def chain_abcd(s_parameters):
+    result = np.eye(2, dtype=complex)
+    for s in s_parameters:
+        result = result @ abcd(s)
+    return result
+
+
+def input_impedance(s_parameters, load=Z0):
+    """Impedance into the first of the cascaded sections with the last loaded by load."""
+    (a, b), (c, d) = chain_abcd(s_parameters)
+    return (a * load + b) / (c * load + d)
+
+
+def output_impedance(s_parameters, source=Z0):
+    """Impedance back into the last of the cascaded sections, the first driven from source."""
+    (a, b), (c, d) = chain_abcd(s_parameters)
+    return (d * source + b) / (c * source + a)
+
+
+def delivered_fraction(source, load):
+    """Share of a source's available power that a load takes: 4 Rs Rl / |Zs + Zl|^2."""
+    return 4 * source.real * load.real / abs(source + load) ** 2
+
+
+# waves from the 50 ohm load back to the 50 ohm source: [V, I] into each section is its ABCD
+# matrix, with S21 scaled by the section's ratio, times [V, I] into the next
+def powers(s_parameters, ratios, available_w):
+    """(power delivered into each section, transducer gain) of the chain at one available power."""
+    vector = np.array([1.0, 1.0 / Z0], dtype=complex)
+    into = []
+    for s, ratio in reversed(list(zip(s_parameters, ratios))):
+        scaled = np.array(s, dtype=complex).reshape(2, 2)
+        scaled[1, 0] *= ratio
+        vector = abcd(scaled) @ vector
+        into.append(vector)
+    into.reverse()
+    voltage, current = into[0]
+    scale = available_w / (abs(voltage + Z0 * current) ** 2 / (8 * Z0))
+    delivered = [scale * 0.5 * float(np.real(v * np.conj(i))) for v, i in into]
+    gain = (0.5 / Z0) * scale / available_w
+    return delivered, gain
+
+
 class Chain:
     """Sections cascaded at one frequency, each with its S-parameters and its AM-AM curve.
 
@@ -95,22 +140,8 @@ class Chain:
         self.curves = curves
         self.small_signal_db = 10 * math.log10(self._powers(np.ones(len(curves)), 1.0)[1])
 
-    # waves from the 50 ohm load back to the 50 ohm source: [V, I] into each section is
-    # its ABCD matrix times [V, I] into the next
     def _powers(self, ratios, available_w):
-        vector = np.array([1.0, 1.0 / Z0], dtype=complex)
-        into = []
-        for s, ratio in reversed(list(zip(self.s, ratios))):
-            scaled = s.copy()
-            scaled[1, 0] *= ratio
-            vector = abcd(scaled) @ vector
-            into.append(vector)
-        into.reverse()
-        voltage, current = into[0]
-        scale = available_w / (abs(voltage + Z0 * current) ** 2 / (8 * Z0))
-        delivered = [scale * 0.5 * float(np.real(v * np.conj(i))) for v, i in into]
-        gain = (0.5 / Z0) * scale / available_w
-        return delivered, gain
+        return powers(self.s, ratios, available_w)
 
     def state(self, available_w):
         """(transducer gain, delivered power into each section, ratios) at one available power."""
@@ -119,7 +150,8 @@ class Chain:
             delivered, gain = self._powers(ratios, available_w)
             updated = np.array([curve.at(power) for curve, power in zip(self.curves, delivered)])
             if np.max(np.abs(updated - ratios)) < CONVERGED:
-                return self._powers(updated, available_w)[1], delivered, updated
+                delivered, gain = self._powers(updated, available_w)
+                return gain, delivered, updated
             ratios = updated
         raise ModelError(f"the chain's compression did not converge at {dbm(available_w):.2f} dBm")
 

@@ -210,7 +210,7 @@ def test_single_cubic_section_gives_the_textbook_p1db():
     a1, a3 = 4.0, 200.0
     expected = textbook_p1db_dbm(a1, a3)
     available, output = cubic_levels(a1, a3, [-30, -25, -20, -17, -15, -13, -11])
-    curve = compression.AmAm.from_levels(available, output, 0j)
+    curve = compression.AmAm.from_levels(available, output, 1.0)
     chain = compression.Chain([unilateral(a1)], [curve])
     assert chain.small_signal_db == pytest.approx(20 * math.log10(a1), abs=1e-9)
     assert chain.input_compression_point() == pytest.approx(expected, abs=1e-4)
@@ -241,7 +241,7 @@ def test_unequal_sections_in_both_orders_compress_as_in_closed_form(order):
     curves, s = [], []
     for a1, a3 in (first, second):
         available, output = cubic_levels(a1, a3, np.arange(-60, 6, 2.0))
-        curves.append(compression.AmAm.from_levels(available, output, 0j))
+        curves.append(compression.AmAm.from_levels(available, output, 1.0))
         s.append(unilateral(a1))
     chain = compression.Chain(s, curves)
     k = [0.75 * a3 / a1 * 2 * Z0 for a1, a3 in (first, second)]
@@ -257,7 +257,7 @@ def test_order_of_unequal_sections_matters():
         curves, s = [], []
         for a1, a3 in (parameters[i] for i in order):
             available, output = cubic_levels(a1, a3, np.arange(-60, 6, 2.0))
-            curves.append(compression.AmAm.from_levels(available, output, 0j))
+            curves.append(compression.AmAm.from_levels(available, output, 1.0))
             s.append(unilateral(a1))
         points[order] = compression.Chain(s, curves).input_compression_point()
     # the early compressor last sees 12 dB more drive than first, so the chain compresses lower
@@ -269,7 +269,7 @@ def test_mismatched_input_delivers_less_power():
     a1, a3 = 4.0, 200.0
     levels = np.arange(-50, 0, 2.0)
     available, output = cubic_levels(a1, a3, levels)
-    matched_curve = compression.AmAm.from_levels(available, output, 0j)
+    matched_curve = compression.AmAm.from_levels(available, output, 1.0)
     s = unilateral(a1)
     s[0, 0] = 0.6
     mismatched_curve = compression.AmAm(matched_curve.delivered_w, matched_curve.ratio)
@@ -281,7 +281,7 @@ def test_mismatched_input_delivers_less_power():
 def test_curve_too_short_for_the_chain_fails():
     a1, a3 = 4.0, 200.0
     available, output = cubic_levels(a1, a3, [-40, -36])
-    chain = compression.Chain([unilateral(a1)], [compression.AmAm.from_levels(available, output, 0j)])
+    chain = compression.Chain([unilateral(a1)], [compression.AmAm.from_levels(available, output, 1.0)])
     with pytest.raises(ModelError, match="above its highest level"):
         chain.input_compression_point()
 
@@ -296,4 +296,54 @@ def test_curve_too_short_for_the_chain_fails():
 def test_broken_levels_fail(change, message):
     available, output = cubic_levels(4.0, 200.0, [-30, -25, -20])
     with pytest.raises(ModelError, match=message):
-        compression.AmAm.from_levels(*change(available, output), 0j)
+        compression.AmAm.from_levels(*change(available, output), 1.0)
+
+
+# chain impedances for the compression fixtures
+
+def s_of(name):
+    return section(name).s[0]
+
+
+def test_input_impedance_of_known_sections():
+    # series 100 ohm into 50 ohm, then a shunt 25 ohm in front of that 150 ohm
+    assert compression.input_impedance([s_of("series_100")]) == pytest.approx(150, abs=1e-9)
+    assert compression.input_impedance([s_of("shunt_25"), s_of("series_100")]) == pytest.approx(
+        25 * 150 / 175, abs=1e-9)
+    assert compression.input_impedance([s_of("series_100")], load=10) == pytest.approx(110, abs=1e-9)
+
+
+def test_output_impedance_of_known_sections():
+    # the other way round: 50 ohm behind a shunt 25 ohm is 16.7 ohm, then 100 ohm in series
+    assert compression.output_impedance([s_of("shunt_25"), s_of("series_100")]) == pytest.approx(
+        100 + 50 * 25 / 75, abs=1e-9)
+    assert compression.output_impedance([s_of("series_100"), s_of("shunt_25")]) == pytest.approx(
+        150 * 25 / 175, abs=1e-9)
+
+
+def test_delivered_fraction():
+    assert compression.delivered_fraction(50, 50) == pytest.approx(1)
+    assert compression.delivered_fraction(50, 150) == pytest.approx(0.75)
+    assert compression.delivered_fraction(50 - 20j, 50 + 20j) == pytest.approx(1)
+    assert compression.delivered_fraction(50 + 20j, 50 + 20j) == pytest.approx(100 * 100 / (100 ** 2 + 40 ** 2))
+
+
+def test_drive_share_scales_the_delivered_power():
+    available, output = cubic_levels(4.0, 200.0, [-30, -25, -20])
+    curve = compression.AmAm.from_levels(available, output, 0.5)
+    assert curve.delivered_w == pytest.approx(available / 2)
+    assert curve.ratio == pytest.approx(compression.AmAm.from_levels(available, output, 1.0).ratio)
+
+
+@pytest.mark.parametrize("share", [0.0, -0.5, float("nan"), float("inf")])
+def test_drive_share_out_of_range_fails(share):
+    available, output = cubic_levels(4.0, 200.0, [-30, -25, -20])
+    with pytest.raises(ModelError, match="not a positive number"):
+        compression.AmAm.from_levels(available, output, share)
+
+
+def test_chain_delivers_the_available_power_through_a_matched_pad():
+    pad = s_of("pad_3db")
+    delivered, gain = compression.powers([pad, pad], [1, 1], 1e-3)
+    assert delivered == pytest.approx([1e-3, 1e-3 * 10 ** (-0.3)], rel=1e-9)
+    assert gain == pytest.approx(10 ** (-0.6), rel=1e-9)
