@@ -9,7 +9,7 @@ COLUMNS = ("level", "pavs_w", "pout_w", "pout_early_w", "hold_s")
 MINIMUM_LEVELS = 4
 SMALL_SIGNAL_LEVELS = 2
 SMALL_SIGNAL_SPREAD_DB = 0.05
-SETTLING_DB = 0.002
+SETTLING_DB = 0.006
 COMPRESSION_DB = 1.0
 
 

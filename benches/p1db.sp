@@ -44,23 +44,30 @@ xdut rfin rfout vcc 0 iref t1b0 t1b1 t1b2 t2b0 t2b1 t2b2 t3b0 t3b1 t3b2 dunkar
 
 .control
 set num_threads=1
-save v(drive) v(rfout)
+set output = rfout
+save v(drive) v($output)
 
 * available power in dbm, rising so each level starts from the bias of the one before
 * each value is in parentheses because compose reads -55 -50 as one difference
-compose schedule values (-48) (-44) (-30) (-26) (-23) (-22) (-21) (-20) (-19) (-18) (-17) (-16) (-15) (-14) (-13) (-12) (-11)
+* every corner is still below 1 db of compression at -23 dbm, and the 1 db step to -18 dbm only
+* confirms a crossing at -19 dbm, which a small step does sooner than a 2 db one
+compose schedule values (-48) (-44) (-23) (-21) (-19) (-18) (-16) (-14)
 let levels = length(schedule)
 
 * hold
-* the bias feeds and the thermal nodes take 5 to 15 ns to follow a step in drive, longest when cold,
-* so each level is held until the output fundamental moves by no more than tolerance (db) in each of
-* two chunks, and the sweep ends at a level that does not settle within longest
+* the bias feeds and the thermal nodes take 5 to 15 ns to follow a step in drive, so each level is held
+* until the output fundamental moves by no more than tolerance (db) in each of two chunks, and the sweep
+* ends at a level that does not settle within longest
+* the bias drift left at a level is about tolerance times its 4.4 ns time constant over chunk, 0.026 db,
+* which puts ip1db 0.1 to 0.15 db high, and a thermal tail near 60 ns that is not waited for can add
+* as much again
 let chunk = 0.5n
 let shortest = 1.5n
 let longest = 20n
-let tolerance = 0.001
+let tolerance = 0.003
 
 * 32 steps a period, which moved ip1db by 0.05 db against 64
+* the sign-off reltol of 1e-4 is kept, because 1e-3 saved only 8 % of the run and moved ip1db by 0.07 db at ff_cold
 let period = 1/freq
 let tstep = period/32
 let tstop = levels*longest + chunk
@@ -77,13 +84,12 @@ let hold_s = vector(levels)*0
 let index = 0
 let stopped = 0
 let compressed = 0
-let deep = 0
 let start = 0
 let older_w = 0
 let old_w = 0
 let calls = 0
 
-while index < levels & stopped = 0 & deep = 0
+while index < levels & stopped = 0 & compressed < 2
 
   * fundamentals over the last period of the chunk
   * fourier reads only the last period of the current plot, so that period is cut out into a plot of its own,
@@ -95,9 +101,9 @@ while index < levels & stopped = 0 & deep = 0
   let finish = time[length(time) - 1]
   let cut-tstart = finish - 1.5*period
   let cut-tstop = finish
-  cutout v(drive) v(rfout)
+  cutout v(drive) v($output)
   set window = $curplot
-  fourier $&freq v(drive) v(rfout) > /dev/null
+  fourier $&freq v(drive) v($output) > /dev/null
   let source_v = fourier{$call}1[1][1]
   let out_v = fourier{$call}2[1][1]
   setplot $tranplot
@@ -126,15 +132,12 @@ while index < levels & stopped = 0 & deep = 0
     let index = index + 1
     let start = finish
 
-    * the sweep ends at the first level compressed by 2 db, once two levels are past 1 db
+    * the second level compressed by 1 db or more confirms the first and ends the sweep
     if index > 2
       let gain = 10*log10(now_w/now_in_w)
       let small = (10*log10(pout_w[0]/pavs_w[0]) + 10*log10(pout_w[1]/pavs_w[1]))/2
       if small - gain >= 1
         let compressed = compressed + 1
-      end
-      if small - gain >= 2 & compressed >= 2
-        let deep = 1
       end
     end
     if index < levels
@@ -144,7 +147,7 @@ while index < levels & stopped = 0 & deep = 0
   let older_w = old_w
   let old_w = now_w
 
-  if index < levels & stopped = 0 & deep = 0
+  if index < levels & stopped = 0 & compressed < 2
     let next = finish + chunk
     delete all
     stop when time > $&next

@@ -196,11 +196,28 @@ def test_bad_file(tmp_path, case, words):
     assert_refused(bad_levels(tmp_path, case), words)
 
 
-def test_unsettled_level(tmp_path):
+@pytest.mark.parametrize("moved_db", [0.009, -0.009])
+def test_unsettled_level(tmp_path, moved_db):
     levels = schedule(closed_form_dbm(A1, A3))
-    moved = np.where(np.arange(len(levels)) == len(levels) - 3, 10 ** (0.005 / 10), 1)
+    moved = np.where(np.arange(len(levels)) == len(levels) - 3, 10 ** (moved_db / 10), 1)
     path = write_levels(tmp_path / "levels.txt", levels, cubic(A1, A3), early=lambda pout: pout * moved)
     assert_refused(path, "not settled")
+
+
+@pytest.mark.parametrize("moved_db", [0.004, -0.004])
+def test_drift_within_limit(tmp_path, moved_db):
+    expected = closed_form_dbm(A1, A3)
+    levels = schedule(expected)
+    moved = np.where(np.arange(len(levels)) == len(levels) - 3, 10 ** (moved_db / 10), 1)
+    path = write_levels(tmp_path / "levels.txt", levels, cubic(A1, A3), early=lambda pout: pout * moved)
+    assert figures(cli(path))["ip1db_dbm"] == pytest.approx(expected, abs=0.005)
+
+
+def test_limit_matches_deck_tolerance():
+    # the deck takes two chunks within tolerance as settled, so a level may drift by twice that
+    tolerance = re.search(r"^let tolerance = (\S+)$", DECK.read_text(), re.MULTILINE)
+    assert tolerance, "the deck sets no tolerance"
+    assert compression.SETTLING_DB == pytest.approx(2 * float(tolerance.group(1)), rel=1e-9)
 
 
 def test_sweep_ended_on_unsettled_level(tmp_path):
@@ -232,13 +249,26 @@ def test_crossing_only_at_last_level(tmp_path):
     assert_refused(write_levels(tmp_path / "levels.txt", levels, cubic(A1, A3)), "highest level")
 
 
-# the deck's own measurement on a cubic stage through ngspice
+# the deck's own control section on a cubic stage through ngspice
 
 DECK_A1 = 20.0
 DECK_A3 = 3.0e3
 
 
-def test_deck_on_cubic_stage(tmp_path):
+def replace_line(text, pattern, line):
+    found = re.findall(pattern, text, re.MULTILINE)
+    assert len(found) == 1, f"{len(found)} lines match {pattern!r}"
+    return re.sub(pattern, line, text, flags=re.MULTILINE)
+
+
+def deck_schedule():
+    line = re.search(r"^compose schedule values (.*)$", DECK.read_text(), re.MULTILINE)
+    assert line, "the deck has no schedule line"
+    return [float(value) for value in re.findall(r"\((-?[0-9.]+)\)", line.group(1))]
+
+
+def run_deck(folder, output="rfout", levels=None):
+    """Run the deck with a cubic stage in place of the amplifier, and return its levels."""
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH")
     text = DECK.read_text()
@@ -248,22 +278,63 @@ def test_deck_on_cubic_stage(tmp_path):
     # the cube is a product because ngspice takes x^3 of a negative x as |x|^3
     stage = (f"rin rfin 0 50\n"
              f"bstage amp 0 v = {DECK_A1}*v(rfin) - {DECK_A3}*v(rfin)*v(rfin)*v(rfin)\n"
-             f"rstage amp rfout 50")
+             f"rstage amp {output} 50")
     title, rest = text.split("\n", 1)
     rest = rest.replace(".include circuits/dunkar.sp\n", "")
-    deck = title + "\n.param vdd=1.2\n" + rest.replace(instance.group(0), stage)
-    (tmp_path / "p1db.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "p1db.sp"], cwd=tmp_path,
+    rest = rest.replace(instance.group(0), stage)
+    if output != "rfout":
+        rest = replace_line(rest, r"^rout rfout 0 50$", f"rout {output} 0 50")
+        rest = replace_line(rest, r"^set output = rfout$", f"set output = {output}")
+    if levels is not None:
+        rest = replace_line(rest, r"^compose schedule values .*$",
+                            "compose schedule values " + " ".join(f"({level:g})" for level in levels))
+    (folder / "p1db.sp").write_text(title + "\n.param vdd=1.2\n" + rest)
+    result = subprocess.run(["ngspice", "-b", "p1db.sp"], cwd=folder,
                             capture_output=True, text=True, timeout=600)
     log = result.stdout + result.stderr
     assert result.returncode == 0, log
     assert not re.search(r"^\s*error", log, re.IGNORECASE | re.MULTILINE), log
+    return compression.read_levels(folder / "levels.txt")
 
-    pin, pout, drift = compression.read_levels(tmp_path / "levels.txt")
+
+@pytest.fixture(scope="module")
+def cubic_run(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("cubic")
+    return folder, run_deck(folder)
+
+
+def test_deck_on_cubic_stage(cubic_run):
+    folder, (pin, pout, drift) = cubic_run
     assert np.all(np.abs(drift) < compression.SETTLING_DB)
     assert np.all(np.abs(pin - np.round(pin)) < 0.05)
 
     # the stage input is matched, so the available power is A^2/(2 Z0) at its input amplitude A
-    values = figures(cli(tmp_path / "levels.txt"))
+    values = figures(cli(folder / "levels.txt"))
     assert values["ip1db_dbm"] == pytest.approx(closed_form_dbm(DECK_A1, DECK_A3), abs=0.02)
     assert values["gain34_db"] == pytest.approx(20 * math.log10(DECK_A1 / 2), abs=0.01)
+
+
+def test_deck_stops_at_second_compressed_level(cubic_run):
+    _, (pin, pout, _) = cubic_run
+    compressed = (pout[:2] - pin[:2]).mean() - (pout - pin)
+    assert len(pin) < len(deck_schedule())
+    assert np.all(compressed[-2:] >= 1)
+    assert np.all(compressed[:-2] < 1)
+
+
+def test_deck_output_from_variable(tmp_path):
+    # the same control section on a circuit whose output node has another name
+    control = DECK.read_text().split(".control\n", 1)[1]
+    assert control.count("rfout") == 1, "the output node is named outside 'set output'"
+    run_deck(tmp_path, output="stage_out")
+    values = figures(cli(tmp_path / "levels.txt"))
+    assert values["ip1db_dbm"] == pytest.approx(closed_form_dbm(DECK_A1, DECK_A3), abs=0.02)
+
+
+def test_deck_schedule_ends_before_compression(tmp_path):
+    # the sweep runs out of levels below 1 db, writes what it held and ends normally
+    levels = [-48, -44, -30, -28, -26]
+    pin, pout, drift = run_deck(tmp_path, levels=levels)
+    assert np.round(pin).tolist() == levels
+    assert np.all(np.abs(drift) < compression.SETTLING_DB)
+    assert_refused(tmp_path / "levels.txt", "never reaches 1.0 dB")

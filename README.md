@@ -37,7 +37,7 @@ The extracted columns come from one `signoff run signoff/dunkar.toml`: the core 
 | DC power, code 777 | at most 32 mW (tt only) | 24.6 | 24.6 |  |  |  | `power` |
 | input 1 dB compression at 34 GHz, code 333 | -17 dBm (tt), not met | -20.69 | -20.98 | -19.66 | -22.13 | -22.50 | `p1db` |
 
-Bands are 26.5 to 40 GHz and flatness is the peak-to-peak |S21| there. The stretch row for 1 dB of trimmed flatness is met at all four corners. The coil networks were sized against the extracted core, so on the schematic core, which lacks the wiring capacitance, they sit off their tuning; the input match moves most. The untrimmed stage-current spread (sigma over mean of 20 mismatch samples at tt, `bias` bench, code 333, extracted) is 10.1 % for stage 1, 15.0 % for stage 2 and 7.4 % for stage 3. The nominal stage currents at tt are 3.08, 4.09 and 5.77 mA (`bias` bench without mismatch, extracted). Every coil has Q 12.0 at 35 GHz and self-resonates at 61.8 GHz (the neutralization coil) or above (`coil` bench, the same at every corner).
+Bands are 26.5 to 40 GHz and flatness is the peak-to-peak |S21| there. The `p1db` row was measured with levels held to 0.001 dB a chunk. The present schedule holds them to 0.003 dB and reads -20.88, -19.52, -22.02 and -22.47 dBm with the core extracted (`signoff sim`), 0.03 to 0.14 dB higher, because the shorter holds leave part of the bias and thermal drift at each level, and that drift understates the compression. The stretch row for 1 dB of trimmed flatness is met at all four corners. The coil networks were sized against the extracted core, so on the schematic core, which lacks the wiring capacitance, they sit off their tuning; the input match moves most. The untrimmed stage-current spread (sigma over mean of 20 mismatch samples at tt, `bias` bench, code 333, extracted) is 10.1 % for stage 1, 15.0 % for stage 2 and 7.4 % for stage 3. The nominal stage currents at tt are 3.08, 4.09 and 5.77 mA (`bias` bench without mismatch, extracted). Every coil has Q 12.0 at 35 GHz and self-resonates at 61.8 GHz (the neutralization coil) or above (`coil` bench, the same at every corner).
 
 Rows that are not met, or not built yet, are listed in `signoff/pending` with their best figures:
 
@@ -139,7 +139,7 @@ Benches are plain ngspice decks under `benches/`. They feed the supply from {vdd
 | `stability` | mu from 1 to 100 GHz at codes 000 and 777 |
 | `neutral` | the first stage alone between its base and the interstage 1 coupling cap, Rollett K from 1 to 100 GHz at stage-1 codes 0, 3 and 7, MAG at 34 GHz at code 3, and both again with the neutralization coil at 0.8 and 1.2 times its value |
 | `stages` | stages 2 and 3, each alone with its loads between 50 ohm ports, Rollett K from 1 to 100 GHz at stage codes 0, 3 and 7 |
-| `p1db` | the whole amplifier at 34 GHz and code 333, driven through 50 ohm with stepped available power, each level held until the output fundamental settles; `benches/compression.py` reads the levels and prints the input 1 dB compression point |
+| `p1db` | the whole amplifier at 34 GHz and code 333, driven through 50 ohm with stepped available power, each level held until the output fundamental settles, up to the second level compressed by 1 dB; `benches/compression.py` reads the levels and prints the input 1 dB compression point |
 | `power` | DC power at code 777 from a transient |
 | `bias` | stage collector currents at code 333 from a transient, 20 mismatch samples |
 | `dac` | trim DAC output at codes 0, 3 and 7 into a diode-connected npn13G2 |
@@ -164,7 +164,7 @@ python3 -m pip install -r requirements.txt
 make test
 ```
 
-`make test` runs the unit tests (`tests/`) and `signoff run` on every configuration in `signoff/`, then prints `signoff/pending`. A whole run takes about half an hour, most of it the `p1db` transients. `make` draws the core, simulates the amplifier at the typical corner and redraws `doc/sparam_tt.png`. CI runs `.ci/run`, which installs what it needs and calls `make test`. The tools come with the machine: ngspice 45, Magic, the `signoff` command, the IHP SG13G2 PDK under `$PDK_ROOT` and a Python with the klayout module in `$PYTHON_EXE`.
+`make test` runs the unit tests (`tests/`) and `signoff run` on every configuration in `signoff/`, then prints `signoff/pending`. The longest bench, `p1db`, takes about 9 minutes of CPU a corner at tt and ss_hot (`signoff sim` of its four corners at once), and a whole run has not been timed with that schedule. `make` draws the core, simulates the amplifier at the typical corner and redraws `doc/sparam_tt.png`. CI runs `.ci/run`, which installs what it needs and calls `make test`. The tools come with the machine: ngspice 45, Magic, the `signoff` command, the IHP SG13G2 PDK under `$PDK_ROOT` and a Python with the klayout module in `$PYTHON_EXE`.
 
 ## Crossings
 
