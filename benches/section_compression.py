@@ -22,6 +22,7 @@ WHOLE = ROOT / "benches" / "p1db.sp"
 FREQUENCY_HZ = 34e9
 OUTPUT_LINE = re.compile(r"(?m)^set output = rfout$")
 SCHEDULE_LINE = re.compile(r"(?m)^compose schedule values .*$")
+TOLERANCE_LINE = re.compile(r"(?m)^let tolerance = .*$")
 LEVEL = re.compile(r"\((-?[0-9.]+)\)")
 
 # the sections take the whole amplifier's drive and stepping, each between the impedances
@@ -29,7 +30,14 @@ LEVEL = re.compile(r"\((-?[0-9.]+)\)")
 # on a collector than the next section does
 SOURCE = ("vlevel level 0 dc -100\n"
           "bsource drive 0 v = 20*pow(10, (v(level)-30)/20)*sin(2*3.141592653589793*freq*time)\n")
-TOP_LEVELS_DB = (2.0, 4.0)
+
+# each section takes the whole amplifier's levels up to the stretch target of -15 dbm, which
+# the chain's 1 db point can't pass without leaving a measured curve, and a looser settling
+# tolerance, because stage 1 alone at its top levels drifts for more than 15 ns; the residual
+# drift of 0.005 db a chunk is about 0.05 db of gain, against the 1 db that the model is held to
+SECTION_TOP_DBM = -15.0
+SECTION_TOLERANCE_DB = 0.005
+SECTION_SETTLING_DB = 0.01
 
 
 class BenchError(RuntimeError):
@@ -43,7 +51,8 @@ def whole_deck():
     if start < 0 or end < start:
         raise BenchError(f"{WHOLE} has no control section")
     control = text[start + len(".control\n"):end]
-    for pattern, what in ((OUTPUT_LINE, "'set output = rfout'"), (SCHEDULE_LINE, "a schedule line")):
+    for pattern, what in ((OUTPUT_LINE, "'set output = rfout'"), (SCHEDULE_LINE, "a schedule line"),
+                          (TOLERANCE_LINE, "tolerance line")):
         if len(pattern.findall(control)) != 1:
             raise BenchError(f"{WHOLE}: the control section needs exactly one {what}")
     return title, text, control
@@ -59,6 +68,7 @@ def schedule_dbm(control):
 def section_control(control, output, schedule):
     line = "compose schedule values " + " ".join(f"({level:.2f})" for level in schedule)
     control = OUTPUT_LINE.sub(f"set output = {output}", control)
+    control = TOLERANCE_LINE.sub(f"let tolerance = {SECTION_TOLERANCE_DB:g}", control)
     return SCHEDULE_LINE.sub(line, control).replace("set num_threads=1\n", "")
 
 
@@ -144,12 +154,12 @@ def main():
         curves = []
         for section, (source, load, share), into in zip(decks.SECTIONS, terminations(s), delivered):
             # levels read as the fixture's drive, so the section takes the power it takes in the
-            # chain at each of the whole amplifier's levels, and two more at the top
+            # chain at each of the whole amplifier's levels
             shift = 10 * math.log10(into / share)
-            steps = np.concatenate((schedule, schedule[-1] + np.array(TOP_LEVELS_DB))) + shift
+            steps = schedule[schedule <= SECTION_TOP_DBM + 1e-9] + shift
             (pin, pout, drift), where = run_section(folder, header, schematic, control, section, steps,
                                                      source, load)
-            levels.check_settled(pin, drift)
+            levels.check_settled(pin, drift, SECTION_SETTLING_DB)
             curves.append(compression.AmAm.from_levels(10 ** ((pin - 30) / 10), 10 ** ((pout - 30) / 10),
                                                        share, name=f"section {section}"))
 

@@ -108,6 +108,8 @@ def main():
         "flatness_codes_min_db": float(corner.flatness_db.min()),
         "flatness_codes_max_db": float(corner.flatness_db.max()),
     }
+    for codes in np.ndindex(corner.flatness_db.shape):
+        figures[f"flatness_{cascade.code_name(codes)}_db"] = float(corner.flatness_db[codes])
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -101,13 +101,21 @@ def read_values(path):
     return values
 
 
+def cells_of(row, values):
+    """The row's value at each corner, and an error for a corner that the row covers but
+    the run did not give."""
+    expected = ("tt",) if "samples" in row else tuple(row.get("corners", CORNERS))
+    missing = [corner for corner in expected if (row["name"], corner) not in values]
+    if missing:
+        raise TableError(f"row {row['name']} has no value at {', '.join(missing)} in the run")
+    return [values.get((row["name"], corner)) for corner in CORNERS]
+
+
 def table(rows, values, runs):
     lines = [NOTE, "", ".. list-table::", "   :header-rows: 1", "   :widths: 40 18 8 8 8 8 10", "",
              "   * - Figure", "     - Limit"] + [f"     - {corner}" for corner in CORNERS] + ["     - Source"]
     for row in rows:
-        cells = [values.get((row["name"], corner)) for corner in CORNERS]
-        if all(cell is None for cell in cells):
-            raise TableError(f"row {row['name']} has no value in the run")
+        cells = cells_of(row, values)
         unit = row.get("unit", "")
         about = row["about"].replace("|", "\\|")
         suffix = f" ({unit})" if unit else ""
@@ -117,14 +125,30 @@ def table(rows, values, runs):
     return "\n".join(lines) + "\n"
 
 
+def markdown(rows, values, runs):
+    lines = ["| Figure | Limit | " + " | ".join(CORNERS) + " | Source |",
+             "|---|---|" + "---|" * len(CORNERS) + "---|"]
+    for row in rows:
+        cells = cells_of(row, values)
+        unit = row.get("unit", "")
+        suffix = f" ({unit})" if unit else ""
+        text = [value_text(cell, unit) if cell is not None else "" for cell in cells]
+        about = row["about"].replace("|", "\\|")
+        lines.append(f"| {about}{suffix} | {limit_text(row)} | " + " | ".join(text)
+                     + f" | {source_of(row['figure'], runs)}, `{row['figure'].split('.')[0]}` |")
+    return "\n".join(lines) + "\n"
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="the datasheet's table of figures from the last signoff run")
     parser.add_argument("run", help="signoff run folder (build/signoff/dunkar)")
-    parser.add_argument("output", help="reStructuredText file to write")
+    parser.add_argument("output", help="file to write")
+    parser.add_argument("--markdown", action="store_true", help="a Markdown table, as in the README")
     options = parser.parse_args(argv)
     run = Path(options.run)
+    write = markdown if options.markdown else table
     try:
-        text = table(rows_of(CONFIGURATION), read_values(run / "spec" / "values.csv"), run / "spec")
+        text = write(rows_of(CONFIGURATION), read_values(run / "spec" / "values.csv"), run / "spec")
     except TableError as error:
         print(f"datasheet_table.py: {error}", file=sys.stderr)
         return 1

@@ -43,13 +43,13 @@ First review
    * - R6
      - With low readings no code reaches the 11 dB floor and the procedure returns nothing. A reading of "nan" passes a plain range test.
      - major
-     - The highest-minimum code is returned and flagged. Non-finite readings are refused. The exhaustive search will use the same floor.
+     - The highest-minimum code is returned and flagged. Non-finite readings are refused. The exhaustive search uses the same floor, at the table frequencies.
      - ``tests/test_procedure.py``
    * - R7
      - Compression transients in the ``model`` bench would put CI near 30 minutes.
      - major
-     - IP1dB has its own ``compression`` bench.
-     - CI run time printed by ``.ci/run`` (``model`` and ``compression`` are not built yet)
+     - IP1dB has its own ``compression`` bench, which also runs the whole-amplifier transient beside the three section transients, and ``model`` holds only ``.sp`` runs.
+     - CI run time printed by ``.ci/run``
    * - R8
      - Self-heating raises each stage current about 11 % above the Nx ratio.
      - minor
@@ -147,8 +147,8 @@ Review of the first circuit
    * - R14
      - No verify measurement confirms the procedure's code, and the command line's floor differed from the bench's.
      - major
-     - Not built yet. It comes with the model and the datasheet, and is listed as open.
-     - ``signoff/pending``
+     - The procedure has a verify step at 26.5, 30, 33, 37 and 40 GHz: every reading at the floor or more, a spread of 3 dB or less, and the table frequencies within 0.25 dB of the prediction. One 16 dB floor serves the command line, the ``trim`` bench and the model's search.
+     - ``tests/test_procedure.py`` (a pass, a stuck pin, a low part, a tilted part, bad verify readings); the ``trim_verify`` row at every corner
    * - R15
      - The amplifier had 29.6 dB of gain at tt, so its input compression point was near -29 dBm.
      - major

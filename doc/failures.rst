@@ -84,3 +84,13 @@ Rail resonance at a crossing corner
 -----------------------------------
 
 The first ``make crossings`` run on the drawn core gave mu of 0.954 at 22.5 GHz at code 777, fast HBT with the passives at wcs, 1.32 V and -40 C (``stability``, extracted), while the four sign-off corners held 1.097. The 30 pH rail segments resonate with the 2 pF return bypasses near 22 GHz, where the gain is still 29 dB, and the 4 ohm, 4 pF dampers left too little loss there. Tying any one return pin to an ideal ground in a hand-edited copy of the run lifted mu above 1; a larger plain bypass made it worse (0.78). Each damper is now two 30 um rppd in parallel (3.3 ohm) with 5 pF, and mu at that corner is 1.098, its floor at 1.5 GHz, and 1.157 from 12 to 60 GHz (``make crossings``, ``stability``, extracted, code 777, after the coil changes below). The stronger damping lowers the return impedance in band and left a 0.9 dB hump at tt and code 333 (``sparam``, extracted), so five coils were resized from their sensitivities: the stage-1 choke to 75.5 um, the Q2 base coil to 60.5 um, the stage-2 choke to 47.5 um, the Q3 base coil to 78 um and the output choke to 53.5 um. The flatness at code 333 and tt is back at 0.53 dB.
+
+Section model blind to the rail coupling
+----------------------------------------
+
+The first ``model`` bench, which cascades the three sections' two-ports cut at the interstage coupling-cap pins, gave a gain at 34 GHz within 0.24 to 0.35 dB of the whole amplifier at the four corners, but the band shape differed by up to 0.44 dB at tt and 0.63 dB at ff_cold (``model``, code 333, extracted). The model's flatness at the held code 337 at tt read 1.02 dB where the transistors give 0.53 dB. With the three 30 pH rail segments replaced by 1 mohm in a hand-edited copy of the tt run (schematic), the difference fell to 0.06 dB across the band, so the error is the coupling between stages through the rail, which a section driven alone does not carry. A two-port cascade can't hold that coupling, so nothing was changed. The model's gain error meets the specification's 1 dB but is over the plan's 0.3 dB budget at ss_cold and ff_cold, and the regret and best-code flatness that the model reports carry the same error.
+
+Compression model with 50 ohm sections
+--------------------------------------
+
+The first ``compression`` bench ran each section between 50 ohm ports and cascaded the AM-AM curves against the power delivered into each section. At tt it gave an input 1 dB point of -17.6 dBm against -20.8 dBm from the whole amplifier (``compression``, extracted for the whole amplifier, schematic sections). The cause was the loads: section 3's input is 41 + j107 ohm at 34 GHz, so in the chain stage 2's collector swings 3.4 dB more than into 50 ohm. Each section is now run between the source and load impedances that the rest of the chain presents at 34 GHz. A first cut of that fixture read the drive as available power from 50 ohm while the fixture's source was 20 to 33 ohm, which overstated the power delivered into sections 2 and 3 by 3.9 and 1.8 dB and gave -23.5 dBm. With the drive scaled by 50 ohm over the source resistance the model gives -20.4 dBm at tt in a trial run, and its gain change at -26, -22, -20 and -18 dBm is within 0.04 dB of a whole-amplifier transient on the schematic run by hand. Of the 1 dB at that point, stage 2 takes 0.71 dB, stage 3 0.21 dB and stage 1 0.14 dB.

@@ -75,9 +75,11 @@ def test_terminations_of_a_mismatched_chain():
 
 
 def test_section_control_sets_output_and_schedule():
-    control = "set num_threads=1\nset output = rfout\nsave v(drive) v($output)\ncompose schedule values (-40) (-36)\n"
+    control = ("set num_threads=1\nset output = rfout\nsave v(drive) v($output)\n"
+               "compose schedule values (-40) (-36)\nlet tolerance = 0.002\n")
     text = bench.section_control(control, "x2", np.array([-31.5, -27.5, -13.25]))
     assert "set output = x2\n" in text
+    assert f"let tolerance = {bench.SECTION_TOLERANCE_DB:g}\n" in text
     assert "compose schedule values (-31.50) (-27.50) (-13.25)\n" in text
     assert "num_threads" not in text
 

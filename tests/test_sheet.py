@@ -227,9 +227,12 @@ def test_noise_curve_known_answer(tmp_path):
     assert np.all(np.diff(nf) > 0)
 
 
+SPARAM_PLOTS = ("sparam_corners", "noise_corners")
+
+
 def test_plots_at_every_corner(tmp_path):
     root = make_runs(tmp_path / "signoff")
-    result = tool("plot_sheet.py", root, tmp_path / "png")
+    result = tool("plot_sheet.py", root, tmp_path / "png", "--only", ",".join(SPARAM_PLOTS))
     values = printed(result)
     for corner in CORNERS:
         assert values[(corner, "s21_min_db")] == pytest.approx(20 * math.log10(6), abs=1e-4)
@@ -237,7 +240,7 @@ def test_plots_at_every_corner(tmp_path):
         assert values[(corner, "s22_max_db")] == pytest.approx(20 * math.log10(0.2), abs=1e-4)
         assert values[(corner, "nf34_db")] == pytest.approx(10 * math.log10(2 + 2 * 7.5 / 13.5), abs=1e-4)
 
-    for name in plot_sheet.PLOTS:
+    for name in SPARAM_PLOTS:
         path = tmp_path / "png" / f"{name}.png"
         assert path.stat().st_size < 60_000
         with Image.open(path) as image:
@@ -326,3 +329,68 @@ def test_bench_analyses_on_a_known_pad(tmp_path):
     factor = 1 + (loss - 1) * 300.15 / rf.T0
     assert np.allclose(nf, 10 * math.log10(factor), atol=0.01)
     assert at == pytest.approx(10 * math.log10(factor), abs=0.01)
+
+
+# plots of the command benches
+
+def make_command_runs(root, bench, files):
+    for corner, conditions in CORNERS.items():
+        folder = runs.folder(root, bench, corner)
+        (folder / "whole").mkdir(parents=True)
+        (folder / "header.spice").write_text(f"* {corner}\n.temp 27\n.param vdd=1.2\n")
+        (folder / "cells.spice").write_text((CASES / "sheet_cells.spice").read_text())
+        for name, text in files(corner).items():
+            if text is not None:
+                (folder / name).write_text(text)
+    return root
+
+
+def codes_files(corner, drop=None):
+    rows = ["code,flatness_db,minimum_db,tester_flatness_db,tester_table_minimum_db"]
+    for code in range(512):
+        digits = f"{code // 64}{code // 8 % 8}{code % 8}"
+        rows.append(f"{digits},1.0,15.0,{1 + code / 1000:.3f},{14 + code / 100:.2f}")
+    figures = {"floor_db": 16, "trim_regret_db": 0.25, "procedure_code1": 3, "procedure_code2": 3,
+               "procedure_code3": 7, "best_code1": 0, "best_code2": 0, "best_code3": 4}
+    files = {"codes.csv": "\n".join(rows) + "\n",
+             "command.log": "".join(f"{name} = {value}\n" for name, value in figures.items())}
+    if drop:
+        files[drop] = None
+    return files
+
+
+def compression_files(corner):
+    levels = ["level pavs_w pout_w pout_early_w hold_s"]
+    for index, pin in enumerate((-48, -44, -23, -21, -19), start=1):
+        watts = 10 ** ((pin - 30) / 10)
+        gain = 100 * (1 - 0.02 * index * (index > 2))
+        levels.append(f"{index} {watts:.6e} {watts * gain:.6e} {watts * gain:.6e} 1.5e-9")
+    curve = ["pin_dbm,model_pout_dbm"] + [f"{pin},{pin + 20 - 0.1 * (pin + 48) / 5:.3f}" for pin in range(-48, -17)]
+    figures = {"ip1db_dbm": -20.4, "ip1db_transistors_dbm": -20.9}
+    return {"whole/levels.txt": "\n".join(levels) + "\n", "curve.csv": "\n".join(curve) + "\n",
+            "command.log": "".join(f"{name} = {value}\n" for name, value in figures.items())}
+
+
+def test_codes_plot_at_every_corner(tmp_path):
+    root = make_command_runs(tmp_path / "signoff", "model", codes_files)
+    values = printed(tool("plot_sheet.py", root, tmp_path / "png", "--only", "codes_corners"))
+    for corner in CORNERS:
+        assert values[(corner, "trim_regret_db")] == pytest.approx(0.25)
+    assert (tmp_path / "png" / "codes_corners.png").stat().st_size < 60_000
+
+
+def test_compression_plot_at_every_corner(tmp_path):
+    root = make_command_runs(tmp_path / "signoff", "compression", compression_files)
+    values = printed(tool("plot_sheet.py", root, tmp_path / "png", "--only", "compression_corners"))
+    for corner in CORNERS:
+        assert values[(corner, "ip1db_dbm")] == pytest.approx(-20.4)
+        assert values[(corner, "ip1db_transistors_dbm")] == pytest.approx(-20.9)
+
+
+@pytest.mark.parametrize("drop", ["codes.csv", "command.log"])
+def test_codes_plot_without_its_file_fails(tmp_path, drop):
+    root = make_command_runs(tmp_path / "signoff", "model", lambda corner: codes_files(corner, drop))
+    result = tool("plot_sheet.py", root, tmp_path / "png", "--only", "codes_corners")
+    assert result.returncode != 0
+    assert drop in result.stderr
+    assert not (tmp_path / "png" / "codes_corners.png").exists()

@@ -1,0 +1,231 @@
+Dunkar receive gain block
+=========================
+
+Dunkar is a receive gain block for the front end of a 26.5 to 40 GHz radar sensor, built as a hard macro in IHP SG13G2. It has at least 10 dB of flat gain across the whole band from three cascaded common-emitter npn13G2 stages. The first stage is neutralized by a coil and a cap_cmim from base to collector, and the interstage and output matches are staggered across the band. Each stage is biased from a 10 uA reference through its own 3-bit current-steering DAC, and a production procedure sets the nine trim bits from three gain readings, then verifies the code on the tester.
+
+The block is delivered as the drawn core (``dunkar_core``, 564 by 265 um) and five coil networks that the integrator draws beside it on TopMetal2. Every figure in this manual is marked with the netlist that produced it: *extracted* is the Magic extraction of the drawn core (capacitance only) with the coil networks from their SPICE models, *schematic* is the hand-written core netlist with the same coil networks, and *model* is the Python cascade of section two-ports described under Behavioural model.
+
+::
+
+           IREF          TRIM1[2:0]       TRIM2[2:0]       TRIM3[2:0]
+             |               |                |                |
+         bias_ref -----> trim_dac 1 -----> trim_dac 2 -----> trim_dac 3
+                             |                |                |
+   RFIN -> input match -> Q1 + Lneut -> interstage 1 -> Q2 -> interstage 2 -> Q3 -> output match -> RFOUT
+                             |                |                |
+                            vr1 ---- rail --- vr2 ---- rail -- vr3 ---- rail ---- VCC
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 14 12 56
+
+   * - Port
+     - Core pin
+     - Direction
+     - Description
+   * - RFIN
+     - ``rfin``
+     - input
+     - 50 ohm RF input, DC-blocked inside the core by 4 pF; the input shunt coil from this pin to ground is its DC path
+   * - RFOUT
+     - ``rfout``
+     - output
+     - 50 ohm RF output, DC-blocked inside the core, with a 1 kohm bleed to ground
+   * - VCC
+     - ``vcc``
+     - supply
+     - 1.08 to 1.32 V, 20 pF of bypass inside the core
+   * - GND
+     - ``gnd``
+     - ground
+     - emitters, substrate and RF ground
+   * - IREF
+     - ``iref``
+     - input
+     - 10 uA sourced into the pin, which sits below 0.42 V
+   * - TRIM1[2:0] to TRIM3[2:0]
+     - ``t1b0`` to ``t3b2``
+     - input
+     - static stage codes at CMOS levels of VCC, bit 0 the LSB, default 011
+   * - coil pins
+     - ``in1 b1 nt1 c1 x1 b2 c2 x2 b3 c3 e1 e2 e3``
+     - analog
+     - ends of the coil networks, on TopMetal2 at the core's lower edge
+   * - choke returns
+     - ``vr1 vr2 vr3``
+     - supply
+     - the return of each stage's choke, each with a 2 pF bypass and a 3.3 ohm, 5 pF damper beside it
+
+A full code is written as three stage digits, stage 1 first, so the default is 333 and the extremes are 000 and 777. A stage code sets the stage's reference current to 70 % (code 0) to 140 % (code 7) of nominal in steps of 10 %.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Parameter
+     - Value
+     - Note
+   * - supply
+     - 1.08 to 1.32 V
+     - fed through the pad and its wire (0.5 ohm, 0.5 nH in every bench)
+   * - temperature
+     - -40 to 85 C
+     -
+   * - reference current
+     - 10 uA
+     - sourced into IREF, with at least 1 Mohm of source resistance
+   * - source and load
+     - 50 ohm
+     -
+   * - stage currents at code 333
+     - 3.08, 4.09 and 5.77 mA
+     - tt, ``bias`` bench without mismatch, extracted
+   * - DC power at code 777
+     - 24.6 mW
+     - tt, ``power`` bench, extracted
+
+The sign-off corners are tt (typical, 1.2 V, 27 C), ss_hot (slow, 1.08 V, 85 C), ss_cold (slow, 1.08 V, -40 C) and ff_cold (fast, 1.32 V, -40 C). The slow corners take the resistors, capacitors and HBTs at wcs, the fast corner at bcs.
+
+Electrical characteristics
+--------------------------
+
+The table lists every row that sign-off holds the block to, with the value at each corner from the last ``signoff run signoff/dunkar.toml``. Bands are 26.5 to 40 GHz and flatness is the peak-to-peak \|S21\| there. The trimmed code is the one that the procedure picks from tester readings at the corner's process, 1.2 V and 27 C, held at the corner's own supply and temperature. Source names the netlist and the bench; an empty cell is a corner that the row does not cover.
+
+.. include:: datasheet_figures.rst
+
+FIGURES_NOTES
+
+Typical curves
+--------------
+
+The curves are drawn by ``make plots`` from ``signoff sim`` runs of the named benches at the four corners.
+
+.. figure:: sparam_corners.png
+
+   \|S21\|, \|S11\| and \|S22\| at code 333 (``sparam`` bench, extracted).
+
+.. figure:: noise_corners.png
+
+   Noise figure with a 50 ohm source at code 333 (``sparam`` bench, extracted).
+
+.. figure:: compression_corners.png
+
+   Gain change against available input power at 34 GHz and code 333: the whole amplifier (``compression`` bench, extracted) and the model (sections on the schematic).
+
+.. figure:: codes_corners.png
+
+   Model flatness of all 512 codes at the tester's conditions against their lowest gain at the table frequencies, with the floor, the procedure's code and the best code of the exhaustive search (``model`` bench, sections on the extracted core).
+
+Gain trim
+---------
+
+The tester measures \|S21\| at 26.5, 33 and 40 GHz at code 333, at 1.2 V and 27 C. ``trim/procedure.py`` predicts every one of the 512 codes by adding the typical-corner gain change of each stage code from ``trim/gain_table.csv`` to the readings, and picks the flattest code whose predicted gains all reach the floor. Near ties within 0.1 dB go to the highest minimum gain. When no code reaches the floor, the code with the highest predicted minimum is returned and flagged.
+
+The floor is 16 dB (``FLOOR_DB``), and the command line, the ``trim`` bench and the model's exhaustive search all use it. It is the 13 dB that the design keeps at every corner plus the largest simulated drop from the tester's prediction to a corner's own supply and temperature (2.8 dB, ss process at ss_hot), rounded up, because the code is held after the tester.
+
+The chosen code is then written and measured again at 26.5, 30, 33, 37 and 40 GHz, because a gain peak can fall between the table frequencies. The part passes when every verify reading reaches the floor, the five readings span 3 dB or less, and the readings at 26.5, 33 and 40 GHz agree with the prediction for the written code within 0.25 dB. A stuck trim pin shows as that disagreement when its step exceeds the tolerance; bit 2 of every stage and bit 1 of stages 1 and 2 always do, and bit 0 of stage 3 (0.08 to 0.30 dB) does not.
+
+A test floor calls the procedure twice. Each readings file holds one ``frequency_ghz gain_db`` line per frequency, and both calls print ``name = value`` lines.
+
+::
+
+   python3 trim/procedure.py readings.txt
+   python3 trim/procedure.py readings.txt --code 337 --verify verify.txt
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 85
+
+   * - Exit code
+     - Meaning
+   * - 0
+     - a code is chosen, or the part passes verify (``verify_pass = 1``)
+   * - 1
+     - the part fails verify (``verify_pass = 0``), with a ``fail:`` line for each reason
+   * - 2
+     - a missing, duplicated, non-numeric, non-finite or out-of-range reading, a reading at another frequency, or a bad code, table or option; an ``error:`` line on stderr and no code or verdict
+
+TRIM_CODES
+
+Behavioural model
+-----------------
+
+The model in ``model/`` cuts the amplifier at the two interstage coupling-cap pins (``x1`` and ``x2``) into three sections: the input match and stage 1 up to ``x1``, the interstage 1 coil and stage 2 up to ``x2``, and the interstage 2 coil, stage 3 and the output match. Each section is simulated between 50 ohm ports with the rest of the amplifier biased and terminated, at all eight codes of its own stage, so 24 ``.sp`` runs at a corner give every one of the 512 codes as a product of three ABCD matrices. The ``model`` bench does this at the corner's own supply and temperature and again at the tester's conditions, compares the model's gain at 34 GHz and code 333 with a run of the whole amplifier, and searches all 512 codes with the procedure's floor at the tester's conditions. The regret is the model flatness of the procedure's code less that of the best code found.
+
+MODEL_NOTES
+
+For compression, the ``compression`` bench runs each section on the schematic with a single tone at 34 GHz and stepped power, between the source and load impedances that the rest of the chain presents to it at 34 GHz (a resistor in series with an inductor or capacitor), each level held until the output settles. The model scales each section's S21 by its AM-AM ratio at the power delivered into it and solves the chain for the input 1 dB compression point. The same bench runs the whole amplifier on the extracted core for the transistor figure.
+
+COMPRESSION_NOTES
+
+Integration
+-----------
+
+The coil networks are lumped models of square TopMetal2 spirals, each with Q 12 at 35 GHz from its drawn size (outer edge, turns, trace width, 2 um spacing). The integrator draws them to these sizes beside the core and connects them at the core pins.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 24 18 12 24
+
+   * - Network
+     - Coil, between pins
+     - Outer, turns, width (um)
+     - L (nH)
+     - Self-resonance
+   * - ``input_match``
+     - shunt, ``rfin`` to ground
+     - 72, 2, 4
+     - 0.51
+     - 102.1 GHz
+   * -
+     - series, ``in1`` to ``b1``
+     - 83, 1, 6
+     - 0.19
+     - 156.7 GHz
+   * - ``neutral_coil``
+     - ``b1`` to ``nt1``
+     - 82, 3, 3
+     - 1.2
+     - 61.8 GHz
+   * - ``interstage1``
+     - stage 1 choke, ``c1`` to ``vr1``
+     - 75.5, 1, 6
+     - 0.17
+     - 174.9 GHz
+   * -
+     - series, ``x1`` to ``b2``
+     - 60.5, 1, 6
+     - 0.12
+     - 227.4 GHz
+   * - ``interstage2``
+     - stage 2 choke, ``c2`` to ``vr2``
+     - 47.5, 2, 5
+     - 0.22
+     - 195.3 GHz
+   * -
+     - series, ``x2`` to ``b3``
+     - 78, 2, 4
+     - 0.57
+     - 92.2 GHz
+   * - ``output_match``
+     - stage 3 choke, ``c3`` to ``vr3``
+     - 53.5, 2, 5
+     - 0.27
+     - 162.8 GHz
+
+Self-resonances come from the ``coil`` bench. Each emitter pin (``e1``, ``e2``, ``e3``) must reach the ground plane through a via stack and strap of about 15 pH and 0.3 ohm, which the networks carry as an estimate.
+
+The three choke returns are separate pins, each bypassed inside the core. The supply reaches them along a TopMetal2 rail from the ``vcc`` pin at the output end, 55 um and 10 um wide for each segment (about 30 pH), in the order ``vcc``, ``vr3``, ``vr2``, ``vr1``. The rail is part of the design: a shared ideal node hides the coupling between stages, and a return joined to the wrong pin is the planted circuit fault. The supply pad and its wire are taken as 0.5 ohm and 0.5 nH, which the core's 20 pF resonates near 1.6 GHz, where mu stays above 1.
+
+RFIN and RFOUT expect 50 ohm. ``make touchstone`` writes the two-port S-parameters of the extracted amplifier at code 333, 1 to 100 GHz, at each corner into ``build/touchstone/`` for the integrator's own simulation.
+
+Limitations
+-----------
+
+LIMITATIONS
