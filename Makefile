@@ -4,7 +4,7 @@ SIM := build/signoff/dunkar.sim.sparam/spec/sparam/tt
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: all sparam unit layout signoff test table crossings clean sparam-corners touchstone plots model-corners compression-corners datasheet
+.PHONY: all sparam unit layout signoff test table crossings clean sparam-corners touchstone plots datasheet
 
 all: doc/sparam_tt.png
 
@@ -61,14 +61,10 @@ sparam-corners: layout
 touchstone: sparam-corners
 	python3 doc/touchstone.py build/signoff build/touchstone --corner $(SHEET_CORNERS)
 
-model-corners: layout
-	signoff sim signoff/dunkar.toml model --corner $(SHEET_CORNERS)
-
-compression-corners: layout
-	signoff sim signoff/dunkar.toml compression --corner $(SHEET_CORNERS)
-
-plots: sparam-corners model-corners compression-corners
-	python3 doc/plot_sheet.py build/signoff doc --corner $(SHEET_CORNERS)
+# the model and compression curves come from the last signoff run (make signoff), like the
+# datasheet's table, and the s-parameter and noise curves from sparam runs at every corner
+plots: sparam-corners
+	python3 doc/plot_sheet.py build/signoff doc --corner $(SHEET_CORNERS) --run build/signoff/dunkar
 
 # the datasheet's table of figures, from the last signoff run of signoff/dunkar.toml (make signoff)
 datasheet: doc/datasheet_table.py

@@ -27,7 +27,7 @@ class TableError(Exception):
     pass
 
 
-def rows_of(configuration):
+def rows_of(configuration, locked_only=False):
     try:
         with open(configuration, "rb") as handle:
             config = tomllib.load(handle)
@@ -35,6 +35,8 @@ def rows_of(configuration):
             locked = tomllib.load(handle)
     except (OSError, KeyError, tomllib.TOMLDecodeError) as error:
         raise TableError(f"{configuration}: {error}") from None
+    if locked_only:
+        return locked.get("spec", [])
     return locked.get("spec", []) + config.get("spec", [])
 
 
@@ -144,11 +146,12 @@ def main(argv=None):
     parser.add_argument("run", help="signoff run folder (build/signoff/dunkar)")
     parser.add_argument("output", help="file to write")
     parser.add_argument("--markdown", action="store_true", help="a Markdown table, as in the README")
+    parser.add_argument("--locked", action="store_true", help="only the rows of the specification's locked limits")
     options = parser.parse_args(argv)
     run = Path(options.run)
     write = markdown if options.markdown else table
     try:
-        text = write(rows_of(CONFIGURATION), read_values(run / "spec" / "values.csv"), run / "spec")
+        text = write(rows_of(CONFIGURATION, options.locked), read_values(run / "spec" / "values.csv"), run / "spec")
     except TableError as error:
         print(f"datasheet_table.py: {error}", file=sys.stderr)
         return 1

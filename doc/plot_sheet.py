@@ -205,13 +205,18 @@ PLOTS = {
 }
 
 
-def render(root, corners, names):
-    """Draw every named plot, reading all of its runs before anything is written."""
+def render(root, corners, names, run=None):
+    """Draw every named plot, reading all of its runs before anything is written. With run
+    (a signoff run folder), the command benches are read from that run."""
     rendered = []
     for name in names:
         plot = PLOTS[name]
-        reader = runs.read_command_corners if plot.command else runs.read_corners
-        group = reader(root, plot.bench, corners)
+        if plot.command and run is not None:
+            group = [runs.read_command(Path(run) / "spec" / plot.bench / corner) for corner in corners]
+        elif plot.command:
+            group = runs.read_command_corners(root, plot.bench, corners)
+        else:
+            group = runs.read_corners(root, plot.bench, corners)
         figure = plt.figure(figsize=(WIDTH, plot.height), dpi=DPI)
         values = plot.draw(figure, group)
         figure.text(0.995, 0.005, GENERATED, ha="right", va="bottom", fontsize=6, color="0.5")
@@ -238,6 +243,7 @@ def main(argv=None):
     parser.add_argument("target", help="folder for the PNG files")
     parser.add_argument("--corner", default=",".join(runs.CORNERS))
     parser.add_argument("--only", default=",".join(PLOTS), help=f"comma list of {', '.join(PLOTS)}")
+    parser.add_argument("--run", help="signoff run folder (build/signoff/dunkar) to read the command benches from")
     options = parser.parse_args(argv)
 
     names = options.only.split(",")
@@ -246,7 +252,7 @@ def main(argv=None):
         parser.error(f"unknown plot {', '.join(unknown)}")
 
     try:
-        rendered = render(options.root, options.corner.split(","), names)
+        rendered = render(options.root, options.corner.split(","), names, options.run)
     except (runs.SheetError, rf.RFError) as error:
         print(f"plot_sheet.py: {error}", file=sys.stderr)
         return 1
