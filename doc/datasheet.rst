@@ -99,7 +99,7 @@ The table lists every row that sign-off holds the block to, with the value at ea
 
 .. include:: datasheet_figures.rst
 
-FIGURES_NOTES
+The sign-off tool labels the extracted rows "on the schematic", because the coil networks have no layout; the core in them is the extraction. Figures that no row holds: the neutralized stage's MAG at 34 GHz and stage-1 code 3 is 9.12, 6.99, 8.93 and 11.55 dB at tt, ss_hot, ss_cold and ff_cold (``neutral``, extracted), and the tilt range of each stage over its eight codes, the gain change at 40 GHz less that at 26.5 GHz, is 0.52, 0.61 and 0.33 dB for stages 1, 2 and 3 in the typical-corner table.
 
 Typical curves
 --------------
@@ -151,18 +151,115 @@ A test floor calls the procedure twice. Each readings file holds one ``frequency
    * - 2
      - a missing, duplicated, non-numeric, non-finite or out-of-range reading, a reading at another frequency, or a bad code, table or option; an ``error:`` line on stderr and no code or verdict
 
-TRIM_CODES
+The ``trim`` bench runs the whole flow at each corner on the extracted core: the tester readings at code 333, the procedure, the verify readings of the chosen code at the tester's conditions, and then the held code at the corner's own supply and temperature.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 20 20 30
+
+   * - Corner
+     - Held code
+     - Lowest verify reading
+     - Verify spread
+     - Largest disagreement with the prediction
+   * - tt
+     - 337
+     - 18.63 dB
+     - 0.50 dB
+     - 0.00 dB
+   * - ss_hot
+     - 447
+     - 16.55 dB
+     - 0.66 dB
+     - 0.05 dB
+   * - ss_cold
+     - 447
+     - 16.55 dB
+     - 0.66 dB
+     - 0.05 dB
+   * - ff_cold
+     - 567
+     - 22.40 dB
+     - 0.46 dB
+     - 0.10 dB
+
+ss_hot and ss_cold share their tester conditions (slow process, 1.2 V, 27 C), so their tester and verify readings are the same.
 
 Behavioural model
 -----------------
 
 The model in ``model/`` cuts the amplifier at the two interstage coupling-cap pins (``x1`` and ``x2``) into three sections: the input match and stage 1 up to ``x1``, the interstage 1 coil and stage 2 up to ``x2``, and the interstage 2 coil, stage 3 and the output match. Each section is simulated between 50 ohm ports with the rest of the amplifier biased and terminated, at all eight codes of its own stage, so 24 ``.sp`` runs at a corner give every one of the 512 codes as a product of three ABCD matrices. The ``model`` bench does this at the corner's own supply and temperature and again at the tester's conditions, compares the model's gain at 34 GHz and code 333 with a run of the whole amplifier, and searches all 512 codes with the procedure's floor at the tester's conditions. The regret is the model flatness of the procedure's code less that of the best code found.
 
-MODEL_NOTES
+.. list-table::
+   :header-rows: 1
+   :widths: 14 22 22 14 14 14
+
+   * - Corner
+     - Gain at 34 GHz, model
+     - Gain at 34 GHz, transistors
+     - Procedure's code
+     - Search's best
+     - Regret
+   * - tt
+     - 19.02 dB
+     - 18.72 dB
+     - 337
+     - 757
+     - 0.21 dB
+   * - ss_hot
+     - 13.80 dB
+     - 13.55 dB
+     - 447
+     - 616
+     - 0.10 dB
+   * - ss_cold
+     - 18.68 dB
+     - 18.35 dB
+     - 447
+     - 616
+     - 0.10 dB
+   * - ff_cold
+     - 24.66 dB
+     - 24.31 dB
+     - 567
+     - 777
+     - 0.10 dB
+
+The figures come from the ``model`` bench with the sections on the extracted core. The model reads 0.24 to 0.35 dB high at 34 GHz and differs from the whole amplifier by up to 0.44 dB in band at tt and 0.63 dB at ff_cold, because a section driven alone carries none of the coupling between stages through the supply rail; with the rail segments shorted in a hand-edited copy of the tt run the difference falls to 0.06 dB. Its flatness figures carry the same error: at the held codes it gives 1.02, 0.88, 0.91 and 0.84 dB where the transistors give 0.53, 0.76, 0.73 and 0.60 dB. The bench prints the flatness of every code at the corner's own supply and temperature and writes them, with each code's lowest gain and its figures at the tester's conditions, to ``codes.csv``.
 
 For compression, the ``compression`` bench runs each section on the schematic with a single tone at 34 GHz and stepped power, between the source and load impedances that the rest of the chain presents to it at 34 GHz (a resistor in series with an inductor or capacitor), each level held until the output settles. The model scales each section's S21 by its AM-AM ratio at the power delivered into it and solves the chain for the input 1 dB compression point. The same bench runs the whole amplifier on the extracted core for the transistor figure.
 
-COMPRESSION_NOTES
+.. list-table::
+   :header-rows: 1
+   :widths: 14 22 22 14 28
+
+   * - Corner
+     - Input 1 dB point, transistors
+     - Input 1 dB point, model
+     - Difference
+     - Share of stages 1, 2, 3 at the model's point
+   * - tt
+     - -20.88 dBm
+     - -20.37 dBm
+     - 0.50 dB
+     - 0.13, 0.74, 0.18 dB
+   * - ss_hot
+     - -19.52 dBm
+     - -18.84 dBm
+     - 0.68 dB
+     - 0.21, 0.75, 0.10 dB
+   * - ss_cold
+     - -22.02 dBm
+     - -21.53 dBm
+     - 0.49 dB
+     - 0.14, 0.74, 0.18 dB
+   * - ff_cold
+     - -22.47 dBm
+     - -22.33 dBm
+     - 0.14 dB
+     - 0.12, 0.63, 0.30 dB
+
+Stage 2 sets the compression point at every corner. It drives the input of stage 3, 41 + j107 ohm at 34 GHz and tt, so the voltage at its output pin is 3.4 dB higher than it would be into 50 ohm (schematic sections at tt). The model reads high at every corner, by up to 0.68 dB. Two known effects push it that way: its sections are the schematic core, whose gain at 34 GHz is 0.18 to 0.30 dB below the extracted amplifier's, and its levels are held to 0.005 dB a chunk where the whole amplifier's are held to 0.003 dB, which leaves more of each level's bias and thermal drift (up to 0.1 dB of gain in stage 1 alone at its top levels, about 0.03 dB in the whole amplifier). The whole-amplifier figures themselves read 0.03 to 0.14 dB above a sweep held to 0.001 dB a chunk.
 
 Integration
 -----------
@@ -223,9 +320,14 @@ Self-resonances come from the ``coil`` bench. Each emitter pin (``e1``, ``e2``, 
 
 The three choke returns are separate pins, each bypassed inside the core. The supply reaches them along a TopMetal2 rail from the ``vcc`` pin at the output end, 55 um and 10 um wide for each segment (about 30 pH), in the order ``vcc``, ``vr3``, ``vr2``, ``vr1``. The rail is part of the design: a shared ideal node hides the coupling between stages, and a return joined to the wrong pin is the planted circuit fault. The supply pad and its wire are taken as 0.5 ohm and 0.5 nH, which the core's 20 pF resonates near 1.6 GHz, where mu stays above 1.
 
-RFIN and RFOUT expect 50 ohm. ``make touchstone`` writes the two-port S-parameters of the extracted amplifier at code 333, 1 to 100 GHz, at each corner into ``build/touchstone/`` for the integrator's own simulation.
+RFIN and RFOUT expect 50 ohm at the core pins. No RF pad is in the benches, so a pad's capacitance and its wire come on top of the figures here; the integrator matches them out at the pad or simulates them with the block's S-parameters. ``make touchstone`` writes the two-port S-parameters of the extracted amplifier at code 333, 1 to 100 GHz, at each corner into ``build/touchstone/`` for the integrator's own simulation.
 
 Limitations
 -----------
 
-LIMITATIONS
+- The input 1 dB compression point at 34 GHz is -20.88 dBm at tt (``compression``, extracted), against a target of -17 dBm; three recorded attempts did not reach it (``doc/attempts/``). The specification's stretch of -15 dBm on the model is not met at any corner.
+- The noise figure at 34 GHz meets 7 dB at the trimmed code at every corner (6.90 dB at ss_hot), but at the default code 333 it is 7.17 dB at ss_hot (``sparam``, extracted). A part is run at its trimmed code.
+- The section model cannot see the coupling between stages through the supply rail, so its band shape differs from the transistors by up to 0.63 dB; see Behavioural model.
+- The rail segments and the emitter returns are estimates (30 pH a segment; 15 pH and 0.3 ohm a return). Neither is drawn, and the extraction is capacitance only.
+- At ss_cold and code 7 the DAC's PMOS output mirror gives 135 % of the code-3 current instead of 140 % (``dac``, schematic).
+- Electromigration in the HBT via stacks is not checked.

@@ -114,29 +114,27 @@ def cells_of(row, values):
 
 
 def table(rows, values, runs):
-    lines = [NOTE, "", ".. list-table::", "   :header-rows: 1", "   :widths: 40 18 8 8 8 8 10", "",
-             "   * - Figure", "     - Limit"] + [f"     - {corner}" for corner in CORNERS] + ["     - Source"]
+    lines = [NOTE, "", ".. list-table::", "   :header-rows: 1", "   :widths: 36 16 6 8 8 8 8 10", "",
+             "   * - Figure", "     - Limit", "     - Unit"] + [f"     - {corner}" for corner in CORNERS] + ["     - Source"]
     for row in rows:
         cells = cells_of(row, values)
         unit = row.get("unit", "")
         about = row["about"].replace("|", "\\|")
-        suffix = f" ({unit})" if unit else ""
-        lines += [f"   * - {about}{suffix}", f"     - {limit_text(row)}"]
+        lines += [f"   * - {about}", f"     - {limit_text(row)}", f"     - {unit}"]
         lines += [f"     - {value_text(cell, unit)}" if cell is not None else "     -" for cell in cells]
         lines += [f"     - {source_of(row['figure'], runs)}, ``{row['figure'].split('.')[0]}``"]
     return "\n".join(lines) + "\n"
 
 
 def markdown(rows, values, runs):
-    lines = ["| Figure | Limit | " + " | ".join(CORNERS) + " | Source |",
-             "|---|---|" + "---|" * len(CORNERS) + "---|"]
+    lines = ["| Figure | Limit | Unit | " + " | ".join(CORNERS) + " | Source |",
+             "|---|---|---|" + "---|" * len(CORNERS) + "---|"]
     for row in rows:
         cells = cells_of(row, values)
         unit = row.get("unit", "")
-        suffix = f" ({unit})" if unit else ""
         text = [value_text(cell, unit) if cell is not None else "" for cell in cells]
         about = row["about"].replace("|", "\\|")
-        lines.append(f"| {about}{suffix} | {limit_text(row)} | " + " | ".join(text)
+        lines.append(f"| {about} | {limit_text(row)} | {unit} | " + " | ".join(text)
                      + f" | {source_of(row['figure'], runs)}, `{row['figure'].split('.')[0]}` |")
     return "\n".join(lines) + "\n"
 

@@ -36,7 +36,7 @@ A second sizing raised the neutralization coil from 1.5 nH to 2.6 nH for more st
 Mu only just above 1 at 1 GHz
 -----------------------------
 
-Below the band the amplifier is nearly lossless at its output, so mu tends to 1/|S22| and read 1.009 at ff_cold and 1 GHz in the tuning runs. A 1 kohm rppd from rfout to ground adds loss below the band and lifts mu to 1.11 at every corner (``stability`` bench) for 0.2 dB of gain.
+Below the band the amplifier is nearly lossless at its output, so mu tends to 1/\|S22\| and read 1.009 at ff_cold and 1 GHz in the tuning runs. A 1 kohm rppd from rfout to ground adds loss below the band and lifts mu to 1.11 at every corner (``stability`` bench) for 0.2 dB of gain.
 
 Trim DAC headroom at ss_cold
 ----------------------------
@@ -78,7 +78,7 @@ The target is an input 1 dB compression point of -17 dBm at 34 GHz, tt and code 
 2. A load-line output match was tried on the same core by sweeping the stage-3 choke from 0.15 to 0.5 nH and the output coupling cap from 100 to 400 fF. The resistance seen at c3 at 34 GHz never rose above 37 ohm, and only with \|S22\| at -3.5 dB. Q3's own output resistance through its Cbc is about 45 ohm and sits in parallel with the load, so no match lifts the swing much.
 3. Q3 was moved to Nx=6 at 1 mA per emitter, which halves its Cbc, with a 159 fF output cap and a 0.24 nH choke. The load at c3 rose from 22.5 to 37.6 ohm and the output 1 dB point from -4.6 to -2.9 dBm, but the gain at 34 GHz rose to 19.1 dB, so the input point stayed at -21.0 dBm (``p1db``, tt, extracted, run by hand) and -21.2 dBm in a sign-off run, whose level schedule starts lower. After the rail-resonance fix below it is -20.98 dBm with 18.7 dB of gain at 34 GHz (``p1db``, tt, extracted). Taking the gain back down costs the 13 dB at ss_hot.
 
-The row stays in ``signoff/pending`` with its best figure. The options left are more current in Q3 (beyond the specification's 13 mA in total) or less gain at code 333 with more of it in the trim.
+The row stays in ``signoff/pending`` with its best figure. The options left are more current in Q3 (beyond the specification's 13 mA in total) or less gain at code 333 with more of it in the trim. The section model built later shows that in the present circuit stage 2, not Q3, takes most of the compression (0.63 to 0.75 dB of the 1 dB at the four corners, ``compression``), because its collector drives stage 3's 41 + j107 ohm input, and a transient of the whole amplifier on the schematic, probed at the interstage pins, agrees (0.85 dB at the stage-2 output at -20 dBm against 1.12 dB at rfout). The next attempt should lower the swing at the Q2 collector.
 
 Rail resonance at a crossing corner
 -----------------------------------
@@ -93,4 +93,4 @@ The first ``model`` bench, which cascades the three sections' two-ports cut at t
 Compression model with 50 ohm sections
 --------------------------------------
 
-The first ``compression`` bench ran each section between 50 ohm ports and cascaded the AM-AM curves against the power delivered into each section. At tt it gave an input 1 dB point of -17.6 dBm against -20.8 dBm from the whole amplifier (``compression``, extracted for the whole amplifier, schematic sections). The cause was the loads: section 3's input is 41 + j107 ohm at 34 GHz, so in the chain stage 2's collector swings 3.4 dB more than into 50 ohm. Each section is now run between the source and load impedances that the rest of the chain presents at 34 GHz. A first cut of that fixture read the drive as available power from 50 ohm while the fixture's source was 20 to 33 ohm, which overstated the power delivered into sections 2 and 3 by 3.9 and 1.8 dB and gave -23.5 dBm. With the drive scaled by 50 ohm over the source resistance the model gives -20.4 dBm at tt in a trial run, and its gain change at -26, -22, -20 and -18 dBm is within 0.04 dB of a whole-amplifier transient on the schematic run by hand. Of the 1 dB at that point, stage 2 takes 0.71 dB, stage 3 0.21 dB and stage 1 0.14 dB.
+The first ``compression`` bench ran each section between 50 ohm ports and cascaded the AM-AM curves against the power delivered into each section. At tt it gave an input 1 dB point of -17.6 dBm against -20.8 dBm from the whole amplifier (``compression``, extracted for the whole amplifier, schematic sections). The cause was the loads: section 3's input is 41 + j107 ohm at 34 GHz, so in the chain stage 2's collector swings 3.4 dB more than into 50 ohm. Each section is now run between the source and load impedances that the rest of the chain presents at 34 GHz. A first cut of that fixture read the drive as available power from 50 ohm while the fixture's source was 20 to 33 ohm, which overstated the power delivered into sections 2 and 3 by 3.9 and 1.8 dB and gave -23.5 dBm. With the drive scaled by 50 ohm over the source resistance the model gave -20.4 dBm at tt in a trial run, and its gain change at -26, -22, -20 and -18 dBm was within 0.04 dB of a whole-amplifier transient on the schematic run by hand. The ``compression`` bench now gives -20.37 dBm against -20.88 dBm for the whole amplifier at tt, and stays within 0.68 dB at every corner. Of the 1 dB at the model's point at tt, stage 2 takes 0.74 dB, stage 3 0.18 dB and stage 1 0.13 dB.

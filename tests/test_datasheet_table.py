@@ -41,10 +41,10 @@ def test_table_holds_each_corner_and_source(tmp_path):
     runs = run_folder(tmp_path)
     text = sheet.markdown(ROWS, sheet.read_values(values_file(tmp_path, GOOD)), runs)
     lines = text.splitlines()
-    assert lines[2] == ("| \\|S21\\| minimum, trimmed code (dB) | at least 10 dB | 18.63 | 13.76 | 18.40 | 25.29 "
+    assert lines[2] == ("| \\|S21\\| minimum, trimmed code | at least 10 dB | dB | 18.63 | 13.76 | 18.40 | 25.29 "
                         "| extracted, `trim` |")
-    assert lines[3] == "| DC power (mW) | at most 32 mW | 24.6 |  |  |  | extracted, `power` |"
-    assert lines[4].startswith("| input 1 dB compression point, model (dBm) | at least -15 dBm (stretch) | -20.37 |")
+    assert lines[3] == "| DC power | at most 32 mW | mW | 24.6 |  |  |  | extracted, `power` |"
+    assert lines[4].startswith("| input 1 dB compression point, model | at least -15 dBm (stretch) | dBm | -20.37 |")
     assert lines[4].endswith("| model, `compression` |")
 
 
