@@ -153,6 +153,6 @@ Review of the first circuit
      - The amplifier had 29.6 dB of gain at tt, so its input compression point was near -29 dBm.
      - major
      - Gain is taken out ahead of Q3 by the stage-2 base and collector loads and the stage-3 base load, which also hold each stage's K above 1. Code 333 now gives about 18 dB at tt on the schematic. A whole-amplifier transient gives the input 1 dB compression point.
-     - ``sparam``, ``trim`` and ``p1db`` at every corner
+     - ``sparam``, ``trim`` and the whole-amplifier transient of ``compression`` at every corner
 
 The changes that these fixes brought beyond the plan (the stage-2 and stage-3 stabilizers, the dampers at the choke returns, Q1 at Nx=10 with its 1:10 mirror and a smaller DAC output) have had no independent review, and are listed as open in ``signoff/pending``.

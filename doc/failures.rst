@@ -76,7 +76,7 @@ The target is an input 1 dB compression point of -17 dBm at 34 GHz, tt and code 
 
 1. The first repaired amplifier on the first drawn core (Q3 at Nx=10 and 6 mA) gave about -21.1 dBm with 17.8 dB of gain, from a ``p1db`` deck run by hand at tt on the extracted core. A transient probe showed that Q3 compresses first.
 2. A load-line output match was tried on the same core by sweeping the stage-3 choke from 0.15 to 0.5 nH and the output coupling cap from 100 to 400 fF. The resistance seen at c3 at 34 GHz never rose above 37 ohm, and only with \|S22\| at -3.5 dB. Q3's own output resistance through its Cbc is about 45 ohm and sits in parallel with the load, so no match lifts the swing much.
-3. Q3 was moved to Nx=6 at 1 mA per emitter, which halves its Cbc, with a 159 fF output cap and a 0.24 nH choke. The load at c3 rose from 22.5 to 37.6 ohm and the output 1 dB point from -4.6 to -2.9 dBm, but the gain at 34 GHz rose to 19.1 dB, so the input point stayed at -21.0 dBm (``p1db``, tt, extracted, run by hand) and -21.2 dBm in a sign-off run, whose level schedule starts lower. After the rail-resonance fix below it is -20.98 dBm with 18.7 dB of gain at 34 GHz (``p1db``, tt, extracted). Taking the gain back down costs the 13 dB at ss_hot.
+3. Q3 was moved to Nx=6 at 1 mA per emitter, which halves its Cbc, with a 159 fF output cap and a 0.24 nH choke. The load at c3 rose from 22.5 to 37.6 ohm and the output 1 dB point from -4.6 to -2.9 dBm, but the gain at 34 GHz rose to 19.1 dB, so the input point stayed at -21.0 dBm (``p1db``, tt, extracted, run by hand) and -21.2 dBm in a sign-off run, whose level schedule starts lower. After the rail-resonance fix below it is -20.98 dBm with 18.7 dB of gain at 34 GHz (``p1db``, tt, extracted), and -20.88 dBm with the shorter level sweep that the ``compression`` bench now runs. Taking the gain back down costs the 13 dB at ss_hot.
 
 The row stays in ``signoff/pending`` with its best figure. The options left are more current in Q3 (beyond the specification's 13 mA in total) or less gain at code 333 with more of it in the trim. The section model built later shows that in the present circuit stage 2, not Q3, takes most of the compression (0.63 to 0.75 dB of the 1 dB at the four corners, ``compression``), because its collector drives stage 3's 41 + j107 ohm input, and a transient of the whole amplifier on the schematic, probed at the interstage pins, agrees (0.85 dB at the stage-2 output at -20 dBm against 1.12 dB at rfout). The next attempt should lower the swing at the Q2 collector.
 
