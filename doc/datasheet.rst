@@ -79,7 +79,7 @@ Operating conditions
      -
    * - reference current
      - 10 uA
-     - sourced into IREF, with at least 1 Mohm of source resistance
+     - sourced into IREF; the benches give the source 1 Mohm of output resistance
    * - source and load
      - 50 ohm
      -
@@ -129,7 +129,26 @@ The tester measures \|S21\| at 26.5, 33 and 40 GHz at code 333, at 1.2 V and 27 
 
 The floor is 16 dB (``FLOOR_DB``), and the command line, the ``trim`` bench and the model's exhaustive search all use it. It is the 13 dB that the design keeps at every corner plus the largest simulated drop from the tester's prediction to a corner's own supply and temperature (2.8 dB, ss process at ss_hot), rounded up, because the code is held after the tester.
 
-The chosen code is then written and measured again at 26.5, 30, 33, 37 and 40 GHz, because a gain peak can fall between the table frequencies. The part passes when every verify reading reaches the floor, the five readings span 3 dB or less, and the readings at 26.5, 33 and 40 GHz agree with the prediction for the written code within 0.25 dB. A stuck trim pin shows as that disagreement when its step exceeds the tolerance; bit 2 of every stage and bit 1 of stages 1 and 2 always do, and bit 0 of stage 3 (0.08 to 0.30 dB) does not.
+The chosen code is then written and measured again at 26.5, 30, 33, 37 and 40 GHz, because a gain peak can fall between the table frequencies. The part passes when every verify reading reaches the floor, the five readings span 3 dB or less, and the readings at 26.5, 33 and 40 GHz agree with the prediction for the written code within 0.25 dB. A stuck trim pin shows as that disagreement when its step, the largest change of the three table gains in ``trim/gain_table.csv``, exceeds the tolerance plus the prediction error of up to 0.10 dB that the ``trim`` bench sees at its four corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 36 30
+
+   * - Stuck pin
+     - Step
+     - Seen
+   * - bit 2 of every stage, bit 1 of stages 1 and 2
+     - 0.44 to 1.83 dB
+     - at every code
+   * - bit 0 of stages 1 and 2, bit 1 of stage 3
+     - 0.37 to 0.58 dB at stage codes 0 to 3, 0.18 to 0.30 dB at 4 to 7
+     - at stage codes 0 to 3, and at 4 to 7 only where the prediction error adds to the step
+   * - bit 0 of stage 3
+     - 0.18 to 0.30 dB at stage codes 0 to 3, 0.08 to 0.12 dB at 4 to 7
+     - not reliably at 0 to 3, never at 4 to 7
+
+A pin that is not seen moves the gain by 0.35 dB or less at the table frequencies, and the floor and spread checks still apply to the part as it runs.
 
 A test floor calls the procedure twice. Each readings file holds one ``frequency_ghz gain_db`` line per frequency, and both calls print ``name = value`` lines.
 
@@ -188,7 +207,7 @@ ss_hot and ss_cold share their tester conditions (slow process, 1.2 V, 27 C), so
 Behavioural model
 -----------------
 
-The model in ``model/`` cuts the amplifier at the two interstage coupling-cap pins (``x1`` and ``x2``) into three sections: the input match and stage 1 up to ``x1``, the interstage 1 coil and stage 2 up to ``x2``, and the interstage 2 coil, stage 3 and the output match. Each section is simulated between 50 ohm ports with the rest of the amplifier biased and terminated, at all eight codes of its own stage, so 24 ``.sp`` runs at a corner give every one of the 512 codes as a product of three ABCD matrices. The ``model`` bench does this at the corner's own supply and temperature and again at the tester's conditions, compares the model's gain at 34 GHz and code 333 with a run of the whole amplifier, and searches all 512 codes with the procedure's floor at the tester's conditions. The regret is the model flatness of the procedure's code less that of the best code found.
+The model in ``model/`` cuts the amplifier at the two interstage coupling-cap pins (``x1`` and ``x2``) into three sections: the input match, stage 1 and its choke up to ``x1``, the interstage 1 series coil, stage 2 and its choke up to ``x2``, and the interstage 2 series coil, stage 3 and the output match. Each section is simulated between 50 ohm ports with the rest of the amplifier biased and terminated, at all eight codes of its own stage, so 24 ``.sp`` runs at a corner give every one of the 512 codes as a product of three ABCD matrices. The ``model`` bench does this at the corner's own supply and temperature and again at the tester's conditions, compares the model's gain at 34 GHz and code 333 with a run of the whole amplifier, and searches all 512 codes with the procedure's floor, applied as the procedure applies it to the gains at 26.5, 33 and 40 GHz, at the tester's conditions. The regret is the model flatness of the procedure's code less that of the best code found.
 
 .. list-table::
    :header-rows: 1
