@@ -1,7 +1,5 @@
 #!/usr/bin/env python3
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -9,66 +7,19 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT))
 
+import decks
 import rf
 from trim import procedure
 
-TESTER_VDD = 1.2
-TESTER_TEMP = 27.0
 DEFAULT_CODE = (3, 3, 3)
 
-HARNESS = """\
-vsupply supply 0 {vdd}
-rfeed supply feed 0.5
-lfeed feed vcc 0.5n
-iref 0 iref 10u
-rirefpar iref 0 1meg
-vin rfin 0 dc 0 ac 1 portnum 1 z0 50
-vout rfout 0 dc 0 ac 1 portnum 2 z0 50
-xdut rfin rfout vcc 0 iref t1b0 t1b1 t1b2 t2b0 t2b1 t2b2 t3b0 t3b1 t3b2 dunkar
-"""
+PORTS = ("vin rfin 0 dc 0 ac 1 portnum 1 z0 50\nvout rfout 0 dc 0 ac 1 portnum 2 z0 50\n"
+         f"xdut rfin rfout vcc 0 iref {decks.PINS} dunkar\n")
 
 
-class BenchError(RuntimeError):
-    pass
-
-
-def trim_pins(code, vdd):
-    lines = []
-    for stage, digit in enumerate(code, start=1):
-        for bit in range(3):
-            level = vdd if (digit >> bit) & 1 else 0.0
-            lines.append(f"vt{stage}b{bit} s{stage}b{bit} 0 {level}")
-            lines.append(f"rt{stage}b{bit} s{stage}b{bit} t{stage}b{bit} 1k")
-    return "\n".join(lines) + "\n"
-
-
-def header_at(header, vdd, temp):
-    header = re.sub(r"(?m)^\.temp .*$", f".temp {temp}", header)
-    header = re.sub(r"(?m)^\.param vdd=.*$", f".param vdd={vdd}", header)
-    if f".temp {temp}" not in header or f".param vdd={vdd}" not in header:
-        raise BenchError("the sign-off header has no .temp or vdd line to set")
-    return header
-
-
-def run(work, name, header, netlist, code, vdd, analyses):
-    deck = work / f"{name}.sp"
-    deck.write_text(
-        f"dunkar {name} at code {''.join(map(str, code))}\n"
-        + header
-        + f".include {netlist}\n"
-        + f".include {ROOT / 'circuits' / 'dunkar.sp'}\n"
-        + HARNESS
-        + trim_pins(code, vdd)
-        + ".control\nset num_threads=1\n"
-        + analyses
-        + ".endc\n.end\n"
-    )
-    log = work / f"{name}.log"
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=work, stdout=handle, stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
-    if result.returncode != 0 or re.search(r"(?im)^\s*error|fatal", text):
-        raise BenchError(f"ngspice failed on {deck.name}, see {log}")
+def run(work, name, header, netlist, code, analyses):
+    title = f"dunkar {name} at code {''.join(map(str, code))}"
+    decks.run(work, name, decks.deck(title, header, netlist, PORTS, analyses, codes=code))
 
 
 def sparam_lines(name):
@@ -79,12 +30,10 @@ def main():
     work = Path(os.environ["SIGNOFF_DIR"])
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
     netlist = os.environ["SIGNOFF_NETLIST"]
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    temp = float(os.environ["SIGNOFF_TEMP"])
 
     # tester readings at the default code
-    tester = header_at(header, TESTER_VDD, TESTER_TEMP)
-    run(work, "tester", tester, netlist, DEFAULT_CODE, TESTER_VDD, sparam_lines("tester"))
+    tester = decks.header_at(header, decks.TESTER_VDD, decks.TESTER_TEMP)
+    run(work, "tester", tester, netlist, DEFAULT_CODE, sparam_lines("tester"))
     freq, s = rf.read_sparams(work / "tester.txt")
     readings = {f: rf.gain_db(freq, s, f * 1e9) for f in procedure.FREQUENCIES_GHZ}
     (work / "readings.txt").write_text("".join(f"{f:g} {g:.4f}\n" for f, g in readings.items()))
@@ -95,7 +44,7 @@ def main():
         print(f"warning: no code reaches the {procedure.FLOOR_DB:g} dB floor, {choice.code} has the highest minimum")
 
     # tester verify at the chosen code
-    run(work, "tester_verify", tester, netlist, choice.stage_codes, TESTER_VDD, sparam_lines("tester_verify"))
+    run(work, "tester_verify", tester, netlist, choice.stage_codes, sparam_lines("tester_verify"))
     freq, s = rf.read_sparams(work / "tester_verify.txt")
     verify_readings = {f: rf.gain_db(freq, s, f * 1e9) for f in procedure.VERIFY_FREQUENCIES_GHZ}
     (work / "verify_readings.txt").write_text("".join(f"{f:g} {g:.4f}\n" for f, g in verify_readings.items()))
@@ -108,8 +57,8 @@ def main():
 
     # held code and untrimmed runs at the corner
     verify_lines = sparam_lines("verify") + "noise v(rfout) vin lin 1 34g 34g\nwrdata noise.txt inoise_spectrum onoise_spectrum\n"
-    run(work, "verify", header, netlist, choice.stage_codes, vdd, verify_lines)
-    run(work, "untrimmed", header, netlist, DEFAULT_CODE, vdd, sparam_lines("untrimmed"))
+    run(work, "verify", header, netlist, choice.stage_codes, verify_lines)
+    run(work, "untrimmed", header, netlist, DEFAULT_CODE, sparam_lines("untrimmed"))
     freq, s = rf.read_sparams(work / "verify.txt")
     noise_freq, inoise = rf.read_noise(work / "noise.txt")
     untrimmed_freq, untrimmed = rf.read_sparams(work / "untrimmed.txt")
@@ -143,6 +92,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (BenchError, rf.RFError, procedure.TrimError, KeyError, OSError) as error:
+    except (decks.DeckError, rf.RFError, procedure.TrimError, KeyError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)

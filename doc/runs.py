@@ -76,6 +76,16 @@ def _read(path):
         raise SheetError(f"{path}: {error.strerror}") from None
 
 
+def netlist_of(run_folder):
+    """Whether the run's cells hold the extracted or the schematic core."""
+    cells_path = Path(run_folder) / "cells.spice"
+    lines = {line.strip() for line in _read(cells_path).splitlines()}
+    found = [label for marker, label in NETLISTS.items() if marker in lines]
+    if len(found) != 1:
+        raise SheetError(f"{cells_path}: no single dunkar_core netlist")
+    return found[0]
+
+
 def read(run_folder):
     run_folder = Path(run_folder)
     deck_path = run_folder / "run.sp"
@@ -107,14 +117,8 @@ def read(run_folder):
     if len(impedances) != 1:
         raise SheetError(f"{deck_path}: the two ports have different impedances")
 
-    cells_path = run_folder / "cells.spice"
-    lines = {line.strip() for line in _read(cells_path).splitlines()}
-    found = [label for marker, label in NETLISTS.items() if marker in lines]
-    if len(found) != 1:
-        raise SheetError(f"{cells_path}: no single dunkar_core netlist")
-
     return Run(run_folder, run_folder.parent.name, run_folder.name, vdd, temp, conditions,
-               "".join(codes[0]), found[0], impedances.pop())
+               "".join(codes[0]), netlist_of(run_folder), impedances.pop())
 
 
 def read_corners(root, bench, corners):
@@ -186,13 +190,8 @@ def read_command(run_folder):
     if not figures:
         raise SheetError(f"{run_folder / 'command.log'}: no figures")
 
-    cells_path = run_folder / "cells.spice"
-    lines = {line.strip() for line in _read(cells_path).splitlines()}
-    found = [label for marker, label in NETLISTS.items() if marker in lines]
-    if len(found) != 1:
-        raise SheetError(f"{cells_path}: no single dunkar_core netlist")
     return CommandRun(run_folder, run_folder.parent.name, run_folder.name, vdd.group(1), temp.group(1),
-                      found[0], figures)
+                      netlist_of(run_folder), figures)
 
 
 def read_command_corners(root, bench, corners):
