@@ -94,3 +94,13 @@ Compression model with 50 ohm sections
 --------------------------------------
 
 The first ``compression`` bench ran each section between 50 ohm ports and cascaded the AM-AM curves against the power delivered into each section. At tt it gave an input 1 dB point of -17.6 dBm against -20.8 dBm from the whole amplifier (``compression``, extracted for the whole amplifier, schematic sections). The cause was the loads: section 3's input is 41 + j107 ohm at 34 GHz, so in the chain stage 2's collector swings 3.4 dB more than into 50 ohm. Each section is now run between the source and load impedances that the rest of the chain presents at 34 GHz. A first cut of that fixture read the drive as available power from 50 ohm while the fixture's source was 20 to 33 ohm, which overstated the power delivered into sections 2 and 3 by 3.9 and 1.8 dB and gave -23.5 dBm. With the drive scaled by 50 ohm over the source resistance the model gave -20.4 dBm at tt in a trial run, and its gain change at -26, -22, -20 and -18 dBm was within 0.04 dB of a whole-amplifier transient on the schematic run by hand. The ``compression`` bench now gives -20.37 dBm against -20.88 dBm for the whole amplifier at tt, and stays within 0.68 dB at every corner. Of the 1 dB at the model's point at tt, stage 2 takes 0.74 dB, stage 3 0.18 dB and stage 1 0.13 dB.
+
+Stage 1 alone did not settle at its top levels
+----------------------------------------------
+
+The first ``compression`` bench at all four corners stopped with an error at tt and ss_hot: stage 1 alone, driven to the chain's -13 dBm level, was still drifting after the 20 ns limit (0.0057 dB in the last 1 ns at tt, against 0.004 dB). Stage 1 at 0.3 mA an emitter heats slowly under large drive. The sections now take the whole amplifier's levels only up to -15 dBm, the stretch target, and are held to 0.005 dB a chunk with a 0.01 dB settling check; the drift this leaves is about 0.1 dB of gain in stage 1 at its top levels, and the bench runs at every corner.
+
+Bias bench lost its probes with the cut form
+--------------------------------------------
+
+When the top level became a wrapper around ``dunkar_chain``, the ``bias`` deck's probes of the choke currents (``l.xdut.xinter1.xlc.lseries#branch`` and the like) no longer existed, and all 20 mismatch samples stopped with a failed measure. The spread rows are stretch rows, so the sign-off run still ended OPEN and only printed them as not measured. The probes now go through ``xchain``, and the spreads read 10.1, 15.0 and 7.4 % again.
