@@ -46,9 +46,7 @@ xneutral b1 nt1 0 neutral_coil lscale={lscale}
 xinter1 c1 x1open b2 e2 vr1 0 interstage1
 xinter2 c2 x2 b3 e3 vr2 0 interstage2
 xoutput c3 vr3 0 output_match
-xrail3 vcc vr3 0 wire length=55 width=10
-xrail2 vr3 vr2 0 wire length=55 width=10
-xrail1 vr2 vr1 0 wire length=55 width=10
+xrail vcc vr1 vr2 vr3 0 supply_rail
 
 .control
 set num_threads=1

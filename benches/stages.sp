@@ -68,9 +68,7 @@ xneutrala b1a nt1a 0 neutral_coil
 xinter1a c1a x1coila b2a e2a vr1a 0 interstage1
 xinter2a c2a x2opena b3a e3a vr2a 0 interstage2
 xoutputa c3a vr3a 0 output_match
-xrail3a vcca vr3a 0 wire length=55 width=10
-xrail2a vr3a vr2a 0 wire length=55 width=10
-xrail1a vr2a vr1a 0 wire length=55 width=10
+xraila vcca vr1a vr2a vr3a 0 supply_rail
 
 * copy b, stage 3 between the interstage 2 coil and rfout
 * stage 2 drives 50 ohm from its x2 pin
@@ -86,9 +84,7 @@ xneutralb b1b nt1b 0 neutral_coil
 xinter1b c1b x1b b2b e2b vr1b 0 interstage1
 xinter2b c2b x2coilb b3b e3b vr2b 0 interstage2
 xoutputb c3b vr3b 0 output_match
-xrail3b vccb vr3b 0 wire length=55 width=10
-xrail2b vr3b vr2b 0 wire length=55 width=10
-xrail1b vr2b vr1b 0 wire length=55 width=10
+xrailb vccb vr1b vr2b vr3b 0 supply_rail
 
 .control
 set num_threads=1

@@ -15,8 +15,6 @@ xinter1 c1 x1coil b2 e2 vr1 gnd interstage1
 xinter2 c2 x2coil b3 e3 vr2 gnd interstage2
 xoutput c3 vr3 gnd output_match
 
-* supply rail along the choke returns, from the vcc pin at the output end
-xrail3 vcc vr3 gnd wire length=55 width=10
-xrail2 vr3 vr2 gnd wire length=55 width=10
-xrail1 vr2 vr1 gnd wire length=55 width=10
+* supply star from the vcc pin to the choke returns
+xrail vcc vr1 vr2 vr3 gnd supply_rail
 .ends

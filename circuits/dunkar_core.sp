@@ -10,14 +10,14 @@ xrb1 ref1 b1 gnd rppd w=0.5u l=5.63u b=0 $ 3 kohm, 0.1 db of noise against the 5
 xqr1 ref1 bref1 gnd gnd npn13G2 Nx=1 $ one emitter at the density of q1
 xrr1 ref1 bref1 gnd rppd w=0.5u l=58.78u b=0 $ ten times xrb1, so base-current drops cancel
 xcf1 ref1 gnd cap_cmim w=36.46u l=36.46u $ 2 pf bias filter, corner near 2 ghz with the reference's 1/gm
-xdac1 nbias t1b0 t1b1 t1b2 ref1 vcc gnd trim_dac wout=293u $ half the others' output, 0.3 ma into the 1:10 mirror
+xdac1 nbias t1b0 t1b1 t1b2 ref1 vcc gnd trim_dac wout=322.2u $ 0.33 ma into the 1:10 mirror, q1 current for the noise figure at ss_hot
 
 * neutralization and stabilizer
 xrn nt1 nn1 gnd rppd w=2u l=1.23u b=0 $ 190 ohm, keeps stage-1 k at 1.4 at ff_cold and code 7
 xcn c1 nn1 cap_cmim w=28.23u l=28.23u $ 1.2 pf dc block, branch resonance near 4 ghz
 xrst c1 st1 gnd rppd w=2.14u l=0.5u b=0 $ 93 ohm collector load, wide so the heads stay a small part
 xcst st1 gnd cap_cmim w=30.5u l=30.5u $ 1.4 pf, keeps the load resistive from 2 ghz up
-xcc1 c1 x1 cap_cmim w=6.47u l=6.47u $ 64 ff series c, with the choke the high-pass section into q2
+xcc1 c1 x1 cap_cmim w=9.61u l=9.61u $ 140 ff series c, with the choke the high-pass section into q2
 
 * stage 2
 xq2 c2 b2 e2 gnd npn13G2 Nx=7 $ 4.2 ma at 0.6 ma per emitter
@@ -30,7 +30,7 @@ xrs2 b2 st2 gnd rppd w=2.3u l=0.5u b=0 $ 86 ohm base load, with xrt2 holds stage
 xcs2 st2 gnd cap_cmim w=30.5u l=30.5u $ 1.4 pf
 xrt2 c2 ct2 gnd rppd w=1.8u l=0.5u b=0 $ 110 ohm collector load, takes gain out ahead of q3
 xct2 ct2 gnd cap_cmim w=30.5u l=30.5u $ 1.4 pf
-xcc2 c2 x2 cap_cmim w=9.86u l=9.86u $ 147 ff series c into q3
+xcc2 c2 x2 cap_cmim w=8.99u l=8.99u $ 123 ff series c into q3
 
 * stage 3
 xq3 c3 b3 e3 gnd npn13G2 Nx=6 $ 5.8 ma at 1 ma per emitter, near peak ft, so its small cbc leaves a high output resistance for the swing
@@ -41,7 +41,7 @@ xcf3 ref3 gnd cap_cmim w=36.46u l=36.46u $ 2 pf bias filter
 xdac3 nbias t3b0 t3b1 t3b2 ref3 vcc gnd trim_dac wout=1060u $ 1 ma into the 1:6 mirror
 xrs3 b3 st3 gnd rppd w=2.65u l=0.5u b=0 $ 75 ohm base load, stage-3 k above 1.5 without loading the collector
 xcs3 st3 gnd cap_cmim w=30.5u l=30.5u $ 1.4 pf
-xcout c3 rfout cap_cmim w=10.23u l=10.23u $ 159 ff series c, with the choke lifts the load on q3 to 38 ohm
+xcout c3 rfout cap_cmim w=10.06u l=10.06u $ 153 ff series c, with the choke the high-pass section into rfout
 xrbleed rfout gnd gnd rppd w=0.5u l=1.69u b=0 $ output bleed, loss below the band keeps mu above 1 at 1 ghz
 
 * bias

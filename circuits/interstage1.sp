@@ -1,6 +1,6 @@
 .subckt interstage1 c1 x1 b2 e2 vr1 gnd
-xlc c1 vr1 gnd coil outer=75.5 turns=1 width=6 $ 0.17 nh stage 1 choke
-xlb x1 b2 gnd coil outer=60.5 turns=1 width=6 $ 0.12 nh series l into the q2 base
+xlc c1 vr1 gnd coil outer=63.5 turns=1 width=6 $ 0.13 nh stage 1 choke
+xlb x1 b2 gnd coil outer=34 turns=1 width=6 $ 0.05 nh series l into the q2 base
 
 * q2 emitter return
 lret e2 ret 15p $ estimated via stack and strap to the ground plane

@@ -181,8 +181,8 @@ set pitch 6.4
 set row_pitch 5.18
 
 # the output mirror has 60 fingers in six devices between the diode's five, 9.5 um wide for 570u,
-# 4.88 um for the 293u of stage 1 and 17.67 um for the 1060u of stage 3
-foreach {dac finger_width} {trim_dac 9.5 trim_dac_narrow 4.88 trim_dac_wide 17.67} {
+# 5.37 um for the 322.2u of stage 1 and 17.67 um for the 1060u of stage 3
+foreach {dac finger_width} {trim_dac 9.5 trim_dac_narrow 5.37 trim_dac_wide 17.67} {
     load $dac
     set mirror_out [device sg13_lv_pmos w $finger_width l 1 nf 10 guard 1 conn_gates 1 viasrc 70 viadrn 70]
 
@@ -575,7 +575,7 @@ pin in1 7 [expr {$cin_right - 6.0}] 0 [expr {$cin_right - 2.0}] 6.5
 
 # stage 1, with the series cap to x1, the neutralization cap and its damping resistor at nt1
 set s1 [stage 1 100.0 10 5.63 58.78 36.46]
-lassign [series_cap $s1 6.47] cc1 cc1_left cc1_bottom cc1_right cc1_top
+lassign [series_cap $s1 9.61] cc1 cc1_left cc1_bottom cc1_right cc1_top
 plate_pin x1 [expr {($cc1_left + $cc1_right) / 2.0}] [expr {$cc1_bottom + 0.6}]
 set ym [dict get $s1 ym]
 lassign [cap_at 28.23 [expr {$cc1_right + 2.5}] 1.0] cn cn_left cn_bottom cn_right cn_top
@@ -591,20 +591,20 @@ vwire 2 $x [y_of $rn R1] $y 0.6
 pillar $x $y 2 5
 rect metal5 [expr {$cn_right - 1.0}] [expr {$y - 0.75}] $x [expr {$y + 0.75}]
 collector_stabilizer $s1 2.14 0.5 30.5 [expr {$cn_top + 4.0}]
-choke_return vr1 [expr {[dict get $s1 xq] + 59.0}] 36.46 30 0.5 51.59 64.61
+choke_return vr1 [expr {[dict get $s1 xq] + 62.5}] 36.46 30 0.5 51.59 64.61
 
 # stage 2
 set s2 [stage 2 295.0 7 5.63 41.06 36.46]
 base_stabilizer $s2 2.3 0.5 30.5
 collector_stabilizer $s2 1.8 0.5 30.5 0
-lassign [series_cap $s2 9.86] cc2 cc2_left cc2_bottom cc2_right cc2_top
+lassign [series_cap $s2 8.99] cc2 cc2_left cc2_bottom cc2_right cc2_top
 plate_pin x2 [expr {($cc2_left + $cc2_right) / 2.0}] [expr {$cc2_bottom + 0.6}]
-choke_return vr2 [expr {[dict get $s2 xq] + 37.0}] 36.46 30 0.5 51.59 64.61
+set cr2 [choke_return vr2 [expr {[dict get $s2 xq] + 37.0}] 36.46 30 0.5 51.59 64.61]
 
 # stage 3 and the output, with the bleed resistor from rfout to the bypass ground plate
 set s3 [stage 3 468.0 6 5.63 33.78 36.46]
 base_stabilizer $s3 2.65 0.5 30.5
-lassign [series_cap $s3 10.23] cout cout_left cout_bottom cout_right cout_top
+lassign [series_cap $s3 10.06] cout cout_left cout_bottom cout_right cout_top
 plate_pin rfout [expr {($cout_left + $cout_right) / 2.0}] [expr {$cout_bottom + 0.6}]
 set cr3 [choke_return vr3 [expr {[dict get $s3 xq] + 43.0}] 36.46 30 0.5 51.59 64.61]
 set bleed [rppd_at 0.5 1.69 [expr {[dict get $s3 xq] + 39.4}] 20.0 R1]
@@ -678,6 +678,7 @@ vwire 5 2.6 $gnd_rail [expr {$xc_bottom + 1.0}] 0.6
 dot 2.6 $gnd_rail 4 5
 
 # supply: rail on topmetal1 over the DACs, bypass caps above it
+# the vcc pin sits straight above vr2, so the supply star over the core has one straight arm
 set vcc_rail [expr {$dac_top + 4.5}]
 set caps_bottom [expr {$vcc_rail + 5.0}]
 hwire 6 20.0 $core_right $vcc_rail 3.0
@@ -685,14 +686,15 @@ foreach x $dac_x {
     vwire 4 [expr {$x + 5.0}] [expr {$dac_top - 0.6}] $vcc_rail 0.6
     stack [expr {$x + 3.25}] [expr {$vcc_rail - 1.75}] [expr {$x + 6.75}] [expr {$vcc_rail + 1.75}] 4 6
 }
-set cb_x 60.0
+set hub [expr {[lindex $cr2 1] + 2.75}]
+set cb_x [expr {$hub - 7.5 - 2 * [width_of [device cap_cmim w 57.68 l 57.68]]}]
 set cb_plates {}
 foreach k {1 2 3 4} {
     lassign [cap_at 57.68 $cb_x $caps_bottom] cb left bottom right top
     set middle [expr {($left + $right) / 2.0}]
     rect metal6 [expr {$middle - 2.5}] [expr {$vcc_rail - 1.5}] [expr {$middle + 2.5}] [expr {$bottom + 3.0}]
     lappend cb_plates $left $right
-    set cb_x [expr {$right + 3.0}]
+    set cb_x [expr {$right + ($k == 2 ? 9.0 : 3.0)}]
 }
 set top_edge [expr {$top + 8.0}]
 rect metal5 40.0 [expr {$caps_bottom + 10.0}] [lindex $cb_plates end] [expr {$caps_bottom + 13.0}]
@@ -700,9 +702,9 @@ vwire 5 40.5 $gnd_rail [expr {$top_edge - 4.0}] 1.0
 dot 40.5 $gnd_rail 4 5
 stack 38.75 [expr {$top_edge - 7.5}] 42.25 [expr {$top_edge - 4.0}] 5 7
 pin gnd 7 38.5 [expr {$top_edge - 7.5}] 42.5 $top_edge
-stack 22.25 [expr {$top_edge - 7.5}] 25.75 [expr {$top_edge - 4.0}] 6 7
-vwire 6 24.0 $vcc_rail [expr {$top_edge - 4.0}] 3.5
-pin vcc 7 22.0 [expr {$top_edge - 7.5}] 26.0 $top_edge
+stack [expr {$hub - 1.75}] [expr {$top_edge - 7.5}] [expr {$hub + 1.75}] [expr {$top_edge - 4.0}] 6 7
+vwire 6 $hub $vcc_rail [expr {$top_edge - 4.0}] 3.5
+pin vcc 7 [expr {$hub - 2.0}] [expr {$top_edge - 7.5}] [expr {$hub + 2.0}] $top_edge
 
 # reference input and trim bits, on metal3 at the top edge
 dot 31.0 $iref_y 3 4

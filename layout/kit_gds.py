@@ -45,10 +45,23 @@ def extblock(source, target):
     layout.write(target)
 
 
+def pins(source):
+    # label centres of the top cell in um, one "name x y" line each
+    layout = db.Layout()
+    layout.read(source)
+    for index in layout.layer_indexes():
+        for shape in layout.top_cell().shapes(index).each():
+            if shape.is_text():
+                where = shape.text_trans.disp
+                print(f"{shape.text_string} {where.x * layout.dbu:.3f} {where.y * layout.dbu:.3f}")
+
+
 if __name__ == "__main__":
     if sys.argv[1] == "npn":
         npn(sys.argv[2])
     elif sys.argv[1] == "extblock":
         extblock(sys.argv[2], sys.argv[3])
+    elif sys.argv[1] == "pins":
+        pins(sys.argv[2])
     else:
         sys.exit(f"unknown step {sys.argv[1]}")

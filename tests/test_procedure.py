@@ -69,6 +69,14 @@ def test_tilt_up():
     assert_choice(choice, "733", (14.6, 14.6, 14.6))
 
 
+def test_stage1_stays_at_its_default_or_above():
+    # tilt -2.6 dB: 0.6 k2 - 0.2 k1 = 2.6 has only k1 = -1, k2 = 4 in range, code 273, flat at 11.5 dB.
+    # with k1 >= 0 the best is k2 = 4, k1 = 0, tilt -0.2, so 373 (spread 0.2), and the 0.1 dB window
+    # adds 372 and 374 (spread 0.3); 374 has the highest minimum
+    choice = procedure.choose(procedure.read_readings(CASES / "trim_stage1_floor.txt"), TABLE, HAND_FLOOR_DB)
+    assert_choice(choice, "374", (12.2, 12.3, 12.0))
+
+
 def test_no_code_reaches_floor():
     # every gain rises with k1 and k3, so k1 = k3 = 4 and k2 = 1 balances the ends
     # at 10.5 and 10.3 dB, short of 11 dB
@@ -107,16 +115,17 @@ def test_generated_table_format(tmp_path):
     assert procedure.read_table(TABLE)[1, 7].tolist() == [-1.2, 0.0, 1.2]
 
 
-# agreement with a search of all 512 codes
+# agreement with a search of all 512 codes, stage 1 at its default code or above
 
 def exhaustive(readings, table, floor):
     gains = {}
     for codes in itertools.product(range(8), repeat=3):
         gains[codes] = [readings[index] + sum(table[stage, codes[stage], index] for stage in range(3))
                         for index in range(3)]
-    passing = [codes for codes in gains if min(gains[codes]) >= floor]
+    allowed = [codes for codes in gains if codes[0] >= procedure.STAGE1_LOWEST_CODE]
+    passing = [codes for codes in allowed if min(gains[codes]) >= floor]
     if not passing:
-        best = max(min(values) for values in gains.values())
+        best = max(min(gains[codes]) for codes in allowed)
         return None, best
     flattest = min(max(gains[codes]) - min(gains[codes]) for codes in passing)
     window = [codes for codes in passing if max(gains[codes]) - min(gains[codes]) <= flattest + 0.1 + 1e-9]

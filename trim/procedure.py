@@ -21,8 +21,12 @@ DEFAULT_TABLE = Path(__file__).resolve().parent / "gain_table.csv"
 
 # the code is chosen at 1.2 v and 27 c and then held, so the floor is the 13 db kept at every corner
 # plus the largest simulated fall from the tester's prediction to a corner's own supply and temperature
-# (2.8 db, ss process at ss_hot, code 447), rounded up
+# (2.9 db, ss process at ss_hot, code 327), rounded up
 FLOOR_DB = 16.0
+
+# stage 1 is never trimmed below its default code: q1's current holds the noise figure at ss_hot,
+# and a lower stage-1 code flattens the band by tilting it, so the flattest code alone would pick one
+STAGE1_LOWEST_CODE = NOMINAL_CODE
 
 # over the 0.10 db largest prediction error at the trim bench corners, under the 0.44 db smallest msb or bit 1 step
 AGREEMENT_TOLERANCE_DB = 0.25
@@ -220,13 +224,14 @@ def choose(readings, table=DEFAULT_TABLE, floor=FLOOR_DB):
     predicted = predict(gains, table).reshape(-1, len(FREQUENCIES_GHZ))
     minimum = predicted.min(axis=1)
     spread = predicted.max(axis=1) - minimum
+    allowed = np.arange(len(predicted)) // len(CODES) ** 2 >= STAGE1_LOWEST_CODE
 
-    # flattest passing codes, or every code when none passes
-    passing = minimum >= floor - SLACK_DB
+    # flattest passing codes, or every allowed code when none passes
+    passing = allowed & (minimum >= floor - SLACK_DB)
     if passing.any():
         candidates = passing & (spread <= spread[passing].min() + TIE_WINDOW_DB + SLACK_DB)
     else:
-        candidates = np.ones(len(predicted), dtype=bool)
+        candidates = allowed
 
     # highest minimum, then lowest spread, then lowest code
     ranked = np.lexsort((np.arange(len(predicted)), spread, -minimum))
