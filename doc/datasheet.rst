@@ -13,7 +13,9 @@ The block is delivered as the drawn core (``dunkar_core``, 564 by 265 um) and fi
                              |                |                |
    RFIN -> input match -> Q1 + Lneut -> interstage 1 -> Q2 -> interstage 2 -> Q3 -> output match -> RFOUT
                              |                |                |
-                            vr1 ---- rail --- vr2 ---- rail -- vr3 ---- rail ---- VCC
+                            vr1              vr2              vr3
+                             |                |                |
+                             +------------- VCC ---------------+
 
 Ports
 -----
@@ -37,7 +39,7 @@ Ports
    * - VCC
      - ``vcc``
      - supply
-     - 1.08 to 1.32 V, 20 pF of bypass inside the core
+     - 1.08 to 1.32 V, 20 pF of bypass inside the core; the pin stands on the upper edge above ``vr2``
    * - GND
      - ``gnd``
      - ground
@@ -84,10 +86,10 @@ Operating conditions
      - 50 ohm
      -
    * - stage currents at code 333
-     - 3.08, 4.09 and 5.77 mA
+     - 3.37, 4.09 and 5.77 mA
      - tt, ``bias`` bench without mismatch, extracted
    * - DC power at code 777
-     - 24.6 mW
+     - 25.1 mW
      - tt, ``power`` bench, extracted
 
 The sign-off corners are tt (typical, 1.2 V, 27 C), ss_hot (slow, 1.08 V, 85 C), ss_cold (slow, 1.08 V, -40 C) and ff_cold (fast, 1.32 V, -40 C). The slow corners take the resistors, capacitors and HBTs at wcs, the fast corner at bcs.
@@ -99,7 +101,7 @@ The table lists every row that sign-off holds the block to, with the value at ea
 
 .. include:: datasheet_figures.rst
 
-The sign-off tool labels the extracted rows "on the schematic", because the coil networks have no layout; the core in them is the extraction. Figures that no row holds: the neutralized stage's MAG at 34 GHz and stage-1 code 3 is 9.12, 6.99, 8.93 and 11.55 dB at tt, ss_hot, ss_cold and ff_cold (``neutral``, extracted), and the tilt range of each stage over its eight codes, the gain change at 40 GHz less that at 26.5 GHz, is 0.52, 0.61 and 0.33 dB for stages 1, 2 and 3 in the typical-corner table.
+The sign-off tool labels the extracted rows "on the schematic", because the coil networks have no layout; the core in them is the extraction. Figures that no row holds: the neutralized stage's MAG at 34 GHz and stage-1 code 3 is 9.30, 7.20, 9.09 and 11.69 dB at tt, ss_hot, ss_cold and ff_cold (``neutral``, extracted), and the tilt range of each stage over its eight codes, the gain change at 40 GHz less that at 26.5 GHz, is 0.67, 0.48 and 0.38 dB for stages 1, 2 and 3 in the typical-corner table.
 
 Typical curves
 --------------
@@ -125,9 +127,9 @@ The curves are drawn by ``make plots`` from ``signoff sim`` runs of the named be
 Gain trim
 ---------
 
-The tester measures \|S21\| at 26.5, 33 and 40 GHz at code 333, at 1.2 V and 27 C. ``trim/procedure.py`` predicts every one of the 512 codes by adding the typical-corner gain change of each stage code from ``trim/gain_table.csv`` to the readings, and picks the flattest code whose predicted gains all reach the floor. Near ties within 0.1 dB go to the highest minimum gain. When no code reaches the floor, the code with the highest predicted minimum is returned and flagged.
+The tester measures \|S21\| at 26.5, 33 and 40 GHz at code 333, at 1.2 V and 27 C. ``trim/procedure.py`` predicts every one of the 512 codes by adding the typical-corner gain change of each stage code from ``trim/gain_table.csv`` to the readings, and picks the flattest code whose predicted gains all reach the floor. Near ties within 0.1 dB go to the highest minimum gain. Stage 1 is never trimmed below its default code 3, because Q1's current holds the noise figure at ss_hot, and a lower stage-1 code tilts the band and would often be the flattest. When no code reaches the floor, the code with the highest predicted minimum is returned and flagged.
 
-The floor is 16 dB (``FLOOR_DB``), and the command line, the ``trim`` bench and the model's exhaustive search all use it. It is the 13 dB that the design keeps at every corner plus the largest simulated drop from the tester's prediction to a corner's own supply and temperature (2.8 dB, ss process at ss_hot), rounded up, because the code is held after the tester.
+The floor is 16 dB (``FLOOR_DB``), and the command line, the ``trim`` bench and the model's exhaustive search all use it. It is the 13 dB that the design keeps at every corner plus the largest simulated drop from the tester's prediction to a corner's own supply and temperature (2.9 dB, ss process at ss_hot), rounded up, because the code is held after the tester.
 
 The chosen code is then written and measured again at 26.5, 30, 33, 37 and 40 GHz, because a gain peak can fall between the table frequencies. The part passes when every verify reading reaches the floor, the five readings span 3 dB or less, and the readings at 26.5, 33 and 40 GHz agree with the prediction for the written code within 0.25 dB. A stuck trim pin shows as that disagreement when its step, the largest change of the three table gains in ``trim/gain_table.csv``, exceeds the tolerance plus the prediction error of up to 0.10 dB that the ``trim`` bench sees at its four corners.
 
@@ -139,13 +141,13 @@ The chosen code is then written and measured again at 26.5, 30, 33, 37 and 40 GH
      - Step
      - Seen
    * - bit 2 of every stage, bit 1 of stages 1 and 2
-     - 0.44 to 1.83 dB
+     - 0.47 to 1.86 dB
      - at every code
    * - bit 0 of stages 1 and 2, bit 1 of stage 3
-     - 0.37 to 0.58 dB at stage codes 0 to 3, 0.18 to 0.30 dB at 4 to 7
+     - 0.40 to 0.59 dB at stage codes 0 to 3, 0.19 to 0.31 dB at 4 to 7
      - at stage codes 0 to 3, and at 4 to 7 only where the prediction error adds to the step
    * - bit 0 of stage 3
-     - 0.18 to 0.30 dB at stage codes 0 to 3, 0.08 to 0.12 dB at 4 to 7
+     - 0.19 to 0.31 dB at stage codes 0 to 3, 0.09 to 0.12 dB at 4 to 7
      - not reliably at 0 to 3, never at 4 to 7
 
 A pin that is not seen moves the gain by 0.35 dB or less at the table frequencies, and the floor and spread checks still apply to the part as it runs.
@@ -182,25 +184,25 @@ The ``trim`` bench runs the whole flow at each corner on the extracted core: the
      - Verify spread
      - Largest disagreement with the prediction
    * - tt
-     - 337
-     - 18.63 dB
-     - 0.50 dB
+     - 425
+     - 19.40 dB
+     - 0.52 dB
      - 0.00 dB
    * - ss_hot
-     - 447
-     - 16.55 dB
-     - 0.66 dB
-     - 0.05 dB
+     - 327
+     - 16.60 dB
+     - 0.63 dB
+     - 0.02 dB
    * - ss_cold
-     - 447
-     - 16.55 dB
-     - 0.66 dB
-     - 0.05 dB
+     - 327
+     - 16.60 dB
+     - 0.63 dB
+     - 0.02 dB
    * - ff_cold
-     - 567
-     - 22.40 dB
-     - 0.46 dB
-     - 0.10 dB
+     - 527
+     - 22.43 dB
+     - 0.41 dB
+     - 0.01 dB
 
 ss_hot and ss_cold share their tester conditions (slow process, 1.2 V, 27 C), so their tester and verify readings are the same.
 
@@ -220,31 +222,31 @@ The model in ``model/`` cuts the amplifier at the two interstage coupling-cap pi
      - Search's best
      - Regret
    * - tt
-     - 19.02 dB
-     - 18.72 dB
-     - 337
-     - 757
-     - 0.21 dB
+     - 19.81 dB
+     - 19.81 dB
+     - 425
+     - 507
+     - 0.09 dB
    * - ss_hot
-     - 13.80 dB
-     - 13.55 dB
-     - 447
-     - 616
-     - 0.10 dB
+     - 14.45 dB
+     - 14.45 dB
+     - 327
+     - 505
+     - 0.08 dB
    * - ss_cold
-     - 18.68 dB
-     - 18.35 dB
-     - 447
-     - 616
-     - 0.10 dB
+     - 19.36 dB
+     - 19.36 dB
+     - 327
+     - 505
+     - 0.08 dB
    * - ff_cold
-     - 24.66 dB
-     - 24.31 dB
-     - 567
-     - 777
-     - 0.10 dB
+     - 25.69 dB
+     - 25.69 dB
+     - 527
+     - 607
+     - 0.06 dB
 
-The figures come from the ``model`` bench with the sections on the extracted core. The model reads 0.24 to 0.35 dB high at 34 GHz and differs from the whole amplifier by up to 0.44 dB in band at tt and 0.63 dB at ff_cold, because a section driven alone carries none of the coupling between stages through the supply rail; with the rail segments shorted in a hand-edited copy of the tt run the difference falls to 0.06 dB. Its flatness figures carry the same error: at the held codes it gives 1.02, 0.88, 0.91 and 0.84 dB where the transistors give 0.53, 0.76, 0.73 and 0.60 dB. The bench prints the flatness of every code at the corner's own supply and temperature and writes them, with each code's lowest gain and its figures at the tester's conditions, to ``codes.csv``.
+The figures come from the ``model`` bench with the sections on the extracted core. The model is within 0.002 dB of the whole amplifier at 34 GHz and within 0.011 dB at every point of the band at every corner, because the stages couple only weakly, through the bypassed ``vcc`` node at the hub of the supply star. The bench prints the flatness of every code at the corner's own supply and temperature and writes them, with each code's lowest gain and its figures at the tester's conditions, to ``codes.csv``.
 
 For compression, the ``compression`` bench runs each section on the schematic with a single tone at 34 GHz and stepped power, between the source and load impedances that the rest of the chain presents to it at 34 GHz (a resistor in series with an inductor or capacitor), each level held until the output settles. The model scales each section's S21 by its AM-AM ratio at the power delivered into it and solves the chain for the input 1 dB compression point. The same bench runs the whole amplifier on the extracted core for the transistor figure.
 
@@ -258,27 +260,27 @@ For compression, the ``compression`` bench runs each section on the schematic wi
      - Difference
      - Share of stages 1, 2, 3 at the model's point
    * - tt
-     - -20.88 dBm
-     - -20.37 dBm
-     - 0.50 dB
-     - 0.13, 0.74, 0.18 dB
+     - -22.41 dBm
+     - -21.82 dBm
+     - 0.59 dB
+     - 0.12, 0.80, 0.14 dB
    * - ss_hot
-     - -19.52 dBm
-     - -18.84 dBm
-     - 0.68 dB
-     - 0.21, 0.75, 0.10 dB
+     - -20.99 dBm
+     - -20.17 dBm
+     - 0.82 dB
+     - 0.17, 0.81, 0.07 dB
    * - ss_cold
-     - -22.02 dBm
-     - -21.53 dBm
-     - 0.49 dB
-     - 0.14, 0.74, 0.18 dB
+     - -23.53 dBm
+     - -22.87 dBm
+     - 0.66 dB
+     - 0.13, 0.80, 0.13 dB
    * - ff_cold
-     - -22.47 dBm
-     - -22.33 dBm
-     - 0.14 dB
-     - 0.12, 0.63, 0.30 dB
+     - -24.04 dBm
+     - -23.84 dBm
+     - 0.20 dB
+     - 0.11, 0.70, 0.26 dB
 
-Stage 2 sets the compression point at every corner. It drives the input of stage 3, 41 + j107 ohm at 34 GHz and tt, so the voltage at its output pin is 3.4 dB higher than it would be into 50 ohm (schematic sections at tt). The model reads high at every corner, by up to 0.68 dB. Two known effects push it that way: its sections are the schematic core, whose gain at 34 GHz is 0.18 to 0.30 dB below the extracted amplifier's, and its levels are held to 0.005 dB a chunk where the whole amplifier's are held to 0.003 dB, which leaves more of each level's bias and thermal drift (up to 0.1 dB of gain in stage 1 alone at its top levels, about 0.03 dB in the whole amplifier). The whole-amplifier figures themselves read 0.03 to 0.14 dB above a sweep held to 0.001 dB a chunk.
+Stage 2 sets the compression point at every corner. It drives the input of stage 3, 44 + j129 ohm at 34 GHz and tt (schematic sections). The model reads high at every corner, by up to 0.82 dB. Two known effects push it that way: its sections are the schematic core, whose gain at 34 GHz is 0.36 to 0.47 dB below the extracted amplifier's, and its levels are held to 0.005 dB a chunk where the whole amplifier's are held to 0.003 dB, which leaves more of each level's bias and thermal drift (up to 0.1 dB of gain in stage 1 alone at its top levels, about 0.03 dB in the whole amplifier). On the circuit before the supply star, the whole-amplifier figures read 0.03 to 0.14 dB above a sweep held to 0.001 dB a chunk; that comparison was not repeated.
 
 Integration
 -----------
@@ -296,14 +298,14 @@ The coil networks are lumped models of square TopMetal2 spirals, each with Q 12 
      - Self-resonance
    * - ``input_match``
      - shunt, ``rfin`` to ground
-     - 72, 2, 4
-     - 0.51
-     - 102.1 GHz
+     - 98, 2, 4
+     - 0.79
+     - 69.4 GHz
    * -
      - series, ``in1`` to ``b1``
-     - 83, 1, 6
-     - 0.19
-     - 156.7 GHz
+     - 80.5, 1, 6
+     - 0.18
+     - 162.3 GHz
    * - ``neutral_coil``
      - ``b1`` to ``nt1``
      - 82, 3, 3
@@ -311,42 +313,41 @@ The coil networks are lumped models of square TopMetal2 spirals, each with Q 12 
      - 61.8 GHz
    * - ``interstage1``
      - stage 1 choke, ``c1`` to ``vr1``
-     - 75.5, 1, 6
-     - 0.17
-     - 174.9 GHz
+     - 63.5, 1, 6
+     - 0.13
+     - 214.6 GHz
    * -
      - series, ``x1`` to ``b2``
-     - 60.5, 1, 6
-     - 0.12
-     - 227.4 GHz
+     - 34, 1, 6
+     - 0.05
+     - 477.2 GHz
    * - ``interstage2``
      - stage 2 choke, ``c2`` to ``vr2``
-     - 47.5, 2, 5
-     - 0.22
-     - 195.3 GHz
+     - 46.5, 2, 5
+     - 0.21
+     - 201.9 GHz
    * -
      - series, ``x2`` to ``b3``
-     - 78, 2, 4
-     - 0.57
-     - 92.2 GHz
+     - 84.5, 2, 4
+     - 0.64
+     - 83.3 GHz
    * - ``output_match``
      - stage 3 choke, ``c3`` to ``vr3``
-     - 53.5, 2, 5
-     - 0.27
-     - 162.8 GHz
+     - 55, 2, 5
+     - 0.29
+     - 156.2 GHz
 
 Self-resonances come from the ``coil`` bench. Each emitter pin (``e1``, ``e2``, ``e3``) must reach the ground plane through a via stack and strap of about 15 pH and 0.3 ohm, which the networks carry as an estimate.
 
-The three choke returns are separate pins, each bypassed inside the core. The supply reaches them along a TopMetal2 rail from the ``vcc`` pin at the output end, 55 um and 10 um wide for each segment (about 30 pH), in the order ``vcc``, ``vr3``, ``vr2``, ``vr1``. The rail is part of the design: a shared ideal node hides the coupling between stages, and a return joined to the wrong pin is the planted circuit fault. The supply pad and its wire are taken as 0.5 ohm and 0.5 nH, which the core's 20 pF resonates near 1.6 GHz, where mu stays above 1.
+The three choke returns are separate pins, each bypassed inside the core. The integrator feeds them from the ``vcc`` pin as a star of TopMetal2 runs 6 um wide over the core: one straight down to ``vr2`` and one each along the upper edge and then down to ``vr1`` and ``vr3``. The core keeps TopMetal2 clear between its upper edge and the emitter straps for these runs. The star is part of the design, modelled in ``supply_rail`` from the drawn pin positions, with each arm's partial inductance (0.24 nH to ``vr2``, 0.38 and 0.39 nH to ``vr1`` and ``vr3``) and the mutual inductance between the runs (a coupling of about 0.15 between neighbouring drops). The returns couple only through the bypassed ``vcc`` node, and a return joined to the wrong pin is the planted circuit fault. The figures hold with the star at half and twice its drawn length (``make crossings``). The supply pad and its wire are taken as 0.5 ohm and 0.5 nH, which the core's 20 pF resonates near 1.6 GHz, where mu stays above 1.
 
 RFIN and RFOUT expect 50 ohm at the core pins. No RF pad is in the benches, so a pad's capacitance and its wire come on top of the figures here; the integrator matches them out at the pad or simulates them with the block's S-parameters. ``make touchstone`` writes the two-port S-parameters of the extracted amplifier at code 333, 1 to 100 GHz, at each corner into ``build/touchstone/`` for the integrator's own simulation.
 
 Limitations
 -----------
 
-- The input 1 dB compression point at 34 GHz is -20.88 dBm at tt (``compression``, extracted), against a target of -17 dBm; three recorded attempts did not reach it (``doc/attempts/``). The specification's stretch of -15 dBm on the model is not met at any corner.
-- The noise figure at 34 GHz meets 7 dB at the trimmed code at every corner (6.90 dB at ss_hot), but at the default code 333 it is 7.17 dB at ss_hot (``sparam``, extracted). A part is run at its trimmed code.
-- The section model cannot see the coupling between stages through the supply rail, so its band shape differs from the transistors by up to 0.63 dB; see Behavioural model.
-- The rail segments and the emitter returns are estimates (30 pH a segment; 15 pH and 0.3 ohm a return). Neither is drawn, and the extraction is capacitance only.
+- The input 1 dB compression point at 34 GHz is -22.41 dBm at tt (``compression``, extracted), against a target of -17 dBm; three recorded attempts did not reach it (``doc/attempts/``), and the circuit resized for the supply star has 1.1 dB more gain at 34 GHz and a 1.5 dB lower compression point than the best of them. The specification's stretch of -15 dBm on the model is not met at any corner.
+- The noise figure at 34 GHz meets 7 dB at every corner, 6.93 dB at ss_hot with the trimmed code (``trim``, extracted) and 6.81 dB at code 333 (``sparam``, extracted), with 0.07 dB of margin at the trimmed code.
+- The supply star and the emitter returns are estimates from geometry (the star's runs from their drawn lengths; 15 pH and 0.3 ohm a return). Neither is drawn, and the extraction is capacitance only.
 - At ss_cold and code 7 the DAC's PMOS output mirror gives 135 % of the code-3 current instead of 140 % (``dac``, schematic).
 - Electromigration in the HBT via stacks is not checked.

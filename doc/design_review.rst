@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, by reviewers who had only the specification, the plan, the locked limits and the kit. They worked by hand from the model cards, so their figures are estimates. A second review of the plan and the specification followed, again by reading only. The first circuit was then reviewed by a reviewer who read the specification, the plan, the circuits and their sign-off results and made three short ngspice runs. Each finding that held is listed below with the fix and the run that now covers it.
+The plan was reviewed before any circuit was designed, by reviewers who had only the specification, the plan, the locked limits and the kit. They worked by hand from the model cards, so their figures are estimates. A second review of the plan and the specification followed, again by reading only. The first circuit was then reviewed by a reviewer who read the specification, the plan, the circuits and their sign-off results and made three short ngspice runs. The drawn core was reviewed the same way, with about 30 short runs from copies of its sign-off decks. Each finding that held is listed below with the fix and the run that now covers it.
 
 First review
 ------------
@@ -156,3 +156,41 @@ Review of the first circuit
      - ``sparam``, ``trim`` and the whole-amplifier transient of ``compression`` at every corner
 
 The changes that these fixes brought beyond the plan (the stage-2 and stage-3 stabilizers, the dampers at the choke returns, Q1 at Nx=10 with its 1:10 mirror and a smaller DAC output) have had no independent review, and are listed as open in ``signoff/pending``.
+
+Review of the drawn core
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R16
+     - The rail did not follow the drawn pins. The return pins sit 173 and 179 um apart on the core's lower edge and ``vcc`` sat on its upper edge at the input end, while the rail joined them through 55 um segments of 30 pH. At the drawn pitch the trimmed flatness rose to 1.37 to 1.70 dB.
+     - major
+     - The ``vcc`` pin stands above ``vr2`` and the returns are fed as a TopMetal2 star over the core, whose lengths, mutual inductances and pin positions are written once in ``supply_rail``. A unit test reads the pins from the drawn GDS and fails when they differ. The coils and the interstage and output caps were resized on that network, and stage 1's DAC output raised 10 % for the noise figure (see the failure notes).
+     - ``trim``, ``stability`` and ``stages`` at every corner; ``tests/test_supply_rail.py``; ``make crossings`` with the star at 0.5 and 2 times its length
+   * - R17
+     - The noise limit at ss_hot held only through the procedure's tie-break, and the stabilizing resistors downstream cost 1.28 dB.
+     - major
+     - In part. The procedure never trims stage 1 below its default code. The noise figure is 6.93 dB at ss_hot with the held code and 6.81 dB at code 333, within the specification's 7 dB but over the plan's 6.0 dB; moving the loss upstream is open.
+     - ``trim`` at every corner; ``noise_budget`` in ``signoff/pending``
+   * - R18
+     - The stage-3 DAC has no headroom at ss_cold, and the ``dac`` bench measures only the 570u mirror into one Nx=1 device.
+     - major
+     - Open.
+     - ``trim_dac_headroom`` in ``signoff/pending``
+   * - R19
+     - The trim does not centre the gain: an ff part is trimmed up, and trimmed flatness is worse than untrimmed at three corners.
+     - major
+     - In part. The procedure keeps stage 1 at its default code or above. Centring on a gain target is open.
+     - procedure tests; ``gain_centring`` in ``signoff/pending``
+   * - R20
+     - The section model cut the rail, so it could not see the coupling between stages (0.35 dB gain error at ff_cold), and the planted shared-return fault was caught only through that blindness.
+     - minor
+     - The star of R16 leaves the stages coupled only through the bypassed ``vcc`` node, and the cascade of sections agrees with the whole amplifier within 0.01 dB across the band, so the sections stay two-ports. The fault is held to a row that measures what it breaks, the model's band agreement.
+     - ``model`` at every corner; the fault's row ``model_band_agreement``

@@ -104,3 +104,14 @@ Bias bench lost its probes with the cut form
 --------------------------------------------
 
 When the top level became a wrapper around ``dunkar_chain``, the ``bias`` deck's probes of the choke currents (``l.xdut.xinter1.xlc.lseries#branch`` and the like) no longer existed, and all 20 mismatch samples stopped with a failed measure. The spread rows are stretch rows, so the sign-off run still ended OPEN and only printed them as not measured. The probes now go through ``xchain``, and the spreads read 10.1, 15.0 and 7.4 % again.
+
+Rail estimate did not follow the drawn pins
+-------------------------------------------
+
+The top level joined ``vcc``, ``vr3``, ``vr2`` and ``vr1`` through three TopMetal2 segments of 55 um (30 pH each), while the drawn return pins sit 173 and 179 um apart on the core's lower edge and the ``vcc`` pin sat on the upper edge at the input end. With each segment at 173 um and 10 um wide (about 130 pH), the untrimmed flatness at code 333 rose from 0.53, 0.68, 0.68 and 0.48 dB to 1.63, 1.50, 1.31 and 1.62 dB at tt, ss_hot, ss_cold and ff_cold (``trim``, extracted, hand-edited top level). The coils had been sized against the old rail's resonance with the return bypasses: a star from the ``vcc`` pin gave 1.10 to 1.41 dB, and the same star at a hundredth of its length, which joins every return to the supply bypass, still gave 1.01 to 1.30 dB (edited copies of the ``sparam`` decks, extracted).
+
+The ``vcc`` pin now stands on the upper edge straight above ``vr2``, between two pairs of the supply bypass caps, and the returns are fed as a star over the core whose lengths come from the drawn pin positions (``supply_rail``). Seven coils and the three interstage and output caps were then resized from their sensitivities, holding the worst flatness of the four corners at code 333 with \|S11\| and \|S22\| at -10.5 dB or lower. The first such sizing reached 0.35 to 0.54 dB but moved gain out of stage 1, and the noise figure at ss_hot and code 333 rose from 7.06 to 7.45 dB. The coils alone brought the noise figure down to 6.86 dB only at 1.05 dB of flatness. Stage 1's DAC output went from 293u to 322.2u, 10 % more Q1 current, which lowered the noise figure by 0.2 dB for 0.03 dB of flatness; 20 % would have taken the core's idle current at ff_cold to 18.09 mA, over its 18 mA row (``core_idle``).
+
+The procedure then held the noise figure only by chance. The resized stage 1 tilts the band by 0.67 dB over its codes, so the flattest code took stage 1 down to code 0 or 1 at every corner, and ss_hot held 7.32 dB. The procedure now never trims stage 1 below its default code 3. The ``trim`` bench gives 6.93 dB at ss_hot with the held code 327 and 6.81 dB at code 333 (extracted). The price is gain: the resized circuit has 19.81 dB at 34 GHz, tt and code 333 where it had 18.72 dB, and its input compression point fell from -20.88 to -22.41 dBm (``compression``, tt, extracted).
+
+The star also took the coupling between stages out of the rail: the section model's gain at 34 GHz is now within 0.01 dB of the whole amplifier at every corner (``model``, extracted), where it was 0.24 to 0.35 dB off. The planted fault that returns the stage-2 choke to ``vr3`` then moved the procedure's regret to only 0.31 dB at ff_cold, under the 0.5 dB row that had caught it, so it is now held to the model's band agreement, which it takes to 0.17 to 0.32 dB against a budget of 0.2 dB.

@@ -1,6 +1,6 @@
 # Dunkar
 
-Dunkar is a receive gain block for the front end of a 26.5 to 40 GHz radar sensor. It is a hard macro in IHP SG13G2 with three cascaded common-emitter npn13G2 stages. The first stage (Q1, Nx=10 at 3 mA) is neutralized by a 1.2 nH coil and a cap_cmim from base to collector through a 190 ohm branch resistor, the second (Nx=7) and third (Nx=6 at 1 mA an emitter) carry rppd-cap_cmim loads that hold each stage's K above 1 and take the excess gain out ahead of Q3, and the interstage and output matches are staggered across the band so the cascade is flat. Each stage is biased by a Vbe-referenced mirror from a 10 uA reference through its own 3-bit current-steering DAC, and a production procedure picks the nine trim bits from three gain readings. Each choke returns to its own core pin with a local bypass and damper, and the top level joins those pins and vcc through an estimated TopMetal2 rail. The supply is 1.08 to 1.32 V and the temperature range is -40 to 85 C.
+Dunkar is a receive gain block for the front end of a 26.5 to 40 GHz radar sensor. It is a hard macro in IHP SG13G2 with three cascaded common-emitter npn13G2 stages. The first stage (Q1, Nx=10 at 3.4 mA) is neutralized by a 1.2 nH coil and a cap_cmim from base to collector through a 190 ohm branch resistor, the second (Nx=7) and third (Nx=6 at 1 mA an emitter) carry rppd-cap_cmim loads that hold each stage's K above 1 and take the excess gain out ahead of Q3, and the interstage and output matches are staggered across the band so the cascade is flat. Each stage is biased by a Vbe-referenced mirror from a 10 uA reference through its own 3-bit current-steering DAC, and a production procedure picks the nine trim bits from three gain readings. Each choke returns to its own core pin with a local bypass and damper, and the top level feeds those pins from the vcc pin as a TopMetal2 star over the core, whose lengths come from the drawn pin positions. The supply is 1.08 to 1.32 V and the temperature range is -40 to 85 C.
 
 ```
         IREF (10 uA in)         TRIM1[2:0]        TRIM2[2:0]        TRIM3[2:0]
@@ -12,7 +12,9 @@ Dunkar is a receive gain block for the front end of a 26.5 to 40 GHz radar senso
  RFIN -> input match -> Q1 + Lneut -> interstage 1 -> Q2 -> interstage 2 -> Q3 -> output match -> RFOUT
                         + stabilizer                  + loads           + load
                              |                          |                 |
-                            vr1 ------- rail ---------- vr2 ---- rail --- vr3 ---- rail ---- VCC
+                            vr1                        vr2               vr3
+                             |                          |                 |
+                             +------------------------ VCC ---------------+
 ```
 
 ## Results
@@ -21,37 +23,37 @@ The figures come from the last `signoff run signoff/dunkar.toml`. The core in it
 
 | Figure | Limit | Unit | tt | ss_hot | ss_cold | ff_cold | Source |
 |---|---|---|---|---|---|---|---|
-| \|S21\| minimum, 26.5 to 40 GHz, default code, typical corner | at least 10 dB | dB | 18.29 |  |  |  | extracted, `sparam` |
-| \|S21\| minimum, 26.5 to 40 GHz, trimmed code | at least 10 dB | dB | 18.63 | 13.76 | 18.40 | 25.29 | extracted, `trim` |
-| \|S21\| peak to peak, 26.5 to 40 GHz, trimmed code | at most 3 dB | dB | 0.53 | 0.76 | 0.73 | 0.60 | extracted, `trim` |
-| \|S21\| peak to peak, 26.5 to 40 GHz, default code (printed) | printed | dB | 0.53 | 0.68 | 0.68 | 0.48 | extracted, `trim` |
-| \|S21\| peak to peak after trim, stretch | at most 1 dB (stretch) | dB | 0.53 | 0.76 | 0.73 | 0.60 | extracted, `trim` |
-| \|S11\| maximum, 26.5 to 40 GHz, trimmed code | at most -6 dB | dB | -12.62 | -11.47 | -11.89 | -16.02 | extracted, `trim` |
-| \|S22\| maximum, 26.5 to 40 GHz, trimmed code | at most -6 dB | dB | -11.73 | -12.47 | -10.64 | -10.53 | extracted, `trim` |
-| noise figure at 34 GHz from .noise, 50 ohm source, trimmed code | at most 7 dB | dB | 5.00 | 6.90 | 4.36 | 3.01 | extracted, `trim` |
-| mu factor minimum, 1 to 100 GHz, trimmed code | at least 1 |  | 1.106 | 1.097 | 1.098 | 1.117 | extracted, `trim` |
-| mu factor minimum, 1 to 100 GHz, all trim bits low | at least 1 |  | 1.106 | 1.097 | 1.098 | 1.117 | extracted, `stability` |
-| mu factor minimum, 1 to 100 GHz, all trim bits high | at least 1 |  | 1.106 | 1.097 | 1.098 | 1.117 | extracted, `stability` |
-| Rollett K minimum of the neutralized first stage, 1 to 100 GHz | at least 1 |  | 1.608 | 1.859 | 1.569 | 1.433 | extracted, `neutral` |
-| DC power from the supply at the all-maximum code | at most 32 mW | mW | 24.6 |  |  |  | extracted, `power` |
-| stage 1 collector current, sigma over mean, default code (printed) | printed |  | 0.101 |  |  |  | extracted, `bias` |
-| stage 2 collector current, sigma over mean, default code (printed) | printed |  | 0.15 |  |  |  | extracted, `bias` |
-| stage 3 collector current, sigma over mean, default code (printed) | printed |  | 0.0737 |  |  |  | extracted, `bias` |
-| \|model - transistors\| gain at 34 GHz, default code | at most 1 dB | dB | 0.29 | 0.24 | 0.33 | 0.35 | model against extracted, `model` |
-| model flatness at the procedure's code less the best of all 512 codes | at most 0.5 dB | dB | 0.21 | 0.10 | 0.10 | 0.10 | model, `model` |
-| model flatness of the best of all 512 codes (printed) | printed | dB | 0.80 | 0.81 | 0.81 | 0.93 | model, `model` |
-| input 1 dB compression point at 34 GHz, model, stretch | at least -15 dBm (stretch) | dBm | -20.37 | -18.84 | -21.53 | -22.33 | model, `compression` |
+| \|S21\| minimum, 26.5 to 40 GHz, default code, typical corner | at least 10 dB | dB | 19.22 |  |  |  | extracted, `sparam` |
+| \|S21\| minimum, 26.5 to 40 GHz, trimmed code | at least 10 dB | dB | 19.40 | 13.69 | 18.62 | 25.63 | extracted, `trim` |
+| \|S21\| peak to peak, 26.5 to 40 GHz, trimmed code | at most 3 dB | dB | 0.56 | 0.68 | 0.69 | 0.49 | extracted, `trim` |
+| \|S21\| peak to peak, 26.5 to 40 GHz, default code (printed) | printed | dB | 0.66 | 0.77 | 0.74 | 0.49 | extracted, `trim` |
+| \|S21\| peak to peak after trim, stretch | at most 1 dB (stretch) | dB | 0.56 | 0.68 | 0.69 | 0.49 | extracted, `trim` |
+| \|S11\| maximum, 26.5 to 40 GHz, trimmed code | at most -6 dB | dB | -12.24 | -10.52 | -11.20 | -16.12 | extracted, `trim` |
+| \|S22\| maximum, 26.5 to 40 GHz, trimmed code | at most -6 dB | dB | -11.28 | -11.80 | -11.35 | -11.01 | extracted, `trim` |
+| noise figure at 34 GHz from .noise, 50 ohm source, trimmed code | at most 7 dB | dB | 4.62 | 6.93 | 4.30 | 2.81 | extracted, `trim` |
+| mu factor minimum, 1 to 100 GHz, trimmed code | at least 1 |  | 1.107 | 1.098 | 1.098 | 1.117 | extracted, `trim` |
+| mu factor minimum, 1 to 100 GHz, all trim bits low | at least 1 |  | 1.107 | 1.098 | 1.098 | 1.117 | extracted, `stability` |
+| mu factor minimum, 1 to 100 GHz, all trim bits high | at least 1 |  | 1.107 | 1.098 | 1.098 | 1.117 | extracted, `stability` |
+| Rollett K minimum of the neutralized first stage, 1 to 100 GHz | at least 1 |  | 1.627 | 1.878 | 1.584 | 1.457 | extracted, `neutral` |
+| DC power from the supply at the all-maximum code | at most 32 mW | mW | 25.1 |  |  |  | extracted, `power` |
+| stage 1 collector current, sigma over mean, default code (printed) | printed |  | 0.1 |  |  |  | extracted, `bias` |
+| stage 2 collector current, sigma over mean, default code (printed) | printed |  | 0.145 |  |  |  | extracted, `bias` |
+| stage 3 collector current, sigma over mean, default code (printed) | printed |  | 0.0767 |  |  |  | extracted, `bias` |
+| \|model - transistors\| gain at 34 GHz, default code | at most 1 dB | dB | 0.00 | 0.00 | 0.00 | 0.00 | model against extracted, `model` |
+| model flatness at the procedure's code less the best of all 512 codes | at most 0.5 dB | dB | 0.09 | 0.08 | 0.08 | 0.06 | model, `model` |
+| model flatness of the best of all 512 codes (printed) | printed | dB | 0.47 | 0.63 | 0.63 | 0.36 | model, `model` |
+| input 1 dB compression point at 34 GHz, model, stretch | at least -15 dBm (stretch) | dBm | -21.82 | -20.17 | -22.87 | -23.84 | model, `compression` |
 
 The table is generated from that run by `doc/datasheet_table.py --markdown --locked`.
 
-The trimmed code is picked by the procedure from tester readings at the corner's process, 1.2 V and 27 C, and held: 337 at tt, 447 at ss_hot and ss_cold, 567 at ff_cold. The input 1 dB compression point of the whole amplifier at 34 GHz and code 333 is -20.88, -19.52, -22.02 and -22.47 dBm at tt, ss_hot, ss_cold and ff_cold (`compression` bench, extracted), against a target of -17 dBm at tt. The model's figure (sections on the schematic) is within 0.68 dB of it at every corner, and puts 0.63 to 0.75 dB of the 1 dB on stage 2.
+The trimmed code is picked by the procedure from tester readings at the corner's process, 1.2 V and 27 C, and held: 425 at tt, 327 at ss_hot and ss_cold, 527 at ff_cold. The input 1 dB compression point of the whole amplifier at 34 GHz and code 333 is -22.41, -20.99, -23.53 and -24.04 dBm at tt, ss_hot, ss_cold and ff_cold (`compression` bench, extracted), against a target of -17 dBm at tt. The model's figure (sections on the schematic) is within 0.82 dB of it at every corner, and puts 0.70 to 0.81 dB of the 1 dB on stage 2.
 
 Rows and parts that are not met are listed in `signoff/pending` with their best figures:
 
-- the input 1 dB compression point, -17 dBm wanted at tt, is short after three recorded attempts (`doc/attempts/`);
-- the noise figure at ss_hot meets the specification's 7 dB at the held code (6.90 dB) but not the plan's 6.5 dB, and at code 333 it is 7.17 dB;
-- the model's gain error (0.35 dB at ff_cold) and regret (0.21 dB at tt) are within the specification's limits but over the plan's budgets, because the section cut can't carry the coupling between stages through the rail;
-- the DAC's PMOS headroom at ss_cold, the current density of the HBT via stacks, and an independent review of the changes since the plan are open.
+- the input 1 dB compression point, -17 dBm wanted at tt, is short after three recorded attempts (`doc/attempts/`), and at -22.41 dBm it is 1.5 dB below the best of them, because the circuit resized for the supply star has 1.1 dB more gain at 34 GHz;
+- the noise figure at ss_hot meets the specification's 7 dB at the held code (6.93 dB) and at code 333 (6.81 dB), but not the plan's 6.0 dB;
+- the trimmed gain is 19.40 dB at tt against the plan's 16 to 17 dB, because the procedure takes the flattest code and does not centre the gain;
+- the DAC's PMOS headroom at ss_cold, the current density of the HBT via stacks, and an independent review of the changes since the plan, the supply star among them, are open.
 
 ![S-parameters at every corner, code 333, extracted core](doc/sparam_corners.png)
 
@@ -74,19 +76,19 @@ Every block is a hand-written SPICE subcircuit under `circuits/`.
 
 | Block | Contents |
 |---|---|
-| `dunkar` | top level, the cut form `dunkar_chain` with its two interstage cuts joined; `dunkar_chain` holds the core, its coil networks and the supply rail from vcc along the three choke-return pins, and brings each cut out as the core's coupling-cap pin and the coil network's end |
+| `dunkar` | top level, the cut form `dunkar_chain` with its two interstage cuts joined; `dunkar_chain` holds the core, its coil networks and the supply star from vcc to the three choke-return pins, and brings each cut out as the core's coupling-cap pin and the coil network's end |
 | `dunkar_core` | the drawn core: Q1 to Q3 (npn13G2, Nx 10, 7 and 6), their Nx=1 reference HBTs with rppd base feeds, bias filter caps, cap_cmim DC blocks, the neutralization cap and branch resistor, the stage-1 collector stabilizer, the stage-2 base and collector loads and the stage-3 base load, the 1 kohm output bleed, a 2 pF bypass and a 3.3 ohm, 5 pF damper at each choke-return pin, 20 pF of supply bypass, `bias_ref` and three `trim_dac` |
 | `bias_ref` | IREF into an NMOS diode, filtered gate line to the three DACs |
 | `trim_dac` | seven fixed and 1, 2 and 4 steered NMOS unit sinks, PMOS output mirror whose width is set per stage |
 | `coil` | a TopMetal2 spiral from its drawn size (outer edge, turns, trace width): modified Wheeler inductance, oxide capacitance from the kit's Magic extraction values, substrate branch from the kit's substrate conductivity, series resistance solved for Q 12 at 35 GHz from Y11 |
-| `wire` | a TopMetal2 strip from its length and width: inductance, sheet resistance and capacitance to substrate |
+| `supply_rail` | the TopMetal2 star over the core from the vcc pin to `vr1`, `vr2` and `vr3`, 6 um wide: each run's partial self inductance, the mutual inductance between parallel and collinear runs, sheet resistance and capacitance to substrate, from the drawn pin positions written in the file |
 | `input_match`, `neutral_coil`, `interstage1`, `interstage2`, `output_match` | coil networks between core pins, each coil with its drawn size, and an estimated 15 pH and 0.3 ohm ground return at each emitter pin |
 
 The core and every coil network are separate, so the coils stay outside the drawn core and attach at its pins. The interstage coupling capacitors have both plates on core pins, which is where the model cuts the chain. Coils have at most three turns and 3 um of trace, because the coil model leaves out inter-turn capacitance.
 
 ## Layout
 
-`layout/dunkar_core.tcl` draws the core in one Magic script from the kit's device generators, with the npn13G2 devices taken from the kit's KLayout PCell by `layout/kit_gds.py` (`make layout`). Each reference HBT sits beside its RF transistor, the DAC units are interleaved with dummies, the PMOS mirror pairs are interdigitated, the emitters reach a solid ground strap on both sides, each choke-return pin has its bypass and damper beside it, the MIM bottom plates sit on the quieter node, and the coil pins are labelled on TopMetal2 at the core's lower edge. The core is 564 by 265 um.
+`layout/dunkar_core.tcl` draws the core in one Magic script from the kit's device generators, with the npn13G2 devices taken from the kit's KLayout PCell by `layout/kit_gds.py` (`make layout`). Each reference HBT sits beside its RF transistor, the DAC units are interleaved with dummies, the PMOS mirror pairs are interdigitated, the emitters reach a solid ground strap on both sides, each choke-return pin has its bypass and damper beside it, the MIM bottom plates sit on the quieter node, and the coil pins are labelled on TopMetal2 at the core's lower edge. The vcc pin stands on the upper edge straight above `vr2`, between two pairs of supply bypass caps, so the supply star runs over the core with one straight arm. `tests/test_supply_rail.py` reads the pins from the drawn GDS (`layout/kit_gds.py pins`) and fails when they differ from the positions written in `supply_rail`. The core is 564 by 265 um.
 
 ![dunkar_core layout](doc/dunkar_core_layout.png)
 
@@ -94,7 +96,7 @@ The core and every coil network are separate, so the coils stay outside the draw
 
 ## Trim
 
-A production tester measures |S21| at 26.5, 33 and 40 GHz at code 333, at 1.2 V and 27 C. `trim/procedure.py` predicts every one of the 512 codes by adding the typical-corner gain change of each stage code from `trim/gain_table.csv`, and picks the flattest code whose predicted gains all reach the 16 dB floor (`FLOOR_DB`), which the command line, the `trim` bench and the model's search share. The chosen code is then verified on the tester at 26.5, 30, 33, 37 and 40 GHz: every reading at the floor or more, a spread of 3 dB or less, and the table frequencies within 0.25 dB of the prediction, so a stuck high-order trim pin shows. A missing, duplicated, non-numeric, non-finite or out-of-range reading stops the procedure with an error and no code or verdict.
+A production tester measures |S21| at 26.5, 33 and 40 GHz at code 333, at 1.2 V and 27 C. `trim/procedure.py` predicts every one of the 512 codes by adding the typical-corner gain change of each stage code from `trim/gain_table.csv`, and picks the flattest code whose predicted gains all reach the 16 dB floor (`FLOOR_DB`), which the command line, the `trim` bench and the model's search share. Stage 1 is never trimmed below its default code, because Q1's current holds the noise figure at ss_hot. The chosen code is then verified on the tester at 26.5, 30, 33, 37 and 40 GHz: every reading at the floor or more, a spread of 3 dB or less, and the table frequencies within 0.25 dB of the prediction, so a stuck high-order trim pin shows. A missing, duplicated, non-numeric, non-finite or out-of-range reading stops the procedure with an error and no code or verdict.
 
 ```
 python3 trim/procedure.py readings.txt
@@ -140,7 +142,7 @@ The three planted faults are patches under `tests/faults/`, each applied by `sig
 | Fault | Caught by |
 |---|---|
 | a fourth turn on the neutralization coil | the neutralization coil's self-resonance row (`coil_srf_neut`) |
-| the stage-2 choke returned to the stage-3 return pin, so two stages share one bypass | the model's regret (`trim_against_search`): the procedure trims on readings of the whole amplifier, whose coupling the section model can't see, and lands 0.72 dB off the best code at tt and 1.05 dB at ff_cold |
+| the stage-2 choke returned to the stage-3 return pin, so two stages share one bypass | the model's band agreement (`model_band_agreement`, 0.2 dB): the two stages couple through the shared bypass, so the whole amplifier departs from the cascade of its sections by 0.23 dB at tt and 0.32 dB at ff_cold, where the design is within 0.01 dB |
 | a strap in the layout script that stops 0.25 um short of the neutralization branch resistor, a legal gap that leaves the branch open | LVS (`signoff/core.toml`) |
 
 ## Use
@@ -154,8 +156,8 @@ make test
 
 ## Crossings
 
-`make crossings` runs the short benches once, outside CI, at three corners that the specification's ranges allow beyond the four sign-off corners: fast and hot at 1.08 V (`ff_hot_low`), slow and cold with the passives at bcs, and fast and cold with the passives at wcs (`crossings/dunkar_crossings.toml`), on the extracted core. Its output is kept in `crossings/results.txt`. In the last run every row held; mu was at least 1.098 and the |S21| minimum at least 15.7 dB at code 333, and only the stretch row for 1 dB of trimmed flatness was missed (1.25 dB, slow and cold with the passives at bcs).
+`make crossings` runs the short benches once, outside CI, at three corners that the specification's ranges allow beyond the four sign-off corners: fast and hot at 1.08 V (`ff_hot_low`), slow and cold with the passives at bcs, and fast and cold with the passives at wcs (`crossings/dunkar_crossings.toml`), on the extracted core. It then runs `sparam`, `trim`, `stability` and `stages` at the four sign-off corners with the supply star at half and twice its drawn length (`crossings/rail_length.toml`, on a copy of `supply_rail` with its scale changed). Its output is kept in `crossings/results.txt`. In the last run every row held. At the crossing corners mu was at least 1.098 and the |S21| minimum at least 17.0 dB at code 333, and only the stretch row for 1 dB of trimmed flatness was missed (1.14 dB, slow and cold with the passives at bcs). With the star at half and twice its length the trimmed flatness was 0.49 to 0.70 dB, the noise figure at ss_hot 6.77 and 6.93 dB, mu at least 1.097 and the stage-3 K at least 1.377.
 
 ## Documents
 
-`doc/datasheet.rst` is the datasheet: ports, operating conditions, every figure with its limit, corner values and source, the curves, the trim procedure, the model and how to integrate the block. `doc/design_review.rst` holds the review of the plan and of the first circuit (R11 to R15) with the run that now covers each finding, `doc/failures.rst` the design failures met so far with their causes and fixes, and `doc/attempts/` the three recorded attempts at the input compression point.
+`doc/datasheet.rst` is the datasheet: ports, operating conditions, every figure with its limit, corner values and source, the curves, the trim procedure, the model and how to integrate the block. `doc/design_review.rst` holds the review of the plan, of the first circuit (R11 to R15) and of the drawn core (R16 to R20) with the run that now covers each finding, `doc/failures.rst` the design failures met so far with their causes and fixes, and `doc/attempts/` the three recorded attempts at the input compression point.
