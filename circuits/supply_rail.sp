@@ -42,6 +42,8 @@ k13 l1v l3v {mside(drop, pitch1+pitch3)/lbar(drop)}
 k1h3h l1h l3h {mline(left, right)/sqrt(lbar(left)*lbar(right))}
 
 * each run's capacitance to the substrate, half at each end
+* over the core a run sees the core's metal rather than the substrate; five times these values moved
+* the sparam and stability figures by 0.02 db or less at tt, ss_hot and ff_cold, so the estimate stands
 chub vcc gnd {(cbar(left)+cbar(drop)+cbar(right))/2}
 cc1 c1 gnd {(cbar(left)+cbar(drop))/2}
 cc3 c3 gnd {(cbar(right)+cbar(drop))/2}

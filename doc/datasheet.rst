@@ -131,7 +131,7 @@ The tester measures \|S21\| at 26.5, 33 and 40 GHz at code 333, at 1.2 V and 27 
 
 The floor is 16 dB (``FLOOR_DB``), and the command line, the ``trim`` bench and the model's exhaustive search all use it. It is the 13 dB that the design keeps at every corner plus the largest simulated drop from the tester's prediction to a corner's own supply and temperature (2.9 dB, ss process at ss_hot), rounded up, because the code is held after the tester.
 
-The chosen code is then written and measured again at 26.5, 30, 33, 37 and 40 GHz, because a gain peak can fall between the table frequencies. The part passes when every verify reading reaches the floor, the five readings span 3 dB or less, and the readings at 26.5, 33 and 40 GHz agree with the prediction for the written code within 0.25 dB. A stuck trim pin shows as that disagreement when its step, the largest change of the three table gains in ``trim/gain_table.csv``, exceeds the tolerance plus the prediction error of up to 0.10 dB that the ``trim`` bench sees at its four corners.
+The chosen code is then written and measured again at 26.5, 30, 33, 37 and 40 GHz, because a gain peak can fall between the table frequencies. The part passes when every verify reading reaches the floor, the five readings span 3 dB or less, and the readings at 26.5, 33 and 40 GHz agree with the prediction for the written code within 0.25 dB. A stuck trim pin shows as that disagreement when its step, the largest change of the three table gains in ``trim/gain_table.csv``, exceeds the tolerance, less the prediction error of up to 0.02 dB that the ``trim`` bench sees at its four corners.
 
 .. list-table::
    :header-rows: 1
@@ -145,7 +145,7 @@ The chosen code is then written and measured again at 26.5, 30, 33, 37 and 40 GH
      - at every code
    * - bit 0 of stages 1 and 2, bit 1 of stage 3
      - 0.40 to 0.59 dB at stage codes 0 to 3, 0.19 to 0.31 dB at 4 to 7
-     - at stage codes 0 to 3, and at 4 to 7 only where the prediction error adds to the step
+     - at stage codes 0 to 3, and at 4 to 7 only where the step exceeds the tolerance
    * - bit 0 of stage 3
      - 0.19 to 0.31 dB at stage codes 0 to 3, 0.09 to 0.12 dB at 4 to 7
      - not reliably at 0 to 3, never at 4 to 7

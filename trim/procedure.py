@@ -28,7 +28,7 @@ FLOOR_DB = 16.0
 # and a lower stage-1 code flattens the band by tilting it, so the flattest code alone would pick one
 STAGE1_LOWEST_CODE = NOMINAL_CODE
 
-# over the 0.10 db largest prediction error at the trim bench corners, under the 0.44 db smallest msb or bit 1 step
+# over the 0.02 db largest prediction error at the trim bench corners, under the 0.47 db smallest msb or bit 1 step
 AGREEMENT_TOLERANCE_DB = 0.25
 
 EXIT_PASS = 0
