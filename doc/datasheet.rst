@@ -131,7 +131,7 @@ The tester measures \|S21\| at 26.5, 33 and 40 GHz at code 333, at 1.2 V and 27 
 
 The floor is 16 dB (``FLOOR_DB``), and the command line, the ``trim`` bench and the model's exhaustive search all use it. It is the 13 dB that the design keeps at every corner plus the largest simulated drop from the tester's prediction to a corner's own supply and temperature (2.9 dB, ss process at ss_hot), rounded up, because the code is held after the tester.
 
-The chosen code is then written and measured again at 26.5, 30, 33, 37 and 40 GHz, because a gain peak can fall between the table frequencies. The part passes when every verify reading reaches the floor, the five readings span 3 dB or less, and the readings at 26.5, 33 and 40 GHz agree with the prediction for the written code within 0.25 dB. A stuck trim pin shows as that disagreement when its step, the largest change of the three table gains in ``trim/gain_table.csv``, exceeds the tolerance, less the prediction error of up to 0.02 dB that the ``trim`` bench sees at its four corners.
+The chosen code is then written and measured again at 26.5, 30, 33, 37 and 40 GHz, because a gain peak can fall between the table frequencies. The part passes when every verify reading reaches the floor, the five readings span 3 dB or less, and the readings at 26.5, 33 and 40 GHz agree with the prediction for the written code within 0.25 dB. A stuck trim pin shows as that disagreement when its step, the largest change of the three table gains in ``trim/gain_table.csv``, exceeds the tolerance plus the prediction error of up to 0.02 dB that the ``trim`` bench sees at its four corners.
 
 .. list-table::
    :header-rows: 1
