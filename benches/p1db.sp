@@ -103,7 +103,9 @@ while index < levels & stopped = 0 & compressed < 2
   let cut-tstop = finish
   cutout v(drive) v($output)
   set window = $curplot
-  fourier $&freq v(drive) v($output) > /dev/null
+  * no redirection of its table, because a redirect inside a while body frees words of the stored
+  * command in ngspice 45 and garbles later lines of the loop
+  fourier $&freq v(drive) v($output)
   let source_v = fourier{$call}1[1][1]
   let out_v = fourier{$call}2[1][1]
   setplot $tranplot
