@@ -87,31 +87,28 @@ let compressed = 0
 let start = 0
 let older_w = 0
 let old_w = 0
-let calls = 0
 
 while index < levels & stopped = 0 & compressed < 2
 
-  * fundamentals over the last period of the chunk
-  * fourier reads only the last period of the current plot, so that period is cut out into a plot of its own,
-  * which then holds only this call's vectors, fourier<call>1 and fourier<call>2
-  * the available power is read from the drive by the same fourier, so its interpolation loss of about
-  * 0.03 db cancels in the gain
-  let calls = calls + 1
-  set call = "$&calls"
+  * fundamentals over the last two periods of the chunk
+  * the fundamentals come from a hann-weighted transform over the last two periods, integrated on the
+  * transient's own time points, because fourier inside this while body corrupts the stored loop in
+  * ngspice 45 and garbles its later lines; the hann window has nulls at dc and every harmonic over
+  * two whole periods, and tapers to zero where the window cuts a time step
   let finish = time[length(time) - 1]
-  let cut-tstart = finish - 1.5*period
-  let cut-tstop = finish
-  cutout v(drive) v($output)
-  set window = $curplot
-  * no redirection of its table, because a redirect inside a while body frees words of the stored
-  * command in ngspice 45 and garbles later lines of the loop
-  fourier $&freq v(drive) v($output)
-  let source_v = fourier{$call}1[1][1]
-  let out_v = fourier{$call}2[1][1]
-  setplot $tranplot
-  let now_in_w = {$window}.source_v^2/400
-  let now_w = {$window}.out_v^2/100
-  destroy $window
+  let opening = finish - 2*period
+  let weight = (time ge opening)*sin(3.141592653589793*(time - opening)/(2*period))^2
+  let omega_t = 2*3.141592653589793*freq*time
+  let norm = integ(weight)
+  let drive_re = integ(v(drive)*weight*cos(omega_t))
+  let drive_im = integ(v(drive)*weight*sin(omega_t))
+  let out_re = integ(v($output)*weight*cos(omega_t))
+  let out_im = integ(v($output)*weight*sin(omega_t))
+  let last = length(time) - 1
+  let source_v = 2*sqrt(drive_re[last]^2 + drive_im[last]^2)/norm[last]
+  let out_v = 2*sqrt(out_re[last]^2 + out_im[last]^2)/norm[last]
+  let now_in_w = source_v^2/400
+  let now_w = out_v^2/100
 
   * settling
   let held = finish - start

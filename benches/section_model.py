@@ -84,8 +84,9 @@ def main():
     readings = {f: float(20 * np.log10(abs(readings_run.s[cascade.grid_index(readings_run.f, f * 1e9), 1, 0])))
                 for f in procedure.FREQUENCIES_GHZ}
 
-    choice = procedure.choose(readings, floor=procedure.FLOOR_DB)
-    best = cascade.search(tester, procedure.FLOOR_DB)
+    choice = procedure.choose(readings)
+    best = cascade.search(tester)
+    tester_band = cascade.band_mask(tester.frequency)
     write_codes(folder / "codes.csv", corner, tester)
 
     figures = {
@@ -100,8 +101,13 @@ def main():
         "best_code1": best.codes[0],
         "best_code2": best.codes[1],
         "best_code3": best.codes[2],
+        "rule_code1": best.rule_codes[0],
+        "rule_code2": best.rule_codes[1],
+        "rule_code3": best.rule_codes[2],
         "flatness_procedure_db": float(tester.flatness_db[choice.stage_codes]),
         "flatness_best_db": best.flatness_db,
+        "flatness_rule_db": float(tester.flatness_db[best.rule_codes]),
+        "minimum_procedure_db": float(tester.gain_db[choice.stage_codes][tester_band].min()),
         "trim_regret_db": cascade.regret(tester, choice.stage_codes, best),
         "search_below_floor": int(best.below_floor),
         "flatness_held_db": float(corner.flatness_db[choice.stage_codes]),

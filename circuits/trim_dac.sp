@@ -1,4 +1,4 @@
-.subckt trim_dac nbias b0 b1 b2 out vcc gnd wout=570u
+.subckt trim_dac nbias b0 b1 b2 out vcc gnd wout=660u
 
 * bit inverters
 xip0 nb0 b0 vcc vcc sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u $ static drive, minimum size
@@ -36,7 +36,7 @@ xu24 tail2 nbias gnd gnd sg13_lv_nmos w=4u l=4u ng=1 as=1.16p ad=1.16p ps=8.58u 
 xso2 sum b2 tail2 gnd sg13_lv_nmos w=4u l=0.13u ng=4 as=1.16p ad=1.16p ps=10.32u pd=10.32u
 xsv2 vcc nb2 tail2 gnd sg13_lv_nmos w=4u l=0.13u ng=4 as=1.16p ad=1.16p ps=10.32u pd=10.32u
 
-* output mirror, wout sets the code 3 current (0.58 ma at tt with 570u)
-xpd sum sum vcc vcc sg13_lv_pmos w=50u l=1u ng=5 as=14.5p ad=14.5p ps=102.9u pd=102.9u $ vsg near 0.5 v, same l as the output
-xpo out sum vcc vcc sg13_lv_pmos w={wout} l=1u ng=60 as={wout*0.29u} ad={wout*0.29u} ps={2*(wout+60*0.29u)} pd={2*(wout+60*0.29u)} $ wide for the 0.14 v headroom at ss_cold
+* output mirror, wout in 10 um fingers against the six of the diode sets the code 3 current
+xpd sum sum vcc vcc sg13_lv_pmos w=60u l=0.5u ng=6 as=17.4p ad=17.4p ps=123.5u pd=123.5u $ vdsat 0.125 v at ss_cold, a larger mirror slows every extracted transient
+xpo out sum vcc vcc sg13_lv_pmos w={wout} l=0.5u ng={wout/10u} as={wout*0.29u} ad={wout*0.29u} ps={2*(wout+wout/10u*0.29u)} pd={2*(wout+wout/10u*0.29u)} $ fingers of the diode's 10 um, the model's widest
 .ends

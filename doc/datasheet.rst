@@ -127,11 +127,13 @@ The curves are drawn by ``make plots`` from ``signoff sim`` runs of the named be
 Gain trim
 ---------
 
-The tester measures \|S21\| at 26.5, 33 and 40 GHz at code 333, at 1.2 V and 27 C. ``trim/procedure.py`` predicts every one of the 512 codes by adding the typical-corner gain change of each stage code from ``trim/gain_table.csv`` to the readings, and picks the flattest code whose predicted gains all reach the floor. Near ties within 0.1 dB go to the highest minimum gain. Stage 1 is never trimmed below its default code 3, because Q1's current holds the noise figure at ss_hot, and a lower stage-1 code tilts the band and would often be the flattest. When no code reaches the floor, the code with the highest predicted minimum is returned and flagged.
+The tester measures \|S21\| at 26.5, 33 and 40 GHz at code 333, at 1.2 V and 27 C. ``trim/procedure.py`` predicts every one of the 512 codes at 26.5, 30, 33, 37 and 40 GHz. The code-333 gain at 30 and 37 GHz is the straight line between the neighbouring readings plus the typical-corner bow of the band there, and each stage code adds its typical-corner gain change. Both come from ``trim/gain_table.csv``. Flatness is judged on the five points, because a lower code bends the band between the tester frequencies about three times faster than those frequencies show.
 
-The floor is 16 dB (``FLOOR_DB``), and the command line, the ``trim`` bench and the model's exhaustive search all use it. It is the 13 dB that the design keeps at every corner plus the largest simulated drop from the tester's prediction to a corner's own supply and temperature (2.9 dB, ss process at ss_hot), rounded up, because the code is held after the tester.
+The procedure finds the flattest code whose predicted gains all reach the floor. Every code within 0.2 dB of its flatness (``WINDOW_DB``) is a candidate, and the candidate whose predicted minimum gain is nearest the target of 16.5 dB (``TARGET_DB``) is taken. Candidates within the prediction error of 0.1 dB of that gain are ranked by stage 3 highest, for output capacity. Next comes stage 1 lowest, so less gain is ahead of stage 2. Last comes stage 2 lowest down to code 3 and nearest 3 below it, because stage 2 takes most of the input compression. Stage 1 is never trimmed below code 3 (``STAGE1_LOWEST_CODE``), because Q1's current holds the noise figure at ss_hot. When no candidate comes within 0.1 dB of the target, the nearest is taken and flagged (``target_reached = 0``). When no code reaches the floor, the code with the highest predicted minimum is taken and flagged (``below_floor = 1``). The command line, the ``trim`` bench and the model's search call the same rule. ``--target`` and ``--window`` change the target and the window for one run, and a target outside -20 to 40 dB or a window outside 0 to 0.2 dB exits with 2.
 
-The chosen code is then written and measured again at 26.5, 30, 33, 37 and 40 GHz, because a gain peak can fall between the table frequencies. The part passes when every verify reading reaches the floor, the five readings span 3 dB or less, and the readings at 26.5, 33 and 40 GHz agree with the prediction for the written code within 0.25 dB. A stuck trim pin shows as that disagreement when its step, the largest change of the three table gains in ``trim/gain_table.csv``, exceeds the tolerance plus the prediction error of up to 0.02 dB that the ``trim`` bench sees at its four corners.
+The target is the middle of the 16 to 17 dB planned for the trimmed gain at tt. The window is the 0.3 dB regret budget on flatness less the prediction error, because the window can cost its whole width. The floor is 16 dB (``FLOOR_DB``). It is the 13 dB that the design keeps at every corner plus the largest simulated drop from the tester's prediction to a corner's own supply and temperature (2.5 dB, ss process at ss_hot), rounded up to the 16 dB that the first circuit's 2.9 dB set, because the code is held after the tester.
+
+The chosen code is then written and measured again at 26.5, 30, 33, 37 and 40 GHz, because a gain peak can fall between the table frequencies. The part passes when every verify reading reaches the floor, the five readings span 3 dB or less, and the readings at 26.5, 33 and 40 GHz agree with the prediction for the written code within 0.25 dB. A stuck trim pin shows as that disagreement when its step, the largest change of the three table gains in ``trim/gain_table.csv``, exceeds the tolerance plus the prediction error. The ``trim`` bench sees a prediction error at the table frequencies of 0.002 dB for the tt part, 0.07 dB for the ss part, which is trimmed up by two to four steps in each stage, and 0.11 dB for the ff part.
 
 .. list-table::
    :header-rows: 1
@@ -140,23 +142,24 @@ The chosen code is then written and measured again at 26.5, 30, 33, 37 and 40 GH
    * - Stuck pin
      - Step
      - Seen
-   * - bit 2 of every stage, bit 1 of stages 1 and 2
-     - 0.47 to 1.86 dB
-     - at every code
-   * - bit 0 of stages 1 and 2, bit 1 of stage 3
-     - 0.40 to 0.59 dB at stage codes 0 to 3, 0.19 to 0.31 dB at 4 to 7
-     - at stage codes 0 to 3, and at 4 to 7 only where the step exceeds the tolerance
-   * - bit 0 of stage 3
-     - 0.19 to 0.31 dB at stage codes 0 to 3, 0.09 to 0.12 dB at 4 to 7
-     - not reliably at 0 to 3, never at 4 to 7
+   * - bit 2 of stages 1 and 2, bit 1 of stages 1 and 2 at stage codes 0 to 3
+     - 0.84 to 1.84 dB
+     - at those codes
+   * - bit 0 of stages 1 and 2, bit 1 of stages 1 and 2 at stage codes 4 to 7, bit 2 of stage 3
+     - 0.21 to 0.64 dB
+     - only where the step exceeds the tolerance plus the prediction error
+   * - bits 0 and 1 of stage 3
+     - 0.07 to 0.38 dB
+     - not reliably
 
-A pin that is not seen moves the gain by 0.35 dB or less at the table frequencies, and the floor and spread checks still apply to the part as it runs.
+A pin that is not seen moves the gain by 0.64 dB or less at the table frequencies, and the floor and spread checks still apply to the part as it runs.
 
 A test floor calls the procedure twice. Each readings file holds one ``frequency_ghz gain_db`` line per frequency, and both calls print ``name = value`` lines.
 
 ::
 
    python3 trim/procedure.py readings.txt
+   python3 trim/procedure.py readings.txt --target 16.5 --window 0.2
    python3 trim/procedure.py readings.txt --code 337 --verify verify.txt
 
 .. list-table::
@@ -184,32 +187,32 @@ The ``trim`` bench runs the whole flow at each corner on the extracted core: the
      - Verify spread
      - Largest disagreement with the prediction
    * - tt
-     - 425
-     - 19.40 dB
-     - 0.52 dB
+     - 507
+     - 16.52 dB
+     - 0.28 dB
      - 0.00 dB
    * - ss_hot
-     - 327
-     - 16.60 dB
-     - 0.63 dB
-     - 0.02 dB
+     - 577
+     - 16.39 dB
+     - 0.52 dB
+     - 0.07 dB
    * - ss_cold
-     - 327
-     - 16.60 dB
-     - 0.63 dB
-     - 0.02 dB
+     - 577
+     - 16.39 dB
+     - 0.52 dB
+     - 0.07 dB
    * - ff_cold
-     - 527
-     - 22.43 dB
-     - 0.41 dB
-     - 0.01 dB
+     - 400
+     - 17.85 dB
+     - 0.39 dB
+     - 0.11 dB
 
 ss_hot and ss_cold share their tester conditions (slow process, 1.2 V, 27 C), so their tester and verify readings are the same.
 
 Behavioural model
 -----------------
 
-The model in ``model/`` cuts the amplifier at the two interstage coupling-cap pins (``x1`` and ``x2``) into three sections: the input match, stage 1 and its choke up to ``x1``, the interstage 1 series coil, stage 2 and its choke up to ``x2``, and the interstage 2 series coil, stage 3 and the output match. Each section is simulated between 50 ohm ports with the rest of the amplifier biased and terminated, at all eight codes of its own stage, so 24 ``.sp`` runs at a corner give every one of the 512 codes as a product of three ABCD matrices. The ``model`` bench does this at the corner's own supply and temperature and again at the tester's conditions, compares the model's gain at 34 GHz and code 333 with a run of the whole amplifier, and searches all 512 codes with the procedure's floor, applied as the procedure applies it to the gains at 26.5, 33 and 40 GHz, at the tester's conditions. The regret is the model flatness of the procedure's code less that of the best code found.
+The model in ``model/`` cuts the amplifier at the two interstage coupling-cap pins (``x1`` and ``x2``) into three sections: the input match, stage 1 and its choke up to ``x1``, the interstage 1 series coil, stage 2 and its choke up to ``x2``, and the interstage 2 series coil, stage 3 and the output match. Each section is simulated between 50 ohm ports with the rest of the amplifier biased and terminated, at all eight codes of its own stage, so 24 ``.sp`` runs at a corner give every one of the 512 codes as a product of three ABCD matrices. The ``model`` bench does this at the corner's own supply and temperature and again at the tester's conditions, compares the model's gain at 34 GHz and code 333 with a run of the whole amplifier, and applies the procedure's rule to the model's gains at every point of the band at the tester's conditions. The best code is the flattest code that reaches the floor there with stage 1 at code 3 or above, and the regret is the model flatness of the procedure's code less that of the best code.
 
 .. list-table::
    :header-rows: 1
@@ -222,29 +225,29 @@ The model in ``model/`` cuts the amplifier at the two interstage coupling-cap pi
      - Search's best
      - Regret
    * - tt
-     - 19.81 dB
-     - 19.81 dB
-     - 425
+     - 17.28 dB
+     - 17.27 dB
      - 507
-     - 0.09 dB
+     - 330
+     - 0.14 dB
    * - ss_hot
-     - 14.45 dB
-     - 14.45 dB
-     - 327
-     - 505
-     - 0.08 dB
+     - 12.03 dB
+     - 12.03 dB
+     - 577
+     - 467
+     - 0.11 dB
    * - ss_cold
-     - 19.36 dB
-     - 19.36 dB
-     - 327
-     - 505
-     - 0.08 dB
+     - 16.55 dB
+     - 16.55 dB
+     - 577
+     - 467
+     - 0.11 dB
    * - ff_cold
-     - 25.69 dB
-     - 25.69 dB
-     - 527
-     - 607
-     - 0.06 dB
+     - 23.04 dB
+     - 23.04 dB
+     - 400
+     - 742
+     - 0.24 dB
 
 The figures come from the ``model`` bench with the sections on the extracted core. The model is within 0.002 dB of the whole amplifier at 34 GHz and within 0.011 dB at every point of the band at every corner, because the stages couple only weakly, through the bypassed ``vcc`` node at the hub of the supply star. The bench prints the flatness of every code at the corner's own supply and temperature and writes them, with each code's lowest gain and its figures at the tester's conditions, to ``codes.csv``.
 
@@ -298,14 +301,14 @@ The coil networks are lumped models of square TopMetal2 spirals, each with Q 12 
      - Self-resonance
    * - ``input_match``
      - shunt, ``rfin`` to ground
-     - 98, 2, 4
-     - 0.79
-     - 69.4 GHz
+     - 106, 2, 4
+     - 0.88
+     - 63.2 GHz
    * -
      - series, ``in1`` to ``b1``
-     - 80.5, 1, 6
-     - 0.18
-     - 162.3 GHz
+     - 77.16, 1, 6
+     - 0.17
+     - 170.5 GHz
    * - ``neutral_coil``
      - ``b1`` to ``nt1``
      - 82, 3, 3
@@ -313,9 +316,9 @@ The coil networks are lumped models of square TopMetal2 spirals, each with Q 12 
      - 61.8 GHz
    * - ``interstage1``
      - stage 1 choke, ``c1`` to ``vr1``
-     - 63.5, 1, 6
-     - 0.13
-     - 214.6 GHz
+     - 53.7, 1, 6
+     - 0.10
+     - 263.1 GHz
    * -
      - series, ``x1`` to ``b2``
      - 34, 1, 6
@@ -323,31 +326,32 @@ The coil networks are lumped models of square TopMetal2 spirals, each with Q 12 
      - 477.2 GHz
    * - ``interstage2``
      - stage 2 choke, ``c2`` to ``vr2``
-     - 46.5, 2, 5
-     - 0.21
-     - 201.9 GHz
+     - 40.3, 2, 5
+     - 0.15
+     - 255.3 GHz
    * -
      - series, ``x2`` to ``b3``
-     - 84.5, 2, 4
-     - 0.64
-     - 83.3 GHz
+     - 73.32, 2, 4
+     - 0.52
+     - 99.8 GHz
    * - ``output_match``
      - stage 3 choke, ``c3`` to ``vr3``
-     - 55, 2, 5
-     - 0.29
-     - 156.2 GHz
+     - 46.61, 2, 5
+     - 0.21
+     - 201.2 GHz
 
 Self-resonances come from the ``coil`` bench. Each emitter pin (``e1``, ``e2``, ``e3``) must reach the ground plane through a via stack and strap of about 15 pH and 0.3 ohm, which the networks carry as an estimate.
 
-The three choke returns are separate pins, each bypassed inside the core. The integrator feeds them from the ``vcc`` pin as a star of TopMetal2 runs 6 um wide over the core: one straight down to ``vr2`` and one each along the upper edge and then down to ``vr1`` and ``vr3``. The core keeps TopMetal2 clear between its upper edge and the emitter straps for these runs. The star is part of the design, modelled in ``supply_rail`` from the drawn pin positions, with each arm's partial inductance (0.24 nH to ``vr2``, 0.38 and 0.39 nH to ``vr1`` and ``vr3``) and the mutual inductance between the runs (a coupling of about 0.15 between neighbouring drops). The returns couple only through the bypassed ``vcc`` node, and a return joined to the wrong pin is the planted circuit fault. The figures hold with the star at half and twice its drawn length (``make crossings``). The supply pad and its wire are taken as 0.5 ohm and 0.5 nH, which the core's 20 pF resonates near 1.6 GHz, where mu stays above 1.
+The three choke returns are separate pins, each bypassed inside the core. The integrator feeds them from the ``vcc`` pin as a star of TopMetal2 runs 6 um wide over the core: one straight down to ``vr2`` and one each along the upper edge and then down to ``vr1`` and ``vr3``. The core keeps TopMetal2 clear along these runs. Its only TopMetal2 above the emitter straps is stage 3's feedback return, from x = 459 to 476 um and below y = 48 um. The star is part of the design, modelled in ``supply_rail`` from the drawn pin positions, with each arm's partial inductance (0.24 nH to ``vr2``, 0.38 and 0.39 nH to ``vr1`` and ``vr3``) and the mutual inductance between the runs (a coupling of about 0.15 between neighbouring drops). The returns couple only through the bypassed ``vcc`` node, and a return joined to the wrong pin is the planted circuit fault. The figures hold with the star at half and twice its drawn length (``make crossings``). The supply pad and its wire are taken as 0.5 ohm and 0.5 nH, which the core's 20 pF resonates near 1.6 GHz, where mu stays above 1.
 
 RFIN and RFOUT expect 50 ohm at the core pins. No RF pad is in the benches, so a pad's capacitance and its wire come on top of the figures here; the integrator matches them out at the pad or simulates them with the block's S-parameters. ``make touchstone`` writes the two-port S-parameters of the extracted amplifier at code 333, 1 to 100 GHz, at each corner into ``build/touchstone/`` for the integrator's own simulation.
 
 Limitations
 -----------
 
-- The input 1 dB compression point at 34 GHz is -22.41 dBm at tt (``compression``, extracted), against a target of -17 dBm; three recorded attempts did not reach it (``doc/attempts/``), and the circuit resized for the supply star has 1.1 dB more gain at 34 GHz and a 1.5 dB lower compression point than the best of them. The specification's stretch of -15 dBm on the model is not met at any corner.
-- The noise figure at 34 GHz meets 7 dB at every corner, 6.93 dB at ss_hot with the trimmed code (``trim``, extracted) and 6.81 dB at code 333 (``sparam``, extracted), with 0.07 dB of margin at the trimmed code.
+- The input 1 dB compression point at 34 GHz is -20.10 dBm at tt (``compression``, extracted), against a target of -17 dBm; six recorded attempts did not reach it (``doc/attempts/``). Stage 2 takes most of the 1 dB, and more stage-2 current does not fit under the locked DC power at ff_cold. The specification's stretch of -15 dBm on the model is not met at any corner.
+- The noise figure at 34 GHz meets 7 dB at every corner, and the plan's 6.0 dB at the trimmed code, but at ss_hot and code 333 it is 6.31 dB (``trim``, extracted). Q1 and the input network give 39 to 49 % of the output noise, where the plan asks 55 %.
 - The supply star and the emitter returns are estimates from geometry (the star's runs from their drawn lengths; 15 pH and 0.3 ohm a return). Neither is drawn, and the extraction is capacitance only.
-- At ss_cold and code 7 the DAC's PMOS output mirror gives 135 % of the code-3 current instead of 140 % (``dac``, schematic).
-- Electromigration in the HBT via stacks is not checked.
+- The DAC's output PMOS has a Vdsat of 0.125 V at ss_cold (``dac``, schematic), over the 0.1 V budget; the spans hold at every corner.
+- The via stacks of Q1 to Q3 are within the kit's current rating at code 777 (``vias``), but the Metal1 links from the collectors to their pillars and the npn13G2's own collector strips carry several times the Metal1 rating (SG13G2 Process Specification Rev. 1.2, section 2.15).
+- An ss part is trimmed up by two to four steps in each stage, and its band at ss_hot is up to 0.22 dB less flat than at code 333 (``trim``, extracted). The prediction misses the verify readings of parts trimmed that far by up to 0.11 dB.

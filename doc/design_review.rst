@@ -177,20 +177,50 @@ Review of the drawn core
    * - R17
      - The noise limit at ss_hot held only through the procedure's tie-break, and the stabilizing resistors downstream cost 1.28 dB.
      - major
-     - In part. The procedure never trims stage 1 below its default code. The noise figure is 6.93 dB at ss_hot with the held code and 6.81 dB at code 333, within the specification's 7 dB but over the plan's 6.0 dB; moving the loss upstream is open.
-     - ``trim`` at every corner; ``noise_budget`` in ``signoff/pending``
+     - In part. Stage 3's base load became an 800 ohm shunt feedback resistor, stage 1's collector stabilizer went from 93 to 130 ohm and Q1 carries 19 % more current, so the noise figure at ss_hot is 5.73 dB at the held code and 6.31 dB at code 333. The neutralization branch keeps its resistor, because a cap across it left stage-1 K at 0.13 (see the failure notes). The default code misses the plan's 6.0 dB, and Q1 and the input network give 40 to 50 % of the output noise, not 55 %.
+     - ``trim`` at every corner (``nf34_db``, ``nf34_default_db``, the codes one step away and ``noise_share_input_pct``); ``noise_budget`` and ``noise_share`` in ``signoff/pending``
    * - R18
      - The stage-3 DAC has no headroom at ss_cold, and the ``dac`` bench measures only the 570u mirror into one Nx=1 device.
      - major
-     - Open.
-     - ``trim_dac_headroom`` in ``signoff/pending``
+     - The ``dac`` bench measures each stage's DAC in a copy of its own mirror, reference and RF device, kept equal to the core by a unit test. The base feeds of stages 2 and 3 fell to 1 kohm and 800 ohm and the output mirrors are 10 um fingers at 0.5 um, so code 7 gives 134.5 % or more of code 3 at every corner and the headroom is positive. Vdsat at ss_cold is 0.125 V, over the 0.1 V budget, because a larger mirror made the extracted transients four times slower.
+     - ``dac`` at every corner; ``tests/test_dac_bench.py``; ``dac_vdsat`` in ``signoff/pending``
    * - R19
      - The trim does not centre the gain: an ff part is trimmed up, and trimmed flatness is worse than untrimmed at three corners.
      - major
-     - In part. The procedure keeps stage 1 at its default code or above. Centring on a gain target is open.
-     - procedure tests; ``gain_centring`` in ``signoff/pending``
+     - The procedure keeps the codes within 0.2 dB of the flattest band that reaches the floor and takes the one nearest a 16.5 dB target, in a stated order among near ties. The tt part ships with 16.46 dB, and the trimmed gain at the tester is 16.47, 16.48 and 18.76 dB for tt, ss and ff parts. Trimmed flatness is still up to 0.33 dB worse than untrimmed at ss_hot, where the part is trimmed up by 1.9 dB.
+     - procedure tests; ``trim`` at every corner; ``flatness_trim_change`` in ``signoff/pending``
    * - R20
      - The section model cut the rail, so it could not see the coupling between stages (0.35 dB gain error at ff_cold), and the planted shared-return fault was caught only through that blindness.
      - minor
      - The star of R16 leaves the stages coupled only through the bypassed ``vcc`` node, and the cascade of sections agrees with the whole amplifier within 0.01 dB across the band, so the sections stay two-ports. The fault is held to a row that measures what it breaks, the model's band agreement.
      - ``model`` at every corner; the fault's row ``model_band_agreement``
+
+Review of the plan's changes after the drawn core
+-------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - P1
+     - A centring window on the three-point spread breaks the locked 0.5 dB regret, because lower codes bend the band between the table points.
+     - blocker
+     - The gain table carries 30 and 37 GHz and the typical bow of the band at code 333, and the 0.2 dB window is judged on the five predicted points. The regret is 0.14 dB at tt and 0.24 dB at ff_cold.
+     - procedure tests; ``trim`` and ``model`` regret at every corner
+   * - P2
+     - Centring can't bring the input compression point to -17 dBm, because stage 2 takes most of the 1 dB.
+     - major
+     - In part. Stage 2 has a 50 ohm collector load instead of 110 ohm and 7 % more current, and the gain at 34 GHz and code 333 fell from 19.81 to 17.28 dB, so the input point rose from -22.41 to -20.10 dBm at tt. The plan's 1.4 times stage-2 current would take the DC power at ff_cold over the locked 32 mW. The ``compression`` bench prints each section's share of the 1 dB against a budget of 0.15, 0.5 and 0.35 dB.
+     - ``compression`` at every corner; ``input_p1db_transistors`` out of reach with six recorded attempts
+   * - P3
+     - Nearest-first picks among codes far closer than the prediction error, and can take stage 1 below what the noise rows allow.
+     - major
+     - Codes within 0.1 dB of the nearest are ranked stage 3 highest, then stage 1 lowest but never below code 3, then stage 2 lowest down to code 3 and nearest 3 below it. A test takes an ss part 0.8 dB above its corner's readings and checks the pick against an independent search.
+     - procedure tests
+
+The stage-3 shunt feedback, the moved stage currents, the 50 ohm stage-2 load, the 130 ohm stage-1 stabilizer and the resized DAC mirrors follow these reviews and have had no independent review; they are listed as open in ``signoff/pending``.

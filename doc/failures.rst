@@ -69,6 +69,14 @@ The plan budgets 6.5 dB of noise figure at 34 GHz and ss_hot, and the specificat
 
 The figure stays in ``signoff/pending`` with the 7 dB row met.
 
+After the review of the drawn core the row was reopened against the plan's 6.0 dB at the default and the trimmed code, and three more attempts were recorded on edited copies of the ``sparam`` decks with the extracted core unless named otherwise.
+
+4. The stage-3 base load replaced by a 600 ohm shunt feedback resistor, stage 2 at 1.4 times its current into a 50 ohm load, and the coils resized for flatness gave 6.06 to 6.16 dB at ss_hot and code 333.
+5. Q1 at 1.2 times its current with a 130 ohm collector stabilizer on top gave 5.90 to 5.93 dB, but 36.2 mW of DC power at ff_cold and code 777 against the locked 32 mW.
+6. The currents shared out within the DC power (Q1 at 1.19, Q2 at 1.07 and Q3 at 0.91 times) with an 800 ohm feedback resistor and the coils resized again give 5.84 dB at ss_hot with the held code 577 and 6.31 dB at code 333 (``trim``, extracted).
+
+The default code stays over 6.0 dB, and the row is listed in ``signoff/pending`` with its best figure.
+
 Input compression point short of its target
 -------------------------------------------
 
@@ -79,6 +87,8 @@ The target is an input 1 dB compression point of -17 dBm at 34 GHz, tt and code 
 3. Q3 was moved to Nx=6 at 1 mA per emitter, which halves its Cbc, with a 159 fF output cap and a 0.24 nH choke. The load at c3 rose from 22.5 to 37.6 ohm and the output 1 dB point from -4.6 to -2.9 dBm, but the gain at 34 GHz rose to 19.1 dB, so the input point stayed at -21.0 dBm (``p1db``, tt, extracted, run by hand) and -21.2 dBm in a sign-off run, whose level schedule starts lower. After the rail-resonance fix below it is -20.98 dBm with 18.7 dB of gain at 34 GHz (``p1db``, tt, extracted), and -20.88 dBm with the shorter level sweep that the ``compression`` bench now runs. Taking the gain back down costs the 13 dB at ss_hot.
 
 The row stays in ``signoff/pending`` with its best figure. The options left are more current in Q3 (beyond the specification's 13 mA in total) or less gain at code 333 with more of it in the trim. The section model built later shows that in the present circuit stage 2, not Q3, takes most of the compression (0.63 to 0.75 dB of the 1 dB at the four corners, ``compression``), because its collector drives stage 3's 41 + j107 ohm input, and a transient of the whole amplifier on the schematic, probed at the interstage pins, agrees (0.85 dB at the stage-2 output at -20 dBm against 1.12 dB at rfout). The next attempt should lower the swing at the Q2 collector.
+
+Reopened after the review of the plan's changes, three more attempts were recorded (``doc/attempts/``, 4 to 6). Stage 2's collector load went from 110 to 50 ohm and the gain at 34 GHz and code 333 from 19.81 to 17.28 dB, which brought the point to -20.10 dBm at tt (``compression``, extracted). The plan's 1.4 times stage-2 current raised the gain and the output point together and left the input point at -20.17 dBm, and Q3 at its first current gave -19.93 dBm, both over the locked DC power at ff_cold. The row stays out of reach with six attempts.
 
 Rail resonance at a crossing corner
 -----------------------------------
@@ -115,3 +125,48 @@ The ``vcc`` pin now stands on the upper edge straight above ``vr2``, between two
 The procedure then held the noise figure only by chance. The resized stage 1 tilts the band by 0.67 dB over its codes, so the flattest code took stage 1 down to code 0 or 1 at every corner, and ss_hot held 7.32 dB. The procedure now never trims stage 1 below its default code 3. The ``trim`` bench gives 6.93 dB at ss_hot with the held code 327 and 6.81 dB at code 333 (extracted). The price is gain: the resized circuit has 19.81 dB at 34 GHz, tt and code 333 where it had 18.72 dB, and its input compression point fell from -20.88 to -22.41 dBm (``compression``, tt, extracted).
 
 The star also took the coupling between stages out of the rail: the section model's gain at 34 GHz is now within 0.01 dB of the whole amplifier at every corner (``model``, extracted), where it was 0.24 to 0.35 dB off. The planted fault that returns the stage-2 choke to ``vr3`` then moved the procedure's regret to only 0.31 dB at ff_cold, under the 0.5 dB row that had caught it, so it is now held to the model's band agreement, which it takes to 0.17 to 0.32 dB against a budget of 0.2 dB.
+
+Compression deck stopped on a garbled loop
+------------------------------------------
+
+The ``compression`` bench failed at tt in a clean-clone CI run with ``Error: windo: no such variable``, and reruns by hand gave ``windo@`` and later ``&sP6n``, so words of the deck's own loop were being overwritten from its second pass on. Printing the ``fourier`` table instead of redirecting it to ``/dev/null`` cleared one run, but the next sign-off run failed the same way at tt, deterministically for that netlist. Running ``fourier`` on the transient plot itself, without the cut-out plot, cleared the whole amplifier but gave ``syntax error in line segment`` in the section decks, and a section deck whose loop held no ``fourier`` ran clean, so ``fourier`` inside a ``while`` body corrupts the stored loop. The deck now takes each fundamental from its own transform: the last two periods weighted by a Hann window, integrated with ``integ`` on the transient's own time points. The window has nulls at DC and at every harmonic over two whole periods and tapers to zero where it cuts a time step, and on a 1 V sine it reads 1.000004 V where ``fourier`` read 0.9968 V.
+
+Stage-3 base load set the noise figure at ss_hot
+------------------------------------------------
+
+At ss_hot and code 333 the 75 ohm base load of Q3 gave 17.5 % of the output noise at 34 GHz, Q2 20.1 %, Q3 12.6 % and the 190 ohm neutralization branch 8.4 %, while Q1 and the input network gave 29 % (``.noise`` with one point per summary, extracted, edited copies of the ``sparam`` deck). Without the base load stage 3 alone had K of 0.45 to 0.69 from 11 to 40 GHz, so its loss can't be made to act only below the band. It was replaced by an 800 ohm shunt feedback resistor from c3 to b3 behind a 1.4 pF block, whose noise current is a fifth of the base load's for the same damping, and stage-3 K is 1.32 or more at every corner (``stages``, extracted). The noise figure at ss_hot and code 333 fell by 0.9 dB before the coils were resized.
+
+Branch resistor could not be bypassed in band
+---------------------------------------------
+
+The 190 ohm resistor in the neutralization branch gave 8 to 11 % of the output noise at ss_hot. Without it stage 1 alone had K of 0.10 to 0.56 from 9 to 29 GHz, and with 0.15 or 0.3 pF across it, which shorts it at 34 GHz, K was still 0.13 to 0.58 (``neutral``, extracted, edited copies), because the over-cancelled band reaches well into the twenties where such a cap does not yet act. The resistor stays, and stage 1 carries more of the gain instead: its collector stabilizer went from 93 to 130 ohm and Q1's current up by 19 %, which keeps stage-1 K at 1.32 or more (``neutral``, ff_cold, extracted).
+
+Stage 2 at 1.4 times its current broke the DC power row
+-------------------------------------------------------
+
+With stage 2 at 1.46 times its current into a 50 ohm collector load and Q1 at 1.2 times, the ``power`` bench gave 36.2 mW at ff_cold and code 777 against the locked 32 mW (29.3 mW at tt), and the core's idle current 21.5 mA at ff_cold against its 18 mA row. The margin left at ff_cold is about 1.2 mW, so the currents were shared out within it: Q1 at 4.0 mA (1.19 times), Q2 at 4.37 mA (1.07 times) with the 50 ohm load, and Q3 at 5.26 mA (0.91 times) at tt, which gives 25.1 mW at tt and 31.06 mW at ff_cold (``power``, extracted).
+
+DAC mirror fingers beyond the PMOS model's width
+------------------------------------------------
+
+The output PMOS of each DAC was drawn in 60 fingers of up to 17.67 um, while the kit's PMOS model is valid to 10 um a finger. At equal total width 17.7 um fingers gave about 9 % less current than 10 um ones, and 30 um fingers 76 % less (``dac``, schematic, edited copies). Every mirror is now in fingers of 10 um at 0.5 um length. A mirror large enough to bring Vdsat under the 0.1 V budget at ss_cold needed 966 fingers, and because the extraction makes each finger its own device, the ``power`` transient on the extracted core took 25.6 s instead of 6.8 s, which would have put the ``compression`` bench near 40 minutes a corner. The mirrors are therefore 46, 70 and 98 fingers with a 6 finger diode, about the old count, and Vdsat at ss_cold is 0.125 V. The spans hold 134.5 % or more at code 7 at every corner with the base feeds of stages 2 and 3 cut to 1 kohm and 800 ohm, whose smaller base-current drop gives the headroom back (``dac``, schematic).
+
+HBT model's NaN message away from tt
+------------------------------------
+
+The logs of several benches at ss_hot, ss_cold and ff_cold carried one line saying that the kit's temperature limiting function had received NaN. It comes from the first direct Newton pass of the operating point, which starts from the junction guess far from the answer; that pass fails and dynamic gmin stepping then converges, and every affected log shows the message followed by the gmin stepping. With ``.option noopiter``, which skips that pass, the message is gone, the ``dac`` figures agree to seven digits, and its 18 thermal nodes are finite and identical (2.1 to 15 K of rise at ss_cold). Whether it appears depends on how far the ambient is from the card's 27 C TNOM. No change was needed.
+
+Dummy NMOS took the whole ground net as its source
+--------------------------------------------------
+
+The trim DAC dummies had drain, gate and source on gnd. Magic gives a device whose drain and source share a net only one terminal with an area of its own, and the netlister then charges the other terminal, once, with the metal1 area of the whole net, so X5 read 802 um2 and 8.1 mm of source and the other 53 dummies read zero. Each dummy now ties its drain, gate and source to each other and not to gnd, with its body on the grounded ring, so the extra terminal reads its own node. LVS still drops the dummies.
+
+Collector stacks above their via rating
+---------------------------------------
+
+The collector pillars had nine cuts of Via1 to Via4 and one TopVia1, so Q3's 8.4 mA at code 777 was 2.3 and 6 times their rating (0.4 and 1.4 mA a cut, SG13G2 Process Specification Rev. 1.2, section 2.15). The pillars now run 2 to 4 um down their pin straps. After Q1's current went up, its 15 cuts carried 6.08 mA at ff_cold and code 777 (ratio 1.013, ``vias``), so stage 1's pillar was lengthened to 21 cuts.
+
+Centring target against the flatness window and the prediction
+---------------------------------------------------------------
+
+With the rule that takes the code nearest 16.5 dB within 0.2 dB of the flattest band, the first ``trim`` runs on the resized core gave 18.0 dB at tt because no code near the target lay inside the window (0.93 dB flat at best between 16.5 and 17 dB, against 0.44 dB for the flattest). After the coils were resized for 0.25 dB of flatness at code 333 the tt part reaches the target, and ships with 16.51 dB (``trim``, tt, extracted). A trial that barred stage 2 below code 3 left only stage 3 to lower the gain, so an ss part 0.8 dB above its corner could no longer reach the target, and it was dropped; stage 2 below code 3 is ranked last among near ties instead. Parts trimmed several steps from code 333 see the additive prediction miss by up to 0.11 dB and their flatness worsen by up to 0.22 dB (ss part at ss_hot), both listed in ``signoff/pending``.

@@ -161,14 +161,12 @@ set switch(2) [device sg13_lv_nmos w 4 l 0.13 nf 1 guard 1]
 # the narrowest device has no room for metal2 on both gate pads beside its drain and source vias
 set inverter_n [device sg13_lv_nmos w 0.5 l 0.13 nf 1 guard 1 viasrc 50 viadrn 50 viagate 0]
 set inverter_p [device sg13_lv_pmos w 1 l 0.13 nf 1 guard 1]
-# full-length drain and source vias put metal2 within 0.15 um of the gate pads, so they are shortened
-set mirror_diode [device sg13_lv_pmos w 10 l 1 nf 1 guard 1 viasrc 70 viadrn 70]
 
 # tracks on metal4, two channels
 set margin 12.0
 set track1 [dict create nbias 12.7 gnd 13.7 sum 14.7 tail0 15.7 tail1 16.7 tail2 17.7 vcc 18.7 nb0 19.7 nb1 20.7 nb2 21.7]
 set row_b 23.2
-set track2 [dict create sum 30.7 out 31.7 b0 32.7 b1 33.7 b2 34.7 nb0 35.7 nb1 36.7 nb2 37.7 vcc 38.7]
+set track2 [dict create b0 32.7 b1 33.7 b2 34.7 nb0 35.7 nb1 36.7 nb2 37.7 vcc 38.7]
 set row_c 40.2
 
 # unit sinks in two rows that share a ring, each unit between dummies: f fixed, 0 to 2 bit tails, d dummy
@@ -180,163 +178,141 @@ set rows {
 set pitch 6.4
 set row_pitch 5.18
 
-# the output mirror has 60 fingers in six devices between the diode's five, 9.5 um wide for 570u,
-# 5.37 um for the 322.2u of stage 1 and 17.67 um for the 1060u of stage 3
-foreach {dac finger_width} {trim_dac 9.5 trim_dac_narrow 5.37 trim_dac_wide 17.67} {
-    load $dac
-    set mirror_out [device sg13_lv_pmos w $finger_width l 1 nf 10 guard 1 conn_gates 1 viasrc 70 viadrn 70]
+# the output mirror is drawn beside each stage's reference, so the DAC cell ends at its sum node
+load trim_dac
 
-    set units {}
-    foreach row $rows level {0 1} {
-        set x [expr {$margin - [left_of $unit]}]
-        set y [expr {$level * $row_pitch - [bottom_of $unit]}]
-        foreach role $row {
-            set instance [place $unit $x $y]
-            lappend units $instance
-            set sx [x_of $instance S]
-            set ring [expr {$x + [lindex $extent($unit) 2] - 0.38}]
+set units {}
+foreach row $rows level {0 1} {
+    set x [expr {$margin - [left_of $unit]}]
+    set y [expr {$level * $row_pitch - [bottom_of $unit]}]
+    foreach role $row {
+        set instance [place $unit $x $y]
+        lappend units $instance
+        set sx [x_of $instance S]
+        set ring [expr {$x + [lindex $extent($unit) 2] - 0.38}]
+        # a dummy's drain, gate and source are tied to each other and kept off gnd, because Magic gives
+        # a device whose drain and source share a net the metal1 area of that whole net as its source
+        if {$role eq "d"} {
+            rect metal1 [x_of $instance D] [expr {$y - 0.4}] $sx [expr {$y + 0.4}]
+            rect metal1 [expr {[x_of $instance G] - 0.2}] $y [expr {[x_of $instance G] + 0.2}] [y_of $instance G]
+        } else {
             rect metal1 $sx [expr {$y - 0.4}] $ring [expr {$y + 0.4}]
-            if {$role eq "d"} {
-                set dx [x_of $instance D]
-                rect metal1 [expr {$x - ($ring - $x)}] [expr {$y - 0.4}] $dx [expr {$y + 0.4}]
-                rect metal1 [expr {[x_of $instance G] - 0.2}] [y_of $instance G] [expr {[x_of $instance G] + 0.2}] [expr {$y - [y_of $instance B] + $y + 0.08}]
-            } else {
-                set net [expr {$role eq "f" ? "sum" : "tail$role"}]
-                to_track [x_of $instance D] [y_of $instance D] [dict get $track1 $net]
-                to_track [x_of $instance G] [y_of $instance G] [dict get $track1 nbias]
-            }
-            set x [expr {$x + $pitch}]
+            set net [expr {$role eq "f" ? "sum" : "tail$role"}]
+            to_track [x_of $instance D] [y_of $instance D] [dict get $track1 $net]
+            to_track [x_of $instance G] [y_of $instance G] [dict get $track1 nbias]
         }
+        set x [expr {$x + $pitch}]
     }
-    set ring_bottom [y_of [lindex $units 0] B]
-    set ring_right [expr {$x - $pitch + [lindex $extent($unit) 2] - 0.38}]
-    foreach k {0 1 2} {
-        set ring [expr {$ring_bottom + $k * $row_pitch}]
-        rect metal1 [expr {$margin + 0.38}] [expr {$ring - 0.08}] $ring_right [expr {$ring + 0.08}]
-    }
-    set ring_top [expr {$ring_bottom + 2 * $row_pitch}]
-    foreach k {3 11} {
-        set tap [expr {[lindex $origin([lindex $units $k]) 0] + $pitch / 2}]
-        dot $tap $ring_top 1 3
-        vwire 3 $tap $ring_top [dict get $track1 gnd] 0.3
-        dot $tap [dict get $track1 gnd] 3 4
-    }
-
-    # switches and bit inverters, bottom-aligned so that their ring rows line up
-    set x $margin
-    set row_b_devices {}
-    foreach {cell role bit} [list \
-            $switch(0) out 0 $switch(0) vcc 0 $switch(1) out 1 $switch(1) vcc 1 $switch(2) out 2 $switch(2) vcc 2 \
-            $inverter_n inv 0 $inverter_n inv 1 $inverter_n inv 2] {
-        set instance [place $cell [expr {$x - [left_of $cell]}] [expr {$row_b - [bottom_of $cell]}]]
-        lappend row_b_devices $instance
-        ring_row $instance
-        set cx [lindex $origin($instance) 0]
-        set cy [lindex $origin($instance) 1]
-        switch $role {
-            out {
-                gate_pads $instance
-                to_track_aside [x_of $instance D] $cy -1 [dict get $track1 sum]
-                to_track_aside [x_of $instance S] $cy 1 [dict get $track1 tail$bit]
-                to_track [x_of $instance G] [y_of $instance G] [dict get $track2 b$bit]
-            }
-            vcc {
-                gate_pads $instance
-                to_track_aside [x_of $instance D] $cy -1 [dict get $track1 vcc]
-                to_track_aside [x_of $instance S] $cy 1 [dict get $track1 tail$bit]
-                to_track [x_of $instance G] [y_of $instance G] [dict get $track2 nb$bit]
-            }
-            inv {
-                to_track_aside [x_of $instance D] $cy -1 [dict get $track1 nb$bit]
-                set gx [x_of $instance G]
-                set gy [y_of $instance G]
-                foreach pad [list $gy [expr {2 * $cy - $gy}]] {
-                    rect metal1 [expr {$gx - 0.3}] [expr {$pad - 0.105}] [expr {$gx + 0.3}] [expr {$pad + 0.105}]
-                }
-                rect via1 [expr {$gx - 0.1}] [expr {$gy - 0.1}] [expr {$gx + 0.1}] [expr {$gy + 0.1}]
-                rect metal2 [expr {$gx - 0.15}] [expr {$gy - 0.1}] [expr {$gx + 0.15}] [expr {$gy + 0.75}]
-                to_track $gx [expr {$gy + 0.45}] [dict get $track2 b$bit]
-                rect metal1 [x_of $instance S] [expr {$cy - 0.18}] [expr {$cx + [lindex $extent($cell) 2] - 0.38}] [expr {$cy + 0.18}]
-                hwire 2 [x_of $instance S] [expr {[x_of $instance S] + 0.5}] $cy 0.3
-            }
-        }
-        set x [expr {$x + [width_of $cell]}]
-    }
-    set row_b_ring [y_of [lindex $row_b_devices 0] B]
-    rect metal1 [expr {$margin - 1.2}] [expr {$row_b_ring - 0.08}] [expr {$x - 0.38}] [expr {$row_b_ring + 0.08}]
-    dot [expr {$margin - 1.0}] $row_b_ring 1 5
-    vwire 5 [expr {$margin - 1.0}] [dict get $track1 gnd] $row_b_ring 0.3
-    dot [expr {$margin - 1.0}] [dict get $track1 gnd] 4 5
-
-    # links between the channels, between unit sinks
-    foreach net {sum vcc nb0 nb1 nb2} k {5 6 7 8 9} {
-        set link [expr {[lindex $origin([lindex $units $k]) 0] + $pitch / 2}]
-        dot $link [dict get $track1 $net] 3 4
-        vwire 3 $link [dict get $track1 $net] [dict get $track2 $net] 0.3
-        dot $link [dict get $track2 $net] 3 4
-    }
-
-    # pmos row: bit inverters, then the mirror interdigitated
-    set x $margin
-    set row_c_devices {}
-    foreach {cell role} [list $inverter_p 0 $inverter_p 1 $inverter_p 2 \
-            $mirror_out o $mirror_diode d $mirror_out o $mirror_diode d $mirror_out o $mirror_diode d \
-            $mirror_out o $mirror_diode d $mirror_out o $mirror_diode d $mirror_out o] {
-        set instance [place $cell [expr {$x - [left_of $cell]}] [expr {$row_c - [bottom_of $cell]}]]
-        lappend row_c_devices $instance
-        ring_row $instance
-        set cy [lindex $origin($instance) 1]
-        switch $role {
-            o {
-                set step [expr {[x_of $instance S1] - [x_of $instance D0]}]
-                for {set finger 0} {$finger <= 10} {incr finger} {
-                    set net [expr {$finger % 2 ? "vcc" : "out"}]
-                    to_track [expr {[x_of $instance D0] + $finger * $step}] $cy [dict get $track2 $net]
-                }
-                to_track [x_of $instance G] [y_of $instance G] [dict get $track2 sum]
-            }
-            d {
-                to_track [x_of $instance D] $cy [dict get $track2 sum]
-                to_track [x_of $instance S] $cy [dict get $track2 vcc]
-                to_track [x_of $instance G] [y_of $instance G] [dict get $track2 sum]
-            }
-            default {
-                gate_pads $instance
-                to_track_aside [x_of $instance D] $cy -1 [dict get $track2 nb$role]
-                to_track_aside [x_of $instance S] $cy 1 [dict get $track2 vcc]
-                to_track [x_of $instance G] [y_of $instance G] [dict get $track2 b$role]
-            }
-        }
-        set x [expr {$x + [width_of $cell]}]
-    }
-    set row_c_ring [y_of [lindex $row_c_devices 0] B]
-    rect metal1 [expr {$margin - 1.2}] [expr {$row_c_ring - 0.08}] [expr {$x - 0.38}] [expr {$row_c_ring + 0.08}]
-    dot [expr {$margin - 1.0}] $row_c_ring 1 5
-    vwire 5 [expr {$margin - 1.0}] [dict get $track2 vcc] $row_c_ring 0.3
-    dot [expr {$margin - 1.0}] [dict get $track2 vcc] 4 5
-    set dac_width [expr {$x + 4.0}]
-    set dac_height [expr {$row_c + [height_of $mirror_diode]}]
-
-    # tracks, and the wires that leave the cell
-    dict for {net y} $track1 { hwire 4 0 $dac_width $y 0.5 }
-    dict for {net y} $track2 { hwire 4 0.5 $dac_width $y 0.5 }
-    foreach bit {0 1 2} {
-        set line [expr {1.0 + $bit}]
-        dot $line [dict get $track2 b$bit] 3 4
-        vwire 3 $line [dict get $track2 b$bit] $dac_height 0.3
-        label_on b$bit 3 [expr {$line - 0.15}] [expr {$dac_height - 0.6}] [expr {$line + 0.15}] $dac_height
-    }
-    vwire 4 5.0 [dict get $track2 vcc] $dac_height 0.6
-    label_on vcc 4 4.7 [expr {$dac_height - 0.6}] 5.3 $dac_height
-    vwire 5 7.0 0 [dict get $track1 gnd] 0.6
-    dot 7.0 [dict get $track1 gnd] 4 5
-    label_on gnd 5 6.7 0 7.3 0.6
-    set out_line [expr {$dac_width - 2.0}]
-    dot $out_line [dict get $track2 out] 4 5
-    vwire 5 $out_line 0 [dict get $track2 out] 0.6
-    label_on out 5 [expr {$out_line - 0.3}] 0 [expr {$out_line + 0.3}] 0.6
-    label_on nbias 4 0 [expr {[dict get $track1 nbias] - 0.25}] 0.5 [expr {[dict get $track1 nbias] + 0.25}]
 }
+set ring_bottom [y_of [lindex $units 0] B]
+set ring_right [expr {$x - $pitch + [lindex $extent($unit) 2] - 0.38}]
+foreach k {0 1 2} {
+    set ring [expr {$ring_bottom + $k * $row_pitch}]
+    rect metal1 [expr {$margin + 0.38}] [expr {$ring - 0.08}] $ring_right [expr {$ring + 0.08}]
+}
+set ring_top [expr {$ring_bottom + 2 * $row_pitch}]
+foreach k {3 11} {
+    set tap [expr {[lindex $origin([lindex $units $k]) 0] + $pitch / 2}]
+    dot $tap $ring_top 1 3
+    vwire 3 $tap $ring_top [dict get $track1 gnd] 0.3
+    dot $tap [dict get $track1 gnd] 3 4
+}
+
+# switches and bit inverters, bottom-aligned so that their ring rows line up
+set x $margin
+set row_b_devices {}
+foreach {cell role bit} [list \
+        $switch(0) out 0 $switch(0) vcc 0 $switch(1) out 1 $switch(1) vcc 1 $switch(2) out 2 $switch(2) vcc 2 \
+        $inverter_n inv 0 $inverter_n inv 1 $inverter_n inv 2] {
+    set instance [place $cell [expr {$x - [left_of $cell]}] [expr {$row_b - [bottom_of $cell]}]]
+    lappend row_b_devices $instance
+    ring_row $instance
+    set cx [lindex $origin($instance) 0]
+    set cy [lindex $origin($instance) 1]
+    switch $role {
+        out {
+            gate_pads $instance
+            to_track_aside [x_of $instance D] $cy -1 [dict get $track1 sum]
+            to_track_aside [x_of $instance S] $cy 1 [dict get $track1 tail$bit]
+            to_track [x_of $instance G] [y_of $instance G] [dict get $track2 b$bit]
+        }
+        vcc {
+            gate_pads $instance
+            to_track_aside [x_of $instance D] $cy -1 [dict get $track1 vcc]
+            to_track_aside [x_of $instance S] $cy 1 [dict get $track1 tail$bit]
+            to_track [x_of $instance G] [y_of $instance G] [dict get $track2 nb$bit]
+        }
+        inv {
+            to_track_aside [x_of $instance D] $cy -1 [dict get $track1 nb$bit]
+            set gx [x_of $instance G]
+            set gy [y_of $instance G]
+            foreach pad [list $gy [expr {2 * $cy - $gy}]] {
+                rect metal1 [expr {$gx - 0.3}] [expr {$pad - 0.105}] [expr {$gx + 0.3}] [expr {$pad + 0.105}]
+            }
+            rect via1 [expr {$gx - 0.1}] [expr {$gy - 0.1}] [expr {$gx + 0.1}] [expr {$gy + 0.1}]
+            rect metal2 [expr {$gx - 0.15}] [expr {$gy - 0.1}] [expr {$gx + 0.15}] [expr {$gy + 0.75}]
+            to_track $gx [expr {$gy + 0.45}] [dict get $track2 b$bit]
+            rect metal1 [x_of $instance S] [expr {$cy - 0.18}] [expr {$cx + [lindex $extent($cell) 2] - 0.38}] [expr {$cy + 0.18}]
+            hwire 2 [x_of $instance S] [expr {[x_of $instance S] + 0.5}] $cy 0.3
+        }
+    }
+    set x [expr {$x + [width_of $cell]}]
+}
+set row_b_ring [y_of [lindex $row_b_devices 0] B]
+rect metal1 [expr {$margin - 1.2}] [expr {$row_b_ring - 0.08}] [expr {$x - 0.38}] [expr {$row_b_ring + 0.08}]
+dot [expr {$margin - 1.0}] $row_b_ring 1 5
+vwire 5 [expr {$margin - 1.0}] [dict get $track1 gnd] $row_b_ring 0.3
+dot [expr {$margin - 1.0}] [dict get $track1 gnd] 4 5
+
+# links between the channels, between unit sinks
+foreach net {vcc nb0 nb1 nb2} k {6 7 8 9} {
+    set link [expr {[lindex $origin([lindex $units $k]) 0] + $pitch / 2}]
+    dot $link [dict get $track1 $net] 3 4
+    vwire 3 $link [dict get $track1 $net] [dict get $track2 $net] 0.3
+    dot $link [dict get $track2 $net] 3 4
+}
+
+# pmos bit inverters
+set x $margin
+set row_c_devices {}
+foreach bit {0 1 2} {
+    set instance [place $inverter_p [expr {$x - [left_of $inverter_p]}] [expr {$row_c - [bottom_of $inverter_p]}]]
+    lappend row_c_devices $instance
+    ring_row $instance
+    set cy [lindex $origin($instance) 1]
+    gate_pads $instance
+    to_track_aside [x_of $instance D] $cy -1 [dict get $track2 nb$bit]
+    to_track_aside [x_of $instance S] $cy 1 [dict get $track2 vcc]
+    to_track [x_of $instance G] [y_of $instance G] [dict get $track2 b$bit]
+    set x [expr {$x + [width_of $inverter_p]}]
+}
+set row_c_ring [y_of [lindex $row_c_devices 0] B]
+rect metal1 [expr {$margin - 1.2}] [expr {$row_c_ring - 0.08}] [expr {$x - 0.38}] [expr {$row_c_ring + 0.08}]
+dot [expr {$margin - 1.0}] $row_c_ring 1 5
+vwire 5 [expr {$margin - 1.0}] [dict get $track2 vcc] $row_c_ring 0.3
+dot [expr {$margin - 1.0}] [dict get $track2 vcc] 4 5
+set dac_width [expr {$ring_right + 4.38}]
+set dac_height [expr {$row_c + [height_of $inverter_p]}]
+
+# tracks, and the wires that leave the cell
+dict for {net y} $track1 { hwire 4 0 $dac_width $y 0.5 }
+dict for {net y} $track2 { hwire 4 0.5 $dac_width $y 0.5 }
+foreach bit {0 1 2} {
+    set line [expr {1.0 + $bit}]
+    dot $line [dict get $track2 b$bit] 3 4
+    vwire 3 $line [dict get $track2 b$bit] $dac_height 0.3
+    label_on b$bit 3 [expr {$line - 0.15}] [expr {$dac_height - 0.6}] [expr {$line + 0.15}] $dac_height
+}
+vwire 4 5.0 [dict get $track2 vcc] $dac_height 0.6
+label_on vcc 4 4.7 [expr {$dac_height - 0.6}] 5.3 $dac_height
+vwire 5 7.0 0 [dict get $track1 gnd] 0.6
+dot 7.0 [dict get $track1 gnd] 4 5
+label_on gnd 5 6.7 0 7.3 0.6
+set sum_line [expr {$dac_width - 2.0}]
+dot $sum_line [dict get $track1 sum] 4 5
+vwire 5 $sum_line 0 [dict get $track1 sum] 0.6
+label_on sum 5 [expr {$sum_line - 0.3}] 0 [expr {$sum_line + 0.3}] 0.6
+label_on nbias 4 0 [expr {[dict get $track1 nbias] - 0.25}] 0.5 [expr {[dict get $track1 nbias] + 0.25}]
 
 # core
 load dunkar_core
@@ -362,6 +338,25 @@ proc pillar {x y low high} {
     for {set level $low} {$level < $high} {incr level} {
         set half [lindex {0.69 0.69 0.69 0.69 0.45 0.95} [expr {$level - 1}]]
         rect [lindex $cuts [expr {$level - 1}]] [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    }
+}
+
+# a collector's pillar runs down its pin strap, Metal1 to Metal4 for the length low, the upper levels for high;
+# its cuts must carry the collector current at code 777 at 0.4 mA for each of Via1 to Via4, 1.4 mA for TopVia1
+# and 10 mA for TopVia2 (SG13G2 Process Specification Rev. 1.2, section 2.15)
+proc collector_pillar {x y low high} {
+    global metals cuts
+    set top [expr {$y + 0.75}]
+    for {set level 1} {$level <= 7} {incr level} {
+        set length [expr {$level >= 5 ? $high : $low}]
+        set half [expr {$level >= 6 ? 1.1 : 0.75}]
+        rect [lindex $metals [expr {$level - 1}]] [expr {$x - $half}] [expr {$top - $length}] [expr {$x + $half}] $top
+    }
+    for {set level 1} {$level < 7} {incr level} {
+        set length [expr {$level >= 5 ? $high : $low}]
+        set half [lindex {0.69 0.69 0.69 0.69 0.73 0.95} [expr {$level - 1}]]
+        set inset [expr {$level == 5 ? 0.32 : 0.06}]
+        rect [lindex $cuts [expr {$level - 1}]] [expr {$x - $half}] [expr {$top - $length + $inset}] [expr {$x + $half}] [expr {$top - $inset}]
     }
 }
 
@@ -396,9 +391,14 @@ proc to_rail {x y} {
     dot $x $gnd_rail 4 5
 }
 
+# collector pillar lengths by stage, for 21, 18 and 27 cuts of Via1 to Via4, 6, 6 and 8 of TopVia1, 1, 1 and 2 of TopVia2
+set collector_lengths {1 {3.0 2.95} 2 {2.45 2.95} 3 {3.6 4.0}}
 set gnd_rail 129.5
 set tier 133.0
 set dac_row 136.5
+set mirror_row 76.5
+# the bypass caps stand on the supply rail, so its height places the vcc and gnd pins
+set vcc_rail 193.3
 
 # stage: transistor, emitter strap, base and collector pillars, reference HBT with its resistors and filter cap
 proc stage {n xq emitters feed reference filter} {
@@ -422,7 +422,7 @@ proc stage {n xq emitters feed reference filter} {
     foreach {name edge side} [list b $bx2 -1 c $cx1 1] {
         set x [expr {$xq + 8.25 * $side}]
         rect metal1 $x [expr {$ym - 0.5}] $edge [expr {$ym + 0.5}]
-        pillar $x $ym 1 7
+        if {$name eq "c"} { collector_pillar $x $ym {*}[dict get $::collector_lengths $n] } else { pillar $x $ym 1 7 }
         rect metal7 [expr {$x - 1.0}] 0 [expr {$x + 1.0}] $ym
         pin $name$n 7 [expr {$x - 1.0}] 0 [expr {$x + 1.0}] 3
     }
@@ -462,7 +462,8 @@ proc stage {n xq emitters feed reference filter} {
     hwire 2 [x_of $rb R1] $hub [y_of $rb R1] 0.6
     stack [expr {$hub - 1.75}] [expr {$hub_y - 1.75}] [expr {$hub + 1.75}] [expr {$hub_y + 1.75}] 2 6
     rect metal6 [expr {$hub - 1.75}] $hub_y [expr {$hub + 1.75}] [expr {$cf_bottom + 3.0}]
-    lassign [lift $rr R1 2.5 6] top_x top_y
+    # a short reference resistor is lifted clear of the base stabilizer's route under the filter cap
+    lassign [lift $rr R1 [expr {max(2.5, $cf_bottom + 6.0 - [y_of $rr R1])}] 6] top_x top_y
     set join [expr {min($top_y, $cf_top - 5.0)}]
     rect metal6 [expr {$top_x - 1.75}] [expr {$join - 1.75}] [expr {$top_x + 1.75}] [expr {$top_y + 1.75}]
     rect metal6 $top_x [expr {$join - 1.75}] [expr {$cf_left + 3.0}] [expr {$join + 1.75}]
@@ -508,11 +509,33 @@ proc collector_stabilizer {stage width length size floor} {
     to_rail [expr {$right - 4.0}] $top
 }
 
-# a series cap beside the collector pillar: {instance left bottom right top}
-proc series_cap {stage size} {
+# shunt feedback from the collector pillar through its resistor to the cap's bottom plate, and from the
+# top plate back to the base pillar on TopMetal2, which passes over the filter cap and clears the emitter strap
+proc feedback {stage width length size floor} {
     set xq [dict get $stage xq]
     set ym [dict get $stage ym]
-    set cap [cap_at $size [expr {$xq + 11.0}] [expr {$ym - ($size + 1.2) / 2.0}]]
+    set x [expr {$xq + 8.0}]
+    set r [rppd_at $width $length $x [expr {$ym + 2.2}] R2]
+    dot $x [y_of $r R2] 1 2
+    vwire 2 $x $ym [y_of $r R2] 0.6
+    set lift_y [expr {[y_of $r R1] + 3.3}]
+    dot $x [y_of $r R1] 1 2
+    vwire 2 $x [y_of $r R1] $lift_y 0.6
+    stack [expr {$x - 1.75}] [expr {$lift_y - 1.75}] [expr {$x + 1.75}] [expr {$lift_y + 1.75}] 2 5
+    lassign [cap_at $size [expr {$xq + 3.0}] [expr {max($lift_y + 2.4, $floor)}]] cap left bottom right top
+    rect metal5 [expr {$x - 1.75}] $lift_y [expr {$x + 1.75}] [expr {$bottom + 3.0}]
+    set y [expr {($bottom + $top) / 2.0}]
+    set xb [expr {$xq - 8.25}]
+    stack [expr {$left + 1.0}] [expr {$y - 1.75}] [expr {$left + 4.5}] [expr {$y + 1.75}] 6 7
+    rect metal7 [expr {$xb - 1.0}] [expr {$y - 1.0}] [expr {$left + 4.5}] [expr {$y + 1.0}]
+    rect metal7 [expr {$xb - 1.0}] $ym [expr {$xb + 1.0}] [expr {$y + 1.0}]
+}
+
+# a series cap beside the collector pillar: {instance left bottom right top}
+proc series_cap {stage size {floor 0}} {
+    set xq [dict get $stage xq]
+    set ym [dict get $stage ym]
+    set cap [cap_at $size [expr {$xq + 11.0}] [expr {max($ym - ($size + 1.2) / 2.0, $floor)}]]
     lassign $cap instance left bottom right top
     rect metal6 [expr {$xq + 7.25}] [expr {$ym - 1.0}] [expr {$left + 1.5}] [expr {$ym + 1.0}]
     return $cap
@@ -575,7 +598,7 @@ pin in1 7 [expr {$cin_right - 6.0}] 0 [expr {$cin_right - 2.0}] 6.5
 
 # stage 1, with the series cap to x1, the neutralization cap and its damping resistor at nt1
 set s1 [stage 1 100.0 10 5.63 58.78 36.46]
-lassign [series_cap $s1 9.61] cc1 cc1_left cc1_bottom cc1_right cc1_top
+lassign [series_cap $s1 9.8] cc1 cc1_left cc1_bottom cc1_right cc1_top
 plate_pin x1 [expr {($cc1_left + $cc1_right) / 2.0}] [expr {$cc1_bottom + 0.6}]
 set ym [dict get $s1 ym]
 lassign [cap_at 28.23 [expr {$cc1_right + 2.5}] 1.0] cn cn_left cn_bottom cn_right cn_top
@@ -590,21 +613,22 @@ dot $x [y_of $rn R1] 1 2
 vwire 2 $x [y_of $rn R1] $y 0.6
 pillar $x $y 2 5
 rect metal5 [expr {$cn_right - 1.0}] [expr {$y - 0.75}] $x [expr {$y + 0.75}]
-collector_stabilizer $s1 2.14 0.5 30.5 [expr {$cn_top + 4.0}]
+collector_stabilizer $s1 1.53 0.5 30.5 [expr {$cn_top + 4.0}]
 choke_return vr1 [expr {[dict get $s1 xq] + 62.5}] 36.46 30 0.5 51.59 64.61
 
 # stage 2
-set s2 [stage 2 295.0 7 5.63 41.06 36.46]
+set s2 [stage 2 295.0 7 1.69 13.5 36.46]
 base_stabilizer $s2 2.3 0.5 30.5
-collector_stabilizer $s2 1.8 0.5 30.5 0
-lassign [series_cap $s2 8.99] cc2 cc2_left cc2_bottom cc2_right cc2_top
+collector_stabilizer $s2 3.98 0.5 30.5 0
+lassign [series_cap $s2 11.02] cc2 cc2_left cc2_bottom cc2_right cc2_top
 plate_pin x2 [expr {($cc2_left + $cc2_right) / 2.0}] [expr {$cc2_bottom + 0.6}]
 set cr2 [choke_return vr2 [expr {[dict get $s2 xq] + 37.0}] 36.46 30 0.5 51.59 64.61]
 
 # stage 3 and the output, with the bleed resistor from rfout to the bypass ground plate
-set s3 [stage 3 468.0 6 5.63 33.78 36.46]
-base_stabilizer $s3 2.65 0.5 30.5
-lassign [series_cap $s3 10.06] cout cout_left cout_bottom cout_right cout_top
+set s3 [stage 3 468.0 6 1.3 9.19 36.46]
+feedback $s3 1 2.86 30.5 31.0
+# the output cap stands clear of its own plate pin's TopMetal1
+lassign [series_cap $s3 19.84 4.5] cout cout_left cout_bottom cout_right cout_top
 plate_pin rfout [expr {($cout_left + $cout_right) / 2.0}] [expr {$cout_bottom + 0.6}]
 set cr3 [choke_return vr3 [expr {[dict get $s3 xq] + 43.0}] 36.46 30 0.5 51.59 64.61]
 set bleed [rppd_at 0.5 1.69 [expr {[dict get $s3 xq] + 39.4}] 20.0 R1]
@@ -624,20 +648,94 @@ rect metal5 $x [expr {$y - 2.55}] [expr {[lindex $cr3 1] + 0.6}] [expr {$y - 1.0
 set core_right [expr {[dict get $s3 xq] + 98.0}]
 hwire 4 2.0 $core_right $gnd_rail 2.0
 
-# DACs, each output down to its filter cap's top plate
+# pmos output mirror over a stage's filter cap, in four rows of 10 um fingers; returns the sum spine's top as x y
+# each row is one device whose odd strips are vcc and whose even strips are sum or out, so the diode and
+# the output share a row. one sum strip in the middle of each of the first three rows gives the diode
+# its six fingers.
+proc mirror {stage out_fingers left} {
+    global mirror_row vcc_rail
+    set hub [dict get $stage hub]
+    set cf_top [dict get $stage cf_top]
+
+    set rows {}
+    set y $mirror_row
+    set right $left
+    for {set row 0} {$row < 4} {incr row} {
+        set fingers [expr {$out_fingers / 4 + ($row < $out_fingers % 4) + ($row < 3 ? 2 : 0)}]
+        # full-length drain and source vias put metal2 within 0.15 um of the gate straps, so they are shortened
+        set cell [device sg13_lv_pmos w 10 l 0.5 nf $fingers guard 1 conn_gates 1 viasrc 70 viadrn 70]
+        lappend rows [place $cell [expr {$left - [left_of $cell]}] [expr {$y - [bottom_of $cell]}]] $fingers
+        set right [expr {max($right, $left + [width_of $cell])}]
+        set y [expr {$y + [height_of $cell]}]
+    }
+    set top $y
+    set vcc_spine [expr {$left - 2.5}]
+    set sum_spine [expr {$right + 1.5}]
+
+    foreach {instance fingers} $rows row {0 1 2 3} {
+        set cy [lindex [set ::origin($instance)] 1]
+        set first [x_of $instance D0]
+        set step [expr {[x_of $instance S1] - $first}]
+        set last [expr {$first + $fingers * $step}]
+        set sums [expr {$row < 3 ? [list [expr {2 * round($fingers / 4.0)}]] : {}}]
+
+        # vcc on metal3, out and sum on metal4, along the row
+        hwire 3 $vcc_spine [expr {$last + 0.3}] [expr {$cy - 2.0}] 1.0
+        hwire 4 [expr {$first - 0.2}] [expr {$last + 0.2}] [expr {$cy + 0.8}] 0.8
+        hwire 4 [expr {$first - 0.2}] $sum_spine [expr {$cy + 2.6}] 0.8
+        for {set strip 0} {$strip <= $fingers} {incr strip} {
+            set x [expr {$first + $strip * $step}]
+            if {$strip % 2} {
+                tap $x [expr {$cy - 2.0}] 2 3
+            } elseif {$strip in $sums} {
+                tap $x [expr {$cy + 2.6}] 2 4
+            } else {
+                tap $x [expr {$cy + 0.8}] 2 4
+            }
+        }
+
+        # gate strap to sum near both ends
+        set gy [y_of $instance G]
+        foreach strip [list 1 [expr {$fingers % 2 ? $fingers - 2 : $fingers - 1}]] {
+            set x [expr {$first + $strip * $step}]
+            tap $x $gy 2 3
+            rect metal3 [expr {$x - 0.2}] [expr {$gy - 0.2}] [expr {$x + 0.2}] [expr {$gy + 0.2}]
+            vwire 3 $x [expr {$cy + 2.6}] $gy 0.3
+            dot $x [expr {$cy + 2.6}] 3 4
+        }
+
+        # ring to the vcc spine, out line to the column over the hub
+        set ring [y_of $instance B]
+        rect metal1 [expr {$vcc_spine - 0.2}] [expr {$ring - 0.08}] [expr {$left + 0.5}] [expr {$ring + 0.08}]
+        dot $vcc_spine $ring 1 3
+        stack [expr {$hub - 0.75}] [expr {$cy + 0.4}] [expr {$hub + 0.75}] [expr {$cy + 1.2}] 4 5
+        if {$row == 0} { set sum_bottom [expr {$cy + 2.2}] }
+    }
+
+    # vcc spine fed from the rail on topmetal1, sum spine up to the DAC
+    vwire 3 $vcc_spine [y_of [lindex $rows 0] B] $top 2.0
+    stack [expr {$vcc_spine - 1.75}] [expr {$top - 3.5}] [expr {$vcc_spine + 1.75}] $top 3 6
+    vwire 6 $vcc_spine [expr {$top - 3.5}] $vcc_rail 3.0
+    vwire 4 $sum_spine $sum_bottom [expr {$top + 1.0}] 1.0
+    dot $sum_spine [expr {$top + 0.6}] 4 5
+
+    # out down to the filter cap's top plate
+    vwire 5 $hub [expr {$cf_top + 2.0}] [expr {$cy + 1.2}] 1.5
+    stack [expr {$hub - 1.75}] [expr {$cf_top + 0.5}] [expr {$hub + 1.75}] [expr {$cf_top + 4.0}] 5 6
+    rect metal6 [expr {$hub - 1.75}] [expr {$cf_top - 3.0}] [expr {$hub + 1.75}] [expr {$cf_top + 4.0}]
+    return [list $sum_spine [expr {$top + 0.6}]]
+}
+
+# DACs, each sum node down to its mirror; the finger counts are wout / 10u of xdac1 to xdac3
 set dac_x {42.0 180.4 318.8}
 set dac_top [expr {$dac_row + $dac_height}]
-foreach n {1 2 3} x $dac_x cell {trim_dac_narrow trim_dac trim_dac_wide} {
-    set s [set s$n]
-    place $cell $x $dac_row
-    set out_x [expr {$x + $out_line}]
-    set drop [dict get $s hub]
-    set cf_top [dict get $s cf_top]
-    vwire 5 $out_x $tier [expr {$dac_row + 0.6}] 0.6
-    hwire 5 $drop $out_x $tier 0.6
-    vwire 5 $drop [expr {$cf_top + 2.0}] $tier 0.6
-    stack [expr {$drop - 1.75}] [expr {$cf_top + 0.5}] [expr {$drop + 1.75}] [expr {$cf_top + 4.0}] 5 6
-    rect metal6 [expr {$drop - 1.75}] [expr {$cf_top - 3.0}] [expr {$drop + 1.75}] [expr {$cf_top + 4.0}]
+foreach n {1 2 3} x $dac_x left {74.5 269.0 442.0} fingers {46 70 98} {
+    place trim_dac $x $dac_row
+    lassign [mirror [set s$n] $fingers $left] spine_x spine_y
+    set line [expr {$x + $sum_line}]
+    vwire 5 $spine_x $spine_y $tier 0.6
+    hwire 5 $spine_x $line $tier 0.6
+    vwire 5 $line $tier [expr {$dac_row + 0.6}] 0.6
     vwire 5 [expr {$x + 7.0}] $gnd_rail [expr {$dac_row + 0.6}] 0.6
     dot [expr {$x + 7.0}] $gnd_rail 4 5
 }
@@ -679,7 +777,6 @@ dot 2.6 $gnd_rail 4 5
 
 # supply: rail on topmetal1 over the DACs, bypass caps above it
 # the vcc pin sits straight above vr2, so the supply star over the core has one straight arm
-set vcc_rail [expr {$dac_top + 4.5}]
 set caps_bottom [expr {$vcc_rail + 5.0}]
 hwire 6 20.0 $core_right $vcc_rail 3.0
 foreach x $dac_x {

@@ -4,6 +4,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from trim import procedure
+
 from .sections import Z0, ModelError, same_grid
 
 BAND_HZ = (26.5e9, 40e9)
@@ -13,9 +15,6 @@ GRID_TOLERANCE_HZ = 1e3
 STAGES = 3
 CODES = 8
 NOMINAL = (3, 3, 3)
-
-# float noise allowance on the floor comparison, as in the procedure
-SLACK_DB = 1e-9
 
 
 def db(value):
@@ -86,27 +85,29 @@ class Best:
     flatness_db: float
     minimum_db: float
     below_floor: bool
+    rule_codes: tuple
 
     @property
     def code(self):
         return code_name(self.codes)
 
 
-def search(model, floor):
-    """The flattest of all 512 codes whose gains at the three table frequencies meet the floor.
+def search(model, floor=procedure.FLOOR_DB, target=procedure.TARGET_DB, window=procedure.WINDOW_DB):
+    """The procedure's rule on the model's gains at every point of the band.
 
-    The floor is applied where the procedure applies it, at the table frequencies. When no
-    code meets it, the code with the highest minimum there is returned and flagged, as the
-    procedure does.
+    The best code is the rule's anchor, the flattest code that meets the floor with stage 1 at
+    its lowest allowed code or above; rule_codes is the code that the rule takes from these gains.
+    When no code meets the floor, both are the code with the highest minimum, flagged, as in the
+    procedure.
     """
-    minimum = model.table_db.min(axis=-1)
-    feasible = minimum >= floor - SLACK_DB
-    if feasible.any():
-        index = np.unravel_index(np.argmin(np.where(feasible, model.flatness_db, np.inf)), feasible.shape)
-    else:
-        index = np.unravel_index(np.argmax(minimum), minimum.shape)
-    codes = tuple(int(code) for code in index)
-    return Best(codes, float(model.flatness_db[index]), float(minimum[index]), not feasible.any())
+    band = model.gain_db[..., band_mask(model.frequency)]
+    try:
+        selection = procedure.select(band, floor, target, window)
+    except procedure.TrimError as error:
+        raise ModelError(f"search: {error}") from None
+    codes = selection.flattest_codes
+    return Best(codes, float(model.flatness_db[codes]), float(band[codes].min()), selection.below_floor,
+                selection.stage_codes)
 
 
 def regret(model, codes, best):

@@ -14,6 +14,7 @@ sys.path.insert(0, str(REPOSITORY))
 
 from model import cascade, compression, sections  # noqa: E402
 from model.sections import ModelError  # noqa: E402
+from trim import procedure  # noqa: E402
 
 Z0 = 50.0
 
@@ -157,7 +158,26 @@ def test_search_without_a_passing_code_returns_the_highest_and_flags_it():
     model = level_model()
     best = cascade.search(model, floor=40)
     assert best.below_floor
-    assert best.minimum_db == pytest.approx(model.table_db.min(axis=-1).max())
+    assert best.rule_codes == best.codes
+    band = model.gain_db[..., cascade.band_mask(model.frequency)]
+    assert best.minimum_db == pytest.approx(band[procedure.STAGE1_LOWEST_CODE:].min(axis=-1).max())
+
+
+def test_search_applies_the_procedure_rule():
+    # the flattest passing code is 631, 11 dB flat; the rule then goes for the 16.5 dB target
+    model = level_model()
+    best = cascade.search(model, floor=11)
+    assert best.code == "631"
+    band = model.gain_db[..., cascade.band_mask(model.frequency)]
+    selection = procedure.select(band, 11, procedure.TARGET_DB, procedure.WINDOW_DB)
+    assert best.rule_codes == selection.stage_codes != best.codes
+    assert best.codes == selection.flattest_codes
+    assert cascade.search(model, 11, target=11.0, window=0.0).rule_codes == (6, 3, 1)
+
+
+def test_search_refuses_a_bad_window():
+    with pytest.raises(ModelError, match="window"):
+        cascade.search(level_model(), floor=15, window=0.5)
 
 
 def test_regret():

@@ -1,3 +1,4 @@
+import importlib.util
 import itertools
 import re
 import subprocess
@@ -19,8 +20,8 @@ sys.path.insert(0, str(REPOSITORY / "trim"))
 import procedure  # noqa: E402
 
 
-def run_cli(readings, *options):
-    result = subprocess.run([sys.executable, str(SCRIPT), str(CASES / readings), "--table", str(TABLE), *options],
+def run_cli(readings, *options, table=TABLE):
+    result = subprocess.run([sys.executable, str(SCRIPT), str(CASES / readings), "--table", str(table), *options],
                             capture_output=True, text=True)
     values = {}
     for line in result.stdout.splitlines():
@@ -30,139 +31,273 @@ def run_cli(readings, *options):
     return result, values
 
 
-def assert_choice(choice, code, predicted, below_floor=False):
+def assert_choice(choice, code, predicted, below_floor=False, target_reached=True):
     assert choice.code == code
     assert choice.stage_codes == tuple(int(digit) for digit in code)
     assert choice.predicted_db == pytest.approx(predicted, abs=1e-9)
     assert choice.minimum_db == pytest.approx(min(predicted), abs=1e-9)
     assert choice.spread_db == pytest.approx(max(predicted) - min(predicted), abs=1e-9)
     assert choice.below_floor is below_floor
+    assert choice.target_reached is target_reached
 
 
-# selection on the hand table
-#
-# with k = code - 3 the table gives
-#   g26 = r26 + 0.6 k1 - 0.3 k2 + 0.1 k3
-#   g33 = r33 + 0.5 k1        + 0.3 k3
-#   g40 = r40 + 0.4 k1 + 0.3 k2 + 0.1 k3
-# so the end-to-end tilt g40 - g26 = (r40 - r26) - 0.2 k1 + 0.6 k2 and the bump of
-# g33 over the mean of the ends is r33 - (r26 + r40)/2 + 0.2 k3, both on a 0.2 dB grid.
-
-def test_flat_readings():
-    # zero tilt needs k1 = 3 k2 and zero bump needs k3 = 0, leaving 033, 333 and 643.
-    # 033 is at 10.5 dB, under the floor, and 643 at 13.5 dB beats 333 at 12 dB
-    choice = procedure.choose(procedure.read_readings(CASES / "trim_flat.txt"), TABLE, HAND_FLOOR_DB)
-    assert_choice(choice, "643", (13.5, 13.5, 13.5))
+def stage_table(stage1, stage2, stage3, bow=(0.0,) * 5):
+    """A table whose stage code k - 3 scales one row of five gains per stage."""
+    steps = np.arange(8)[:, None] - 3
+    deltas = np.stack([steps * np.asarray(row, dtype=float) for row in (stage1, stage2, stage3)])
+    return procedure.GainTable(deltas, np.asarray(bow, dtype=float))
 
 
-def test_tilt_down():
-    # tilt -0.8 dB is cancelled by 0.6 k2 = 0.8 + 0.2 k1, so k1 = -1 or 2 (k2 = 1 or 2)
-    # and the higher gain of the two is k1 = 2, code 553
-    choice = procedure.choose(procedure.read_readings(CASES / "trim_tilt_down.txt"), TABLE, HAND_FLOOR_DB)
-    assert_choice(choice, "553", (13.6, 13.6, 13.6))
+def write_table(path, table):
+    lines = [",".join(procedure.TABLE_COLUMNS), ",".join(procedure.BOW_ROW + tuple(f"{v:g}" for v in table.bow))]
+    for stage in range(3):
+        for code in range(8):
+            lines.append(",".join([str(stage + 1), str(code)] + [f"{v:.6g}" for v in table.deltas[stage, code]]))
+    path.write_text("\n".join(lines) + "\n")
+    return path
 
 
-def test_tilt_up():
-    # tilt +0.8 dB is cancelled by k1 = 3 k2 + 4, so k1 = 4, 1 or -2 and the highest
-    # gain is k1 = 4, k2 = 0, code 733
-    choice = procedure.choose(procedure.read_readings(CASES / "trim_tilt_up.txt"), TABLE, HAND_FLOOR_DB)
-    assert_choice(choice, "733", (14.6, 14.6, 14.6))
+def flat(gain):
+    return {frequency: gain for frequency in procedure.FREQUENCIES_GHZ}
 
 
-def test_stage1_stays_at_its_default_or_above():
-    # tilt -2.6 dB: 0.6 k2 - 0.2 k1 = 2.6 has only k1 = -1, k2 = 4 in range, code 273, flat at 11.5 dB.
-    # with k1 >= 0 the best is k2 = 4, k1 = 0, tilt -0.2, so 373 (spread 0.2), and the 0.1 dB window
-    # adds 372 and 374 (spread 0.3); 374 has the highest minimum
-    choice = procedure.choose(procedure.read_readings(CASES / "trim_stage1_floor.txt"), TABLE, HAND_FLOOR_DB)
-    assert_choice(choice, "374", (12.2, 12.3, 12.0))
+# with k = code - 3, stages 1 and 3 add 0.5 k1 and 0.25 k3 at every frequency, so k1 and k3
+# trade 1 for 2, and stage 2 adds k2 (0.46, 0.48, 0.5, 0.52, 0.54), a rising tilt of 0.08 |k2|
+GAIN_TABLE = stage_table((0.5,) * 5, (0.46, 0.48, 0.5, 0.52, 0.54), (0.25,) * 5)
+
+# stage 2 alone tilts, k2 (-0.2, -0.1, 0, 0.1, 0.2)
+TILT_TABLE = stage_table((0.5,) * 5, (-0.2, -0.1, 0.0, 0.1, 0.2), (0.25,) * 5)
+
+
+# selection
+
+def test_known_case():
+    # flat 12 dB readings: flatness 0.08 |k2|, so the 0.2 dB window keeps |k2| <= 2. The target
+    # needs 0.5 k1 + 0.25 k3 = 2 at k2 = 0 (733, 635, 537, all 14 dB). Within 0.1 dB of that lie
+    # k2 = 1 at 13.96 dB (643, 545, 447, 741), k2 = 2 at 13.92 dB (553, 455, 357, 651),
+    # k2 = -1 at 13.96 dB (725, 627) and k2 = -2 at 13.92 dB (717). Stage 3 at 7 leaves 537, 447,
+    # 357 and 717, and the lowest stage 1 of those is 357
+    choice = procedure.choose(flat(12.0), GAIN_TABLE, HAND_FLOOR_DB, target=14.0, window=0.2)
+    assert_choice(choice, "357", (13.92, 13.96, 14.0, 14.04, 14.08))
+
+
+def test_part_above_target():
+    # 15 dB readings need 1 dB less. k2 = 0 gets down to 14.25 dB (330), k2 = -1 and
+    # 0.5 k1 + 0.25 k3 = -0.5 gives 13.96 dB (321), k2 = -2 at zero gives 13.92 dB (313, 411),
+    # and stage 3 highest of the three is 313
+    readings = procedure.read_readings(CASES / "trim_above_target.txt")
+    choice = procedure.choose(readings, GAIN_TABLE, HAND_FLOOR_DB, target=14.0, window=0.2)
+    assert_choice(choice, "313", (14.08, 14.04, 14.0, 13.96, 13.92))
+
+
+def test_part_below_target():
+    # 13 dB readings need 1 dB more: 503, 435 and 337 at 14 dB, and within 0.1 dB the k2 = -1 codes
+    # 623, 525, 427, 721 and k2 = -2 codes 713, 615, 517 among others. Stage 3 at 7 leaves 337,
+    # 427 and 517, and stage 1 lowest is 337
+    readings = procedure.read_readings(CASES / "trim_below_target.txt")
+    choice = procedure.choose(readings, GAIN_TABLE, HAND_FLOOR_DB, target=14.0, window=0.2)
+    assert_choice(choice, "337", (14.0,) * 5)
+
+
+def test_rising_readings():
+    # 12.2, 12.6 and 13 dB give the code-333 band 12.2, 12.415, 12.6, 12.829 and 13 dB. Only k2 = -2
+    # is within the window (flatness 0.029 dB, k2 = -1 and -3 are 0.4 dB), at 12.6 dB. The target
+    # needs 0.5 k1 + 0.25 k3 = 1.45, so 1.5 (613, 515, 417, 711) at 14.1 dB, and stage 3 highest is 417
+    readings = procedure.read_readings(CASES / "trim_tilt_up.txt")
+    choice = procedure.choose(readings, TILT_TABLE, HAND_FLOOR_DB, target=14.05, window=0.2)
+    assert_choice(choice, "417", (14.1, 14.1 + 0.4 * 3.5 / 6.5 - 0.2, 14.1, 14.1 + 0.4 * 4 / 7 - 0.2, 14.1))
+
+
+def test_falling_readings():
+    # the same readings falling: k2 = +2 flattens the band to a minimum of 12.571 dB at 37 GHz,
+    # and 0.5 k1 + 0.25 k3 = 1.5 (653, 555, 457, 751) lands at 14.071 dB
+    readings = procedure.read_readings(CASES / "trim_tilt_down.txt")
+    choice = procedure.choose(readings, TILT_TABLE, HAND_FLOOR_DB, target=14.05, window=0.2)
+    assert_choice(choice, "457", (14.1, 14.1 - 0.4 * 3.5 / 6.5 + 0.2, 14.1, 14.1 - 0.4 * 4 / 7 + 0.2, 14.1))
+
+
+@pytest.mark.parametrize("target, code, minimum", [(16.0, "737", 15.0), (10.0, "330", 11.25)])
+def test_target_out_of_reach(target, code, minimum):
+    # the window keeps k2 = 0 only, where the gain runs from 11.25 dB (330) to 15 dB (737)
+    choice = procedure.choose(flat(12.0), TILT_TABLE, HAND_FLOOR_DB, target=target, window=0.2)
+    assert_choice(choice, code, (minimum,) * 5, target_reached=False)
+
+
+@pytest.mark.parametrize("target, code", [(11.87, "327"), (12.09, "337"), (12.2, "357")])
+def test_stage2_order(target, code):
+    # stage 2 alone adds 0.04 k2, so the codes within 0.1 dB of the nearest differ in stage 2 only:
+    # codes 0 to 2 near 11.87 dB take the one nearest 3, codes 3 to 7 near 12.09 dB take 3,
+    # and codes 5 to 7 near 12.2 dB take 5. Stage 1 stays at 3 and stage 3 goes to 7
+    table = stage_table((0.0,) * 5, (0.04,) * 5, (0.0,) * 5)
+    assert procedure.choose(flat(12.0), table, HAND_FLOOR_DB, target=target, window=0.2).code == code
+
+
+def test_order():
+    assert procedure.rank((3, 3, 7)) < procedure.rank((3, 3, 6))
+    assert procedure.rank((3, 7, 7)) < procedure.rank((4, 3, 7))
+    assert procedure.rank((4, 3, 7)) < procedure.rank((4, 4, 7)) < procedure.rank((4, 7, 7))
+    assert procedure.rank((4, 7, 7)) < procedure.rank((4, 2, 7)) < procedure.rank((4, 0, 7))
+
+
+def test_window_is_judged_on_the_band():
+    # stage 3 moves 30 GHz twice as far as the tester frequencies, so 331 reads a flat 11.6 dB at
+    # the tester but dips to 11.2 dB at 30 GHz. Only |k3| <= 1 is within 0.2 dB of flat, and 332,
+    # 11.6 dB at 30 GHz and 11.8 dB elsewhere, is nearest the target
+    table = stage_table((0.0,) * 5, (0.0,) * 5, (0.2, 0.4, 0.2, 0.2, 0.2))
+    choice = procedure.choose(flat(12.0), table, HAND_FLOOR_DB, target=11.55, window=0.2)
+    assert_choice(choice, "332", (11.8, 11.6, 11.8, 11.8, 11.8))
+
+
+def test_window_width():
+    # a zero window keeps the flat k2 = 0 codes only, 0.2 dB lets in |k2| <= 2
+    narrow = procedure.choose(flat(12.0), GAIN_TABLE, HAND_FLOOR_DB, target=14.0, window=0.0)
+    assert narrow.code == "537"
+    assert narrow.spread_db == pytest.approx(0.0, abs=1e-9)
+    assert procedure.choose(flat(12.0), GAIN_TABLE, HAND_FLOOR_DB, target=14.0, window=0.2).code == "357"
+
+
+def test_stage1_never_below_its_lowest_code(monkeypatch):
+    # a steep falling tilt is cancelled best by a low stage-1 code, which the floor rules out
+    readings = procedure.read_readings(CASES / "trim_stage1_floor.txt")
+    choice = procedure.choose(readings, TABLE, HAND_FLOOR_DB, target=11.5)
+    assert choice.stage_codes[0] >= procedure.STAGE1_LOWEST_CODE == 3
+    monkeypatch.setattr(procedure, "STAGE1_LOWEST_CODE", 0)
+    assert procedure.choose(readings, TABLE, HAND_FLOOR_DB, target=11.5).stage_codes[0] < 3
 
 
 def test_no_code_reaches_floor():
-    # every gain rises with k1 and k3, so k1 = k3 = 4 and k2 = 1 balances the ends
-    # at 10.5 and 10.3 dB, short of 11 dB
+    # stages 1 and 3 lift every frequency, so k1 = k3 = 4, and k2 = 1 balances 26.5 and 40 GHz
+    # at 10.5 and 10.3 dB, with 10.95, 11.2 and 10.65 dB between
     choice = procedure.choose(procedure.read_readings(CASES / "trim_low_gain.txt"), TABLE, HAND_FLOOR_DB)
-    assert_choice(choice, "747", (10.5, 11.2, 10.3), below_floor=True)
+    assert_choice(choice, "747", (10.5, 10.95, 11.2, 10.65, 10.3), below_floor=True, target_reached=False)
 
 
-def test_near_tie_takes_higher_minimum():
-    # tilt 0.07 dB leaves spreads 0.07 (643, minimum 13.5) and 0.13 (743, minimum 13.97)
-    # inside the 0.1 dB window, and any bump pushes the spread past 0.23 dB
-    choice = procedure.choose(procedure.read_readings(CASES / "trim_near_tie.txt"), TABLE, HAND_FLOOR_DB)
-    assert_choice(choice, "743", (14.1, 14.035, 13.97))
+def test_default_band():
+    # the straight line between the readings plus the bow of the table, 0.1 and -0.1 dB
+    table = procedure.read_table(TABLE)
+    assert table.bow == pytest.approx((0.0, 0.1, 0.0, -0.1, 0.0), abs=1e-12)
+    band = procedure.default_band(np.array([12.0, 12.65, 13.4]), table.bow)
+    assert band == pytest.approx((12.0, 12.35 + 0.1, 12.65, 12.65 + 0.75 * 4 / 7 - 0.1, 13.4), abs=1e-9)
+    assert procedure.bow_of(band) == pytest.approx(table.bow, abs=1e-12)
+    assert procedure.predict(np.array([12.0, 12.65, 13.4]), table)[3, 3, 3] == pytest.approx(band, abs=1e-12)
 
 
-def test_floor_is_a_parameter():
-    # at 13.6 dB the flat 643 fails and the next zero-tilt codes need a bump
-    flat = procedure.read_readings(CASES / "trim_flat.txt")
-    assert procedure.choose(flat, TABLE, floor=13.5).code == "643"
-    higher = procedure.choose(flat, TABLE, floor=13.6)
-    assert higher.minimum_db >= 13.6 - 1e-9
-    assert higher.spread_db > 0.1
-
-
-def test_mapping_and_pairs_agree():
-    readings = {40.0: 13.0, 26.5: 12.2, 33.0: 12.6}
-    pairs = [("26.5", "12.2"), ("33", "12.6"), ("40", "13.0")]
-    assert procedure.choose(readings, TABLE, HAND_FLOOR_DB).code == "733"
-    assert procedure.choose(pairs, TABLE, HAND_FLOOR_DB).code == "733"
+def test_mapping_pairs_and_file_agree():
+    readings = procedure.read_readings(CASES / "trim_near_tie.txt")
+    pairs = [(str(frequency), str(gain)) for frequency, gain in readings.items()]
+    codes = {procedure.choose(form, TABLE, HAND_FLOOR_DB, target=13.0).code for form in (readings, pairs)}
+    assert len(codes) == 1
 
 
 def test_generated_table_format(tmp_path):
+    lines = procedure.DEFAULT_TABLE.read_text().splitlines()
+    assert lines[0].startswith("# generated by trim/make_table.py (make table)")
     table = tmp_path / "gain_table.csv"
-    lines = TABLE.read_text().splitlines()
-    table.write_text("# generated\n" + "\n".join(line for line in lines if not line.startswith("#")) + "\n")
-    assert np.array_equal(procedure.read_table(table), procedure.read_table(TABLE))
-    assert procedure.read_table(TABLE)[1, 7].tolist() == [-1.2, 0.0, 1.2]
+    table.write_text("# generated\n" + "\n".join(line for line in TABLE.read_text().splitlines()
+                                                 if not line.startswith("#")) + "\n")
+    assert np.array_equal(procedure.read_table(table).deltas, procedure.read_table(TABLE).deltas)
+    assert procedure.read_table(TABLE).deltas[1, 7].tolist() == [-1.2, -0.6, 0.0, 0.6, 1.2]
 
 
-# agreement with a search of all 512 codes, stage 1 at its default code or above
+# against an independent search of all 512 codes
 
-def exhaustive(readings, table, floor):
-    gains = {}
-    for codes in itertools.product(range(8), repeat=3):
-        gains[codes] = [readings[index] + sum(table[stage, codes[stage], index] for stage in range(3))
-                        for index in range(3)]
-    allowed = [codes for codes in gains if codes[0] >= procedure.STAGE1_LOWEST_CODE]
-    passing = [codes for codes in allowed if min(gains[codes]) >= floor]
+def order(codes):
+    # stage 3 highest, stage 1 lowest, stage 2 lowest from 3 up and then nearest 3 below
+    return (-codes[2], codes[0], codes[1] < 3, abs(codes[1] - 3))
+
+
+def reference(predicted, floor, target, window):
+    codes = [c for c in itertools.product(range(8), repeat=3) if c[0] >= 3]
+    low = {c: min(predicted[c]) for c in codes}
+    spread = {c: max(predicted[c]) - min(predicted[c]) for c in codes}
+    passing = [c for c in codes if low[c] >= floor - 1e-9]
     if not passing:
-        best = max(min(gains[codes]) for codes in allowed)
-        return None, best
-    flattest = min(max(gains[codes]) - min(gains[codes]) for codes in passing)
-    window = [codes for codes in passing if max(gains[codes]) - min(gains[codes]) <= flattest + 0.1 + 1e-9]
-    return flattest, max(min(gains[codes]) for codes in window)
+        return min(codes, key=lambda c: (-low[c], spread[c], c)), []
+    flattest = min(spread[c] for c in passing)
+    inside = [c for c in passing if spread[c] <= flattest + window + 1e-9]
+    nearest = min(abs(low[c] - target) for c in inside)
+    best = min((c for c in inside if abs(low[c] - target) <= nearest + 1e-9), key=order)
+    ties = [c for c in inside if abs(low[c] - low[best]) < 0.1 - 1e-9]
+    return min(ties, key=order), ties
 
 
 @pytest.mark.parametrize("seed", range(12))
 def test_against_exhaustive_search(seed):
     generator = np.random.default_rng(seed)
-    table = generator.normal(0.0, 0.6, (3, 8, 3))
-    table[:, 3, :] = 0.0
-    readings = generator.uniform(8.0, 14.0) + generator.normal(0.0, 1.0, 3)
-    floor = 11.0
-    choice = procedure.choose(dict(zip(procedure.FREQUENCIES_GHZ, readings)), table, floor)
-    flattest, best_minimum = exhaustive(readings, table, floor)
-    if flattest is None:
-        assert choice.below_floor
-        assert choice.minimum_db == pytest.approx(best_minimum, abs=1e-9)
-    else:
-        assert not choice.below_floor
-        assert choice.minimum_db >= floor - 1e-9
-        assert choice.spread_db <= flattest + 0.1 + 1e-9
-        assert choice.minimum_db == pytest.approx(best_minimum, abs=1e-9)
+    deltas = generator.normal(0.0, 0.6, (3, 8, 5))
+    deltas[:, 3, :] = 0.0
+    bow = generator.normal(0.0, 0.2, 5)
+    bow[list(procedure.TESTER_INDEX)] = 0.0
+    table = procedure.GainTable(deltas, bow)
+    readings = generator.uniform(10.0, 14.0) + generator.normal(0.0, 1.0, 3)
+    target = generator.uniform(11.0, 15.0)
+    predicted = procedure.predict(readings, table)
+    code, _ = reference(predicted, 11.0, target, 0.2)
+    choice = procedure.choose(dict(zip(procedure.FREQUENCIES_GHZ, readings)), table, 11.0, target, 0.2)
+    assert choice.stage_codes == code
+
+
+# tester readings at code 333 from the trim bench at tt and ss_hot (1.2 V and 27 C)
+TESTER_TT_DB = {26.5: 17.3151, 33.0: 17.2241, 40.0: 17.2832}
+TESTER_SS_DB = {26.5: 14.9399, 33.0: 14.7047, 40.0: 14.6221}
+GENERATED_TABLE = procedure.read_table(procedure.DEFAULT_TABLE)
+
+
+def test_ss_part_above_its_corner():
+    # an ss part 0.8 dB up on the ss corner has several codes within the prediction error
+    # of the nearest, and the pick must be the first of them in the stated order
+    readings = {frequency: gain + 0.8 for frequency, gain in TESTER_SS_DB.items()}
+    gains = np.array([readings[frequency] for frequency in procedure.FREQUENCIES_GHZ])
+    code, ties = reference(procedure.predict(gains, GENERATED_TABLE), procedure.FLOOR_DB,
+                           procedure.TARGET_DB, procedure.WINDOW_DB)
+    assert len({c[2] for c in ties}) > 1 and len({c[0] for c in ties}) > 1
+    choice = procedure.choose(readings)
+    assert choice.stage_codes == code
+    assert all(order(code) <= order(other) for other in ties)
+    assert not choice.below_floor and choice.target_reached
+
+
+def test_production_rule():
+    assert (procedure.FLOOR_DB, procedure.TARGET_DB, procedure.WINDOW_DB) == (16.0, 16.5, 0.2)
+    assert procedure.WINDOW_DB <= procedure.WINDOW_LIMIT_DB == 0.2
+    assert procedure.PREDICTION_ERROR_DB == 0.1
+    assert (procedure.STAGE1_LOWEST_CODE, procedure.STAGE2_LOWEST_CODE) == (3, 3)
 
 
 # command line
 
-def test_cli_prints_code_and_figures():
-    result, values = run_cli("trim_tilt_down.txt", "--floor", "11")
+def test_cli_prints_code_and_figures(tmp_path):
+    table = write_table(tmp_path / "gain.csv", GAIN_TABLE)
+    result, values = run_cli("trim_flat.txt", "--floor", "11", "--target", "14", table=table)
     assert result.returncode == 0, result.stderr
-    assert values["code"] == "553"
-    assert float(values["predicted_26p5_db"]) == pytest.approx(13.6, abs=1e-3)
-    assert float(values["predicted_33_db"]) == pytest.approx(13.6, abs=1e-3)
-    assert float(values["predicted_40_db"]) == pytest.approx(13.6, abs=1e-3)
-    assert float(values["predicted_min_db"]) == pytest.approx(13.6, abs=1e-3)
-    assert float(values["predicted_flatness_db"]) == pytest.approx(0.0, abs=1e-3)
+    assert values["code"] == "357"
+    for frequency, gain in zip(procedure.VERIFY_FREQUENCIES_GHZ, (13.92, 13.96, 14.0, 14.04, 14.08)):
+        assert float(values[f"predicted_{procedure.frequency_label(frequency)}_db"]) == pytest.approx(gain, abs=1e-3)
+    assert float(values["predicted_min_db"]) == pytest.approx(13.92, abs=1e-3)
+    assert float(values["predicted_flatness_db"]) == pytest.approx(0.16, abs=1e-3)
+    assert float(values["target_db"]) == 14.0
+    assert values["target_reached"] == "1"
     assert values["below_floor"] == "0"
+    assert "warning" not in result.stdout
+
+
+def test_cli_target_and_window(tmp_path):
+    table = write_table(tmp_path / "gain.csv", GAIN_TABLE)
+    result, values = run_cli("trim_flat.txt", "--floor", "11", "--target", "14", "--window", "0", table=table)
+    assert result.returncode == 0, result.stderr
+    assert values["code"] == "537"
+    result, values = run_cli("trim_above_target.txt", "--floor", "11", "--target", "14", table=table)
+    assert values["code"] == "313"
+
+
+def test_cli_target_out_of_reach(tmp_path):
+    table = write_table(tmp_path / "tilt.csv", TILT_TABLE)
+    result, values = run_cli("trim_flat.txt", "--floor", "11", "--target", "16", table=table)
+    assert result.returncode == 0, result.stderr
+    assert values["code"] == "737"
+    assert values["target_reached"] == "0"
+    assert values["below_floor"] == "0"
+    assert "warning: no code within 0.2 dB of the flattest comes within 0.1 dB of the 16 dB target" in result.stdout
 
 
 def test_cli_below_floor():
@@ -172,6 +307,7 @@ def test_cli_below_floor():
     assert float(values["predicted_min_db"]) == pytest.approx(10.3, abs=1e-3)
     assert float(values["predicted_flatness_db"]) == pytest.approx(0.9, abs=1e-3)
     assert values["below_floor"] == "1"
+    assert values["target_reached"] == "0"
     assert "no code reaches the 11 dB floor" in result.stdout
 
 
@@ -180,6 +316,46 @@ def test_cli_floor_option():
     assert result.returncode == 0, result.stderr
     assert values["below_floor"] == "0"
     assert float(values["predicted_min_db"]) >= 10.0
+
+
+@pytest.mark.parametrize("options, message", [
+    (("--target", "nan"), "target: 'nan' is not finite"),
+    (("--target", "inf"), "target: 'inf' is not finite"),
+    (("--target", "40.5"), "target is 40.5 dB, outside -20 to 40 dB"),
+    (("--target", "-21"), "target is -21 dB, outside -20 to 40 dB"),
+    (("--window", "-0.05"), "window is -0.05 dB, outside 0 to 0.2 dB"),
+    (("--window", "0.25"), "window is 0.25 dB, outside 0 to 0.2 dB"),
+    (("--window", "nan"), "window: 'nan' is not finite"),
+    (("--window", "0.1dB"), "invalid float value"),
+    (("--target=-inf", "--verify", str(CASES / "trim_verify_pass.txt"), "--code", "643"), "not finite"),
+])
+def test_cli_bad_target_or_window(options, message):
+    result, values = run_cli("trim_flat.txt", "--floor", "11", *options)
+    assert result.returncode == procedure.EXIT_BAD_INPUT == 2
+    assert values == {}
+    assert message in result.stderr
+
+
+@pytest.mark.parametrize("options", [("--target", "40"), ("--target", "-20"), ("--window", "0"), ("--window", "0.2")])
+def test_cli_limits_are_inclusive(options):
+    result, values = run_cli("trim_flat.txt", "--floor", "11", *options)
+    assert result.returncode == 0, result.stderr
+    assert len(values["code"]) == 3
+
+
+@pytest.mark.parametrize("target, window, message", [
+    (float("nan"), 0.2, "target: 'nan' is not finite"),
+    (41.0, 0.2, "target is 41 dB"),
+    (16.5, -0.1, "window is -0.1 dB"),
+    (16.5, 0.21, "window is 0.21 dB"),
+    (16.5, float("inf"), "window: 'inf' is not finite"),
+])
+def test_bad_target_or_window_refused_by_function(target, window, message):
+    with pytest.raises(procedure.TrimError, match=re.escape(message)):
+        procedure.choose(flat(12.0), TABLE, HAND_FLOOR_DB, target, window)
+    with pytest.raises(procedure.TrimError, match=re.escape(message)):
+        procedure.select(procedure.predict(np.full(3, 12.0), procedure.read_table(TABLE)),
+                         HAND_FLOOR_DB, target, window)
 
 
 # bad readings
@@ -249,35 +425,59 @@ def test_bad_table_refused(case, message):
     assert message in result.stderr
 
 
+@pytest.mark.parametrize("change, message", [
+    (lambda lines: [line for line in lines if not line.startswith("bow,")], "lacks the bow row"),
+    (lambda lines: lines + ["bow,333,0,0,0,0,0"], "the bow row is given twice"),
+    (lambda lines: [line.replace("bow,333,0.0,", "bow,333,0.2,") for line in lines], "bow must be zero at 26.5"),
+    (lambda lines: ["stage,code,delta_26p5_db,delta_33_db,delta_40_db"]
+     + [",".join(line.split(",")[:2] + line.split(",")[2::2]) for line in lines[1:]], "header must be"),
+    (lambda lines: [line.replace("1,4,", "1,x,") for line in lines], "stage and code must be integers"),
+])
+def test_bad_table_rows_refused(tmp_path, change, message):
+    lines = [line for line in TABLE.read_text().splitlines() if not line.startswith("#")]
+    path = tmp_path / "table.csv"
+    path.write_text("\n".join(change(lines)) + "\n")
+    with pytest.raises(procedure.TrimError, match=message):
+        procedure.read_table(path)
+
+
 def test_table_array_checked():
-    table = procedure.read_table(TABLE)
-    table[2, 6, 1] = np.inf
+    good = procedure.read_table(TABLE)
+    deltas = good.deltas.copy()
+    deltas[2, 6, 1] = np.inf
     with pytest.raises(procedure.TrimError, match="non-finite"):
-        procedure.choose({26.5: 12.0, 33.0: 12.0, 40.0: 12.0}, table)
+        procedure.choose(flat(12.0), procedure.GainTable(deltas, good.bow))
     with pytest.raises(procedure.TrimError, match="shape"):
-        procedure.choose({26.5: 12.0, 33.0: 12.0, 40.0: 12.0}, table[:, :7, :])
-    table = procedure.read_table(TABLE)
-    table[0, 3, 0] = 0.5
+        procedure.choose(flat(12.0), procedure.GainTable(good.deltas[:, :7, :], good.bow))
+    with pytest.raises(procedure.TrimError, match="shape"):
+        procedure.choose(flat(12.0), procedure.GainTable(good.deltas[:, :, ::2], good.bow))
+    deltas = good.deltas.copy()
+    deltas[0, 3, 0] = 0.5
     with pytest.raises(procedure.TrimError, match="code 3 must be zero"):
-        procedure.choose({26.5: 12.0, 33.0: 12.0, 40.0: 12.0}, table)
+        procedure.choose(flat(12.0), procedure.GainTable(deltas, good.bow))
+    with pytest.raises(procedure.TrimError, match="GainTable"):
+        procedure.choose(flat(12.0), good.deltas)
 
 
-# one floor
+# one rule
 
-def test_floor_is_shared():
-    assert procedure.FLOOR_DB == 16.0
+def test_rule_is_shared():
     result = subprocess.run([sys.executable, str(SCRIPT), "--help"], capture_output=True, text=True)
-    assert "(default 16)" in " ".join(result.stdout.split())
-    bench = (REPOSITORY / "benches" / "production_trim.py").read_text()
-    assert "FLOOR_DB =" not in bench
-    assert "floor=procedure.FLOOR_DB" in bench
+    text = " ".join(result.stdout.split())
+    assert "(default 16)" in text and "(default 16.5)" in text and "(default 0.2)" in text
+    for path in ("benches/production_trim.py", "benches/section_model.py", "model/cascade.py"):
+        source = (REPOSITORY / path).read_text()
+        assert "FLOOR_DB =" not in source and "TARGET_DB =" not in source and "WINDOW_DB =" not in source
+    assert "procedure.choose(readings)" in (REPOSITORY / "benches" / "production_trim.py").read_text()
+    assert "procedure.choose(readings)" in (REPOSITORY / "benches" / "section_model.py").read_text()
+    assert "procedure.select(" in (REPOSITORY / "model" / "cascade.py").read_text()
 
 
 def test_choose_defaults_to_production_floor():
-    # at 16 dB no code on the flat readings passes, at 11 dB code 643 does
-    flat = procedure.read_readings(CASES / "trim_flat.txt")
-    assert procedure.choose(flat, TABLE).below_floor
-    assert not procedure.choose(flat, TABLE, HAND_FLOOR_DB).below_floor
+    # at 16 dB no code on the flat readings passes, at 11 dB some do
+    readings = procedure.read_readings(CASES / "trim_flat.txt")
+    assert procedure.choose(readings, TABLE).below_floor
+    assert not procedure.choose(readings, TABLE, HAND_FLOOR_DB).below_floor
 
 
 # verify step on the hand table
@@ -309,8 +509,11 @@ def test_verify_accepts_choice_and_digits():
     readings = procedure.read_readings(CASES / "trim_flat.txt")
     measured = procedure.read_readings(CASES / "trim_verify_pass.txt", procedure.VERIFY_FREQUENCIES_GHZ)
     choice = procedure.choose(readings, TABLE, HAND_FLOOR_DB)
-    assert choice.code == "643"
-    for code in (choice, "643", (6, 4, 3), [6, 4, 3]):
+    forms = (choice, choice.code, choice.stage_codes, list(choice.stage_codes))
+    verdicts = [procedure.verify(readings, code, measured, HAND_FLOOR_DB, TABLE) for code in forms]
+    assert all(verdict == verdicts[0] for verdict in verdicts)
+    assert verdicts[0].code == choice.code
+    for code in ("643", (6, 4, 3), [6, 4, 3]):
         assert procedure.verify(readings, code, measured, HAND_FLOOR_DB, TABLE).passed
 
 
@@ -426,21 +629,14 @@ def test_verify_uses_production_floor_by_default():
 
 # verify step on the generated table
 
-# trim bench tester readings at tt
-TESTER_TT_DB = {26.5: 18.33, 33.0: 18.63, 40.0: 18.30}
-GENERATED_TABLE = procedure.read_table(procedure.DEFAULT_TABLE)
-
-
 def stuck_readings(code, stage, bit):
     table = GENERATED_TABLE
     gains = np.array([TESTER_TT_DB[frequency] for frequency in procedure.FREQUENCIES_GHZ])
     stuck = list(code)
     stuck[stage] ^= 1 << bit
-    at_table = procedure.predict(gains, table)[tuple(stuck)]
-    step = table[stage, stuck[stage]] - table[stage, code[stage]]
-    measured = dict(zip(procedure.FREQUENCIES_GHZ, at_table))
-    measured[30.0] = (at_table[0] + at_table[1]) / 2
-    measured[37.0] = (at_table[1] + at_table[2]) / 2
+    measured = dict(zip(procedure.VERIFY_FREQUENCIES_GHZ, procedure.predict(gains, table)[tuple(stuck)]))
+    at_table = list(procedure.TESTER_INDEX)
+    step = table.deltas[stage, stuck[stage], at_table] - table.deltas[stage, code[stage], at_table]
     return measured, step
 
 
@@ -581,3 +777,95 @@ def test_verify_options_go_together(options):
     assert result.returncode == 2
     assert values == {}
     assert "--verify and --code go together" in result.stderr
+
+
+# trim bench: q1 and the input network in the noise summary
+
+def bench_module():
+    spec = importlib.util.spec_from_file_location("production_trim", REPOSITORY / "benches" / "production_trim.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+BENCH = bench_module()
+
+
+def test_bench_finds_q1_and_the_input_network_by_their_pins():
+    groups = BENCH.input_groups(CASES / "trim_bench_netlist.txt")
+    assert groups["q1"] == ["xdut.xchain.xcore.xq1."]
+    assert groups["input"] == ["xdut.xchain.xcore.x146.", "xdut.xchain.xcore.x17.",
+                               "xdut.xchain.xinput.xlp.", "xdut.xchain.xinput.xlb."]
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("Xq1 c1 b1 e1", "Xq1 c1 bx e1", "npn13g2 with its base on b1, found none"),
+    ("Xqr1 ref1 bref1", "Xqr1 ref1 b1", "npn13g2 with its base on b1, found xq1, xqr1"),
+    ("X146 in1 rfin", "X146 in1 rfx", "cap_cmim from rfin to in1, found none"),
+    ("X152 ref2 b2", "X152 ref2 b1", "rppd on b1, found x17, x152"),
+    ("gnd coil", "gnd spiral", "no coil in input_match"),
+    (".subckt input_match", ".subckt input_net", "no subcircuit input_match"),
+    ("b1 nt1 c1", "bx nt1 c1", "dunkar_core has no pin b1"),
+])
+def test_bench_fails_when_a_part_is_not_found(tmp_path, old, new, message):
+    text = (CASES / "trim_bench_netlist.txt").read_text()
+    assert old in text
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(text.replace(old, new))
+    with pytest.raises(BENCH.NoiseError, match=re.escape(message)):
+        BENCH.input_groups(netlist)
+
+
+def test_bench_noise_shares():
+    # q1 holds 25 + 1 of 100 and the input network 4 + 1 + 4 + 1 + 1, in units of 1e-12 V^2;
+    # the device entries add to 75, and the sources of a device are not counted again
+    groups = BENCH.input_groups(CASES / "trim_bench_netlist.txt")
+    shares, ratio = BENCH.noise_shares(CASES / "trim_bench_noise.txt", groups)
+    assert shares["q1"] == pytest.approx(0.26, abs=1e-9)
+    assert shares["input"] == pytest.approx(0.11, abs=1e-9)
+    assert ratio == pytest.approx(0.75, abs=1e-9)
+
+
+@pytest.mark.parametrize("drop, message", [
+    ("xinput.xlb.", "no noise entry under xdut.xchain.xinput.xlb"),
+    ("xcore.xq1.", "no noise entry under xdut.xchain.xcore.xq1"),
+    ("onoise_total =", "no positive onoise_total"),
+])
+def test_bench_noise_share_fails_on_a_missing_entry(tmp_path, drop, message):
+    lines = (CASES / "trim_bench_noise.txt").read_text().splitlines()
+    summary = tmp_path / "summary.txt"
+    summary.write_text("\n".join(line for line in lines if drop not in line) + "\n")
+    groups = BENCH.input_groups(CASES / "trim_bench_netlist.txt")
+    with pytest.raises(BENCH.NoiseError, match=re.escape(message)):
+        BENCH.noise_shares(summary, groups)
+
+
+def test_bench_noise_share_fails_on_a_garbled_line(tmp_path):
+    summary = tmp_path / "summary.txt"
+    summary.write_text((CASES / "trim_bench_noise.txt").read_text().replace("= 1.000000e-05", "= 1.0e-05x"))
+    with pytest.raises(BENCH.NoiseError, match="unparsed line"):
+        BENCH.noise_shares(summary, BENCH.input_groups(CASES / "trim_bench_netlist.txt"))
+
+
+@pytest.mark.parametrize("held, names", [
+    ((3, 0, 5), ["s1_down", "s1_up", "s2_up", "s3_down", "s3_up"]),
+    ((7, 3, 0), ["s1_down", "s2_down", "s2_up", "s3_up"]),
+])
+def test_bench_steps(held, names):
+    steps = dict(BENCH.steps(held))
+    assert list(steps) == names
+    for name, codes in steps.items():
+        stage = int(name[1]) - 1
+        assert codes[stage] - held[stage] == (1 if name.endswith("up") else -1)
+        assert [c for s, c in enumerate(codes) if s != stage] == [c for s, c in enumerate(held) if s != stage]
+
+
+def test_bench_reads_the_code_from_the_trim_pins(tmp_path):
+    pins = tmp_path / "pins.txt"
+    levels = {"s1b0": 0.0, "s1b1": 1.2, "s1b2": 0.0, "s2b0": 1.2, "s2b1": 1.2, "s2b2": 1.2,
+              "s3b0": 1.2, "s3b1": 0.0, "s3b2": 1.2}
+    pins.write_text("".join(f"v({name}) = {level:.10e}\n" for name, level in levels.items()))
+    assert BENCH.read_pin_code(pins, 1.2) == (2, 7, 5)
+    pins.write_text(pins.read_text().replace("v(s2b1) = 1.2", "v(s2b1) = 0.6"))
+    with pytest.raises(BENCH.NoiseError, match="neither 0 nor 1.2 V"):
+        BENCH.read_pin_code(pins, 1.2)

@@ -10,25 +10,42 @@ import numpy as np
 
 FREQUENCIES_GHZ = (26.5, 33.0, 40.0)
 VERIFY_FREQUENCIES_GHZ = (26.5, 30.0, 33.0, 37.0, 40.0)
+TESTER_INDEX = tuple(VERIFY_FREQUENCIES_GHZ.index(frequency) for frequency in FREQUENCIES_GHZ)
 STAGES = (1, 2, 3)
 CODES = tuple(range(8))
 NOMINAL_CODE = 3
 GAIN_RANGE_DB = (-20.0, 40.0)
-TIE_WINDOW_DB = 0.1
 VERIFY_SPREAD_DB = 3.0
-TABLE_COLUMNS = ("stage", "code", "delta_26p5_db", "delta_33_db", "delta_40_db")
+TABLE_COLUMNS = ("stage", "code", "delta_26p5_db", "delta_30_db", "delta_33_db", "delta_37_db", "delta_40_db")
+BOW_ROW = ("bow", "333")
 DEFAULT_TABLE = Path(__file__).resolve().parent / "gain_table.csv"
 
 # the code is chosen at 1.2 v and 27 c and then held, so the floor is the 13 db kept at every corner
 # plus the largest simulated fall from the tester's prediction to a corner's own supply and temperature
-# (2.9 db, ss process at ss_hot, code 327), rounded up
+# (2.5 db, ss process at ss_hot, code 577), rounded up to the 16 db that the first circuit's 2.9 db set
 FLOOR_DB = 16.0
+
+# the middle of the 16 to 17 db that the plan asks of the trimmed gain at tt, where the tester's
+# conditions are the corner's own
+TARGET_DB = 16.5
+
+# the window can cost its whole width in flatness, so it is held to the 0.3 db regret budget
+# less the 0.1 db prediction error
+WINDOW_DB = 0.2
+WINDOW_LIMIT_DB = 0.2
+
+# codes whose predicted minimum gains are closer than this can't be told apart on the tester
+PREDICTION_ERROR_DB = 0.1
 
 # stage 1 is never trimmed below its default code: q1's current holds the noise figure at ss_hot,
 # and a lower stage-1 code flattens the band by tilting it, so the flattest code alone would pick one
 STAGE1_LOWEST_CODE = NOMINAL_CODE
 
-# over the 0.02 db largest prediction error at the trim bench corners, under the 0.47 db smallest msb or bit 1 step
+# stage 2 takes most of the input compression, so below its default code it is ranked last among
+# equal gains; it is not barred, because stages 1 and 3 alone can't bring a typical part to the target
+STAGE2_LOWEST_CODE = NOMINAL_CODE
+
+# over the 0.11 db largest prediction error at the trim bench corners, under the 0.84 db step of bit 1 of stages 1 and 2
 AGREEMENT_TOLERANCE_DB = 0.25
 
 EXIT_PASS = 0
@@ -47,6 +64,20 @@ class TrimError(ValueError):
 
 
 @dataclass(frozen=True)
+class GainTable:
+    deltas: np.ndarray
+    bow: np.ndarray
+
+
+@dataclass(frozen=True)
+class Selection:
+    stage_codes: tuple
+    flattest_codes: tuple
+    below_floor: bool
+    target_reached: bool
+
+
+@dataclass(frozen=True)
 class Choice:
     code: str
     stage_codes: tuple
@@ -54,6 +85,8 @@ class Choice:
     minimum_db: float
     spread_db: float
     below_floor: bool
+    target_db: float
+    target_reached: bool
 
 
 @dataclass(frozen=True)
@@ -157,19 +190,27 @@ def check_code(code):
 
 
 def check_table(table):
-    table = np.asarray(table, dtype=float)
-    shape = (len(STAGES), len(CODES), len(FREQUENCIES_GHZ))
-    if table.shape != shape:
-        raise TrimError(f"gain table has shape {table.shape}, expected {shape}")
-    if not np.all(np.isfinite(table)):
+    if not isinstance(table, GainTable):
+        raise TrimError("gain table must be a GainTable or a file")
+    deltas = np.asarray(table.deltas, dtype=float)
+    bow = np.asarray(table.bow, dtype=float)
+    shape = (len(STAGES), len(CODES), len(VERIFY_FREQUENCIES_GHZ))
+    if deltas.shape != shape:
+        raise TrimError(f"gain table has shape {deltas.shape}, expected {shape}")
+    if bow.shape != shape[2:]:
+        raise TrimError(f"gain table bow has shape {bow.shape}, expected {shape[2:]}")
+    if not (np.all(np.isfinite(deltas)) and np.all(np.isfinite(bow))):
         raise TrimError("gain table has a non-finite value")
-    if np.any(np.abs(table[:, NOMINAL_CODE, :]) > NOMINAL_ROW_LIMIT_DB):
+    if np.any(np.abs(deltas[:, NOMINAL_CODE, :]) > NOMINAL_ROW_LIMIT_DB):
         raise TrimError("gain table rows for code 3 must be zero")
-    return table
+    if np.any(np.abs(bow[list(TESTER_INDEX)]) > NOMINAL_ROW_LIMIT_DB):
+        raise TrimError(f"gain table bow must be zero at {frequency_list(FREQUENCIES_GHZ)} GHz")
+    return GainTable(deltas, bow)
 
 
 def read_table(path):
-    table = np.full((len(STAGES), len(CODES), len(FREQUENCIES_GHZ)), np.nan)
+    deltas = np.full((len(STAGES), len(CODES), len(VERIFY_FREQUENCIES_GHZ)), np.nan)
+    bow = None
     seen = set()
     with open(path, newline="") as handle:
         rows = [(number, line) for number, line in enumerate(handle, 1)
@@ -185,29 +226,29 @@ def read_table(path):
         where = f"{path}:{number}"
         if len(fields) != len(TABLE_COLUMNS):
             raise TrimError(f"{where}: expected {len(TABLE_COLUMNS)} columns, got {len(fields)}")
+        values = [parse_number(text, f"{where}: value") for text in fields[2:]]
+        if tuple(fields[:2]) == BOW_ROW:
+            if bow is not None:
+                raise TrimError(f"{where}: the bow row is given twice")
+            bow = np.array(values)
+            continue
         try:
             stage, code = int(fields[0]), int(fields[1])
         except ValueError:
-            raise TrimError(f"{where}: stage and code must be integers") from None
+            raise TrimError(f"{where}: stage and code must be integers, or '{','.join(BOW_ROW)}'") from None
         if stage not in STAGES or code not in CODES:
             raise TrimError(f"{where}: stage {stage} code {code} out of range")
         if (stage, code) in seen:
             raise TrimError(f"{where}: stage {stage} code {code} is given twice")
         seen.add((stage, code))
-        table[stage - 1, code] = [parse_number(text, f"{where}: value") for text in fields[2:]]
+        deltas[stage - 1, code] = values
 
     missing = [f"{s}/{c}" for s in STAGES for c in CODES if (s, c) not in seen]
     if missing:
         raise TrimError(f"{path}: gain table lacks stage/code rows {' '.join(missing)}")
-    return check_table(table)
-
-
-# indexed [c1, c2, c3, frequency]
-def predict(gains, table):
-    return (gains
-            + table[0][:, None, None, :]
-            + table[1][None, :, None, :]
-            + table[2][None, None, :, :])
+    if bow is None:
+        raise TrimError(f"{path}: gain table lacks the bow row")
+    return check_table(GainTable(deltas, bow))
 
 
 def load_table(table):
@@ -216,35 +257,102 @@ def load_table(table):
     return check_table(table)
 
 
-def choose(readings, table=DEFAULT_TABLE, floor=FLOOR_DB):
-    gains = check_readings(readings)
-    table = load_table(table)
+# the code-333 band between the tester frequencies is the straight line between the neighbouring
+# readings plus the typical-corner bow, the gain there less that line
+def bow_of(band):
+    band = np.asarray(band, dtype=float)
+    return band - np.interp(VERIFY_FREQUENCIES_GHZ, FREQUENCIES_GHZ, band[list(TESTER_INDEX)])
+
+
+def default_band(gains, bow):
+    return np.interp(VERIFY_FREQUENCIES_GHZ, FREQUENCIES_GHZ, gains) + bow
+
+
+# indexed [c1, c2, c3, frequency] over the verify frequencies
+def predict(gains, table):
+    deltas = table.deltas
+    return (default_band(gains, table.bow)
+            + deltas[0][:, None, None, :]
+            + deltas[1][None, :, None, :]
+            + deltas[2][None, None, :, :])
+
+
+def check_rule(floor, target, window):
     floor = parse_number(floor, "floor")
+    target = parse_number(target, "target")
+    window = parse_number(window, "window")
+    if not GAIN_RANGE_DB[0] <= target <= GAIN_RANGE_DB[1]:
+        raise TrimError(f"target is {target:g} dB, outside -20 to 40 dB")
+    if not 0 <= window <= WINDOW_LIMIT_DB:
+        raise TrimError(f"window is {window:g} dB, outside 0 to {WINDOW_LIMIT_DB:g} dB")
+    return floor, target, window
 
-    predicted = predict(gains, table).reshape(-1, len(FREQUENCIES_GHZ))
-    minimum = predicted.min(axis=1)
-    spread = predicted.max(axis=1) - minimum
-    allowed = np.arange(len(predicted)) // len(CODES) ** 2 >= STAGE1_LOWEST_CODE
 
-    # flattest passing codes, or every allowed code when none passes
+# among equal gains: stage 3 highest for output capacity, then stage 1 lowest, so less gain is
+# ahead of stage 2, then stage 2 lowest down to its default code and nearest it below that
+def rank(codes):
+    code1, code2, code3 = codes
+    return (-code3, code1, code2 < STAGE2_LOWEST_CODE, abs(code2 - STAGE2_LOWEST_CODE))
+
+
+def first(mask):
+    return min((tuple(int(code) for code in codes) for codes in np.argwhere(mask)), key=rank)
+
+
+def select(gains, floor=FLOOR_DB, target=TARGET_DB, window=WINDOW_DB):
+    """The trim rule on gains[c1, c2, c3, frequency] across the band, predicted or simulated,
+    shared by the procedure, the trim bench and the model's search."""
+    floor, target, window = check_rule(floor, target, window)
+    gains = np.asarray(gains, dtype=float)
+    shape = (len(CODES),) * len(STAGES)
+    if gains.ndim != len(STAGES) + 1 or gains.shape[:-1] != shape or gains.shape[-1] < 2:
+        raise TrimError(f"gains have shape {gains.shape}, expected {shape} and a frequency axis")
+    if not np.all(np.isfinite(gains)):
+        raise TrimError("gains have a non-finite value")
+
+    minimum = gains.min(axis=-1)
+    flatness = np.ptp(gains, axis=-1)
+    allowed = np.indices(shape)[0] >= STAGE1_LOWEST_CODE
     passing = allowed & (minimum >= floor - SLACK_DB)
-    if passing.any():
-        candidates = passing & (spread <= spread[passing].min() + TIE_WINDOW_DB + SLACK_DB)
-    else:
-        candidates = allowed
 
     # highest minimum, then lowest spread, then lowest code
-    ranked = np.lexsort((np.arange(len(predicted)), spread, -minimum))
-    pick = next(index for index in ranked if candidates[index])
+    if not passing.any():
+        order = np.lexsort((np.arange(minimum.size), flatness.ravel(), -minimum.ravel()))
+        pick = next(np.unravel_index(index, shape) for index in order if allowed.ravel()[index])
+        pick = tuple(int(code) for code in pick)
+        return Selection(pick, pick, below_floor=True, target_reached=False)
 
-    stage_codes = tuple(int(c) for c in np.unravel_index(pick, (len(CODES),) * len(STAGES)))
+    # window on band flatness from the flattest code that reaches the floor
+    flattest = np.unravel_index(np.argmin(np.where(passing, flatness, np.inf)), shape)
+    flattest = tuple(int(code) for code in flattest)
+    candidates = passing & (flatness <= flatness[flattest] + window + SLACK_DB)
+
+    # nearest the target, then the first in rank of the codes within the prediction error of it
+    distance = np.abs(minimum - target)
+    nearest_distance = distance[candidates].min()
+    nearest = first(candidates & (distance <= nearest_distance + SLACK_DB))
+    pick = first(candidates & (np.abs(minimum - minimum[nearest]) < PREDICTION_ERROR_DB - SLACK_DB))
+    return Selection(pick, flattest, below_floor=False,
+                     target_reached=bool(nearest_distance <= PREDICTION_ERROR_DB + SLACK_DB))
+
+
+def choose(readings, table=DEFAULT_TABLE, floor=FLOOR_DB, target=TARGET_DB, window=WINDOW_DB):
+    gains = check_readings(readings)
+    table = load_table(table)
+    floor, target, window = check_rule(floor, target, window)
+
+    predicted = predict(gains, table)
+    selection = select(predicted, floor, target, window)
+    band = predicted[selection.stage_codes]
     return Choice(
-        code="".join(str(c) for c in stage_codes),
-        stage_codes=stage_codes,
-        predicted_db=tuple(float(g) for g in predicted[pick]),
-        minimum_db=float(minimum[pick]),
-        spread_db=float(spread[pick]),
-        below_floor=not passing.any(),
+        code="".join(str(c) for c in selection.stage_codes),
+        stage_codes=selection.stage_codes,
+        predicted_db=tuple(float(g) for g in band),
+        minimum_db=float(band.min()),
+        spread_db=float(band.max() - band.min()),
+        below_floor=selection.below_floor,
+        target_db=target,
+        target_reached=selection.target_reached,
     )
 
 
@@ -258,9 +366,8 @@ def verify(readings, code, verify_readings, floor=FLOOR_DB, table=DEFAULT_TABLE,
     tolerance = parse_number(tolerance, "agreement tolerance")
     code = "".join(str(c) for c in stage_codes)
 
-    predicted = predict(gains, table)[stage_codes]
-    at_table = [VERIFY_FREQUENCIES_GHZ.index(frequency) for frequency in FREQUENCIES_GHZ]
-    disagreement = measured[at_table] - predicted
+    predicted = predict(gains, table)[stage_codes][list(TESTER_INDEX)]
+    disagreement = measured[list(TESTER_INDEX)] - predicted
     worst = disagreement[int(np.argmax(np.abs(disagreement)))]
     minimum = measured.min()
     spread = measured.max() - minimum
@@ -305,15 +412,26 @@ def print_verdict(verdict):
         print(f"fail: {reason}")
 
 
-def print_choice(choice, floor):
+def choice_warnings(choice, floor, window):
     if choice.below_floor:
-        print(f"warning: no code reaches the {floor:g} dB floor, "
-              "the code with the highest predicted minimum gain is chosen")
+        return [f"no code reaches the {floor:g} dB floor, "
+                "the code with the highest predicted minimum gain is chosen"]
+    if not choice.target_reached:
+        return [f"no code within {window:g} dB of the flattest comes within {PREDICTION_ERROR_DB:g} dB "
+                f"of the {choice.target_db:g} dB target, the nearest is chosen"]
+    return []
+
+
+def print_choice(choice, floor, window):
+    for warning in choice_warnings(choice, floor, window):
+        print(f"warning: {warning}")
     print(f"code = {choice.code}")
-    for frequency, gain in zip(FREQUENCIES_GHZ, choice.predicted_db):
+    for frequency, gain in zip(VERIFY_FREQUENCIES_GHZ, choice.predicted_db):
         print(f"predicted_{frequency_label(frequency)}_db = {gain:.3f}")
     print(f"predicted_min_db = {choice.minimum_db:.3f}")
     print(f"predicted_flatness_db = {choice.spread_db:.3f}")
+    print(f"target_db = {choice.target_db:g}")
+    print(f"target_reached = {int(choice.target_reached)}")
     print(f"below_floor = {int(choice.below_floor)}")
 
 
@@ -323,6 +441,11 @@ def main(argv=None):
     parser.add_argument("readings", help="readings file at code 333, one 'frequency_ghz gain_db' line per frequency")
     parser.add_argument("--table", default=str(DEFAULT_TABLE), help="gain table (default trim/gain_table.csv)")
     parser.add_argument("--floor", default=FLOOR_DB, type=float, help=f"gain floor in dB (default {FLOOR_DB:g})")
+    parser.add_argument("--target", default=TARGET_DB, type=float,
+                        help=f"predicted minimum gain to trim to, in dB (default {TARGET_DB:g})")
+    parser.add_argument("--window", default=WINDOW_DB, type=float,
+                        help=f"band flatness allowed over the flattest code, 0 to {WINDOW_LIMIT_DB:g} dB "
+                             f"(default {WINDOW_DB:g})")
     parser.add_argument("--verify", metavar="FILE", help="verify readings at 26.5, 30, 33, 37 and 40 GHz")
     parser.add_argument("--code", help="the written code, three stage digits (with --verify)")
     arguments = parser.parse_args(argv)
@@ -330,9 +453,10 @@ def main(argv=None):
         parser.error("--verify and --code go together")
 
     try:
+        check_rule(arguments.floor, arguments.target, arguments.window)
         readings = read_readings(arguments.readings)
         if arguments.verify is None:
-            choice = choose(readings, arguments.table, arguments.floor)
+            choice = choose(readings, arguments.table, arguments.floor, arguments.target, arguments.window)
         else:
             verify_readings = read_readings(arguments.verify, VERIFY_FREQUENCIES_GHZ, "verify reading")
             verdict = verify(readings, arguments.code, verify_readings, arguments.floor, arguments.table)
@@ -341,7 +465,7 @@ def main(argv=None):
         return EXIT_BAD_INPUT
 
     if arguments.verify is None:
-        print_choice(choice, arguments.floor)
+        print_choice(choice, arguments.floor, arguments.window)
         return EXIT_PASS
     print_verdict(verdict)
     return EXIT_PASS if verdict.passed else EXIT_VERIFY_FAIL

@@ -1,6 +1,6 @@
 # Dunkar
 
-Dunkar is a receive gain block for the front end of a 26.5 to 40 GHz radar sensor. It is a hard macro in IHP SG13G2 with three cascaded common-emitter npn13G2 stages. The first stage (Q1, Nx=10 at 3.4 mA) is neutralized by a 1.2 nH coil and a cap_cmim from base to collector through a 190 ohm branch resistor, the second (Nx=7) and third (Nx=6 at 1 mA an emitter) carry rppd-cap_cmim loads that hold each stage's K above 1 and take the excess gain out ahead of Q3, and the interstage and output matches are staggered across the band so the cascade is flat. Each stage is biased by a Vbe-referenced mirror from a 10 uA reference through its own 3-bit current-steering DAC, and a production procedure picks the nine trim bits from three gain readings. Each choke returns to its own core pin with a local bypass and damper, and the top level feeds those pins from the vcc pin as a TopMetal2 star over the core, whose lengths come from the drawn pin positions. The supply is 1.08 to 1.32 V and the temperature range is -40 to 85 C.
+Dunkar is a receive gain block for the front end of a 26.5 to 40 GHz radar sensor. It is a hard macro in IHP SG13G2 with three cascaded common-emitter npn13G2 stages. The first stage (Q1, Nx=10 at 4.0 mA) is neutralized by a 1.2 nH coil and a cap_cmim from base to collector through a 190 ohm branch resistor, the second (Nx=7 at 4.4 mA) carries rppd-cap_cmim base and collector loads, and the third (Nx=6 at 5.3 mA) an 800 ohm shunt feedback resistor from collector to base. These hold each stage's K above 1 with their noise kept behind the gain of stage 1, and the interstage and output matches are staggered across the band so the cascade is flat. Each stage is biased by a Vbe-referenced mirror from a 10 uA reference through its own 3-bit current-steering DAC, and a production procedure picks the nine trim bits from three gain readings. Each choke returns to its own core pin with a local bypass and damper, and the top level feeds those pins from the vcc pin as a TopMetal2 star over the core, whose lengths come from the drawn pin positions. The supply is 1.08 to 1.32 V and the temperature range is -40 to 85 C.
 
 ```
         IREF (10 uA in)         TRIM1[2:0]        TRIM2[2:0]        TRIM3[2:0]
@@ -10,7 +10,7 @@ Dunkar is a receive gain block for the front end of a 26.5 to 40 GHz radar senso
                                  Qref 1            Qref 2            Qref 3
                                     |                 |                 |
  RFIN -> input match -> Q1 + Lneut -> interstage 1 -> Q2 -> interstage 2 -> Q3 -> output match -> RFOUT
-                        + stabilizer                  + loads           + load
+                        + stabilizer                  + loads           + feedback
                              |                          |                 |
                             vr1                        vr2               vr3
                              |                          |                 |
@@ -77,9 +77,9 @@ Every block is a hand-written SPICE subcircuit under `circuits/`.
 | Block | Contents |
 |---|---|
 | `dunkar` | top level, the cut form `dunkar_chain` with its two interstage cuts joined; `dunkar_chain` holds the core, its coil networks and the supply star from vcc to the three choke-return pins, and brings each cut out as the core's coupling-cap pin and the coil network's end |
-| `dunkar_core` | the drawn core: Q1 to Q3 (npn13G2, Nx 10, 7 and 6), their Nx=1 reference HBTs with rppd base feeds, bias filter caps, cap_cmim DC blocks, the neutralization cap and branch resistor, the stage-1 collector stabilizer, the stage-2 base and collector loads and the stage-3 base load, the 1 kohm output bleed, a 2 pF bypass and a 3.3 ohm, 5 pF damper at each choke-return pin, 20 pF of supply bypass, `bias_ref` and three `trim_dac` |
+| `dunkar_core` | the drawn core: Q1 to Q3 (npn13G2, Nx 10, 7 and 6), their Nx=1 reference HBTs with rppd base feeds, bias filter caps, cap_cmim DC blocks, the neutralization cap and branch resistor, the stage-1 collector stabilizer, the stage-2 base and collector loads and the stage-3 shunt feedback, the 1 kohm output bleed, a 2 pF bypass and a 3.3 ohm, 5 pF damper at each choke-return pin, 20 pF of supply bypass, `bias_ref` and three `trim_dac` |
 | `bias_ref` | IREF into an NMOS diode, filtered gate line to the three DACs |
-| `trim_dac` | seven fixed and 1, 2 and 4 steered NMOS unit sinks, PMOS output mirror whose width is set per stage |
+| `trim_dac` | seven fixed and 1, 2 and 4 steered NMOS unit sinks, PMOS output mirror in 10 um fingers at 0.5 um, six for the diode and a number set per stage for the output |
 | `coil` | a TopMetal2 spiral from its drawn size (outer edge, turns, trace width): modified Wheeler inductance, oxide capacitance from the kit's Magic extraction values, substrate branch from the kit's substrate conductivity, series resistance solved for Q 12 at 35 GHz from Y11 |
 | `supply_rail` | the TopMetal2 star over the core from the vcc pin to `vr1`, `vr2` and `vr3`, 6 um wide: each run's partial self inductance, the mutual inductance between parallel and collinear runs, sheet resistance and capacitance to substrate, from the drawn pin positions written in the file |
 | `input_match`, `neutral_coil`, `interstage1`, `interstage2`, `output_match` | coil networks between core pins, each coil with its drawn size, and an estimated 15 pH and 0.3 ohm ground return at each emitter pin |
@@ -88,7 +88,7 @@ The core and every coil network are separate, so the coils stay outside the draw
 
 ## Layout
 
-`layout/dunkar_core.tcl` draws the core in one Magic script from the kit's device generators, with the npn13G2 devices taken from the kit's KLayout PCell by `layout/kit_gds.py` (`make layout`). Each reference HBT sits beside its RF transistor, the DAC units are interleaved with dummies, the PMOS mirror pairs are interdigitated, the emitters reach a solid ground strap on both sides, each choke-return pin has its bypass and damper beside it, the MIM bottom plates sit on the quieter node, and the coil pins are labelled on TopMetal2 at the core's lower edge. The vcc pin stands on the upper edge straight above `vr2`, between two pairs of supply bypass caps, so the supply star runs over the core with one straight arm. `tests/test_supply_rail.py` reads the pins from the drawn GDS (`layout/kit_gds.py pins`) and fails when they differ from the positions written in `supply_rail`. The core is 564 by 265 um.
+`layout/dunkar_core.tcl` draws the core in one Magic script from the kit's device generators, with the npn13G2 devices taken from the kit's KLayout PCell by `layout/kit_gds.py` (`make layout`). Each reference HBT sits beside its RF transistor, the DAC units are interleaved with dummies, the PMOS mirror pairs are interdigitated, the emitters reach a solid ground strap on both sides, each choke-return pin has its bypass and damper beside it, the MIM bottom plates sit on the quieter node, and the coil pins are labelled on TopMetal2 at the core's lower edge. The vcc pin stands on the upper edge straight above `vr2`, between two pairs of supply bypass caps, so the supply star runs over the core with one straight arm. `tests/test_supply_rail.py` reads the pins from the drawn GDS (`layout/kit_gds.py pins`) and fails when they differ from the positions written in `supply_rail`. The collector pillars of Q1 to Q3 run down their pin straps with enough cuts for the code-777 current, and `layout/via_current.py` counts the cuts of every base, collector and emitter stack in the drawn GDS and prints the worst ratio of current to the kit's rating (SG13G2 Process Specification Rev. 1.2, section 2.15). The core is 564 by 265 um.
 
 ![dunkar_core layout](doc/dunkar_core_layout.png)
 
@@ -96,10 +96,11 @@ The core and every coil network are separate, so the coils stay outside the draw
 
 ## Trim
 
-A production tester measures |S21| at 26.5, 33 and 40 GHz at code 333, at 1.2 V and 27 C. `trim/procedure.py` predicts every one of the 512 codes by adding the typical-corner gain change of each stage code from `trim/gain_table.csv`, and picks the flattest code whose predicted gains all reach the 16 dB floor (`FLOOR_DB`), which the command line, the `trim` bench and the model's search share. Stage 1 is never trimmed below its default code, because Q1's current holds the noise figure at ss_hot. The chosen code is then verified on the tester at 26.5, 30, 33, 37 and 40 GHz: every reading at the floor or more, a spread of 3 dB or less, and the table frequencies within 0.25 dB of the prediction, so a stuck high-order trim pin shows. A missing, duplicated, non-numeric, non-finite or out-of-range reading stops the procedure with an error and no code or verdict.
+A production tester measures |S21| at 26.5, 33 and 40 GHz at code 333, at 1.2 V and 27 C. `trim/procedure.py` predicts every code at 26.5, 30, 33, 37 and 40 GHz from the readings, the typical-corner bow of the band and the gain change of each stage code in `trim/gain_table.csv`. Within 0.2 dB of the flattest code that reaches the 16 dB floor, it takes the code nearest a 16.5 dB target, and ranks near ties with stage 3 highest, then stage 1 lowest, then stage 2 lowest down to its default code. The command line, the `trim` bench and the model's search share this rule. Stage 1 is never trimmed below its default code, because Q1's current holds the noise figure at ss_hot. The chosen code is then verified on the tester at 26.5, 30, 33, 37 and 40 GHz: every reading at the floor or more, a spread of 3 dB or less, and the table frequencies within 0.25 dB of the prediction, so a stuck high-order trim pin shows. A missing, duplicated, non-numeric, non-finite or out-of-range reading stops the procedure with an error and no code or verdict.
 
 ```
 python3 trim/procedure.py readings.txt
+python3 trim/procedure.py readings.txt --target 16.5 --window 0.2
 python3 trim/procedure.py readings.txt --code 337 --verify verify.txt
 ```
 
@@ -116,7 +117,7 @@ Benches are plain ngspice decks under `benches/`. They feed the supply from {vdd
 | Bench | What it runs |
 |---|---|
 | `sparam` | S-parameters from 1 to 100 GHz and noise from 26.5 to 40 GHz at code 333 |
-| `trim` | tester readings at code 333 (corner process, 1.2 V, 27 C), the procedure, the verify readings of the chosen code at the tester's conditions, then S-parameters and noise at the chosen code and at 333 at the corner's supply and temperature |
+| `trim` | tester readings at code 333 (corner process, 1.2 V, 27 C), the procedure, the verify readings of the chosen code at the tester's conditions, then S-parameters and noise at the chosen code and at 333 at the corner's supply and temperature, the noise figure one code step away in each stage, and the share of output noise from Q1 and the input network |
 | `stability` | mu from 1 to 100 GHz at codes 000 and 777 |
 | `neutral` | the first stage alone between its base and the interstage 1 coupling cap, Rollett K from 1 to 100 GHz at stage-1 codes 0, 3 and 7, MAG at 34 GHz at code 3, and both again with the neutralization coil at 0.8 and 1.2 times its value |
 | `stages` | stages 2 and 3, each alone with its loads between 50 ohm ports, Rollett K from 1 to 100 GHz at stage codes 0, 3 and 7 |
@@ -124,7 +125,8 @@ Benches are plain ngspice decks under `benches/`. They feed the supply from {vdd
 | `compression` | the whole amplifier at 34 GHz and code 333 on the extracted core, driven through 50 ohm with stepped available power (the deck `benches/p1db.sp`), each level held until the output fundamental settles, up to the second level compressed by 1 dB, and each section on the schematic with the same drive between the chain's impedances; `benches/compression.py` reads the levels |
 | `power` | DC power at code 777 from a transient |
 | `bias` | stage collector currents at code 333 from a transient, 20 mismatch samples |
-| `dac` | trim DAC output at codes 0, 3 and 7 into a diode-connected npn13G2 |
+| `dac` | each stage's trim DAC into a copy of its own reference, base feeds, filter and RF device at codes 0, 3 and 7: span, current and the output PMOS's Vds and Vdsat |
+| `vias` | emitter currents at code 777 from a transient, then `layout/via_current.py` on the drawn core with those currents |
 | `coil` | Q at 35 GHz and self-resonance from Y11 of every coil that the design uses |
 | `core_idle` | supply current of the core alone at code 333 (`signoff/core.toml`) |
 
@@ -152,7 +154,7 @@ python3 -m pip install -r requirements.txt
 make test
 ```
 
-`make test` runs the unit tests (`tests/`) and `signoff run` on every configuration in `signoff/`, then prints `signoff/pending`. The longest bench, `compression`, takes about 10 minutes a corner, with the whole-amplifier transient beside the three section transients. `make` draws the core, simulates the amplifier at the typical corner and redraws `doc/sparam_tt.png`. After `make signoff`, `make datasheet` writes the datasheet's table of figures from that run (`doc/datasheet_figures.rst`, generated by `doc/datasheet_table.py`), and `make plots` draws the datasheet's curves (`doc/plot_sheet.py`) from `sparam` runs at the four corners and the model and compression benches of that run. `make touchstone` writes the two-port S-parameters of the extracted amplifier at code 333 and each corner into `build/touchstone/`. CI runs `.ci/run`, which installs what it needs and calls `make test`. The tools come with the machine: ngspice 45, Magic, the `signoff` command, the IHP SG13G2 PDK under `$PDK_ROOT` and a Python with the klayout module in `$PYTHON_EXE`.
+`make test` runs the unit tests (`tests/`) and `signoff run` on every configuration in `signoff/`, then prints `signoff/pending`. The longest bench, `compression`, takes about 5 minutes a corner, with the whole-amplifier transient beside the three section transients. `make` draws the core, simulates the amplifier at the typical corner and redraws `doc/sparam_tt.png`. After `make signoff`, `make datasheet` writes the datasheet's table of figures from that run (`doc/datasheet_figures.rst`, generated by `doc/datasheet_table.py`), and `make plots` draws the datasheet's curves (`doc/plot_sheet.py`) from `sparam` runs at the four corners and the model and compression benches of that run. `make touchstone` writes the two-port S-parameters of the extracted amplifier at code 333 and each corner into `build/touchstone/`. CI runs `.ci/run`, which installs what it needs and calls `make test`. The tools come with the machine: ngspice 45, Magic, the `signoff` command, the IHP SG13G2 PDK under `$PDK_ROOT` and a Python with the klayout module in `$PYTHON_EXE`.
 
 ## Crossings
 
@@ -160,4 +162,4 @@ make test
 
 ## Documents
 
-`doc/datasheet.rst` is the datasheet: ports, operating conditions, every figure with its limit, corner values and source, the curves, the trim procedure, the model and how to integrate the block. `doc/design_review.rst` holds the review of the plan, of the first circuit (R11 to R15) and of the drawn core (R16 to R20) with the run that now covers each finding, `doc/failures.rst` the design failures met so far with their causes and fixes, and `doc/attempts/` the three recorded attempts at the input compression point.
+`doc/datasheet.rst` is the datasheet: ports, operating conditions, every figure with its limit, corner values and source, the curves, the trim procedure, the model and how to integrate the block. `doc/design_review.rst` holds the review of the plan, of the first circuit (R11 to R15), of the drawn core (R16 to R20) and of the plan's changes after it (P1 to P3) with the run that now covers each finding, `doc/failures.rst` the design failures met so far with their causes and fixes, and `doc/attempts/` the six recorded attempts at the input compression point.
