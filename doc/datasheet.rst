@@ -86,8 +86,8 @@ Operating conditions
      - 50 ohm
      -
    * - stage currents at code 333
-     - 3.37, 4.09 and 5.77 mA
-     - tt, ``bias`` bench without mismatch, extracted
+     - 4.01, 4.37 and 5.26 mA
+     - tt, ``dac`` bench, each stage's mirror alone, schematic
    * - DC power at code 777
      - 25.1 mW
      - tt, ``power`` bench, extracted
@@ -101,7 +101,7 @@ The table lists every row that sign-off holds the block to, with the value at ea
 
 .. include:: datasheet_figures.rst
 
-The sign-off tool labels the extracted rows "on the schematic", because the coil networks have no layout; the core in them is the extraction. Figures that no row holds: the neutralized stage's MAG at 34 GHz and stage-1 code 3 is 9.30, 7.20, 9.09 and 11.69 dB at tt, ss_hot, ss_cold and ff_cold (``neutral``, extracted), and the tilt range of each stage over its eight codes, the gain change at 40 GHz less that at 26.5 GHz, is 0.67, 0.48 and 0.38 dB for stages 1, 2 and 3 in the typical-corner table.
+The sign-off tool labels the extracted rows "on the schematic", because the coil networks have no layout; the core in them is the extraction. Figures that no row holds: the neutralized stage's MAG at 34 GHz and stage-1 code 3 is 10.01, 7.93, 9.63 and 12.35 dB at tt, ss_hot, ss_cold and ff_cold (``neutral``, extracted), and the tilt range of each stage over its eight codes, the gain change at 40 GHz less that at 26.5 GHz, is 0.68, 0.26 and 0.21 dB for stages 1, 2 and 3 in the typical-corner table.
 
 Typical curves
 --------------
@@ -263,27 +263,27 @@ For compression, the ``compression`` bench runs each section on the schematic wi
      - Difference
      - Share of stages 1, 2, 3 at the model's point
    * - tt
-     - -22.41 dBm
-     - -21.82 dBm
-     - 0.59 dB
-     - 0.12, 0.80, 0.14 dB
+     - -20.08 dBm
+     - -20.27 dBm
+     - 0.18 dB
+     - 0.20, 0.56, 0.27 dB
    * - ss_hot
-     - -20.99 dBm
-     - -20.17 dBm
-     - 0.82 dB
-     - 0.17, 0.81, 0.07 dB
+     - -18.66 dBm
+     - -18.84 dBm
+     - 0.18 dB
+     - 0.33, 0.51, 0.18 dB
    * - ss_cold
-     - -23.53 dBm
-     - -22.87 dBm
-     - 0.66 dB
-     - 0.13, 0.80, 0.13 dB
+     - -21.64 dBm
+     - -21.89 dBm
+     - 0.24 dB
+     - 0.19, 0.54, 0.30 dB
    * - ff_cold
-     - -24.04 dBm
-     - -23.84 dBm
-     - 0.20 dB
-     - 0.11, 0.70, 0.26 dB
+     - -22.32 dBm
+     - -22.61 dBm
+     - 0.29 dB
+     - 0.15, 0.59, 0.28 dB
 
-Stage 2 sets the compression point at every corner. It drives the input of stage 3, 44 + j129 ohm at 34 GHz and tt (schematic sections). The model reads high at every corner, by up to 0.82 dB. Two known effects push it that way: its sections are the schematic core, whose gain at 34 GHz is 0.36 to 0.47 dB below the extracted amplifier's, and its levels are held to 0.005 dB a chunk where the whole amplifier's are held to 0.003 dB, which leaves more of each level's bias and thermal drift (up to 0.1 dB of gain in stage 1 alone at its top levels, about 0.03 dB in the whole amplifier). On the circuit before the supply star, the whole-amplifier figures read 0.03 to 0.14 dB above a sweep held to 0.001 dB a chunk; that comparison was not repeated.
+Stage 2 still sets the compression point at every corner, with 0.51 to 0.59 dB of the 1 dB against its budget of 0.5 dB, stage 1 takes 0.15 to 0.33 dB against its 0.15 dB, and stage 3 stays inside its 0.35 dB. The model reads 0.18 to 0.29 dB low. Its sections are the schematic core, and its levels are held to 0.005 dB a chunk where the whole amplifier's are held to 0.003 dB.
 
 Integration
 -----------
@@ -342,14 +342,14 @@ The coil networks are lumped models of square TopMetal2 spirals, each with Q 12 
 
 Self-resonances come from the ``coil`` bench. Each emitter pin (``e1``, ``e2``, ``e3``) must reach the ground plane through a via stack and strap of about 15 pH and 0.3 ohm, which the networks carry as an estimate.
 
-The three choke returns are separate pins, each bypassed inside the core. The integrator feeds them from the ``vcc`` pin as a star of TopMetal2 runs 6 um wide over the core: one straight down to ``vr2`` and one each along the upper edge and then down to ``vr1`` and ``vr3``. The core keeps TopMetal2 clear along these runs. Its only TopMetal2 above the emitter straps is stage 3's feedback return, from x = 459 to 476 um and below y = 48 um. The star is part of the design, modelled in ``supply_rail`` from the drawn pin positions, with each arm's partial inductance (0.24 nH to ``vr2``, 0.38 and 0.39 nH to ``vr1`` and ``vr3``) and the mutual inductance between the runs (a coupling of about 0.15 between neighbouring drops). The returns couple only through the bypassed ``vcc`` node, and a return joined to the wrong pin is the planted circuit fault. The figures hold with the star at half and twice its drawn length (``make crossings``). The supply pad and its wire are taken as 0.5 ohm and 0.5 nH, which the core's 20 pF resonates near 1.6 GHz, where mu stays above 1.
+The three choke returns are separate pins, each bypassed inside the core. The integrator feeds them from the ``vcc`` pin as a star of TopMetal2 runs 6 um wide over the core: one straight down to ``vr2`` and one each along the upper edge and then down to ``vr1`` and ``vr3``. The core keeps TopMetal2 clear along these runs. Its only TopMetal2 above the emitter straps is stage 3's feedback return, from x = 459 to 476 um and below y = 48 um. The star is part of the design, modelled in ``supply_rail`` from the drawn pin positions, with each arm's partial inductance (0.24 nH to ``vr2``, 0.38 and 0.39 nH to ``vr1`` and ``vr3``) and the mutual inductance between the runs (a coupling of about 0.15 between neighbouring drops). The returns couple only through the bypassed ``vcc`` node, and a return joined to the wrong pin is the planted circuit fault. The figures held with the star at half and twice its drawn length on the circuit before the stage-3 feedback (``make crossings``), which has not been repeated on the present circuit. The supply pad and its wire are taken as 0.5 ohm and 0.5 nH, which the core's 20 pF resonates near 1.6 GHz, where mu stays above 1.
 
 RFIN and RFOUT expect 50 ohm at the core pins. No RF pad is in the benches, so a pad's capacitance and its wire come on top of the figures here; the integrator matches them out at the pad or simulates them with the block's S-parameters. ``make touchstone`` writes the two-port S-parameters of the extracted amplifier at code 333, 1 to 100 GHz, at each corner into ``build/touchstone/`` for the integrator's own simulation.
 
 Limitations
 -----------
 
-- The input 1 dB compression point at 34 GHz is -20.10 dBm at tt (``compression``, extracted), against a target of -17 dBm; six recorded attempts did not reach it (``doc/attempts/``). Stage 2 takes most of the 1 dB, and more stage-2 current does not fit under the locked DC power at ff_cold. The specification's stretch of -15 dBm on the model is not met at any corner.
+- The input 1 dB compression point at 34 GHz is -20.08 dBm at tt (``compression``, extracted), against a target of -17 dBm; six recorded attempts did not reach it (``doc/attempts/``). Stage 2 takes most of the 1 dB, and more stage-2 current does not fit under the locked DC power at ff_cold. The specification's stretch of -15 dBm on the model is not met at any corner.
 - The noise figure at 34 GHz meets 7 dB at every corner, and the plan's 6.0 dB at the trimmed code, but at ss_hot and code 333 it is 6.31 dB (``trim``, extracted). Q1 and the input network give 39 to 49 % of the output noise, where the plan asks 55 %.
 - The supply star and the emitter returns are estimates from geometry (the star's runs from their drawn lengths; 15 pH and 0.3 ohm a return). Neither is drawn, and the extraction is capacitance only.
 - The DAC's output PMOS has a Vdsat of 0.125 V at ss_cold (``dac``, schematic), over the 0.1 V budget; the spans hold at every corner.

@@ -215,7 +215,7 @@ Review of the plan's changes after the drawn core
    * - P2
      - Centring can't bring the input compression point to -17 dBm, because stage 2 takes most of the 1 dB.
      - major
-     - In part. Stage 2 has a 50 ohm collector load instead of 110 ohm and 7 % more current, and the gain at 34 GHz and code 333 fell from 19.81 to 17.28 dB, so the input point rose from -22.41 to -20.10 dBm at tt. The plan's 1.4 times stage-2 current would take the DC power at ff_cold over the locked 32 mW. The ``compression`` bench prints each section's share of the 1 dB against a budget of 0.15, 0.5 and 0.35 dB.
+     - In part. Stage 2 has a 50 ohm collector load instead of 110 ohm and 7 % more current, and the gain at 34 GHz and code 333 fell from 19.81 to 17.28 dB, so the input point rose from -22.41 to -20.08 dBm at tt. The plan's 1.4 times stage-2 current would take the DC power at ff_cold over the locked 32 mW. The ``compression`` bench prints each section's share of the 1 dB against a budget of 0.15, 0.5 and 0.35 dB.
      - ``compression`` at every corner; ``input_p1db_transistors`` out of reach with six recorded attempts
    * - P3
      - Nearest-first picks among codes far closer than the prediction error, and can take stage 1 below what the noise rows allow.

@@ -88,7 +88,7 @@ The target is an input 1 dB compression point of -17 dBm at 34 GHz, tt and code 
 
 The row stays in ``signoff/pending`` with its best figure. The options left are more current in Q3 (beyond the specification's 13 mA in total) or less gain at code 333 with more of it in the trim. The section model built later shows that in the present circuit stage 2, not Q3, takes most of the compression (0.63 to 0.75 dB of the 1 dB at the four corners, ``compression``), because its collector drives stage 3's 41 + j107 ohm input, and a transient of the whole amplifier on the schematic, probed at the interstage pins, agrees (0.85 dB at the stage-2 output at -20 dBm against 1.12 dB at rfout). The next attempt should lower the swing at the Q2 collector.
 
-Reopened after the review of the plan's changes, three more attempts were recorded (``doc/attempts/``, 4 to 6). Stage 2's collector load went from 110 to 50 ohm and the gain at 34 GHz and code 333 from 19.81 to 17.28 dB, which brought the point to -20.10 dBm at tt (``compression``, extracted). The plan's 1.4 times stage-2 current raised the gain and the output point together and left the input point at -20.17 dBm, and Q3 at its first current gave -19.93 dBm, both over the locked DC power at ff_cold. The row stays out of reach with six attempts.
+Reopened after the review of the plan's changes, three more attempts were recorded (``doc/attempts/``, 4 to 6). Stage 2's collector load went from 110 to 50 ohm and the gain at 34 GHz and code 333 from 19.81 to 17.28 dB, which brought the point to -20.08 dBm at tt (``compression``, extracted). The plan's 1.4 times stage-2 current raised the gain and the output point together and left the input point at -20.17 dBm, and Q3 at its first current gave -19.93 dBm, both over the locked DC power at ff_cold. The row stays out of reach with six attempts.
 
 Rail resonance at a crossing corner
 -----------------------------------

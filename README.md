@@ -23,37 +23,37 @@ The figures come from the last `signoff run signoff/dunkar.toml`. The core in it
 
 | Figure | Limit | Unit | tt | ss_hot | ss_cold | ff_cold | Source |
 |---|---|---|---|---|---|---|---|
-| \|S21\| minimum, 26.5 to 40 GHz, default code, typical corner | at least 10 dB | dB | 19.22 |  |  |  | extracted, `sparam` |
-| \|S21\| minimum, 26.5 to 40 GHz, trimmed code | at least 10 dB | dB | 19.40 | 13.69 | 18.62 | 25.63 | extracted, `trim` |
-| \|S21\| peak to peak, 26.5 to 40 GHz, trimmed code | at most 3 dB | dB | 0.56 | 0.68 | 0.69 | 0.49 | extracted, `trim` |
-| \|S21\| peak to peak, 26.5 to 40 GHz, default code (printed) | printed | dB | 0.66 | 0.77 | 0.74 | 0.49 | extracted, `trim` |
-| \|S21\| peak to peak after trim, stretch | at most 1 dB (stretch) | dB | 0.56 | 0.68 | 0.69 | 0.49 | extracted, `trim` |
-| \|S11\| maximum, 26.5 to 40 GHz, trimmed code | at most -6 dB | dB | -12.24 | -10.52 | -11.20 | -16.12 | extracted, `trim` |
-| \|S22\| maximum, 26.5 to 40 GHz, trimmed code | at most -6 dB | dB | -11.28 | -11.80 | -11.35 | -11.01 | extracted, `trim` |
-| noise figure at 34 GHz from .noise, 50 ohm source, trimmed code | at most 7 dB | dB | 4.62 | 6.93 | 4.30 | 2.81 | extracted, `trim` |
-| mu factor minimum, 1 to 100 GHz, trimmed code | at least 1 |  | 1.107 | 1.098 | 1.098 | 1.117 | extracted, `trim` |
-| mu factor minimum, 1 to 100 GHz, all trim bits low | at least 1 |  | 1.107 | 1.098 | 1.098 | 1.117 | extracted, `stability` |
-| mu factor minimum, 1 to 100 GHz, all trim bits high | at least 1 |  | 1.107 | 1.098 | 1.098 | 1.117 | extracted, `stability` |
-| Rollett K minimum of the neutralized first stage, 1 to 100 GHz | at least 1 |  | 1.627 | 1.878 | 1.584 | 1.457 | extracted, `neutral` |
+| \|S21\| minimum, 26.5 to 40 GHz, default code, typical corner | at least 10 dB | dB | 17.17 |  |  |  | extracted, `sparam` |
+| \|S21\| minimum, 26.5 to 40 GHz, trimmed code | at least 10 dB | dB | 16.51 | 13.90 | 18.04 | 21.51 | extracted, `trim` |
+| \|S21\| peak to peak, 26.5 to 40 GHz, trimmed code | at most 3 dB | dB | 0.30 | 0.44 | 0.57 | 0.31 | extracted, `trim` |
+| \|S21\| peak to peak, 26.5 to 40 GHz, default code (printed) | printed | dB | 0.25 | 0.22 | 0.39 | 0.35 | extracted, `trim` |
+| \|S21\| peak to peak after trim, stretch | at most 1 dB (stretch) | dB | 0.30 | 0.44 | 0.57 | 0.31 | extracted, `trim` |
+| \|S11\| maximum, 26.5 to 40 GHz, trimmed code | at most -6 dB | dB | -10.12 | -9.35 | -9.51 | -11.81 | extracted, `trim` |
+| \|S22\| maximum, 26.5 to 40 GHz, trimmed code | at most -6 dB | dB | -8.88 | -9.34 | -9.28 | -8.92 | extracted, `trim` |
+| noise figure at 34 GHz from .noise, 50 ohm source, trimmed code | at most 7 dB | dB | 4.38 | 5.84 | 3.85 | 2.78 | extracted, `trim` |
+| mu factor minimum, 1 to 100 GHz, trimmed code | at least 1 |  | 1.112 | 1.106 | 1.106 | 1.122 | extracted, `trim` |
+| mu factor minimum, 1 to 100 GHz, all trim bits low | at least 1 |  | 1.113 | 1.107 | 1.107 | 1.121 | extracted, `stability` |
+| mu factor minimum, 1 to 100 GHz, all trim bits high | at least 1 |  | 1.112 | 1.106 | 1.106 | 1.120 | extracted, `stability` |
+| Rollett K minimum of the neutralized first stage, 1 to 100 GHz | at least 1 |  | 1.456 | 1.669 | 1.426 | 1.322 | extracted, `neutral` |
 | DC power from the supply at the all-maximum code | at most 32 mW | mW | 25.1 |  |  |  | extracted, `power` |
-| stage 1 collector current, sigma over mean, default code (printed) | printed |  | 0.1 |  |  |  | extracted, `bias` |
-| stage 2 collector current, sigma over mean, default code (printed) | printed |  | 0.145 |  |  |  | extracted, `bias` |
-| stage 3 collector current, sigma over mean, default code (printed) | printed |  | 0.0767 |  |  |  | extracted, `bias` |
+| stage 1 collector current, sigma over mean, default code (printed) | printed |  | 0.113 |  |  |  | extracted, `bias` |
+| stage 2 collector current, sigma over mean, default code (printed) | printed |  | 0.135 |  |  |  | extracted, `bias` |
+| stage 3 collector current, sigma over mean, default code (printed) | printed |  | 0.114 |  |  |  | extracted, `bias` |
 | \|model - transistors\| gain at 34 GHz, default code | at most 1 dB | dB | 0.00 | 0.00 | 0.00 | 0.00 | model against extracted, `model` |
-| model flatness at the procedure's code less the best of all 512 codes | at most 0.5 dB | dB | 0.09 | 0.08 | 0.08 | 0.06 | model, `model` |
-| model flatness of the best of all 512 codes (printed) | printed | dB | 0.47 | 0.63 | 0.63 | 0.36 | model, `model` |
-| input 1 dB compression point at 34 GHz, model, stretch | at least -15 dBm (stretch) | dBm | -21.82 | -20.17 | -22.87 | -23.84 | model, `compression` |
+| model flatness at the procedure's code less the best of all 512 codes | at most 0.5 dB | dB | 0.14 | 0.11 | 0.11 | 0.24 | model, `model` |
+| model flatness of the best of all 512 codes (printed) | printed | dB | 0.16 | 0.41 | 0.41 | 0.17 | model, `model` |
+| input 1 dB compression point at 34 GHz, model, stretch | at least -15 dBm (stretch) | dBm | -20.27 | -18.84 | -21.89 | -22.61 | model, `compression` |
 
 The table is generated from that run by `doc/datasheet_table.py --markdown --locked`.
 
-The trimmed code is picked by the procedure from tester readings at the corner's process, 1.2 V and 27 C, and held: 425 at tt, 327 at ss_hot and ss_cold, 527 at ff_cold. The input 1 dB compression point of the whole amplifier at 34 GHz and code 333 is -22.41, -20.99, -23.53 and -24.04 dBm at tt, ss_hot, ss_cold and ff_cold (`compression` bench, extracted), against a target of -17 dBm at tt. The model's figure (sections on the schematic) is within 0.82 dB of it at every corner, and puts 0.70 to 0.81 dB of the 1 dB on stage 2.
+The trimmed code is picked by the procedure from tester readings at the corner's process, 1.2 V and 27 C, and held: 507 at tt, 577 at ss_hot and ss_cold, 400 at ff_cold. The input 1 dB compression point of the whole amplifier at 34 GHz and code 333 is -20.08, -18.66, -21.64 and -22.32 dBm at tt, ss_hot, ss_cold and ff_cold (`compression` bench, extracted), against a target of -17 dBm at tt. The model's figure (sections on the schematic) is within 0.29 dB of it at every corner, and puts 0.51 to 0.59 dB of the 1 dB on stage 2.
 
 Rows and parts that are not met are listed in `signoff/pending` with their best figures:
 
-- the input 1 dB compression point, -17 dBm wanted at tt, is short after three recorded attempts (`doc/attempts/`), and at -22.41 dBm it is 1.5 dB below the best of them, because the circuit resized for the supply star has 1.1 dB more gain at 34 GHz;
-- the noise figure at ss_hot meets the specification's 7 dB at the held code (6.93 dB) and at code 333 (6.81 dB), but not the plan's 6.0 dB;
-- the trimmed gain is 19.40 dB at tt against the plan's 16 to 17 dB, because the procedure takes the flattest code and does not centre the gain;
-- the DAC's PMOS headroom at ss_cold, the current density of the HBT via stacks, and an independent review of the changes since the plan, the supply star among them, are open.
+- the input 1 dB compression point, -17 dBm wanted at tt, is out of reach after six recorded attempts (`doc/attempts/`), because more stage-2 current does not fit under the locked DC power at ff_cold;
+- the noise figure meets the specification's 7 dB at every corner and the plan's 6.0 dB at the held code (5.84 dB at ss_hot), but not at code 333 at ss_hot (6.31 dB), and Q1 and the input network give 39 to 49 % of the output noise against the plan's 55 %;
+- the ss part's trimmed flatness is up to 0.22 dB worse than at code 333, and the prediction misses the ff part's verify readings by 0.11 dB, against the plan's 0.1 dB for both;
+- the DAC mirrors' Vdsat at ss_cold, the metal current density at the HBT collectors, a rerun of `make crossings` and an independent review of the changes since the plan are open.
 
 ![S-parameters at every corner, code 333, extracted core](doc/sparam_corners.png)
 
@@ -158,7 +158,7 @@ make test
 
 ## Crossings
 
-`make crossings` runs the short benches once, outside CI, at three corners that the specification's ranges allow beyond the four sign-off corners: fast and hot at 1.08 V (`ff_hot_low`), slow and cold with the passives at bcs, and fast and cold with the passives at wcs (`crossings/dunkar_crossings.toml`), on the extracted core. It then runs `sparam`, `trim`, `stability` and `stages` at the four sign-off corners with the supply star at half and twice its drawn length (`crossings/rail_length.toml`, on a copy of `supply_rail` with its scale changed). Its output is kept in `crossings/results.txt`. In the last run every row held. At the crossing corners mu was at least 1.098 and the |S21| minimum at least 17.0 dB at code 333, and only the stretch row for 1 dB of trimmed flatness was missed (1.14 dB, slow and cold with the passives at bcs). With the star at half and twice its length the trimmed flatness was 0.49 to 0.70 dB, the noise figure at ss_hot 6.77 and 6.93 dB, mu at least 1.097 and the stage-3 K at least 1.377.
+`make crossings` runs the short benches once, outside CI, at three corners that the specification's ranges allow beyond the four sign-off corners: fast and hot at 1.08 V (`ff_hot_low`), slow and cold with the passives at bcs, and fast and cold with the passives at wcs (`crossings/dunkar_crossings.toml`), on the extracted core. It then runs `sparam`, `trim`, `stability` and `stages` at the four sign-off corners with the supply star at half and twice its drawn length (`crossings/rail_length.toml`, on a copy of `supply_rail` with its scale changed). Its output is kept in `crossings/results.txt`. That run is of the circuit before the stage-3 feedback and the resized coils, and has not been repeated on the present circuit (listed in `signoff/pending`). In it every row held. At the crossing corners mu was at least 1.098 and the |S21| minimum at least 17.0 dB at code 333, and only the stretch row for 1 dB of trimmed flatness was missed (1.14 dB, slow and cold with the passives at bcs). With the star at half and twice its length the trimmed flatness was 0.49 to 0.70 dB, the noise figure at ss_hot 6.77 and 6.93 dB, mu at least 1.097 and the stage-3 K at least 1.377.
 
 ## Documents
 
