@@ -170,3 +170,8 @@ Centring target against the flatness window and the prediction
 ---------------------------------------------------------------
 
 With the rule that takes the code nearest 16.5 dB within 0.2 dB of the flattest band, the first ``trim`` runs on the resized core gave 18.0 dB at tt because no code near the target lay inside the window (0.93 dB flat at best between 16.5 and 17 dB, against 0.44 dB for the flattest). After the coils were resized for 0.25 dB of flatness at code 333 the tt part reaches the target, and ships with 16.51 dB (``trim``, tt, extracted). A trial that barred stage 2 below code 3 left only stage 3 to lower the gain, so an ss part 0.8 dB above its corner could no longer reach the target, and it was dropped; stage 2 below code 3 is ranked last among near ties instead. Parts trimmed several steps from code 333 see the additive prediction miss by up to 0.11 dB and their flatness worsen by up to 0.22 dB (ss part at ss_hot), both listed in ``signoff/pending``.
+
+Coil sizing ran past the coils' own limits
+------------------------------------------
+
+The sensitivity sizing of the resized circuit, which held flatness, matches and the noise figure but not the coil rows, took the input shunt coil to 140.6 um (1.27 nH), whose self-resonance fell to 45.4 GHz against the 60 GHz row (``coil``), and drove the Q2 base coil below the size a one-turn spiral of 6 um trace can have. The shunt coil was capped at 106 um (63.2 GHz) and the Q2 base coil held at its earlier 34 um, and the rest were sized again around them. The Q2 base coil stays far shorter than the 170 um between the ``x1`` and ``b2`` pins that it must join, so the wire between those pins is not yet in the model.
