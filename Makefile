@@ -29,6 +29,10 @@ build/layout/dunkar_core.gds: layout/dunkar_core.tcl layout/kit_gds.py
 doc/dunkar_core_layout.png: build/layout/dunkar_core.gds layout/render.py
 	$(PYTHON_EXE) layout/render.py $< $@ 1400
 
+# a failing floorplan is still drawn, with its failures in red, so make removes the picture to fail again next time
+doc/floorplan.png: layout/floorplan.txt layout/floorplan.py build/layout/dunkar_core.gds
+	python3 layout/floorplan.py layout/floorplan.txt build/layout/dunkar_core.gds --plot $@ || { rm -f $@; exit 1; }
+
 signoff: layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status

@@ -45,7 +45,7 @@ rb1open b1open 0 50
 xneutral b1 nt1 0 neutral_coil lscale={lscale}
 xinter1 c1 x1open b2 e2 vr1 0 interstage1
 xinter2 c2 x2 b3 e3 vr2 0 interstage2
-xoutput c3 vr3 0 output_match
+xoutput c3 vr3 rfout 0 output_match
 xrail vcc vr1 vr2 vr3 0 supply_rail
 
 .control

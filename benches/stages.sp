@@ -67,7 +67,7 @@ xinputa rfina in1a b1a e1a 0 input_match
 xneutrala b1a nt1a 0 neutral_coil
 xinter1a c1a x1coila b2a e2a vr1a 0 interstage1
 xinter2a c2a x2opena b3a e3a vr2a 0 interstage2
-xoutputa c3a vr3a 0 output_match
+xoutputa c3a vr3a rfouta 0 output_match
 xraila vcca vr1a vr2a vr3a 0 supply_rail
 
 * copy b, stage 3 between the interstage 2 coil and rfout
@@ -83,7 +83,7 @@ xinputb rfinb in1b b1b e1b 0 input_match
 xneutralb b1b nt1b 0 neutral_coil
 xinter1b c1b x1b b2b e2b vr1b 0 interstage1
 xinter2b c2b x2coilb b3b e3b vr2b 0 interstage2
-xoutputb c3b vr3b 0 output_match
+xoutputb c3b vr3b rfoutb 0 output_match
 xrailb vccb vr1b vr2b vr3b 0 supply_rail
 
 .control

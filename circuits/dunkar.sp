@@ -13,7 +13,7 @@ xinput rfin in1 b1 e1 gnd input_match
 xneutral b1 nt1 gnd neutral_coil
 xinter1 c1 x1coil b2 e2 vr1 gnd interstage1
 xinter2 c2 x2coil b3 e3 vr2 gnd interstage2
-xoutput c3 vr3 gnd output_match
+xoutput c3 vr3 rfout gnd output_match
 
 * supply star from the vcc pin to the choke returns
 xrail vcc vr1 vr2 vr3 gnd supply_rail

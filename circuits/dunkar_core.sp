@@ -17,7 +17,7 @@ xrn nt1 nn1 gnd rppd w=2u l=1.23u b=0 $ 190 ohm, keeps stage-1 k at 1.4 at ff_co
 xcn c1 nn1 cap_cmim w=28.23u l=28.23u $ 1.2 pf dc block, branch resonance near 4 ghz
 xrst c1 st1 gnd rppd w=1.53u l=0.5u b=0 $ 130 ohm collector load, the least loss that keeps stage-1 k above 1.25
 xcst st1 gnd cap_cmim w=30.5u l=30.5u $ 1.4 pf, keeps the load resistive from 2 ghz up
-xcc1 c1 x1 cap_cmim w=9.8u l=9.8u $ 146 ff series c, with the choke the high-pass section into q2
+xcc1 c1 x1 cap_cmim w=8.24u l=8.24u $ 103 ff series c, in series resonance near 40 ghz with the 0.15 nh of leads and coil to b2
 
 * stage 2
 xq2 c2 b2 e2 gnd npn13G2 Nx=7 $ 4.4 ma at 0.6 ma per emitter
@@ -30,7 +30,7 @@ xrs2 b2 st2 gnd rppd w=2.3u l=0.5u b=0 $ 86 ohm base load, with xrt2 holds stage
 xcs2 st2 gnd cap_cmim w=30.5u l=30.5u $ 1.4 pf
 xrt2 c2 ct2 gnd rppd w=3.98u l=0.5u b=0 $ 50 ohm collector load, stage 2 at 1.4 times the current for the same gain
 xct2 ct2 gnd cap_cmim w=30.5u l=30.5u $ 1.4 pf
-xcc2 c2 x2 cap_cmim w=11.02u l=11.02u $ 184 ff series c into q3
+xcc2 c2 x2 cap_cmim w=6.8u l=6.8u $ 71 ff series c into q3
 
 * stage 3
 xq3 c3 b3 e3 gnd npn13G2 Nx=6 $ 5.3 ma at 0.9 ma per emitter, near peak ft, so its small cbc leaves a high output resistance for the swing
@@ -41,7 +41,7 @@ xcf3 ref3 gnd cap_cmim w=36.46u l=36.46u $ 2 pf bias filter
 xdac3 nbias t3b0 t3b1 t3b2 ref3 vcc gnd trim_dac wout=980u $ 0.85 ma into the 1:6 mirror, 10 % under the first core for q1's current
 xrf3 c3 fb3 gnd rppd w=1u l=2.86u b=0 $ 800 ohm shunt feedback holds stage-3 k above 1.3, its noise a fifth of a base load's
 xcfb3 b3 fb3 cap_cmim w=30.5u l=30.5u $ 1.4 pf dc block, bottom plate on the feedback node
-xcout c3 rfout cap_cmim w=19.84u l=19.84u $ 594 ff series c, with the choke the high-pass section into rfout
+xcout c3 rfout cap_cmim w=25u l=25u $ 0.94 pf dc block, nearly a short in band, so the choke alone matches the output
 xrbleed rfout gnd gnd rppd w=0.5u l=1.69u b=0 $ output bleed, loss below the band keeps mu above 1 at 1 ghz
 
 * bias

@@ -391,8 +391,8 @@ proc to_rail {x y} {
     dot $x $gnd_rail 4 5
 }
 
-# collector pillar lengths by stage, for 21, 18 and 27 cuts of Via1 to Via4, 6, 6 and 8 of TopVia1, 1, 1 and 2 of TopVia2
-set collector_lengths {1 {3.0 2.95} 2 {2.45 2.95} 3 {3.6 4.0}}
+# collector pillar lengths by stage, 42 cuts of Via1 to Via4, 12 of TopVia1 and 3 of TopVia2 each
+set collector_lengths {1 {6.0 6.0} 2 {6.0 6.0} 3 {6.0 6.0}}
 set gnd_rail 129.5
 set tier 133.0
 set dac_row 136.5
@@ -401,7 +401,7 @@ set mirror_row 76.5
 set vcc_rail 193.3
 
 # stage: transistor, emitter strap, base and collector pillars, reference HBT with its resistors and filter cap
-proc stage {n xq emitters feed reference filter} {
+proc stage {n xq emitters feed reference filter {base_pin 8.25}} {
     set length [expr {1.85 * ($emitters - 1)}]
     set yq [expr {$length + 7.725}]
     set ym [expr {$yq - $length / 2.0}]
@@ -411,19 +411,43 @@ proc stage {n xq emitters feed reference filter} {
     lassign [set ::origin($q,c)] cx1 cy1 cx2 cy2
 
     # emitter strap, stacked at both ends
-    rect metal2 $ex1 [expr {$ey1 - 3.0}] $ex2 $ey1
-    rect metal2 $ex1 $ey2 $ex2 [expr {$ey2 + 3.0}]
+    # the device's own metal2 strip carries half the emitter current to each end, so Metal3 and Metal4 run
+    # over it along its whole length and the end links are widened towards the base side
+    rect metal2 [expr {$xq - 1.75}] [expr {$ey1 - 3.0}] $ex2 $ey1
+    rect metal2 [expr {$xq - 1.75}] $ey2 $ex2 [expr {$ey2 + 3.0}]
+    rect via2 [expr {$ex1 + 0.06}] [expr {$ey1 - 2.94}] [expr {$ex2 - 0.06}] [expr {$ey2 + 2.94}]
+    stack [expr {$xq - 3.5}] [expr {$ey1 - 3.0}] $ex2 [expr {$ey2 + 3.0}] 3 4
     stack [expr {$xq - 1.75}] [expr {$ey1 - 6.3}] [expr {$xq + 1.75}] [expr {$ey1 - 2.8}] 2 7
     stack [expr {$xq - 1.75}] [expr {$ey2 + 2.8}] [expr {$xq + 1.75}] [expr {$ey2 + 6.3}] 2 7
     rect metal7 [expr {$xq - 1.75}] 0 [expr {$xq + 1.75}] [expr {$ey2 + 6.3}]
     pin e$n 7 [expr {$xq - 1.75}] 0 [expr {$xq + 1.75}] 3
 
+    # collector plate on Metal2 to Metal4, tapped along the device's 0.44 um metal1 strip and joined to the pillar
+    lassign [dict get $::collector_lengths $n] low high
+    rect via1 [expr {$cx1 + 0.12}] [expr {$cy1 + 0.1}] [expr {$cx2 - 0.12}] [expr {$cy2 - 0.1}]
+    stack [expr {$xq + 1.0}] $cy1 [expr {$xq + 5.5}] $cy2 2 4
+    stack [expr {$xq + 5.0}] [expr {$ym + 0.75 - $low}] [expr {$xq + 8.25}] [expr {$ym + 0.75}] 2 4
+
     # base and collector, straight down to their pins
     foreach {name edge side} [list b $bx2 -1 c $cx1 1] {
         set x [expr {$xq + 8.25 * $side}]
-        rect metal1 $x [expr {$ym - 0.5}] $edge [expr {$ym + 0.5}]
-        if {$name eq "c"} { collector_pillar $x $ym {*}[dict get $::collector_lengths $n] } else { pillar $x $ym 1 7 }
-        rect metal7 [expr {$x - 1.0}] 0 [expr {$x + 1.0}] $ym
+        if {$name eq "c"} {
+            collector_pillar $x $ym $low $high
+        } else {
+            rect metal1 $x [expr {$ym - 0.5}] $edge [expr {$ym + 0.5}]
+            pillar $x $ym 1 7
+        }
+        if {$name eq "b" && $base_pin > 8.25} {
+            # the base strap steps aside below the device to make room for a pin beside the emitter
+            set xp [expr {$xq - $base_pin}]
+            rect metal7 [expr {$x - 1.0}] 8.0 [expr {$x + 1.0}] $ym
+            rect metal7 [expr {$xp - 1.0}] 8.0 [expr {$x + 1.0}] 10.0
+            set x $xp
+            set top 10.0
+        } else {
+            set top $ym
+        }
+        rect metal7 [expr {$x - 1.0}] 0 [expr {$x + 1.0}] $top
         pin $name$n 7 [expr {$x - 1.0}] 0 [expr {$x + 1.0}] 3
     }
 
@@ -596,23 +620,28 @@ stack [expr {$cin_right - 5.75}] 3.0 [expr {$cin_right - 2.25}] 6.5 6 7
 rect metal6 [expr {$cin_right - 5.75}] 3.0 [expr {$cin_right - 2.25}] [expr {$cin_bottom + 3.0}]
 pin in1 7 [expr {$cin_right - 6.0}] 0 [expr {$cin_right - 2.0}] 6.5
 
-# stage 1, with the series cap to x1, the neutralization cap and its damping resistor at nt1
-set s1 [stage 1 100.0 10 5.63 58.78 36.46]
-lassign [series_cap $s1 9.8] cc1 cc1_left cc1_bottom cc1_right cc1_top
+# stage 1, with the series cap to x1, the neutralization cap and its damping resistor
+set s1 [stage 1 100.0 10 5.63 58.78 36.46 12.25]
+lassign [series_cap $s1 8.24] cc1 cc1_left cc1_bottom cc1_right cc1_top
 plate_pin x1 [expr {($cc1_left + $cc1_right) / 2.0}] [expr {$cc1_bottom + 0.6}]
 set ym [dict get $s1 ym]
 lassign [cap_at 28.23 [expr {$cc1_right + 2.5}] 1.0] cn cn_left cn_bottom cn_right cn_top
 rect metal6 [expr {$cc1_right - 1.5}] [expr {$ym - 1.0}] [expr {$cn_left + 1.5}] [expr {$ym + 1.0}]
-set rn [rppd_at 2 1.23 [expr {$cn_right + 3.5}] 2.2 R2]
+
+# the branch resistor stands between the base and emitter pins, so the neutralization coil's pins sit side by
+# side; its far end reaches the cap's bottom plate on TopMetal1, under the emitter and collector straps
+set rn [rppd_at 2 1.23 [expr {[dict get $s1 xq] - 5.5}] 2.2 R2]
 set x [x_of $rn R2]
 dot $x 2.2 1 2
 pillar $x 2.2 2 7
 pin nt1 7 [expr {$x - 1.0}] 0 [expr {$x + 1.0}] 2.2
-set y [expr {[y_of $rn R1] + 2.2}]
+set y [expr {max([y_of $rn R1] + 2.2, 7.0)}]
 dot $x [y_of $rn R1] 1 2
 vwire 2 $x [y_of $rn R1] $y 0.6
-pillar $x $y 2 5
-rect metal5 [expr {$cn_right - 1.0}] [expr {$y - 0.75}] $x [expr {$y + 0.75}]
+pillar $x $y 2 6
+rect metal6 [expr {$x - 1.0}] [expr {$y - 1.0}] [expr {$cn_left - 1.5}] [expr {$y + 1.0}]
+stack [expr {$cn_left - 5.0}] [expr {$y - 1.75}] [expr {$cn_left - 1.5}] [expr {$y + 1.75}] 5 6
+rect metal5 [expr {$cn_left - 5.0}] [expr {$y - 0.75}] [expr {$cn_left + 1.0}] [expr {$y + 0.75}]
 collector_stabilizer $s1 1.53 0.5 30.5 [expr {$cn_top + 4.0}]
 choke_return vr1 [expr {[dict get $s1 xq] + 62.5}] 36.46 30 0.5 51.59 64.61
 
@@ -620,7 +649,7 @@ choke_return vr1 [expr {[dict get $s1 xq] + 62.5}] 36.46 30 0.5 51.59 64.61
 set s2 [stage 2 295.0 7 1.69 13.5 36.46]
 base_stabilizer $s2 2.3 0.5 30.5
 collector_stabilizer $s2 3.98 0.5 30.5 0
-lassign [series_cap $s2 11.02] cc2 cc2_left cc2_bottom cc2_right cc2_top
+lassign [series_cap $s2 6.8] cc2 cc2_left cc2_bottom cc2_right cc2_top
 plate_pin x2 [expr {($cc2_left + $cc2_right) / 2.0}] [expr {$cc2_bottom + 0.6}]
 set cr2 [choke_return vr2 [expr {[dict get $s2 xq] + 37.0}] 36.46 30 0.5 51.59 64.61]
 
@@ -628,7 +657,7 @@ set cr2 [choke_return vr2 [expr {[dict get $s2 xq] + 37.0}] 36.46 30 0.5 51.59 6
 set s3 [stage 3 468.0 6 1.3 9.19 36.46]
 feedback $s3 1 2.86 30.5 31.0
 # the output cap stands clear of its own plate pin's TopMetal1
-lassign [series_cap $s3 19.84 4.5] cout cout_left cout_bottom cout_right cout_top
+lassign [series_cap $s3 25 4.5] cout cout_left cout_bottom cout_right cout_top
 plate_pin rfout [expr {($cout_left + $cout_right) / 2.0}] [expr {$cout_bottom + 0.6}]
 set cr3 [choke_return vr3 [expr {[dict get $s3 xq] + 43.0}] 36.46 30 0.5 51.59 64.61]
 set bleed [rppd_at 0.5 1.69 [expr {[dict get $s3 xq] + 39.4}] 20.0 R1]
