@@ -17,7 +17,7 @@ xrn nt1 nn1 gnd rppd w=2u l=1.23u b=0 $ 190 ohm, keeps stage-1 k at 1.4 at ff_co
 xcn c1 nn1 cap_cmim w=28.23u l=28.23u $ 1.2 pf dc block, branch resonance near 4 ghz
 xrst c1 st1 gnd rppd w=1.53u l=0.5u b=0 $ 130 ohm collector load, the least loss that keeps stage-1 k above 1.25
 xcst st1 gnd cap_cmim w=30.5u l=30.5u $ 1.4 pf, keeps the load resistive from 2 ghz up
-xcc1 c1 x1 cap_cmim w=8.24u l=8.24u $ 103 ff series c, in series resonance near 40 ghz with the 0.15 nh of leads and coil to b2
+xcc1 c1 x1 cap_cmim w=8.04u l=8.04u $ 98 ff series c, in series resonance near 40 ghz with the 0.15 nh of leads and coil to b2
 
 * stage 2
 xq2 c2 b2 e2 gnd npn13G2 Nx=7 $ 4.4 ma at 0.6 ma per emitter
@@ -30,7 +30,7 @@ xrs2 b2 st2 gnd rppd w=2.3u l=0.5u b=0 $ 86 ohm base load, with xrt2 holds stage
 xcs2 st2 gnd cap_cmim w=30.5u l=30.5u $ 1.4 pf
 xrt2 c2 ct2 gnd rppd w=3.98u l=0.5u b=0 $ 50 ohm collector load, stage 2 at 1.4 times the current for the same gain
 xct2 ct2 gnd cap_cmim w=30.5u l=30.5u $ 1.4 pf
-xcc2 c2 x2 cap_cmim w=6.8u l=6.8u $ 71 ff series c into q3
+xcc2 c2 x2 cap_cmim w=6.89u l=6.89u $ 72 ff series c into q3
 
 * stage 3
 xq3 c3 b3 e3 gnd npn13G2 Nx=6 $ 5.3 ma at 0.9 ma per emitter, near peak ft, so its small cbc leaves a high output resistance for the swing

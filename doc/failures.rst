@@ -175,3 +175,30 @@ Coil sizing ran past the coils' own limits
 ------------------------------------------
 
 The sensitivity sizing of the resized circuit, which held flatness, matches and the noise figure but not the coil rows, took the input shunt coil to 140.6 um (1.27 nH), whose self-resonance fell to 45.4 GHz against the 60 GHz row (``coil``), and drove the Q2 base coil below the size a one-turn spiral of 6 um trace can have. The shunt coil was capped at 106 um (63.2 GHz) and the Q2 base coil held at its earlier 34 um, and the rest were sized again around them. The Q2 base coil stays far shorter than the 170 um between the ``x1`` and ``b2`` pins that it must join, so the wire between those pins is not yet in the model.
+
+Leads from the floorplan detuned every match
+--------------------------------------------
+
+With the fifteen TopMetal2 leads of the floorplan in the coil networks (20 to 99 um each), the neutralization coil in a second row with 66 um leads and the branch's TopMetal1 run inside the core, the amplifier at code 333 peaked near 32 GHz and fell 1 dB by 40 GHz. Its flatness went from 0.50 to 3.58 to 4.25 dB at the four corners (``sparam``, extracted, first run with the leads). The interstage leads alone are about 0.13 nH between ``x1`` and ``b2``, more than the series coil they join, and every choke gained 30 to 60 pH of leads. The coils and the interstage caps were sized again with the leads in place, in a loop that ran the ``sparam`` decks of the sign-off run at all four corners and held flatness, the matches, mu, the noise figure at ss_hot and the gain at tt together. The leads now carry most of the interstage inductance (the series coil into ``b2`` is 14 um across), and ``xcc1`` resonates with them near 40 GHz.
+
+The first sizing runs drove the input shunt coil past the 60 GHz self-resonance row and the Q2 base coil below its smallest spiral, so the shunt coil became three turns of 2 um trace and the small coils single turns of 4 um. A neutralization coil smaller than 82 um flattened the band (0.34 dB at 66 um, ``sparam``, tt) but raised the noise figure at tt from 4.16 to 4.99 dB, so the largest coil that resonates above 60 GHz stays. Shortening the choke-1 leads by moving ``vr1`` beside ``c1``, tried on edited copies of the decks with the moved length added to the ``c1`` net, needed a larger choke for the same band and left the flatness where it was, so the return pins stay where they are drawn.
+
+Leads of 6 um did not fit between the pins
+------------------------------------------
+
+The collector, emitter, base and branch pins stand 5.5 to 8.25 um apart, so leads of the supply star's 6 um width with TopMetal2's 2 um spacing overlapped at the pins. The leads are 3 um wide, which costs about 10 % more inductance than 6 um over the same length.
+
+A lead of no length spoiled the coil bench
+------------------------------------------
+
+The ``coil`` bench measures each coil without its leads by setting their scale to zero. The line model then held a zero resistor, which ngspice raises to 1e-12 ohm, and the resulting conductance of 1e12 S cost the solver its precision on the coil next to it: the input shunt coil read a Q of 7.3 instead of 12 (``coil``, tt). A run of no length now keeps 0.1 mohm, and every coil reads 11.99 to 12.00.
+
+Collector Metal1 link kept the current
+--------------------------------------
+
+The first redraw put a Metal2 to Metal4 plate along each collector strip, tapped by a column of Via1 cuts, beside the old 1 um Metal1 link from the strip to the pillar. The link's path has no Via1, whose 9 ohm a cut makes the plate's path the longer one, so the link still carried most of the current: 0.95, 1.46 and 2.37 times its rating for stages 1 to 3 (``layout/via_current.py`` on the drawn core at 6.3, 6.9 and 8.3 mA). Without the link the plate carries it, and the worst metal ratio is 0.65 at ff_cold (``vias``).
+
+Floorplan script split a straight lead
+--------------------------------------
+
+The first floorplan script reported a lead that runs straight down to its coil as two runs, above and below its jog, and the netlist would have summed their partial inductances, which leaves out the mutual inductance of the two halves (about 15 % low for the 68 um leads of the neutralization coil). A straight lead is now one run.

@@ -622,7 +622,7 @@ pin in1 7 [expr {$cin_right - 6.0}] 0 [expr {$cin_right - 2.0}] 6.5
 
 # stage 1, with the series cap to x1, the neutralization cap and its damping resistor
 set s1 [stage 1 100.0 10 5.63 58.78 36.46 12.25]
-lassign [series_cap $s1 8.24] cc1 cc1_left cc1_bottom cc1_right cc1_top
+lassign [series_cap $s1 8.04] cc1 cc1_left cc1_bottom cc1_right cc1_top
 plate_pin x1 [expr {($cc1_left + $cc1_right) / 2.0}] [expr {$cc1_bottom + 0.6}]
 set ym [dict get $s1 ym]
 lassign [cap_at 28.23 [expr {$cc1_right + 2.5}] 1.0] cn cn_left cn_bottom cn_right cn_top
@@ -649,7 +649,7 @@ choke_return vr1 [expr {[dict get $s1 xq] + 62.5}] 36.46 30 0.5 51.59 64.61
 set s2 [stage 2 295.0 7 1.69 13.5 36.46]
 base_stabilizer $s2 2.3 0.5 30.5
 collector_stabilizer $s2 3.98 0.5 30.5 0
-lassign [series_cap $s2 6.8] cc2 cc2_left cc2_bottom cc2_right cc2_top
+lassign [series_cap $s2 6.89] cc2 cc2_left cc2_bottom cc2_right cc2_top
 plate_pin x2 [expr {($cc2_left + $cc2_right) / 2.0}] [expr {$cc2_bottom + 0.6}]
 set cr2 [choke_return vr2 [expr {[dict get $s2 xq] + 37.0}] 36.46 30 0.5 51.59 64.61]
 
