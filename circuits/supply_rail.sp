@@ -15,19 +15,19 @@
 .func mline(a, b) {1e-13*((a+b)*ln(a+b)-a*ln(a)-b*ln(b))}
 
 * arm to vr1
-xl1h vcc h1 gnd tm2_line l1={left}
+xl1h vcc h1 gnd tm2_line l1={left} lshared={mline(left, right)/0.9}
 xm13h h1 c1 h3 vcc tm2_mutual m={mline(left, right)}
-xl1v c1 d1 gnd tm2_line l1={drop}
+xl1v c1 d1 gnd tm2_line l1={drop} lshared={(mside(drop, pitch1)+mside(drop, pitch1+pitch3))/0.9}
 xm12 d1 e1 d2 e2 tm2_mutual m={mside(drop, pitch1)}
 xm13 e1 vr1 d3 e3 tm2_mutual m={mside(drop, pitch1+pitch3)}
 
 * arm to vr2
-xl2v vcc d2 gnd tm2_line l1={drop}
+xl2v vcc d2 gnd tm2_line l1={drop} lshared={(mside(drop, pitch1)+mside(drop, pitch3))/0.9}
 xm23 e2 vr2 e3 vr3 tm2_mutual m={mside(drop, pitch3)}
 
 * arm to vr3, its top run written from the corner inwards so the coupling to the arm to vr1 is positive
-xl3h c3 h3 gnd tm2_line l1={right}
-xl3v c3 d3 gnd tm2_line l1={drop}
+xl3h c3 h3 gnd tm2_line l1={right} lshared={mline(left, right)/0.9}
+xl3v c3 d3 gnd tm2_line l1={drop} lshared={(mside(drop, pitch1+pitch3)+mside(drop, pitch3))/0.9}
 
 * over the core a run sees the core's metal rather than the substrate; five times the runs' capacitance
 * moved the sparam and stability figures by 0.02 db or less at tt, ss_hot and ff_cold, so the estimate stands

@@ -1,11 +1,12 @@
-.subckt tm2_line a b gnd l1=0 l2=0 l3=0 width=6 thickness=3 rsheet=0.011 cap=1 scale=1
+.subckt tm2_line a b gnd l1=0 l2=0 l3=0 width=6 thickness=3 rsheet=0.011 cap=1 scale=1 lshared=0
 * a topmetal2 run of up to three straight segments at right angles, sizes in um
 .param careal=3.233e-18 cedge=31.175e-18
 
-* grover's partial self inductance of a bar; segments at right angles have no mutual inductance
+* grover's partial self inductance of a bar; segments at right angles have no mutual inductance, and lshared is
+* carried by tm2_mutual elements in series with the run
 .func lbar(l) {l > 0 ? 2e-13*l*(ln(2*l/(width+thickness))+0.5+0.2235*(width+thickness)/l) : 0}
 .param length={scale*(l1+l2+l3)}
-.param ls={lbar(scale*l1)+lbar(scale*l2)+lbar(scale*l3)}
+.param ls={lbar(scale*l1)+lbar(scale*l2)+lbar(scale*l3)-lshared}
 
 * resistance at 35 ghz, the current crowded into one skin depth around the section; a run of no length keeps
 * 0.1 mohm, because a smaller resistor spoils the solver's precision on its neighbours

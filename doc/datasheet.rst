@@ -288,7 +288,7 @@ Stage 2 still sets the compression point at every corner, with 0.51 to 0.59 dB o
 Integration
 -----------
 
-The coil networks are lumped models of square TopMetal2 spirals, each with Q 12 at 35 GHz from its drawn size (outer edge, turns, trace width, 2 um spacing). The integrator draws them to these sizes beside the core and connects them at the core pins.
+The coil networks are lumped models of square TopMetal2 spirals, each with Q 12 at 35 GHz from its drawn size (outer edge, turns, trace width, 2 um spacing). The integrator draws them to these sizes at the places of the floorplan (``layout/floorplan.txt``) and joins them to the core pins with the TopMetal2 leads that the floorplan gives, 3 um wide. The leads are part of the design: each is a line in its network with its length, and the coils were sized with them in place.
 
 .. list-table::
    :header-rows: 1
@@ -301,14 +301,14 @@ The coil networks are lumped models of square TopMetal2 spirals, each with Q 12 
      - Self-resonance
    * - ``input_match``
      - shunt, ``rfin`` to ground
-     - 106, 2, 4
-     - 0.88
-     - 63.2 GHz
+     - 80, 3, 2
+     - 1.33
+     - 60.5 GHz
    * -
      - series, ``in1`` to ``b1``
-     - 77.16, 1, 6
-     - 0.17
-     - 170.5 GHz
+     - 41.89, 2, 4
+     - 0.20
+     - 218.2 GHz
    * - ``neutral_coil``
      - ``b1`` to ``nt1``
      - 82, 3, 3
@@ -316,33 +316,37 @@ The coil networks are lumped models of square TopMetal2 spirals, each with Q 12 
      - 61.8 GHz
    * - ``interstage1``
      - stage 1 choke, ``c1`` to ``vr1``
-     - 53.7, 1, 6
-     - 0.10
-     - 263.1 GHz
+     - 27.89, 1, 4
+     - 0.048
+     - 552 GHz
    * -
      - series, ``x1`` to ``b2``
-     - 34, 1, 6
-     - 0.05
-     - 477.2 GHz
+     - 14, 1, 4
+     - 0.014
+     - 1513 GHz
    * - ``interstage2``
      - stage 2 choke, ``c2`` to ``vr2``
-     - 40.3, 2, 5
-     - 0.15
-     - 255.3 GHz
+     - 37.2, 2, 5
+     - 0.13
+     - 293.2 GHz
    * -
      - series, ``x2`` to ``b3``
-     - 73.32, 2, 4
-     - 0.52
-     - 99.8 GHz
+     - 71.82, 2, 4
+     - 0.50
+     - 102.5 GHz
    * - ``output_match``
      - stage 3 choke, ``c3`` to ``vr3``
-     - 46.61, 2, 5
-     - 0.21
-     - 201.2 GHz
+     - 48.23, 2, 5
+     - 0.22
+     - 190.7 GHz
 
-Self-resonances come from the ``coil`` bench. Each emitter pin (``e1``, ``e2``, ``e3``) must reach the ground plane through a via stack and strap of about 15 pH and 0.3 ohm, which the networks carry as an estimate.
+The plan view below is drawn from the floorplan by ``layout/floorplan.py`` (``make doc/floorplan.png``). Every coil stands at least 10 um from the core and from every other coil, and every lead keeps 2 um from leads of other nets and 10 um from coils that it does not reach. The interstage leads are the longest, 99 um from ``x1`` and ``b2`` and 97 and 80 um from ``x2`` and ``b3``, and they carry most of the interstage inductance (about 0.13 nH between ``x1`` and ``b2``). The neutralization coil stands in a second row, 68 um below its pins. Three choke returns are crossed by another lead (``vr1`` by the ``x1`` lead, ``vr2`` by the ``x2`` lead, ``vr3`` by the way out from ``rfout``); each return passes under the crossing on TopMetal1, where it is AC-grounded by its bypass, and each crossing adds 1.4 fF, which the networks carry. The choke returns' leads carry the stage currents (8 mA at most), well inside TopMetal1's and TopMetal2's ratings.
 
-The three choke returns are separate pins, each bypassed inside the core. The integrator feeds them from the ``vcc`` pin as a star of TopMetal2 runs 6 um wide over the core: one straight down to ``vr2`` and one each along the upper edge and then down to ``vr1`` and ``vr3``. The core keeps TopMetal2 clear along these runs. Its only TopMetal2 above the emitter straps is stage 3's feedback return, from x = 459 to 476 um and below y = 48 um. The star is part of the design, modelled in ``supply_rail`` from the drawn pin positions, with each arm's partial inductance (0.24 nH to ``vr2``, 0.38 and 0.39 nH to ``vr1`` and ``vr3``) and the mutual inductance between the runs (a coupling of about 0.15 between neighbouring drops). The returns couple only through the bypassed ``vcc`` node, and a return joined to the wrong pin is the planted circuit fault. The figures held with the star at half and twice its drawn length on the circuit before the stage-3 feedback (``make crossings``), which has not been repeated on the present circuit. The supply pad and its wire are taken as 0.5 ohm and 0.5 nH, which the core's 20 pF resonates near 1.6 GHz, where mu stays above 1.
+.. image:: floorplan.png
+
+Self-resonances come from the ``coil`` bench, which measures each coil without its leads. Each emitter pin (``e1``, ``e2``, ``e3``) must reach the ground plane through the floorplan's 9.5 um strap and a via stack, about 15 pH and 0.3 ohm in all, which the networks carry as an estimate.
+
+The three choke returns are separate pins, each bypassed inside the core. The integrator feeds them from the ``vcc`` pin as a star of TopMetal2 runs 6 um wide over the core: one straight down to ``vr2`` and one each along the upper edge and then down to ``vr1`` and ``vr3``. The core keeps TopMetal2 clear along these runs. Its only TopMetal2 above the emitter straps is stage 3's feedback return, from x = 459 to 476 um and below y = 48 um. The star is part of the design, modelled in ``supply_rail`` on the leads' line model from the drawn pin positions, with each arm's partial inductance (0.24 nH to ``vr2``, 0.38 and 0.39 nH to ``vr1`` and ``vr3``) and the mutual inductance between the runs (a coupling of about 0.15 between neighbouring drops). The returns couple only through the bypassed ``vcc`` node, and a return joined to the wrong pin is the planted circuit fault. The figures held with the star at half and twice its drawn length on the circuit before the stage-3 feedback (``make crossings``), which has not been repeated on the present circuit. The supply pad and its wire are taken as 0.5 ohm and 0.5 nH, which the core's 20 pF resonates near 1.6 GHz, where mu stays above 1.
 
 RFIN and RFOUT expect 50 ohm at the core pins. No RF pad is in the benches, so a pad's capacitance and its wire come on top of the figures here; the integrator matches them out at the pad or simulates them with the block's S-parameters. ``make touchstone`` writes the two-port S-parameters of the extracted amplifier at code 333, 1 to 100 GHz, at each corner into ``build/touchstone/`` for the integrator's own simulation.
 

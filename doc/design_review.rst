@@ -224,3 +224,45 @@ Review of the plan's changes after the drawn core
      - procedure tests
 
 The stage-3 shunt feedback, the moved stage currents, the 50 ohm stage-2 load, the 130 ohm stage-1 stabilizer and the resized DAC mirrors follow these reviews and have had no independent review; they are listed as open in ``signoff/pending``.
+
+Review of the margins, the supply star and the centring trim
+------------------------------------------------------------
+
+The supply star, the stage-3 shunt feedback, the 130 ohm stage-1 stabilizer, the 50 ohm stage-2 load, the moved stage currents, the DAC mirrors in 10 um fingers and the centring procedure were reviewed by a reviewer who had no part in them, and the planned repairs for its findings were reviewed again before any work (Q1 to Q3 below). The findings of that review on the trim search, the DAC headroom and the bench harness (R23 to R25, Q4 and Q5) are open and listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R21
+     - The leads from the core pins to the coils were not in the netlist: ``x1`` and ``b2`` stand 170 um apart and were joined by a 0.05 nH coil alone. With the two interstage leads added, the flatness at code 333 rose from 0.22 to 0.39 dB to 0.73 to 1.32 dB.
+     - major
+     - A floorplan table beside the layout script places every coil against the pins it joins, and a script reads it with the drawn pins, prints every lead and fails on overlaps, crossings, leads over coils and missing pins. Every lead is a TopMetal2 line in its coil network, written with its length and coordinates, on one line model (``tm2_line``) that the supply star also uses. The coils and the interstage caps were sized again with the leads in place, and the trimmed flatness is 0.70 to 0.92 dB at the four corners.
+     - ``layout/floorplan.py`` and ``tests/test_floorplan.py`` (a known length, overlaps, crossings, interleaved pins, a missing pin, the netlist's leads against the floorplan); ``trim``, ``stability``, ``stages`` and ``neutral`` at every corner; ``make crossings``
+   * - R22
+     - Each collector's 1 um Metal1 link carried the whole collector current, 4.7 to 8.4 times its rating, and Q3's emitter Metal2 carried 4.2 mA a side against 3.1 mA.
+     - blocker
+     - Each collector strip is tapped along its length by a Metal2 to Metal4 plate joined to a pillar 6 um long, the link is gone, and Metal3 and Metal4 run along each emitter strip. A DC solve of each path's own metal from the drawn GDS gives the worst ratio of current to rating over metal and vias, 0.53 to 0.65 at the four corners.
+     - ``vias`` at every corner (``metal_current``, ``current_density``, ``via_current``); ``tests/test_via_current.py``
+   * - Q1
+     - With every coil below the core, coil paths whose pins interleave must cross (b1-nt1 with c1-vr1, x1-b2 with both, c2-vr2 with x2-b3, ``rfout`` inside c3-vr3), and a check of overlaps and missing pins alone passes such a drawing.
+     - major
+     - The branch resistor moved between the base and emitter pins of stage 1, so ``nt1`` stands beside ``b1`` with ``e1`` outside the pair, and its far end reaches the neutralization cap on TopMetal1 inside the core (25.5 um, modelled in ``neutral_coil``). The other interleavings stay as underpasses of the AC-grounded choke returns, with each crossing's 1.4 fF in the networks. Choke 1 stays in the first row, and the neutralization coil is the one in the second row.
+     - the floorplan script's crossing and interleaving tests; ``trim``, ``stages``, ``stability``
+   * - Q2
+     - Moving ``x1`` next to ``b2`` would put about 93 pH of the ``c1`` net inside the core, where capacitance-only extraction can't see it.
+     - major
+     - The pins keep the stage pitch. Every coil keeps its lumped form and Q of 12, and every lead is a series line of its own. The series coil into ``b2`` shrank to 14 um, because its leads carry most of the interstage inductance.
+     - ``trim`` at the held codes with the leads; ``coil``
+   * - Q3
+     - The current rating was applied at 105 C to ff_cold currents, while the metal of Q3 runs about 25 K over an 85 C ambient.
+     - major
+     - The ``vias`` bench runs at 85 C and 1.32 V with code 777 and the corner's process, reads each RF transistor's self-heating from its thermal node, and derates each path's ratings to that temperature by Black's law (n of 2, 0.9 eV, never above the 105 C rating). The metal runs at 94.9 to 107.7 C.
+     - ``vias`` at every corner; ``tests/test_via_current.py`` (a known current and temperature)
+
+The floorplan's own choices (the choke returns as underpasses, the neutralization coil in a second row and the branch resistor's run inside the core) follow this review and have had no independent review; they are listed as open in ``signoff/pending``.

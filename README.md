@@ -1,6 +1,6 @@
 # Dunkar
 
-Dunkar is a receive gain block for the front end of a 26.5 to 40 GHz radar sensor. It is a hard macro in IHP SG13G2 with three cascaded common-emitter npn13G2 stages. The first stage (Q1, Nx=10 at 4.0 mA) is neutralized by a 1.2 nH coil and a cap_cmim from base to collector through a 190 ohm branch resistor, the second (Nx=7 at 4.4 mA) carries rppd-cap_cmim base and collector loads, and the third (Nx=6 at 5.3 mA) an 800 ohm shunt feedback resistor from collector to base. These hold each stage's K above 1 with their noise kept behind the gain of stage 1, and the interstage and output matches are staggered across the band so the cascade is flat. Each stage is biased by a Vbe-referenced mirror from a 10 uA reference through its own 3-bit current-steering DAC, and a production procedure picks the nine trim bits from three gain readings. Each choke returns to its own core pin with a local bypass and damper, and the top level feeds those pins from the vcc pin as a TopMetal2 star over the core, whose lengths come from the drawn pin positions. The supply is 1.08 to 1.32 V and the temperature range is -40 to 85 C.
+Dunkar is a receive gain block for the front end of a 26.5 to 40 GHz radar sensor. It is a hard macro in IHP SG13G2 with three cascaded common-emitter npn13G2 stages. The first stage (Q1, Nx=10 at 4.0 mA) is neutralized by a 1.2 nH coil and a cap_cmim from base to collector through a 190 ohm branch resistor, the second (Nx=7 at 4.4 mA) carries rppd-cap_cmim base and collector loads, and the third (Nx=6 at 5.3 mA) an 800 ohm shunt feedback resistor from collector to base. These hold each stage's K above 1 with their noise kept behind the gain of stage 1, and the interstage and output matches are staggered across the band so the cascade is flat. Each stage is biased by a Vbe-referenced mirror from a 10 uA reference through its own 3-bit current-steering DAC, and a production procedure picks the nine trim bits from three gain readings. Each choke returns to its own core pin with a local bypass and damper, and the top level feeds those pins from the vcc pin as a TopMetal2 star over the core, whose lengths come from the drawn pin positions. The coils stand below the core in a floorplan, and every connection from a core pin to a coil is a TopMetal2 lead whose length comes from that floorplan. The supply is 1.08 to 1.32 V and the temperature range is -40 to 85 C.
 
 ```
         IREF (10 uA in)         TRIM1[2:0]        TRIM2[2:0]        TRIM3[2:0]
@@ -81,14 +81,24 @@ Every block is a hand-written SPICE subcircuit under `circuits/`.
 | `bias_ref` | IREF into an NMOS diode, filtered gate line to the three DACs |
 | `trim_dac` | seven fixed and 1, 2 and 4 steered NMOS unit sinks, PMOS output mirror in 10 um fingers at 0.5 um, six for the diode and a number set per stage for the output |
 | `coil` | a TopMetal2 spiral from its drawn size (outer edge, turns, trace width): modified Wheeler inductance, oxide capacitance from the kit's Magic extraction values, substrate branch from the kit's substrate conductivity, series resistance solved for Q 12 at 35 GHz from Y11 |
-| `supply_rail` | the TopMetal2 star over the core from the vcc pin to `vr1`, `vr2` and `vr3`, 6 um wide: each run's partial self inductance, the mutual inductance between parallel and collinear runs, sheet resistance and capacitance to substrate, from the drawn pin positions written in the file |
-| `input_match`, `neutral_coil`, `interstage1`, `interstage2`, `output_match` | coil networks between core pins, each coil with its drawn size, and an estimated 15 pH and 0.3 ohm ground return at each emitter pin |
+| `tm2_line` | a TopMetal2 run of up to three straight segments at right angles: each segment's partial self inductance, the resistance at 35 GHz with the current in one skin depth, and the capacitance to substrate from the kit's Magic extraction values, half at each end |
+| `tm2_mutual` | the mutual inductance between two runs, placed in series with both, because a `k` element can't reach inductors inside other subcircuits |
+| `supply_rail` | the TopMetal2 star over the core from the vcc pin to `vr1`, `vr2` and `vr3`, 6 um wide, as `tm2_line` runs with the mutual inductance between parallel and collinear runs, from the drawn pin positions written in the file |
+| `input_match`, `neutral_coil`, `interstage1`, `interstage2`, `output_match` | coil networks between core pins: each coil with its drawn size, each lead from the floorplan as a `tm2_line` with its length and coordinates, the capacitance of each underpass crossing, and an estimated 15 pH and 0.3 ohm ground return at each emitter pin |
 
-The core and every coil network are separate, so the coils stay outside the drawn core and attach at its pins. The interstage coupling capacitors have both plates on core pins, which is where the model cuts the chain. Coils have at most three turns and 3 um of trace, because the coil model leaves out inter-turn capacitance.
+The core and every coil network are separate, so the coils stay outside the drawn core and attach at its pins. The interstage coupling capacitors have both plates on core pins, which is where the model cuts the chain. Coils have at most three turns, because the coil model leaves out inter-turn capacitance.
+
+## Floorplan
+
+`layout/floorplan.txt` places every coil below the core's lower edge with its centre and outer size, and names each lead by the pin it leaves, the coil it reaches, the terminal's offset on the coil's upper side and the height of its horizontal run. `layout/floorplan.py` reads it with the pins of the drawn GDS, prints each lead's three segments and length, and fails on coils closer than 10 um to each other or to the core, on leads of different nets closer than 2 um, on leads that cross or pass within 10 um of another coil, and on pins that the GDS does not have. Leads are 3 um wide, because the pins stand 5.5 to 8.25 um apart. The choke returns are AC-grounded, so each passes on TopMetal1 under the lead that crosses it (`x1`, `x2` and the way out from `rfout`), and each crossing's 1.4 fF is in its network. The neutralization coil stands in a second row under the input series coil and choke 1, with leads of 68 um. `tests/test_floorplan.py` compares every lead's segments in the netlists with the floorplan's.
+
+![floorplan of the coil networks](doc/floorplan.png)
 
 ## Layout
 
-`layout/dunkar_core.tcl` draws the core in one Magic script from the kit's device generators, with the npn13G2 devices taken from the kit's KLayout PCell by `layout/kit_gds.py` (`make layout`). Each reference HBT sits beside its RF transistor, the DAC units are interleaved with dummies, the PMOS mirror pairs are interdigitated, the emitters reach a solid ground strap on both sides, each choke-return pin has its bypass and damper beside it, the MIM bottom plates sit on the quieter node, and the coil pins are labelled on TopMetal2 at the core's lower edge. The vcc pin stands on the upper edge straight above `vr2`, between two pairs of supply bypass caps, so the supply star runs over the core with one straight arm. `tests/test_supply_rail.py` reads the pins from the drawn GDS (`layout/kit_gds.py pins`) and fails when they differ from the positions written in `supply_rail`. The collector pillars of Q1 to Q3 run down their pin straps with enough cuts for the code-777 current, and `layout/via_current.py` counts the cuts of every base, collector and emitter stack in the drawn GDS and prints the worst ratio of current to the kit's rating (SG13G2 Process Specification Rev. 1.2, section 2.15). The core is 564 by 265 um.
+`layout/dunkar_core.tcl` draws the core in one Magic script from the kit's device generators, with the npn13G2 devices taken from the kit's KLayout PCell by `layout/kit_gds.py` (`make layout`). Each reference HBT sits beside its RF transistor, the DAC units are interleaved with dummies, the PMOS mirror pairs are interdigitated, the emitters reach a solid ground strap on both sides, each choke-return pin has its bypass and damper beside it, the MIM bottom plates sit on the quieter node, and the coil pins are labelled on TopMetal2 at the core's lower edge. The vcc pin stands on the upper edge straight above `vr2`, between two pairs of supply bypass caps, so the supply star runs over the core with one straight arm. `tests/test_supply_rail.py` reads the pins from the drawn GDS (`layout/kit_gds.py pins`) and fails when they differ from the positions written in `supply_rail`. The neutralization branch resistor stands between the base and emitter pins of stage 1, so the neutralization coil's pins sit side by side, and its far end reaches the branch cap on TopMetal1 under the emitter and collector straps. Each collector strip of Q1 to Q3 is tapped along its length by a Metal2 to Metal4 plate, which joins a pillar running 6 um down the pin strap, and Metal3 and Metal4 run along each emitter strip to the stacks at its ends.
+
+`layout/via_current.py` judges these paths against the kit's current ratings (SG13G2 Process Specification Rev. 1.2, section 2.15). It counts the cuts of every via level under each pin strap, and it solves the DC flow of each collector and emitter current through that net's own metal on a 0.05 um grid, from the device's own strip to the pin, and takes each level's peak current per unit width, averaged over 1 um. Base nets carry tens of uA and are judged at their narrowest width. Each stage's ratings are derated to its metal's temperature, 85 C plus its transistor's self-heating, by Black's law with n of 2 and 0.9 eV, because the specification gives the ratings at 105 C and no temperature rule; a rating is never raised above its 105 C value. The core is 564 by 265 um.
 
 ![dunkar_core layout](doc/dunkar_core_layout.png)
 
@@ -126,7 +136,7 @@ Benches are plain ngspice decks under `benches/`. They feed the supply from {vdd
 | `power` | DC power at code 777 from a transient |
 | `bias` | stage collector currents at code 333 from a transient, 20 mismatch samples |
 | `dac` | each stage's trim DAC into a copy of its own reference, base feeds, filter and RF device at codes 0, 3 and 7: span, current and the output PMOS's Vds and Vdsat |
-| `vias` | emitter currents at code 777 from a transient, then `layout/via_current.py` on the drawn core with those currents |
+| `vias` | emitter currents and each RF transistor's self-heating at code 777, 85 C and 1.32 V with the corner's process, from a transient, then `layout/via_current.py` on the drawn core with those currents and temperatures |
 | `coil` | Q at 35 GHz and self-resonance from Y11 of every coil that the design uses |
 | `core_idle` | supply current of the core alone at code 333 (`signoff/core.toml`) |
 
