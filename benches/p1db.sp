@@ -87,8 +87,6 @@ let compressed = 0
 let start = 0
 let older_w = 0
 let old_w = 0
-let previous = -1
-let stalled = 0
 
 while index < levels & stopped = 0 & compressed < 2
 
@@ -98,13 +96,6 @@ while index < levels & stopped = 0 & compressed < 2
   * ngspice 45 and garbles its later lines; the hann window has nulls at dc and every harmonic over
   * two whole periods, and tapers to zero where the window cuts a time step
   let finish = time[length(time) - 1]
-
-  * a transient that aborts leaves time where it was, and resuming it would loop here for ever
-  if finish <= previous
-    let stalled = 1
-    let stopped = 1
-  end
-  let previous = finish
   let opening = finish - 2*period
   let weight = (time ge opening)*sin(3.141592653589793*(time - opening)/(2*period))^2
   let omega_t = 2*3.141592653589793*freq*time
@@ -161,10 +152,6 @@ while index < levels & stopped = 0 & compressed < 2
     stop when time > $&next
     resume
   end
-end
-
-if stalled = 1
-  echo "error: the transient stopped at $&finish s before the sweep ended"
 end
 
 * one row per level held, read by benches/compression.py

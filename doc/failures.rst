@@ -206,4 +206,4 @@ The first floorplan script reported a lead that runs straight down to its coil a
 Mutual inductance from controlled sources stalled the transients
 ----------------------------------------------------------------
 
-The supply star's mutual inductances were first written as controlled sources: each run's current copied by a current-controlled source into an inductor of the mutual value, and that inductor's voltage added in series with the other run. It matched a ``k`` element exactly in ``.sp``, but the first whole-amplifier transient of the ``compression`` bench stopped at 12 ps with a time step of 1e-24 s (trouble reported at the stage-3 reference HBT), and the deck's level loop then resumed the aborted transient for an hour without advancing. The mutual element is now a coupled pair of real inductors with a ``k`` of 0.9 in series with both runs, whose share the runs leave out of their own inductance, and the transient runs as fast as with the old star. The level loop now stops with an error when a resumed transient makes no progress.
+The supply star's mutual inductances were first written as controlled sources: each run's current copied by a current-controlled source into an inductor of the mutual value, and that inductor's voltage added in series with the other run. It matched a ``k`` element exactly in ``.sp``, but the first whole-amplifier transient of the ``compression`` bench stopped at 12 ps with a time step of 1e-24 s (trouble reported at the stage-3 reference HBT), and the deck's level loop then resumed the aborted transient for an hour without advancing. The mutual element is now a coupled pair of real inductors with a ``k`` of 0.9 in series with both runs, whose share the runs leave out of their own inductance, and the transient runs as fast as with the old star. A guard that ended the level loop when a resumed transient made no progress garbled the loop's stored text in two of the section decks (``Error: RHS "time[lengP..." invalid`` at ss_hot), as ``fourier`` had done before, so it was taken out again; a transient that aborts now runs the bench into its time-out, which fails the row.
