@@ -62,6 +62,7 @@ let levels = length(schedule)
 * which puts ip1db 0.1 to 0.15 db high, and a thermal tail near 60 ns that is not waited for can add
 * as much again
 let chunk = 0.5n
+let pi = 3.141592653589793
 let shortest = 1.5n
 let longest = 20n
 let tolerance = 0.003
@@ -88,17 +89,18 @@ let start = 0
 let older_w = 0
 let old_w = 0
 
+* benches/section_compression.py writes this loop out as a run of passes under its condition before it
+* runs the deck, because ngspice 45 garbles the stored text of a while loop that resumes a transient
 while index < levels & stopped = 0 & compressed < 2
 
   * fundamentals over the last two periods of the chunk
   * the fundamentals come from a hann-weighted transform over the last two periods, integrated on the
-  * transient's own time points, because fourier inside this while body corrupts the stored loop in
-  * ngspice 45 and garbles its later lines; the hann window has nulls at dc and every harmonic over
-  * two whole periods, and tapers to zero where the window cuts a time step
+  * transient's own time points; the hann window has nulls at dc and every harmonic over two whole
+  * periods, and tapers to zero where the window cuts a time step
   let finish = time[length(time) - 1]
   let opening = finish - 2*period
-  let weight = (time ge opening)*sin(3.141592653589793*(time - opening)/(2*period))^2
-  let omega_t = 2*3.141592653589793*freq*time
+  let weight = (time ge opening)*sin(pi*(time - opening)/(2*period))^2
+  let omega_t = 2*pi*freq*time
   let norm = integ(weight)
   let drive_re = integ(v(drive)*weight*cos(omega_t))
   let drive_im = integ(v(drive)*weight*sin(omega_t))

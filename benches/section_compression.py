@@ -58,6 +58,34 @@ def whole_deck():
     return title, text, control
 
 
+LOOP = re.compile(r"(?ms)^while (?P<condition>[^\n]+)\n(?P<body>.*?)^end\n")
+SPICE_NUMBER = re.compile(r"(?m)^let (?P<name>chunk|longest) = (?P<value>[0-9.]+)(?P<unit>[munp]?)$")
+UNITS = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12}
+
+
+def unrolled(control):
+    """The control section with its level loop written out as passes, each under the loop's own
+    condition, and an error if the passes end before the loop would have.
+
+    ngspice 45 garbles the stored text of a while loop whose body resumes a transient, from
+    about its second pass on (a line of the body turns to binary and fails to parse, or the
+    heap is reported corrupt), so the body is never run from a stored loop.
+    """
+    loops = LOOP.findall(control)
+    if len(loops) != 1:
+        raise BenchError(f"{WHOLE}: the control section needs exactly one while loop, it has {len(loops)}")
+    times = {match["name"]: float(match["value"]) * UNITS[match["unit"]] for match in SPICE_NUMBER.finditer(control)}
+    if set(times) != {"chunk", "longest"} or not all(value > 0 for value in times.values()):
+        raise BenchError(f"{WHOLE}: the control section needs a positive chunk and longest hold")
+    count = len(schedule_dbm(control))
+    passes = math.ceil(count * times["longest"] / times["chunk"]) + count + 2
+    match = LOOP.search(control)
+    condition, body = match["condition"], match["body"]
+    written = "".join(f"if {condition}\n{body}end\n" for _ in range(passes))
+    written += f'if {condition}\n  echo "error: the level loop ran out of its {passes} passes"\nend\n'
+    return control[:match.start()] + written + control[match.end():]
+
+
 def schedule_dbm(control):
     values = [float(value) for value in LEVEL.findall(SCHEDULE_LINE.search(control).group(0))]
     if len(values) < 3:
@@ -125,13 +153,15 @@ def run_section(folder, header, netlist, control, section, schedule, source, loa
             + impedance_lines("load", output, "0", load))
     where = folder / f"section{section}"
     decks.run(where, "levels", decks.deck(f"dunkar section {section}, stepped power at 34 ghz, code 333",
-                                          header, netlist, body, section_control(control, output, schedule)))
+                                          header, netlist, body, unrolled(section_control(control, output, schedule))))
     return levels.read_levels(where / "levels.txt"), where
 
 
 def run_whole(folder, header, netlist, title, text):
     where = folder / "whole"
     text = text.replace(".include circuits/dunkar.sp\n", "")
+    start, end = text.find(".control\n") + len(".control\n"), text.find(".endc\n")
+    text = text[:start] + unrolled(text[start:end]) + text[end:]
     deck = f"{title}\n{header}.include {netlist}\n.include {ROOT / 'circuits' / 'dunkar.sp'}\n{text}"
     decks.run(where, "p1db", deck)
     return levels.read_levels(where / "levels.txt")

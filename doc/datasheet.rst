@@ -353,9 +353,8 @@ RFIN and RFOUT expect 50 ohm at the core pins. No RF pad is in the benches, so a
 Limitations
 -----------
 
-- The input 1 dB compression point at 34 GHz is -20.08 dBm at tt (``compression``, extracted), against a target of -17 dBm; six recorded attempts did not reach it (``doc/attempts/``). Stage 2 takes most of the 1 dB, and more stage-2 current does not fit under the locked DC power at ff_cold. The specification's stretch of -15 dBm on the model is not met at any corner.
-- The noise figure at 34 GHz meets 7 dB at every corner, and the plan's 6.0 dB at the trimmed code, but at ss_hot and code 333 it is 6.31 dB (``trim``, extracted). Q1 and the input network give 39 to 49 % of the output noise, where the plan asks 55 %.
-- The supply star and the emitter returns are estimates from geometry (the star's runs from their drawn lengths; 15 pH and 0.3 ohm a return). Neither is drawn, and the extraction is capacitance only.
+- The input 1 dB compression point at 34 GHz is -20.38 dBm at tt (``compression``, extracted), against a target of -17 dBm; six recorded attempts did not reach it (``doc/attempts/``). Stage 2 takes most of the 1 dB, and more stage-2 current does not fit under the locked DC power at ff_cold. The specification's stretch of -15 dBm on the model is not met at any corner.
+- The noise figure at 34 GHz meets 7 dB at every corner, and the plan's 6.0 dB at the trimmed code, but at ss_hot and code 333 it is 6.30 dB (``trim``, extracted). Q1 and the input network give 40 to 48 % of the output noise, where the plan asks 55 %.
+- The supply star, the leads and the emitter returns are estimates from geometry (the star's runs and the leads from their drawn or planned lengths; 15 pH and 0.3 ohm a return). None of them is drawn, the extraction is capacitance only, and the mutual inductance between neighbouring leads and between coils is not modelled.
 - The DAC's output PMOS has a Vdsat of 0.125 V at ss_cold (``dac``, schematic), over the 0.1 V budget; the spans hold at every corner.
-- The via stacks of Q1 to Q3 are within the kit's current rating at code 777 (``vias``), but the Metal1 links from the collectors to their pillars and the npn13G2's own collector strips carry several times the Metal1 rating (SG13G2 Process Specification Rev. 1.2, section 2.15).
-- An ss part is trimmed up by two to four steps in each stage, and its band at ss_hot is up to 0.22 dB less flat than at code 333 (``trim``, extracted). The prediction misses the verify readings of parts trimmed that far by up to 0.11 dB.
+- An ss part is trimmed up to 777, and its band at ss_hot is 0.18 dB less flat than at code 333 (``trim``, extracted). The prediction misses the verify readings of parts trimmed that far by up to 0.29 dB, because the gain table's stage steps are taken at tt and stage 1 tilts the band by 0.68 dB over its codes.

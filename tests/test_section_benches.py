@@ -121,3 +121,44 @@ def test_header_at_sets_supply_and_temperature():
     assert decks.header_at(header, 1.2, 27) == ".lib x y\n.temp 27\n.param vdd=1.2\n"
     with pytest.raises(decks.DeckError):
         decks.header_at(".lib x y\n", 1.2, 27)
+
+
+LOOPED = """let chunk = 0.5n
+let longest = 2n
+compose schedule values (-30.00) (-20.00) (-10.00)
+let index = 0
+while index < 3 & stopped = 0
+  let index = index + 1
+  if index > 1
+    echo two
+  end
+end
+echo after
+"""
+
+
+def test_level_loop_is_written_out_as_passes():
+    control = bench.unrolled(LOOPED)
+    assert "while" not in control
+    # three levels of 2 ns held in 0.5 ns chunks, one pass to start each level and two to spare
+    passes = 3 * 4 + 3 + 2
+    assert control.count("if index < 3 & stopped = 0\n") == passes + 1
+    assert control.count("  let index = index + 1\n") == passes
+    assert control.index('echo "error: the level loop ran out of its 17 passes"') < control.index("echo after")
+
+
+def test_drawn_deck_loop_is_written_out():
+    _, _, control = bench.whole_deck()
+    written = bench.unrolled(control)
+    assert "\nwhile " not in written and written.count("resume\n") > 200
+
+
+@pytest.mark.parametrize("old, new", [
+    ("while index < 3 & stopped = 0\n", ""),
+    ("echo after\n", "while index < 2\nend\n"),
+    ("let longest = 2n\n", ""),
+    ("let chunk = 0.5n\n", "let chunk = 0n\n"),
+])
+def test_level_loop_needs_one_loop_and_its_holds(old, new):
+    with pytest.raises(bench.BenchError):
+        bench.unrolled(LOOPED.replace(old, new))
