@@ -14,16 +14,13 @@ sys.path.insert(0, str(ROOT))
 
 import compression as levels
 import decks
+import stepped
 from model import compression, sections
 from model.cascade import grid_index
 from model.sections import ModelError
 
 WHOLE = ROOT / "benches" / "p1db.sp"
 FREQUENCY_HZ = 34e9
-OUTPUT_LINE = re.compile(r"(?m)^set output = rfout$")
-SCHEDULE_LINE = re.compile(r"(?m)^compose schedule values .*$")
-TOLERANCE_LINE = re.compile(r"(?m)^let tolerance = .*$")
-LEVEL = re.compile(r"\((-?[0-9.]+)\)")
 
 # the sections take the whole amplifier's drive and stepping, each between the impedances
 # that the rest of the chain presents at 34 ghz, because a 50 ohm load puts a different swing
@@ -45,59 +42,11 @@ class BenchError(RuntimeError):
 
 
 def whole_deck():
-    """The p1db deck's text after its title line, and its control section."""
+    """The p1db netlist's title line and the rest of its text."""
     title, text = WHOLE.read_text().split("\n", 1)
-    start, end = text.find(".control\n"), text.find(".endc\n")
-    if start < 0 or end < start:
-        raise BenchError(f"{WHOLE} has no control section")
-    control = text[start + len(".control\n"):end]
-    for pattern, what in ((OUTPUT_LINE, "'set output = rfout'"), (SCHEDULE_LINE, "a schedule line"),
-                          (TOLERANCE_LINE, "tolerance line")):
-        if len(pattern.findall(control)) != 1:
-            raise BenchError(f"{WHOLE}: the control section needs exactly one {what}")
-    return title, text, control
-
-
-LOOP = re.compile(r"(?ms)^while (?P<condition>[^\n]+)\n(?P<body>.*?)^end\n")
-SPICE_NUMBER = re.compile(r"(?m)^let (?P<name>chunk|longest) = (?P<value>[0-9.]+)(?P<unit>[munp]?)$")
-UNITS = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12}
-
-
-def unrolled(control):
-    """The control section with its level loop written out as passes, each under the loop's own
-    condition, and an error if the passes end before the loop would have.
-
-    ngspice 45 garbles the stored text of a while loop whose body resumes a transient, from
-    about its second pass on (a line of the body turns to binary and fails to parse, or the
-    heap is reported corrupt), so the body is never run from a stored loop.
-    """
-    loops = LOOP.findall(control)
-    if len(loops) != 1:
-        raise BenchError(f"{WHOLE}: the control section needs exactly one while loop, it has {len(loops)}")
-    times = {match["name"]: float(match["value"]) * UNITS[match["unit"]] for match in SPICE_NUMBER.finditer(control)}
-    if set(times) != {"chunk", "longest"} or not all(value > 0 for value in times.values()):
-        raise BenchError(f"{WHOLE}: the control section needs a positive chunk and longest hold")
-    count = len(schedule_dbm(control))
-    passes = math.ceil(count * times["longest"] / times["chunk"]) + count + 2
-    match = LOOP.search(control)
-    condition, body = match["condition"], match["body"]
-    written = "".join(f"if {condition}\n{body}end\n" for _ in range(passes))
-    written += f'if {condition}\n  echo "error: the level loop ran out of its {passes} passes"\nend\n'
-    return control[:match.start()] + written + control[match.end():]
-
-
-def schedule_dbm(control):
-    values = [float(value) for value in LEVEL.findall(SCHEDULE_LINE.search(control).group(0))]
-    if len(values) < 3:
-        raise BenchError(f"{WHOLE}: the schedule has {len(values)} levels")
-    return values
-
-
-def section_control(control, output, schedule):
-    line = "compose schedule values " + " ".join(f"({level:.2f})" for level in schedule)
-    control = OUTPUT_LINE.sub(f"set output = {output}", control)
-    control = TOLERANCE_LINE.sub(f"let tolerance = {SECTION_TOLERANCE_DB:g}", control)
-    return SCHEDULE_LINE.sub(line, control).replace("set num_threads=1\n", "")
+    if ".control" in text or len(re.findall(r"(?m)^vlevel level 0 dc -100$", text)) != 1:
+        raise BenchError(f"{WHOLE} must be a netlist with one 'vlevel level 0 dc -100' and no control section")
+    return title, text
 
 
 def small_signal(folder, header, netlist):
@@ -131,9 +80,9 @@ def impedance_lines(name, start, end, impedance):
 
 def terminations(s):
     """Source and load impedance of each section in the chain at 34 GHz, and the power that
-    reaches the section per watt of the drive as the p1db control section reads it.
+    reaches the section per watt of the drive as benches/stepped.py reads it.
 
-    The control section reads the drive's amplitude as available power from 50 ohm, so a
+    The sweep reads the drive's amplitude as available power from 50 ohm, so a
     source of resistance Rs has Z0/Rs times that reading available.
     """
     result = []
@@ -146,24 +95,26 @@ def terminations(s):
     return result
 
 
-def run_section(folder, header, netlist, control, section, schedule, source, load):
+def run_section(folder, header, netlist, section, schedule, source, load):
     fixture, output = decks.section_fixture(section)
     body = (".param freq=34g\n.csparam freq={freq}\n" + SOURCE
             + impedance_lines("source", "drive", "port", source) + fixture
             + impedance_lines("load", output, "0", load))
     where = folder / f"section{section}"
-    decks.run(where, "levels", decks.deck(f"dunkar section {section}, stepped power at 34 ghz, code 333",
-                                          header, netlist, body, unrolled(section_control(control, output, schedule))))
+    where.mkdir(parents=True, exist_ok=True)
+    (where / "levels.sp").write_text(decks.deck(f"dunkar section {section}, stepped power at 34 ghz, code 333",
+                                                header, netlist, body, ""))
+    stepped.sweep(where, "levels.sp", output, FREQUENCY_HZ, schedule, SECTION_TOLERANCE_DB)
     return levels.read_levels(where / "levels.txt"), where
 
 
 def run_whole(folder, header, netlist, title, text):
     where = folder / "whole"
     text = text.replace(".include circuits/dunkar.sp\n", "")
-    start, end = text.find(".control\n") + len(".control\n"), text.find(".endc\n")
-    text = text[:start] + unrolled(text[start:end]) + text[end:]
     deck = f"{title}\n{header}.include {netlist}\n.include {ROOT / 'circuits' / 'dunkar.sp'}\n{text}"
-    decks.run(where, "p1db", deck)
+    where.mkdir(parents=True, exist_ok=True)
+    (where / "p1db.sp").write_text(deck)
+    stepped.sweep(where, "p1db.sp", "rfout", FREQUENCY_HZ)
     return levels.read_levels(where / "levels.txt")
 
 
@@ -172,8 +123,8 @@ def main():
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
     extracted = os.environ["SIGNOFF_NETLIST"]
     schematic = decks.schematic_netlist(extracted, folder)
-    title, text, control = whole_deck()
-    schedule = np.array(schedule_dbm(control))
+    title, text = whole_deck()
+    schedule = np.array(stepped.SCHEDULE_DBM)
 
     with ThreadPoolExecutor(max_workers=1) as pool:
         # the whole amplifier on the extracted core beside the sections on the schematic
@@ -187,8 +138,7 @@ def main():
             # chain at each of the whole amplifier's levels
             shift = 10 * math.log10(into / share)
             steps = schedule[schedule <= SECTION_TOP_DBM + 1e-9] + shift
-            (pin, pout, drift), where = run_section(folder, header, schematic, control, section, steps,
-                                                     source, load)
+            (pin, pout, drift), where = run_section(folder, header, schematic, section, steps, source, load)
             levels.check_settled(pin, drift, SECTION_SETTLING_DB)
             curves.append(compression.AmAm.from_levels(10 ** ((pin - 30) / 10), 10 ** ((pout - 30) / 10),
                                                        share, name=f"section {section}"))
@@ -230,6 +180,7 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (BenchError, decks.DeckError, ModelError, levels.CompressionError, KeyError, OSError) as error:
+    except (BenchError, decks.DeckError, stepped.SteppedError, ModelError, levels.CompressionError, KeyError,
+            OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)

@@ -206,9 +206,9 @@ The first floorplan script reported a lead that runs straight down to its coil a
 Mutual inductance from controlled sources stalled the transients
 ----------------------------------------------------------------
 
-The supply star's mutual inductances were first written as controlled sources: each run's current copied by a current-controlled source into an inductor of the mutual value, and that inductor's voltage added in series with the other run. It matched a ``k`` element exactly in ``.sp``, but the first whole-amplifier transient of the ``compression`` bench stopped at 12 ps with a time step of 1e-24 s (trouble reported at the stage-3 reference HBT), and the deck's level loop then resumed the aborted transient for an hour without advancing. The mutual element is now a coupled pair of real inductors with a ``k`` of 0.9 in series with both runs, whose share the runs leave out of their own inductance, and the transient runs as fast as with the old star. A guard that ended the level loop when a resumed transient made no progress garbled the loop's stored text in two of the section decks (``Error: RHS "time[lengP..." invalid`` at ss_hot), as ``fourier`` had done before, so it was taken out again; a transient that aborts now runs the bench into its time-out, which fails the row.
+The supply star's mutual inductances were first written as controlled sources: each run's current copied by a current-controlled source into an inductor of the mutual value, and that inductor's voltage added in series with the other run. It matched a ``k`` element exactly in ``.sp``, but the first whole-amplifier transient of the ``compression`` bench stopped at 12 ps with a time step of 1e-24 s (trouble reported at the stage-3 reference HBT), and the deck's level loop then resumed the aborted transient for an hour without advancing. The mutual element is now a coupled pair of real inductors with a ``k`` of 0.9 in series with both runs, whose share the runs leave out of their own inductance, and the transient runs as fast as with the old star. The sweep now fails when a resumed transient does not advance (``benches/stepped.py``).
 
 Level loop garbled in ngspice
 -----------------------------
 
-With the retuned circuit the ``compression`` bench failed at every corner: a line of the level loop's stored text turned to binary from the loop's second or third pass (``Error: RHS "2*sqrt(drive_re[last]^2 + drive_im[last]^2..." invalid``), and one section deck stopped with ``malloc(): unaligned fastbin chunk detected``. The deck had run clean on the circuit before, so the fault moves with the netlist. On a copy of the tt section-3 deck it stayed with the loop's variables moved to a plot of their own, with the stop condition kept on a node instead of deleted and set again, and with the transform taken out of the body; written out as eighty passes under the loop's condition, with no while loop, the same body ran clean and gave the same levels as the one clean looped run (``compression``, tt). The bench now writes the loop out as passes before it runs a deck, with an error if the passes run out before the sweep ends, and the input compression point at tt is -20.38 dBm as before the fault.
+With the retuned circuit the ``compression`` bench failed at every corner: a line of the deck's level loop, or later the value of a variable the loop had set, turned to binary from the loop's second or third pass (``Error: RHS "2*sqrt(drive_re[last]^2 + drive_im[last]^2..." invalid``), and some section decks stopped with ``malloc(): unaligned fastbin chunk detected``. The same decks had run clean on the circuit before, so the fault moves with the netlist and the heap's layout. Five changes to the control section were tried on copies of the failing decks, and each still failed in some deck: the loop's vectors moved to a plot of their own, one stop condition on a node instead of a stop deleted and set again each chunk, the transform taken out of the loop, the loop written out as passes, and each failed deck run again up to three times (all three attempts failed alike). A fixed schedule without resuming left the thermal tails unsettled at 5 and 8 ns a level (up to 0.026 dB in the last 1 ns at ss_hot, against the bench's 0.006 dB), and holds long enough would have doubled the bench's run time. The stepping now runs from Python (``benches/stepped.py``): ngspice in pipe mode loads the netlist, and each command of the same adaptive sweep is sent once and its output read, so no loop text is stored in ngspice. It gives -20.38 dBm at tt as the loop did on the circuit before the fault, and runs clean at all four corners.

@@ -15,6 +15,7 @@ DECK = ROOT / "benches" / "p1db.sp"
 sys.path.insert(0, str(ROOT / "benches"))
 
 import compression  # noqa: E402
+import stepped  # noqa: E402
 
 Z0 = 50.0
 ONE_DB = 10 ** (-1 / 20)
@@ -213,11 +214,9 @@ def test_drift_within_limit(tmp_path, moved_db):
     assert figures(cli(path))["ip1db_dbm"] == pytest.approx(expected, abs=0.005)
 
 
-def test_limit_matches_deck_tolerance():
-    # the deck takes two chunks within tolerance as settled, so a level may drift by twice that
-    tolerance = re.search(r"^let tolerance = (\S+)$", DECK.read_text(), re.MULTILINE)
-    assert tolerance, "the deck sets no tolerance"
-    assert compression.SETTLING_DB == pytest.approx(2 * float(tolerance.group(1)), rel=1e-9)
+def test_limit_matches_sweep_tolerance():
+    # the sweep takes two chunks within tolerance as settled, so a level may drift by twice that
+    assert compression.SETTLING_DB == pytest.approx(2 * stepped.TOLERANCE_DB, rel=1e-9)
 
 
 def test_sweep_ended_on_unsettled_level(tmp_path):
@@ -249,26 +248,14 @@ def test_crossing_only_at_last_level(tmp_path):
     assert_refused(write_levels(tmp_path / "levels.txt", levels, cubic(A1, A3)), "highest level")
 
 
-# the deck's own control section on a cubic stage through ngspice
+# the stepped sweep on the p1db netlist with a cubic stage in place of the amplifier
 
 DECK_A1 = 20.0
 DECK_A3 = 3.0e3
 
 
-def replace_line(text, pattern, line):
-    found = re.findall(pattern, text, re.MULTILINE)
-    assert len(found) == 1, f"{len(found)} lines match {pattern!r}"
-    return re.sub(pattern, line, text, flags=re.MULTILINE)
-
-
-def deck_schedule():
-    line = re.search(r"^compose schedule values (.*)$", DECK.read_text(), re.MULTILINE)
-    assert line, "the deck has no schedule line"
-    return [float(value) for value in re.findall(r"\((-?[0-9.]+)\)", line.group(1))]
-
-
-def run_deck(folder, output="rfout", levels=None):
-    """Run the deck with a cubic stage in place of the amplifier, and return its levels."""
+def run_deck(folder, output="rfout", levels=stepped.SCHEDULE_DBM):
+    """Sweep the p1db netlist with a cubic stage in place of the amplifier, and return its levels."""
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH")
     text = DECK.read_text()
@@ -283,16 +270,12 @@ def run_deck(folder, output="rfout", levels=None):
     rest = rest.replace(".include circuits/dunkar.sp\n", "")
     rest = rest.replace(instance.group(0), stage)
     if output != "rfout":
-        rest = replace_line(rest, r"^rout rfout 0 50$", f"rout {output} 0 50")
-        rest = replace_line(rest, r"^set output = rfout$", f"set output = {output}")
-    if levels is not None:
-        rest = replace_line(rest, r"^compose schedule values .*$",
-                            "compose schedule values " + " ".join(f"({level:g})" for level in levels))
+        found = re.findall(r"^rout rfout 0 50$", rest, re.MULTILINE)
+        assert len(found) == 1
+        rest = rest.replace("rout rfout 0 50", f"rout {output} 0 50")
     (folder / "p1db.sp").write_text(title + "\n.param vdd=1.2\n" + rest)
-    result = subprocess.run(["ngspice", "-b", "p1db.sp"], cwd=folder,
-                            capture_output=True, text=True, timeout=600)
-    log = result.stdout + result.stderr
-    assert result.returncode == 0, log
+    stepped.sweep(folder, "p1db.sp", output, 34e9, levels)
+    log = (folder / "p1db.log").read_text()
     assert not re.search(r"^\s*error", log, re.IGNORECASE | re.MULTILINE), log
     return compression.read_levels(folder / "levels.txt")
 
@@ -317,15 +300,13 @@ def test_deck_on_cubic_stage(cubic_run):
 def test_deck_stops_at_second_compressed_level(cubic_run):
     _, (pin, pout, _) = cubic_run
     compressed = (pout[:2] - pin[:2]).mean() - (pout - pin)
-    assert len(pin) < len(deck_schedule())
+    assert len(pin) < len(stepped.SCHEDULE_DBM)
     assert np.all(compressed[-2:] >= 1)
     assert np.all(compressed[:-2] < 1)
 
 
-def test_deck_output_from_variable(tmp_path):
-    # the same control section on a circuit whose output node has another name
-    control = DECK.read_text().split(".control\n", 1)[1]
-    assert control.count("rfout") == 1, "the output node is named outside 'set output'"
+def test_deck_output_node_by_name(tmp_path):
+    # the same sweep on a circuit whose output node has another name
     run_deck(tmp_path, output="stage_out")
     values = figures(cli(tmp_path / "levels.txt"))
     assert values["ip1db_dbm"] == pytest.approx(closed_form_dbm(DECK_A1, DECK_A3), abs=0.02)
@@ -338,3 +319,10 @@ def test_deck_schedule_ends_before_compression(tmp_path):
     assert np.round(pin).tolist() == levels
     assert np.all(np.abs(drift) < compression.SETTLING_DB)
     assert_refused(tmp_path / "levels.txt", "never reaches 1.0 dB")
+
+
+def test_sweep_fails_on_a_netlist_error(tmp_path):
+    (tmp_path / "bad.sp").write_text("bad\nvlevel level 0 dc -100\nrx drive\n.end\n")
+    with pytest.raises(stepped.SteppedError):
+        stepped.sweep(tmp_path, "bad.sp", "rfout", 34e9)
+    assert not (tmp_path / "levels.txt").exists()

@@ -74,19 +74,10 @@ def test_terminations_of_a_mismatched_chain():
     assert per_reading == pytest.approx(4 * behind * 150 / (behind + 150) ** 2 * 50 / behind)
 
 
-def test_section_control_sets_output_and_schedule():
-    control = ("set num_threads=1\nset output = rfout\nsave v(drive) v($output)\n"
-               "compose schedule values (-40) (-36)\nlet tolerance = 0.002\n")
-    text = bench.section_control(control, "x2", np.array([-31.5, -27.5, -13.25]))
-    assert "set output = x2\n" in text
-    assert f"let tolerance = {bench.SECTION_TOLERANCE_DB:g}\n" in text
-    assert "compose schedule values (-31.50) (-27.50) (-13.25)\n" in text
-    assert "num_threads" not in text
-
-
-def test_schedule_is_read_in_order():
-    control = "set output = rfout\ncompose schedule values (-44) (-40) (-26) (-22.5)\n"
-    assert bench.schedule_dbm(control) == [-44, -40, -26, -22.5]
+def test_whole_deck_is_a_netlist_with_its_level_source():
+    title, text = bench.whole_deck()
+    assert title.startswith("dunkar input 1 db compression")
+    assert ".control" not in text and text.count("vlevel level 0 dc -100\n") == 1
 
 
 def test_schematic_netlist_swaps_the_core(tmp_path):
@@ -122,43 +113,3 @@ def test_header_at_sets_supply_and_temperature():
     with pytest.raises(decks.DeckError):
         decks.header_at(".lib x y\n", 1.2, 27)
 
-
-LOOPED = """let chunk = 0.5n
-let longest = 2n
-compose schedule values (-30.00) (-20.00) (-10.00)
-let index = 0
-while index < 3 & stopped = 0
-  let index = index + 1
-  if index > 1
-    echo two
-  end
-end
-echo after
-"""
-
-
-def test_level_loop_is_written_out_as_passes():
-    control = bench.unrolled(LOOPED)
-    assert "while" not in control
-    # three levels of 2 ns held in 0.5 ns chunks, one pass to start each level and two to spare
-    passes = 3 * 4 + 3 + 2
-    assert control.count("if index < 3 & stopped = 0\n") == passes + 1
-    assert control.count("  let index = index + 1\n") == passes
-    assert control.index('echo "error: the level loop ran out of its 17 passes"') < control.index("echo after")
-
-
-def test_drawn_deck_loop_is_written_out():
-    _, _, control = bench.whole_deck()
-    written = bench.unrolled(control)
-    assert "\nwhile " not in written and written.count("resume\n") > 200
-
-
-@pytest.mark.parametrize("old, new", [
-    ("while index < 3 & stopped = 0\n", ""),
-    ("echo after\n", "while index < 2\nend\n"),
-    ("let longest = 2n\n", ""),
-    ("let chunk = 0.5n\n", "let chunk = 0n\n"),
-])
-def test_level_loop_needs_one_loop_and_its_holds(old, new):
-    with pytest.raises(bench.BenchError):
-        bench.unrolled(LOOPED.replace(old, new))

@@ -132,7 +132,7 @@ Benches are plain ngspice decks under `benches/`. They feed the supply from {vdd
 | `neutral` | the first stage alone between its base and the interstage 1 coupling cap, Rollett K from 1 to 100 GHz at stage-1 codes 0, 3 and 7, MAG at 34 GHz at code 3, and both again with the neutralization coil at 0.8 and 1.2 times its value |
 | `stages` | stages 2 and 3, each alone with its loads between 50 ohm ports, Rollett K from 1 to 100 GHz at stage codes 0, 3 and 7 |
 | `model` | the three sections at all eight codes of their stage, at the corner's supply and temperature and at the tester's, and the whole amplifier at code 333; the model's gain error, search and regret |
-| `compression` | the whole amplifier at 34 GHz and code 333 on the extracted core, driven through 50 ohm with stepped available power (the deck `benches/p1db.sp`), each level held until the output fundamental settles, up to the second level compressed by 1 dB, and each section on the schematic with the same drive between the chain's impedances; `benches/compression.py` reads the levels |
+| `compression` | the whole amplifier at 34 GHz and code 333 on the extracted core, driven through 50 ohm with stepped available power (the netlist `benches/p1db.sp`, stepped by `benches/stepped.py` through ngspice in pipe mode), each level held until the output fundamental settles, up to the second level compressed by 1 dB, and each section on the schematic with the same drive between the chain's impedances; `benches/compression.py` reads the levels |
 | `power` | DC power at code 777 from a transient |
 | `bias` | stage collector currents at code 333 from a transient, 20 mismatch samples |
 | `dac` | each stage's trim DAC into a copy of its own reference, base feeds, filter and RF device at codes 0, 3 and 7: span, current and the output PMOS's Vds and Vdsat |
