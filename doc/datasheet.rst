@@ -133,7 +133,7 @@ The procedure finds the flattest code whose predicted gains all reach the floor.
 
 The target is the middle of the 16 to 17 dB planned for the trimmed gain at tt. The window is the 0.3 dB regret budget on flatness less the prediction error, because the window can cost its whole width. The floor is 16 dB (``FLOOR_DB``). It is the 13 dB that the design keeps at every corner plus the largest simulated drop from the tester's prediction to a corner's own supply and temperature (2.5 dB, ss process at ss_hot), rounded up to the 16 dB that the first circuit's 2.9 dB set, because the code is held after the tester.
 
-The chosen code is then written and measured again at 26.5, 30, 33, 37 and 40 GHz, because a gain peak can fall between the table frequencies. The part passes when every verify reading reaches the floor, the five readings span 3 dB or less, and the readings at 26.5, 33 and 40 GHz agree with the prediction for the written code within 0.25 dB. A stuck trim pin shows as that disagreement when its step, the largest change of the three table gains in ``trim/gain_table.csv``, exceeds the tolerance plus the prediction error. The ``trim`` bench sees a prediction error at the table frequencies of 0.002 dB for the tt part, 0.07 dB for the ss part, which is trimmed up by two to four steps in each stage, and 0.11 dB for the ff part.
+The chosen code is then written and measured again at 26.5, 30, 33, 37 and 40 GHz, because a gain peak can fall between the table frequencies. The part passes when every verify reading reaches the floor, the five readings span 3 dB or less, and the readings at 26.5, 33 and 40 GHz agree with the prediction for the written code within 0.25 dB. A stuck trim pin shows as that disagreement when its step, the largest change of the three table gains in ``trim/gain_table.csv``, exceeds the tolerance plus the prediction error. The ``trim`` bench sees a prediction error at the table frequencies of 0.004 dB for the tt part, 0.15 dB for the ss part, which is trimmed up to 777, and 0.10 dB for the ff part.
 
 .. list-table::
    :header-rows: 1
@@ -143,16 +143,16 @@ The chosen code is then written and measured again at 26.5, 30, 33, 37 and 40 GH
      - Step
      - Seen
    * - bit 2 of stages 1 and 2, bit 1 of stages 1 and 2 at stage codes 0 to 3
-     - 0.84 to 1.84 dB
+     - 0.86 to 1.87 dB
      - at those codes
    * - bit 0 of stages 1 and 2, bit 1 of stages 1 and 2 at stage codes 4 to 7, bit 2 of stage 3
-     - 0.21 to 0.64 dB
+     - 0.22 to 0.74 dB
      - only where the step exceeds the tolerance plus the prediction error
    * - bits 0 and 1 of stage 3
-     - 0.07 to 0.38 dB
+     - 0.07 to 0.47 dB
      - not reliably
 
-A pin that is not seen moves the gain by 0.64 dB or less at the table frequencies, and the floor and spread checks still apply to the part as it runs.
+A pin that is not seen moves the gain by 0.74 dB or less at the table frequencies, and the floor and spread checks still apply to the part as it runs.
 
 A test floor calls the procedure twice. Each readings file holds one ``frequency_ghz gain_db`` line per frequency, and both calls print ``name = value`` lines.
 
@@ -187,25 +187,25 @@ The ``trim`` bench runs the whole flow at each corner on the extracted core: the
      - Verify spread
      - Largest disagreement with the prediction
    * - tt
-     - 507
-     - 16.52 dB
-     - 0.28 dB
+     - 707
+     - 16.56 dB
+     - 0.63 dB
      - 0.00 dB
    * - ss_hot
-     - 577
+     - 777
      - 16.39 dB
-     - 0.52 dB
-     - 0.07 dB
+     - 0.87 dB
+     - 0.15 dB
    * - ss_cold
-     - 577
+     - 777
      - 16.39 dB
-     - 0.52 dB
-     - 0.07 dB
+     - 0.87 dB
+     - 0.15 dB
    * - ff_cold
-     - 400
-     - 17.85 dB
-     - 0.39 dB
-     - 0.11 dB
+     - 503
+     - 17.84 dB
+     - 0.99 dB
+     - 0.10 dB
 
 ss_hot and ss_cold share their tester conditions (slow process, 1.2 V, 27 C), so their tester and verify readings are the same.
 
@@ -225,33 +225,33 @@ The model in ``model/`` cuts the amplifier at the two interstage coupling-cap pi
      - Search's best
      - Regret
    * - tt
-     - 17.28 dB
-     - 17.27 dB
-     - 507
-     - 330
-     - 0.14 dB
+     - 17.06 dB
+     - 17.06 dB
+     - 707
+     - 731
+     - 0.20 dB
    * - ss_hot
-     - 12.03 dB
-     - 12.03 dB
-     - 577
-     - 467
-     - 0.11 dB
+     - 12.02 dB
+     - 12.02 dB
+     - 777
+     - 757
+     - 0.09 dB
    * - ss_cold
-     - 16.55 dB
-     - 16.55 dB
-     - 577
-     - 467
-     - 0.11 dB
+     - 16.39 dB
+     - 16.39 dB
+     - 777
+     - 757
+     - 0.09 dB
    * - ff_cold
-     - 23.04 dB
-     - 23.04 dB
-     - 400
-     - 742
-     - 0.24 dB
+     - 22.62 dB
+     - 22.62 dB
+     - 503
+     - 777
+     - 0.38 dB
 
-The figures come from the ``model`` bench with the sections on the extracted core. The model is within 0.002 dB of the whole amplifier at 34 GHz and within 0.011 dB at every point of the band at every corner, because the stages couple only weakly, through the bypassed ``vcc`` node at the hub of the supply star. The bench prints the flatness of every code at the corner's own supply and temperature and writes them, with each code's lowest gain and its figures at the tester's conditions, to ``codes.csv``.
+The figures come from the ``model`` bench with the sections on the extracted core. The model is within 0.004 dB of the whole amplifier at 34 GHz and within 0.022 dB at every point of the band at every corner, because the stages couple only weakly, through the bypassed ``vcc`` node at the hub of the supply star and the 1.4 fF of each lead crossing a choke return. The regret at ff_cold, 0.38 dB, is within the specification's 0.5 dB but over the plan's 0.3 dB budget. The bench prints the flatness of every code at the corner's own supply and temperature and writes them, with each code's lowest gain and its figures at the tester's conditions, to ``codes.csv``.
 
-For compression, the ``compression`` bench runs each section on the schematic with a single tone at 34 GHz and stepped power, between the source and load impedances that the rest of the chain presents to it at 34 GHz (a resistor in series with an inductor or capacitor), each level held until the output settles. The model scales each section's S21 by its AM-AM ratio at the power delivered into it and solves the chain for the input 1 dB compression point. The same bench runs the whole amplifier on the extracted core for the transistor figure.
+For compression, the ``compression`` bench runs each section on the schematic with a single tone at 34 GHz and stepped power, between the source and load impedances that the rest of the chain presents to it at 34 GHz (a resistor in series with an inductor or capacitor), each level held until the output settles (``benches/stepped.py``, which steps ngspice in pipe mode). The model scales each section's S21 by its AM-AM ratio at the power delivered into it and solves the chain for the input 1 dB compression point. The same bench runs the whole amplifier on the extracted core for the transistor figure.
 
 .. list-table::
    :header-rows: 1
@@ -263,27 +263,27 @@ For compression, the ``compression`` bench runs each section on the schematic wi
      - Difference
      - Share of stages 1, 2, 3 at the model's point
    * - tt
-     - -20.08 dBm
-     - -20.27 dBm
-     - 0.18 dB
-     - 0.20, 0.56, 0.27 dB
+     - -20.38 dBm
+     - -20.45 dBm
+     - 0.07 dB
+     - 0.22, 0.58, 0.23 dB
    * - ss_hot
-     - -18.66 dBm
-     - -18.84 dBm
-     - 0.18 dB
-     - 0.33, 0.51, 0.18 dB
+     - -19.17 dBm
+     - -18.97 dBm
+     - 0.20 dB
+     - 0.37, 0.51, 0.15 dB
    * - ss_cold
-     - -21.64 dBm
-     - -21.89 dBm
-     - 0.24 dB
-     - 0.19, 0.54, 0.30 dB
+     - -22.01 dBm
+     - -21.94 dBm
+     - 0.07 dB
+     - 0.22, 0.56, 0.25 dB
    * - ff_cold
-     - -22.32 dBm
-     - -22.61 dBm
-     - 0.29 dB
-     - 0.15, 0.59, 0.28 dB
+     - -22.37 dBm
+     - -22.90 dBm
+     - 0.53 dB
+     - 0.17, 0.62, 0.24 dB
 
-Stage 2 still sets the compression point at every corner, with 0.51 to 0.59 dB of the 1 dB against its budget of 0.5 dB, stage 1 takes 0.15 to 0.33 dB against its 0.15 dB, and stage 3 stays inside its 0.35 dB. The model reads 0.18 to 0.29 dB low. Its sections are the schematic core, and its levels are held to 0.005 dB a chunk where the whole amplifier's are held to 0.003 dB.
+Stage 2 still sets the compression point at every corner, with 0.51 to 0.62 dB of the 1 dB against its budget of 0.5 dB, stage 1 takes 0.17 to 0.37 dB against its 0.15 dB, and stage 3 stays inside its 0.35 dB. The model's sections are the schematic core, and its levels are held to 0.005 dB a chunk where the whole amplifier's are held to 0.003 dB; it reads 0.53 dB low at ff_cold, inside the 1 dB that ``model_p1db_agreement`` allows.
 
 Integration
 -----------
@@ -346,7 +346,7 @@ The plan view below is drawn from the floorplan by ``layout/floorplan.py`` (``ma
 
 Self-resonances come from the ``coil`` bench, which measures each coil without its leads. Each emitter pin (``e1``, ``e2``, ``e3``) must reach the ground plane through the floorplan's 9.5 um strap and a via stack, about 15 pH and 0.3 ohm in all, which the networks carry as an estimate.
 
-The three choke returns are separate pins, each bypassed inside the core. The integrator feeds them from the ``vcc`` pin as a star of TopMetal2 runs 6 um wide over the core: one straight down to ``vr2`` and one each along the upper edge and then down to ``vr1`` and ``vr3``. The core keeps TopMetal2 clear along these runs. Its only TopMetal2 above the emitter straps is stage 3's feedback return, from x = 459 to 476 um and below y = 48 um. The star is part of the design, modelled in ``supply_rail`` on the leads' line model from the drawn pin positions, with each arm's partial inductance (0.24 nH to ``vr2``, 0.38 and 0.39 nH to ``vr1`` and ``vr3``) and the mutual inductance between the runs (a coupling of about 0.15 between neighbouring drops). The returns couple only through the bypassed ``vcc`` node, and a return joined to the wrong pin is the planted circuit fault. The figures held with the star at half and twice its drawn length on the circuit before the stage-3 feedback (``make crossings``), which has not been repeated on the present circuit. The supply pad and its wire are taken as 0.5 ohm and 0.5 nH, which the core's 20 pF resonates near 1.6 GHz, where mu stays above 1.
+The three choke returns are separate pins, each bypassed inside the core. The integrator feeds them from the ``vcc`` pin as a star of TopMetal2 runs 6 um wide over the core: one straight down to ``vr2`` and one each along the upper edge and then down to ``vr1`` and ``vr3``. The core keeps TopMetal2 clear along these runs. Its only TopMetal2 above the emitter straps is stage 3's feedback return, from x = 459 to 476 um and below y = 48 um. The star is part of the design, modelled in ``supply_rail`` on the leads' line model from the drawn pin positions, with each arm's partial inductance (0.24 nH to ``vr2``, 0.38 and 0.39 nH to ``vr1`` and ``vr3``) and the mutual inductance between the runs (a coupling of about 0.15 between neighbouring drops). The returns couple only through the bypassed ``vcc`` node, and a return joined to the wrong pin is the planted circuit fault. With the star at half and twice its drawn length every row of the specification holds, the trimmed flatness is 0.70 to 0.99 dB and mu is at least 1.116 (``make crossings``, extracted). The supply pad and its wire are taken as 0.5 ohm and 0.5 nH, which the core's 20 pF resonates near 1.6 GHz, where mu stays above 1.
 
 RFIN and RFOUT expect 50 ohm at the core pins. No RF pad is in the benches, so a pad's capacitance and its wire come on top of the figures here; the integrator matches them out at the pad or simulates them with the block's S-parameters. ``make touchstone`` writes the two-port S-parameters of the extracted amplifier at code 333, 1 to 100 GHz, at each corner into ``build/touchstone/`` for the integrator's own simulation.
 
@@ -357,4 +357,5 @@ Limitations
 - The noise figure at 34 GHz meets 7 dB at every corner, and the plan's 6.0 dB at the trimmed code, but at ss_hot and code 333 it is 6.30 dB (``trim``, extracted). Q1 and the input network give 40 to 48 % of the output noise, where the plan asks 55 %.
 - The supply star, the leads and the emitter returns are estimates from geometry (the star's runs and the leads from their drawn or planned lengths; 15 pH and 0.3 ohm a return). None of them is drawn, the extraction is capacitance only, and the mutual inductance between neighbouring leads and between coils is not modelled.
 - The DAC's output PMOS has a Vdsat of 0.125 V at ss_cold (``dac``, schematic), over the 0.1 V budget; the spans hold at every corner.
+- A part of slow process with its passives at bcs reads at most 15.1 dB at the tester at code 777, under the 16 dB floor, so the procedure flags it and verify fails it, although it would ship with 16.77 dB (``make crossings``, ``trim``, extracted).
 - An ss part is trimmed up to 777, and its band at ss_hot is 0.18 dB less flat than at code 333 (``trim``, extracted). The prediction misses the verify readings of parts trimmed that far by up to 0.29 dB, because the gain table's stage steps are taken at tt and stage 1 tilts the band by 0.68 dB over its codes.

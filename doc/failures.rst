@@ -212,3 +212,8 @@ Level loop garbled in ngspice
 -----------------------------
 
 With the retuned circuit the ``compression`` bench failed at every corner: a line of the deck's level loop, or later the value of a variable the loop had set, turned to binary from the loop's second or third pass (``Error: RHS "2*sqrt(drive_re[last]^2 + drive_im[last]^2..." invalid``), and some section decks stopped with ``malloc(): unaligned fastbin chunk detected``. The same decks had run clean on the circuit before, so the fault moves with the netlist and the heap's layout. Five changes to the control section were tried on copies of the failing decks, and each still failed in some deck: the loop's vectors moved to a plot of their own, one stop condition on a node instead of a stop deleted and set again each chunk, the transform taken out of the loop, the loop written out as passes, and each failed deck run again up to three times (all three attempts failed alike). A fixed schedule without resuming left the thermal tails unsettled at 5 and 8 ns a level (up to 0.026 dB in the last 1 ns at ss_hot, against the bench's 0.006 dB), and holds long enough would have doubled the bench's run time. The stepping now runs from Python (``benches/stepped.py``): ngspice in pipe mode loads the netlist, and each command of the same adaptive sweep is sent once and its output read, so no loop text is stored in ngspice. It gives -20.38 dBm at tt as the loop did on the circuit before the fault, and runs clean at all four corners.
+
+Slow part with fast passives under the tester floor
+---------------------------------------------------
+
+The crossing runs on the retuned circuit (``make crossings``, ``trim``, extracted) found that a part of slow process with its passives at bcs reads at most 15.1 dB at the tester even at code 777, under the procedure's 16 dB floor, so the procedure flags it and the verify step fails it, although it would ship with 16.77 dB at its own supply and temperature. The retune with the leads traded gain at code 333 for flatness (16.78 dB at tt, where the circuit before the leads had 17.17 dB), and the ss part at the sign-off corners now needs code 777 to reach 16.39 dB at the tester. No fix was made; the case is listed in ``signoff/pending``.

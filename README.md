@@ -23,37 +23,37 @@ The figures come from the last `signoff run signoff/dunkar.toml`. The core in it
 
 | Figure | Limit | Unit | tt | ss_hot | ss_cold | ff_cold | Source |
 |---|---|---|---|---|---|---|---|
-| \|S21\| minimum, 26.5 to 40 GHz, default code, typical corner | at least 10 dB | dB | 17.17 |  |  |  | extracted, `sparam` |
-| \|S21\| minimum, 26.5 to 40 GHz, trimmed code | at least 10 dB | dB | 16.51 | 13.90 | 18.04 | 21.51 | extracted, `trim` |
-| \|S21\| peak to peak, 26.5 to 40 GHz, trimmed code | at most 3 dB | dB | 0.30 | 0.44 | 0.57 | 0.31 | extracted, `trim` |
-| \|S21\| peak to peak, 26.5 to 40 GHz, default code (printed) | printed | dB | 0.25 | 0.22 | 0.39 | 0.35 | extracted, `trim` |
-| \|S21\| peak to peak after trim, stretch | at most 1 dB (stretch) | dB | 0.30 | 0.44 | 0.57 | 0.31 | extracted, `trim` |
-| \|S11\| maximum, 26.5 to 40 GHz, trimmed code | at most -6 dB | dB | -10.12 | -9.35 | -9.51 | -11.81 | extracted, `trim` |
-| \|S22\| maximum, 26.5 to 40 GHz, trimmed code | at most -6 dB | dB | -8.88 | -9.34 | -9.28 | -8.92 | extracted, `trim` |
-| noise figure at 34 GHz from .noise, 50 ohm source, trimmed code | at most 7 dB | dB | 4.38 | 5.84 | 3.85 | 2.78 | extracted, `trim` |
-| mu factor minimum, 1 to 100 GHz, trimmed code | at least 1 |  | 1.112 | 1.106 | 1.106 | 1.122 | extracted, `trim` |
-| mu factor minimum, 1 to 100 GHz, all trim bits low | at least 1 |  | 1.113 | 1.107 | 1.107 | 1.121 | extracted, `stability` |
-| mu factor minimum, 1 to 100 GHz, all trim bits high | at least 1 |  | 1.112 | 1.106 | 1.106 | 1.120 | extracted, `stability` |
-| Rollett K minimum of the neutralized first stage, 1 to 100 GHz | at least 1 |  | 1.456 | 1.669 | 1.426 | 1.322 | extracted, `neutral` |
+| \|S21\| minimum, 26.5 to 40 GHz, default code, typical corner | at least 10 dB | dB | 16.78 |  |  |  | extracted, `sparam` |
+| \|S21\| minimum, 26.5 to 40 GHz, trimmed code | at least 10 dB | dB | 16.51 | 13.92 | 18.08 | 21.37 | extracted, `trim` |
+| \|S21\| peak to peak, 26.5 to 40 GHz, trimmed code | at most 3 dB | dB | 0.70 | 0.92 | 0.76 | 0.92 | extracted, `trim` |
+| \|S21\| peak to peak, 26.5 to 40 GHz, default code (printed) | printed | dB | 0.73 | 0.74 | 0.89 | 1.00 | extracted, `trim` |
+| \|S21\| peak to peak after trim, stretch | at most 1 dB (stretch) | dB | 0.70 | 0.92 | 0.76 | 0.92 | extracted, `trim` |
+| \|S11\| maximum, 26.5 to 40 GHz, trimmed code | at most -6 dB | dB | -11.14 | -10.80 | -10.96 | -12.31 | extracted, `trim` |
+| \|S22\| maximum, 26.5 to 40 GHz, trimmed code | at most -6 dB | dB | -10.24 | -12.53 | -10.63 | -8.63 | extracted, `trim` |
+| noise figure at 34 GHz from .noise, 50 ohm source, trimmed code | at most 7 dB | dB | 4.24 | 5.66 | 3.76 | 2.76 | extracted, `trim` |
+| mu factor minimum, 1 to 100 GHz, trimmed code | at least 1 |  | 1.124 | 1.124 | 1.121 | 1.127 | extracted, `trim` |
+| mu factor minimum, 1 to 100 GHz, all trim bits low | at least 1 |  | 1.128 | 1.127 | 1.125 | 1.130 | extracted, `stability` |
+| mu factor minimum, 1 to 100 GHz, all trim bits high | at least 1 |  | 1.124 | 1.124 | 1.121 | 1.125 | extracted, `stability` |
+| Rollett K minimum of the neutralized first stage, 1 to 100 GHz | at least 1 |  | 1.426 | 1.655 | 1.384 | 1.281 | extracted, `neutral` |
 | DC power from the supply at the all-maximum code | at most 32 mW | mW | 25.1 |  |  |  | extracted, `power` |
-| stage 1 collector current, sigma over mean, default code (printed) | printed |  | 0.113 |  |  |  | extracted, `bias` |
-| stage 2 collector current, sigma over mean, default code (printed) | printed |  | 0.135 |  |  |  | extracted, `bias` |
-| stage 3 collector current, sigma over mean, default code (printed) | printed |  | 0.114 |  |  |  | extracted, `bias` |
+| stage 1 collector current, sigma over mean, default code (printed) | printed |  | 0.115 |  |  |  | extracted, `bias` |
+| stage 2 collector current, sigma over mean, default code (printed) | printed |  | 0.133 |  |  |  | extracted, `bias` |
+| stage 3 collector current, sigma over mean, default code (printed) | printed |  | 0.113 |  |  |  | extracted, `bias` |
 | \|model - transistors\| gain at 34 GHz, default code | at most 1 dB | dB | 0.00 | 0.00 | 0.00 | 0.00 | model against extracted, `model` |
-| model flatness at the procedure's code less the best of all 512 codes | at most 0.5 dB | dB | 0.14 | 0.11 | 0.11 | 0.24 | model, `model` |
-| model flatness of the best of all 512 codes (printed) | printed | dB | 0.16 | 0.41 | 0.41 | 0.17 | model, `model` |
-| input 1 dB compression point at 34 GHz, model, stretch | at least -15 dBm (stretch) | dBm | -20.27 | -18.84 | -21.89 | -22.61 | model, `compression` |
+| model flatness at the procedure's code less the best of all 512 codes | at most 0.5 dB | dB | 0.20 | 0.09 | 0.09 | 0.38 | model, `model` |
+| model flatness of the best of all 512 codes (printed) | printed | dB | 0.50 | 0.79 | 0.79 | 0.68 | model, `model` |
+| input 1 dB compression point at 34 GHz, model, stretch | at least -15 dBm (stretch) | dBm | -20.45 | -18.97 | -21.94 | -22.90 | model, `compression` |
 
 The table is generated from that run by `doc/datasheet_table.py --markdown --locked`.
 
-The trimmed code is picked by the procedure from tester readings at the corner's process, 1.2 V and 27 C, and held: 507 at tt, 577 at ss_hot and ss_cold, 400 at ff_cold. The input 1 dB compression point of the whole amplifier at 34 GHz and code 333 is -20.08, -18.66, -21.64 and -22.32 dBm at tt, ss_hot, ss_cold and ff_cold (`compression` bench, extracted), against a target of -17 dBm at tt. The model's figure (sections on the schematic) is within 0.29 dB of it at every corner, and puts 0.51 to 0.59 dB of the 1 dB on stage 2.
+The trimmed code is picked by the procedure from tester readings at the corner's process, 1.2 V and 27 C, and held: 707 at tt, 777 at ss_hot and ss_cold, 503 at ff_cold. The input 1 dB compression point of the whole amplifier at 34 GHz and code 333 is -20.38, -19.17, -22.01 and -22.37 dBm at tt, ss_hot, ss_cold and ff_cold (`compression` bench, extracted), against a target of -17 dBm at tt. The model's figure (sections on the schematic) is within 0.53 dB of it at every corner, and puts 0.51 to 0.62 dB of the 1 dB on stage 2. The trimmed flatness of 0.70 to 0.92 dB comes with the floorplan's leads in every coil network.
 
 Rows and parts that are not met are listed in `signoff/pending` with their best figures:
 
 - the input 1 dB compression point, -17 dBm wanted at tt, is out of reach after six recorded attempts (`doc/attempts/`), because more stage-2 current does not fit under the locked DC power at ff_cold;
-- the noise figure meets the specification's 7 dB at every corner and the plan's 6.0 dB at the held code (5.84 dB at ss_hot), but not at code 333 at ss_hot (6.31 dB), and Q1 and the input network give 39 to 49 % of the output noise against the plan's 55 %;
-- the ss part's trimmed flatness is up to 0.22 dB worse than at code 333, and the prediction misses the ff part's verify readings by 0.11 dB, against the plan's 0.1 dB for both;
-- the DAC mirrors' Vdsat at ss_cold, the metal current density at the HBT collectors, a rerun of `make crossings` and an independent review of the changes since the plan are open.
+- the noise figure meets the specification's 7 dB at every corner and the plan's 6.0 dB at the held code (5.66 dB at ss_hot), but not at code 333 at ss_hot (6.30 dB), and Q1 and the input network give 40 to 48 % of the output noise against the plan's 55 %;
+- the ss part's trimmed flatness is 0.18 dB worse than at code 333, and the prediction misses the verify readings of parts trimmed far from code 333 by up to 0.29 dB, against the plan's 0.1 dB for both;
+- the DAC mirrors' Vdsat at ss_cold, an independent review of the floorplan's own choices, and the remaining repairs of the last review (the trim search over every code, the DAC headroom at code 7, the compression point at the held code, one bench harness) are open.
 
 ![S-parameters at every corner, code 333, extracted core](doc/sparam_corners.png)
 
@@ -90,7 +90,7 @@ The core and every coil network are separate, so the coils stay outside the draw
 
 ## Floorplan
 
-`layout/floorplan.txt` places every coil below the core's lower edge with its centre and outer size, and names each lead by the pin it leaves, the coil it reaches, the terminal's offset on the coil's upper side and the height of its horizontal run. `layout/floorplan.py` reads it with the pins of the drawn GDS, prints each lead's three segments and length, and fails on coils closer than 10 um to each other or to the core, on leads of different nets closer than 2 um, on leads that cross or pass within 10 um of another coil, and on pins that the GDS does not have. Leads are 3 um wide, because the pins stand 5.5 to 8.25 um apart. The choke returns are AC-grounded, so each passes on TopMetal1 under the lead that crosses it (`x1`, `x2` and the way out from `rfout`), and each crossing's 1.4 fF is in its network. The neutralization coil stands in a second row under the input series coil and choke 1, with leads of 68 um. `tests/test_floorplan.py` compares every lead's segments in the netlists with the floorplan's.
+`layout/floorplan.txt` places every coil below the core's lower edge with its centre and outer size, and names each lead by the pin it leaves, the coil it reaches, the terminal's offset on the coil's upper side and the height of its horizontal run. `layout/floorplan.py` reads it with the pins of the drawn GDS, prints each lead's three segments and length, and fails on coils closer than 10 um to each other or to the core, on leads of different nets closer than 2 um, on leads that cross or pass within 10 um of another coil, and on pins that the GDS does not have. Leads are 3 um wide, because the pins stand 5.5 to 8.25 um apart. The choke returns are AC-grounded, so each passes on TopMetal1 under the crossing lead (`x1`, `x2` and the way out from `rfout`), and each crossing's 1.4 fF is in its network. The neutralization coil stands in a second row under the input series coil and choke 1, with leads of 68 um. `tests/test_floorplan.py` compares every lead's segments in the netlists with the floorplan's.
 
 ![floorplan of the coil networks](doc/floorplan.png)
 
@@ -164,12 +164,12 @@ python3 -m pip install -r requirements.txt
 make test
 ```
 
-`make test` runs the unit tests (`tests/`) and `signoff run` on every configuration in `signoff/`, then prints `signoff/pending`. The longest bench, `compression`, takes about 5 minutes a corner, with the whole-amplifier transient beside the three section transients. `make` draws the core, simulates the amplifier at the typical corner and redraws `doc/sparam_tt.png`. After `make signoff`, `make datasheet` writes the datasheet's table of figures from that run (`doc/datasheet_figures.rst`, generated by `doc/datasheet_table.py`), and `make plots` draws the datasheet's curves (`doc/plot_sheet.py`) from `sparam` runs at the four corners and the model and compression benches of that run. `make touchstone` writes the two-port S-parameters of the extracted amplifier at code 333 and each corner into `build/touchstone/`. CI runs `.ci/run`, which installs what it needs and calls `make test`. The tools come with the machine: ngspice 45, Magic, the `signoff` command, the IHP SG13G2 PDK under `$PDK_ROOT` and a Python with the klayout module in `$PYTHON_EXE`.
+`make test` runs the unit tests (`tests/`) and `signoff run` on every configuration in `signoff/`, then prints `signoff/pending`. The longest bench, `compression`, takes 4 to 9 minutes a corner, with the whole-amplifier transient beside the three section transients. `make` draws the core, simulates the amplifier at the typical corner and redraws `doc/sparam_tt.png`. After `make signoff`, `make datasheet` writes the datasheet's table of figures from that run (`doc/datasheet_figures.rst`, generated by `doc/datasheet_table.py`), and `make plots` draws the datasheet's curves (`doc/plot_sheet.py`) from `sparam` runs at the four corners and the model and compression benches of that run. `make touchstone` writes the two-port S-parameters of the extracted amplifier at code 333 and each corner into `build/touchstone/`. CI runs `.ci/run`, which installs what it needs and calls `make test`. The tools come with the machine: ngspice 45, Magic, the `signoff` command, the IHP SG13G2 PDK under `$PDK_ROOT` and a Python with the klayout module in `$PYTHON_EXE`.
 
 ## Crossings
 
-`make crossings` runs the short benches once, outside CI, at three corners that the specification's ranges allow beyond the four sign-off corners: fast and hot at 1.08 V (`ff_hot_low`), slow and cold with the passives at bcs, and fast and cold with the passives at wcs (`crossings/dunkar_crossings.toml`), on the extracted core. It then runs `sparam`, `trim`, `stability` and `stages` at the four sign-off corners with the supply star at half and twice its drawn length (`crossings/rail_length.toml`, on a copy of `supply_rail` with its scale changed). Its output is kept in `crossings/results.txt`. That run is of the circuit before the stage-3 feedback and the resized coils, and has not been repeated on the present circuit (listed in `signoff/pending`). In it every row held. At the crossing corners mu was at least 1.098 and the |S21| minimum at least 17.0 dB at code 333, and only the stretch row for 1 dB of trimmed flatness was missed (1.14 dB, slow and cold with the passives at bcs). With the star at half and twice its length the trimmed flatness was 0.49 to 0.70 dB, the noise figure at ss_hot 6.77 and 6.93 dB, mu at least 1.097 and the stage-3 K at least 1.377.
+`make crossings` runs the short benches once, outside CI, at three corners that the specification's ranges allow beyond the four sign-off corners: fast and hot at 1.08 V (`ff_hot_low`), slow and cold with the passives at bcs, and fast and cold with the passives at wcs (`crossings/dunkar_crossings.toml`), on the extracted core. It then runs `sparam`, `trim`, `stability` and `stages` at the four sign-off corners with the supply star at half and twice its drawn length (`crossings/rail_length.toml`, on a copy of `supply_rail` with its scale changed). Its output is kept in `crossings/results.txt`, from a run on the present circuit with the floorplan's leads. At the crossing corners mu is at least 1.113, the first stage's K at least 1.187 and stage 3's at least 1.136, the trimmed |S21| minimum at least 14.85 dB and the DC power at most 31.0 mW. The part that is slow with its passives at bcs reads at most 15.1 dB at the tester even at code 777, under the procedure's 16 dB floor, so the procedure flags it and its verify fails, although it would ship with 16.77 dB at its own supply and temperature; this is listed in `signoff/pending`. The stretch row for 1 dB of trimmed flatness is missed at the two fast crossing corners (1.23 and 1.31 dB). With the star at half and twice its length the trimmed flatness is 0.70 to 0.99 dB, the noise figure at ss_hot and code 333 6.32 and 6.29 dB, mu at least 1.116 and the stage-3 K at least 1.192.
 
 ## Documents
 
-`doc/datasheet.rst` is the datasheet: ports, operating conditions, every figure with its limit, corner values and source, the curves, the trim procedure, the model and how to integrate the block. `doc/design_review.rst` holds the review of the plan, of the first circuit (R11 to R15), of the drawn core (R16 to R20) and of the plan's changes after it (P1 to P3) with the run that now covers each finding, `doc/failures.rst` the design failures met so far with their causes and fixes, and `doc/attempts/` the six recorded attempts at the input compression point.
+`doc/datasheet.rst` is the datasheet: ports, operating conditions, every figure with its limit, corner values and source, the curves, the trim procedure, the model and how to integrate the block. `doc/design_review.rst` holds the review of the plan, of the first circuit (R11 to R15), of the drawn core (R16 to R20), of the plan's changes after it (P1 to P3) and of the margins, the supply star and the centring trim (R21, R22 and Q1 to Q3, with R23 to R25, Q4 and Q5 open) with the run that now covers each finding, `doc/failures.rst` the design failures met so far with their causes and fixes, and `doc/attempts/` the six recorded attempts at the input compression point.
