@@ -35,56 +35,28 @@ vcollector vcc collector 0
 xq collector base gnd gnd npn13G2 Nx=6
 .ends
 
+.include benches/harness.sp
+
 * code 0
-vsupply0 supply0 0 {vdd}
-rfeed0 supply0 feed0 0.5
-lfeed0 feed0 vcc0 0.5n
-iref0 0 iref0 10u
-rirefpar0 iref0 0 1meg
+xharness0 vcc0 iref0 t1b0_0 t1b1_0 t1b2_0 t2b0_0 t2b1_0 t2b2_0 t3b0_0 t3b1_0 t3b2_0 harness code1=0 code2=0 code3=0
 xbias0 iref0 nbias0 vcc0 0 bias_ref
-vbit00 bit00 0 0
-vbit01 bit01 0 0
-vbit02 bit02 0 0
-rbit00 bit00 b00 1k
-rbit01 bit01 b01 1k
-rbit02 bit02 b02 1k
-xs10 nbias0 b00 b01 b02 vcc0 0 stage1_bias
-xs20 nbias0 b00 b01 b02 vcc0 0 stage2_bias
-xs30 nbias0 b00 b01 b02 vcc0 0 stage3_bias
+xs10 nbias0 t1b0_0 t1b1_0 t1b2_0 vcc0 0 stage1_bias
+xs20 nbias0 t2b0_0 t2b1_0 t2b2_0 vcc0 0 stage2_bias
+xs30 nbias0 t3b0_0 t3b1_0 t3b2_0 vcc0 0 stage3_bias
 
 * code 3
-vsupply3 supply3 0 {vdd}
-rfeed3 supply3 feed3 0.5
-lfeed3 feed3 vcc3 0.5n
-iref3 0 iref3 10u
-rirefpar3 iref3 0 1meg
+xharness3 vcc3 iref3 t1b0_3 t1b1_3 t1b2_3 t2b0_3 t2b1_3 t2b2_3 t3b0_3 t3b1_3 t3b2_3 harness code1=3 code2=3 code3=3
 xbias3 iref3 nbias3 vcc3 0 bias_ref
-vbit30 bit30 0 {vdd}
-vbit31 bit31 0 {vdd}
-vbit32 bit32 0 0
-rbit30 bit30 b30 1k
-rbit31 bit31 b31 1k
-rbit32 bit32 b32 1k
-xs13 nbias3 b30 b31 b32 vcc3 0 stage1_bias
-xs23 nbias3 b30 b31 b32 vcc3 0 stage2_bias
-xs33 nbias3 b30 b31 b32 vcc3 0 stage3_bias
+xs13 nbias3 t1b0_3 t1b1_3 t1b2_3 vcc3 0 stage1_bias
+xs23 nbias3 t2b0_3 t2b1_3 t2b2_3 vcc3 0 stage2_bias
+xs33 nbias3 t3b0_3 t3b1_3 t3b2_3 vcc3 0 stage3_bias
 
 * code 7
-vsupply7 supply7 0 {vdd}
-rfeed7 supply7 feed7 0.5
-lfeed7 feed7 vcc7 0.5n
-iref7 0 iref7 10u
-rirefpar7 iref7 0 1meg
+xharness7 vcc7 iref7 t1b0_7 t1b1_7 t1b2_7 t2b0_7 t2b1_7 t2b2_7 t3b0_7 t3b1_7 t3b2_7 harness code1=7 code2=7 code3=7
 xbias7 iref7 nbias7 vcc7 0 bias_ref
-vbit70 bit70 0 {vdd}
-vbit71 bit71 0 {vdd}
-vbit72 bit72 0 {vdd}
-rbit70 bit70 b70 1k
-rbit71 bit71 b71 1k
-rbit72 bit72 b72 1k
-xs17 nbias7 b70 b71 b72 vcc7 0 stage1_bias
-xs27 nbias7 b70 b71 b72 vcc7 0 stage2_bias
-xs37 nbias7 b70 b71 b72 vcc7 0 stage3_bias
+xs17 nbias7 t1b0_7 t1b1_7 t1b2_7 vcc7 0 stage1_bias
+xs27 nbias7 t2b0_7 t2b1_7 t2b2_7 vcc7 0 stage2_bias
+xs37 nbias7 t3b0_7 t3b1_7 t3b2_7 vcc7 0 stage3_bias
 
 .control
 set num_threads=1

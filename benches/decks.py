@@ -6,21 +6,12 @@ ROOT = Path(__file__).resolve().parent.parent
 TESTER_VDD = 1.2
 TESTER_TEMP = 27.0
 
-HARNESS = """\
-vsupply supply 0 {vdd}
-rfeed supply feed 0.5
-lfeed feed vcc 0.5n
-iref 0 iref 10u
-rirefpar iref 0 1meg
-"""
-
-# trim pins from code1 to code3, so alterparam and reset step a stage's code
-TRIM_PINS = "".join(
-    f"vt{stage}b{bit} s{stage}b{bit} 0 {{vdd*(floor(code{stage}/{2 ** bit})-2*floor(code{stage}/{2 ** (bit + 1)}))}}\n"
-    f"rt{stage}b{bit} s{stage}b{bit} t{stage}b{bit} 1k\n"
-    for stage in (1, 2, 3) for bit in range(3))
-
 PINS = "t1b0 t1b1 t1b2 t2b0 t2b1 t2b2 t3b0 t3b1 t3b2"
+
+# supply feed, reference current and trim pins, as in every deck; codes follow code1 to code3,
+# so alterparam and reset step a stage's code
+HARNESS = (f".include {ROOT / 'benches' / 'harness.sp'}\n"
+           f"xharness vcc iref {PINS} harness code1={{code1}} code2={{code2}} code3={{code3}}\n")
 
 
 class DeckError(RuntimeError):
@@ -41,7 +32,7 @@ def deck(title, header, netlist, body, control, codes=(3, 3, 3)):
             f".include {netlist}\n"
             f".include {ROOT / 'circuits' / 'dunkar.sp'}\n"
             f".param code1={codes[0]} code2={codes[1]} code3={codes[2]}\n"
-            + HARNESS + TRIM_PINS + body
+            + HARNESS + body
             + ".control\nset num_threads=1\n" + control + ".endc\n.end\n")
 
 

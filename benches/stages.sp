@@ -3,54 +3,11 @@ dunkar stages 2 and 3, each alone with its loads, at stage codes 3, 0 and 7
 .param code2=3 code3=3
 
 * copy a: supply, reference and trim pins
-vsupplya supplya 0 {vdd}
-rfeeda supplya feeda 0.5
-lfeeda feeda vcca 0.5n
-irefa 0 irefa 10u
-rirefpara irefa 0 1meg
-vt1b0a s1b0a 0 {vdd}
-vt1b1a s1b1a 0 {vdd}
-vt1b2a s1b2a 0 0
-vt2b0a s2b0a 0 {vdd*(code2-2*floor(code2/2))}
-vt2b1a s2b1a 0 {vdd*(floor(code2/2)-2*floor(code2/4))}
-vt2b2a s2b2a 0 {vdd*floor(code2/4)}
-vt3b0a s3b0a 0 {vdd}
-vt3b1a s3b1a 0 {vdd}
-vt3b2a s3b2a 0 0
-rt1b0a s1b0a t1b0a 1k
-rt1b1a s1b1a t1b1a 1k
-rt1b2a s1b2a t1b2a 1k
-rt2b0a s2b0a t2b0a 1k
-rt2b1a s2b1a t2b1a 1k
-rt2b2a s2b2a t2b2a 1k
-rt3b0a s3b0a t3b0a 1k
-rt3b1a s3b1a t3b1a 1k
-rt3b2a s3b2a t3b2a 1k
+.include benches/harness.sp
+xharnessa vcca irefa t1b0a t1b1a t1b2a t2b0a t2b1a t2b2a t3b0a t3b1a t3b2a harness code1=3 code2={code2} code3=3
 
 * copy b: supply, reference and trim pins
-vsupplyb supplyb 0 {vdd}
-rfeedb supplyb feedb 0.5
-lfeedb feedb vccb 0.5n
-irefb 0 irefb 10u
-rirefparb irefb 0 1meg
-vt1b0b s1b0b 0 {vdd}
-vt1b1b s1b1b 0 {vdd}
-vt1b2b s1b2b 0 0
-vt2b0b s2b0b 0 {vdd}
-vt2b1b s2b1b 0 {vdd}
-vt2b2b s2b2b 0 0
-vt3b0b s3b0b 0 {vdd*(code3-2*floor(code3/2))}
-vt3b1b s3b1b 0 {vdd*(floor(code3/2)-2*floor(code3/4))}
-vt3b2b s3b2b 0 {vdd*floor(code3/4)}
-rt1b0b s1b0b t1b0b 1k
-rt1b1b s1b1b t1b1b 1k
-rt1b2b s1b2b t1b2b 1k
-rt2b0b s2b0b t2b0b 1k
-rt2b1b s2b1b t2b1b 1k
-rt2b2b s2b2b t2b2b 1k
-rt3b0b s3b0b t3b0b 1k
-rt3b1b s3b1b t3b1b 1k
-rt3b2b s3b2b t3b2b 1k
+xharnessb vccb irefb t1b0b t1b1b t1b2b t2b0b t2b1b t2b2b t3b0b t3b1b t3b2b harness code1=3 code2=3 code3={code3}
 
 * copy a, stage 2 between the interstage 1 coil and x2
 * stage 1 drives 50 ohm from its x1 pin, and the interstage 2 coil ends in 50 ohm

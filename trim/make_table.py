@@ -83,23 +83,13 @@ def deck_text(kit, circuits, codes):
     lines.append(".param vdd=1.2")
     lines += [f".include {path}" for path in circuits]
 
-    # supply and reference
+    # supply, reference and trim pins
     lines += [
         "",
-        "vsupply supply 0 {vdd}",
-        "rsupply supply supply_feed 0.5",
-        "lsupply supply_feed vcc 0.5n",
-        "ibias 0 iref 10u",
-        "rbias iref 0 1meg",
+        f".include {REPOSITORY / 'benches' / 'harness.sp'}",
+        "xharness vcc iref t1b0 t1b1 t1b2 t2b0 t2b1 t2b2 t3b0 t3b1 t3b2 harness "
+        + " ".join(f"code{stage}={code}" for stage, code in zip(STAGES, codes)),
     ]
-
-    # trim pins, bit 0 is the least significant
-    for stage, code in zip(STAGES, codes):
-        for bit in range(3):
-            pin = f"t{stage}b{bit}"
-            level = "{vdd}" if code >> bit & 1 else "0"
-            lines.append(f"v{pin} {pin}_drive 0 {level}")
-            lines.append(f"r{pin} {pin}_drive {pin} 1k")
 
     # ports and amplifier
     lines += [
