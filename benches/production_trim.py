@@ -271,6 +271,7 @@ def main():
         "code2": choice.stage_codes[1],
         "code3": choice.stage_codes[2],
         "target_reached": int(choice.target_reached),
+        "stage1_lowest_code": choice.lowest_stage1,
         "predicted_min_db": choice.minimum_db,
         "predicted_flatness_db": choice.spread_db,
         "prediction_band_error_db": band_error,

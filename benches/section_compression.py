@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import argparse
 import math
 import os
 import re
@@ -14,9 +15,12 @@ sys.path.insert(0, str(ROOT))
 
 import compression as levels
 import decks
+import production_trim
+import rf
 import stepped
 from model import compression, sections
 from model.cascade import grid_index
+from trim import procedure
 from model.sections import ModelError
 
 WHOLE = ROOT / "benches" / "p1db.sp"
@@ -108,8 +112,8 @@ def run_section(folder, header, netlist, section, schedule, source, load):
     return levels.read_levels(where / "levels.txt"), where
 
 
-def run_whole(folder, header, netlist, title, text):
-    where = folder / "whole"
+def run_whole(folder, header, netlist, title, text, name="whole"):
+    where = folder / name
     text = text.replace(".include circuits/dunkar.sp\n", "")
     deck = f"{title}\n{header}.include {netlist}\n.include {ROOT / 'circuits' / 'dunkar.sp'}\n{text}"
     where.mkdir(parents=True, exist_ok=True)
@@ -118,7 +122,47 @@ def run_whole(folder, header, netlist, title, text):
     return levels.read_levels(where / "levels.txt")
 
 
+def held_code(folder, header, netlist):
+    """The code that the procedure holds for this corner's process, from its tester readings."""
+    tester = decks.header_at(header, decks.TESTER_VDD, decks.TESTER_TEMP)
+    production_trim.run(folder, "tester", tester, netlist, (3, 3, 3), production_trim.sparam_lines("tester"))
+    freq, s = rf.read_sparams(folder / "tester.txt")
+    readings = {f: rf.gain_db(freq, s, f * 1e9) for f in procedure.FREQUENCIES_GHZ}
+    return procedure.choose(readings).stage_codes
+
+
+def held():
+    """The whole amplifier at the corner's held code, the code that a part ships with."""
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    extracted = os.environ["SIGNOFF_NETLIST"]
+    codes = held_code(folder, header, extracted)
+    title, text = whole_deck()
+    default = ".param code1=3 code2=3 code3=3\n"
+    if text.count(default) != 1:
+        raise BenchError(f"{WHOLE} must set the default code once, as '{default.strip()}'")
+    text = text.replace(default, ".param " + " ".join(f"code{n}={c}" for n, c in enumerate(codes, 1)) + "\n")
+    title = title.replace("code 333", "code " + "".join(map(str, codes)))
+
+    pin, pout, drift = run_whole(folder, header, extracted, title, text, "held")
+    levels.check_settled(pin, drift)
+    p1db, gain = levels.input_compression_point(pin, pout)
+    figures = {"held_code1": codes[0], "held_code2": codes[1], "held_code3": codes[2],
+               "ip1db_held_transistors_dbm": p1db, "gain34_held_transistors_db": gain}
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            raise BenchError(f"{name} is {value}")
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
 def main():
+    parser = argparse.ArgumentParser(description="input 1 dB compression at 34 GHz, sections and whole amplifier")
+    parser.add_argument("--held", action="store_true",
+                        help="the whole amplifier alone, at the code that the procedure holds for the corner")
+    if parser.parse_args().held:
+        return held()
+
     folder = Path(os.environ["SIGNOFF_DIR"])
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
     extracted = os.environ["SIGNOFF_NETLIST"]
@@ -180,7 +224,7 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (BenchError, decks.DeckError, stepped.SteppedError, ModelError, levels.CompressionError, KeyError,
-            OSError) as error:
+    except (BenchError, decks.DeckError, stepped.SteppedError, ModelError, levels.CompressionError,
+            procedure.TrimError, rf.RFError, KeyError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)

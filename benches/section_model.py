@@ -110,6 +110,7 @@ def main():
         "minimum_procedure_db": float(tester.gain_db[choice.stage_codes][tester_band].min()),
         "trim_regret_db": cascade.regret(tester, choice.stage_codes, best),
         "search_below_floor": int(best.below_floor),
+        "procedure_stage1_lowest_code": choice.lowest_stage1,
         "flatness_held_db": float(corner.flatness_db[choice.stage_codes]),
         "flatness_codes_min_db": float(corner.flatness_db.min()),
         "flatness_codes_max_db": float(corner.flatness_db.max()),

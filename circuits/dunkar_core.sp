@@ -62,7 +62,7 @@ xrd3b vr3 dm3 gnd rppd w=30u l=0.5u b=0
 xcd3 dm3 gnd cap_cmim w=51.59u l=64.61u
 
 * supply bypass
-xcb1 vcc gnd cap_cmim w=57.68u l=57.68u $ 5 pf each, 20 pf with the feed's 0.5 nh puts the supply resonance near 1.6 ghz
+xcb1 vcc gnd cap_cmim w=57.68u l=57.68u $ 5 pf each; with a 0.5 nh feed, the star and the choke-return bypasses the supply resonates near 1.03 ghz
 xcb2 vcc gnd cap_cmim w=57.68u l=57.68u
 xcb3 vcc gnd cap_cmim w=57.68u l=57.68u
 xcb4 vcc gnd cap_cmim w=57.68u l=57.68u

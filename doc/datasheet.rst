@@ -129,7 +129,7 @@ Gain trim
 
 The tester measures \|S21\| at 26.5, 33 and 40 GHz at code 333, at 1.2 V and 27 C. ``trim/procedure.py`` predicts every one of the 512 codes at 26.5, 30, 33, 37 and 40 GHz. The code-333 gain at 30 and 37 GHz is the straight line between the neighbouring readings plus the typical-corner bow of the band there, and each stage code adds its typical-corner gain change. Both come from ``trim/gain_table.csv``. Flatness is judged on the five points, because a lower code bends the band between the tester frequencies about three times faster than those frequencies show.
 
-The procedure finds the flattest code whose predicted gains all reach the floor. Every code within 0.2 dB of its flatness (``WINDOW_DB``) is a candidate, and the candidate whose predicted minimum gain is nearest the target of 16.5 dB (``TARGET_DB``) is taken. Candidates within the prediction error of 0.1 dB of that gain are ranked by stage 3 highest, for output capacity. Next comes stage 1 lowest, so less gain is ahead of stage 2. Last comes stage 2 lowest down to code 3 and nearest 3 below it, because stage 2 takes most of the input compression. Stage 1 is never trimmed below code 3 (``STAGE1_LOWEST_CODE``), because Q1's current holds the noise figure at ss_hot. When no candidate comes within 0.1 dB of the target, the nearest is taken and flagged (``target_reached = 0``). When no code reaches the floor, the code with the highest predicted minimum is taken and flagged (``below_floor = 1``). The command line, the ``trim`` bench and the model's search call the same rule. ``--target`` and ``--window`` change the target and the window for one run, and a target outside -20 to 40 dB or a window outside 0 to 0.2 dB exits with 2.
+The procedure finds the flattest code whose predicted gains all reach the floor. Every code within 0.2 dB of its flatness (``WINDOW_DB``) is a candidate, and the candidate whose predicted minimum gain is nearest the target of 16.5 dB (``TARGET_DB``) is taken. Candidates within the prediction error of 0.1 dB of that gain are ranked by stage 3 highest, for output capacity. Next comes stage 1 lowest, so less gain is ahead of stage 2. Last comes stage 2 lowest down to code 3 and nearest 3 below it, because stage 2 takes most of the input compression. A part whose predicted minimum gain at code 333 is under 16.5 dB (``STAGE1_THRESHOLD_DB``) is taken as slow, and its stage 1 stays at code 3 or above, because Q1's current holds the noise figure at ss_hot. The ss corner reads 14.4 dB there and tt 16.8 dB. The tester runs at 1.2 V and 27 C, so it can't tell a hot part from a cold one, and the threshold reads the part's gain instead. A faster part may take stage 1 lower, which flattens a band that falls across the tester frequencies. The procedure prints the lowest stage-1 code that it allowed (``stage1_lowest_code``). When no candidate comes within 0.1 dB of the target, the nearest is taken and flagged (``target_reached = 0``). When no code reaches the floor, the code with the highest predicted minimum is taken and flagged (``below_floor = 1``). The command line, the ``trim`` bench and the model's search call the same rule. ``--target`` and ``--window`` change the target and the window for one run, and a target outside -20 to 40 dB or a window outside 0 to 0.2 dB exits with 2.
 
 The target is the middle of the 16 to 17 dB planned for the trimmed gain at tt. The window is the 0.3 dB regret budget on flatness less the prediction error, because the window can cost its whole width. The floor is 16 dB (``FLOOR_DB``). It is the 13 dB that the design keeps at every corner plus the largest simulated drop from the tester's prediction to a corner's own supply and temperature (2.5 dB, ss process at ss_hot), rounded up to the 16 dB that the first circuit's 2.9 dB set, because the code is held after the tester.
 
@@ -212,7 +212,7 @@ ss_hot and ss_cold share their tester conditions (slow process, 1.2 V, 27 C), so
 Behavioural model
 -----------------
 
-The model in ``model/`` cuts the amplifier at the two interstage coupling-cap pins (``x1`` and ``x2``) into three sections: the input match, stage 1 and its choke up to ``x1``, the interstage 1 series coil, stage 2 and its choke up to ``x2``, and the interstage 2 series coil, stage 3 and the output match. Each section is simulated between 50 ohm ports with the rest of the amplifier biased and terminated, at all eight codes of its own stage, so 24 ``.sp`` runs at a corner give every one of the 512 codes as a product of three ABCD matrices. The ``model`` bench does this at the corner's own supply and temperature and again at the tester's conditions, compares the model's gain at 34 GHz and code 333 with a run of the whole amplifier, and applies the procedure's rule to the model's gains at every point of the band at the tester's conditions. The best code is the flattest code that reaches the floor there with stage 1 at code 3 or above, and the regret is the model flatness of the procedure's code less that of the best code.
+The model in ``model/`` cuts the amplifier at the two interstage coupling-cap pins (``x1`` and ``x2``) into three sections: the input match, stage 1 and its choke up to ``x1``, the interstage 1 series coil, stage 2 and its choke up to ``x2``, and the interstage 2 series coil, stage 3 and the output match. Each section is simulated between 50 ohm ports with the rest of the amplifier biased and terminated, at all eight codes of its own stage, so 24 ``.sp`` runs at a corner give every one of the 512 codes as a product of three ABCD matrices. The ``model`` bench does this at the corner's own supply and temperature and again at the tester's conditions, compares the model's gain at 34 GHz and code 333 with a run of the whole amplifier, and applies the procedure's rule to the model's gains at every point of the band at the tester's conditions. The best code is the flattest of all 512 codes that reaches the floor there, with no other restriction, and the regret is the model flatness of the procedure's code less that of the best code, so it shows what the procedure's window, target, ranking and stage-1 threshold cost.
 
 .. list-table::
    :header-rows: 1
@@ -346,7 +346,7 @@ The plan view below is drawn from the floorplan by ``layout/floorplan.py`` (``ma
 
 Self-resonances come from the ``coil`` bench, which measures each coil without its leads. Each emitter pin (``e1``, ``e2``, ``e3``) must reach the ground plane through the floorplan's 9.5 um strap and a via stack, about 15 pH and 0.3 ohm in all, which the networks carry as an estimate.
 
-The three choke returns are separate pins, each bypassed inside the core. The integrator feeds them from the ``vcc`` pin as a star of TopMetal2 runs 6 um wide over the core: one straight down to ``vr2`` and one each along the upper edge and then down to ``vr1`` and ``vr3``. The core keeps TopMetal2 clear along these runs. Its only TopMetal2 above the emitter straps is stage 3's feedback return, from x = 459 to 476 um and below y = 48 um. The star is part of the design, modelled in ``supply_rail`` on the leads' line model from the drawn pin positions, with each arm's partial inductance (0.24 nH to ``vr2``, 0.38 and 0.39 nH to ``vr1`` and ``vr3``) and the mutual inductance between the runs (a coupling of about 0.15 between neighbouring drops). The returns couple only through the bypassed ``vcc`` node, and a return joined to the wrong pin is the planted circuit fault. With the star at half and twice its drawn length every row of the specification holds, the trimmed flatness is 0.70 to 0.99 dB and mu is at least 1.116 (``make crossings``, extracted). The supply pad and its wire are taken as 0.5 ohm and 0.5 nH, which the core's 20 pF resonates near 1.6 GHz, where mu stays above 1.
+The three choke returns are separate pins, each bypassed inside the core. The integrator feeds them from the ``vcc`` pin as a star of TopMetal2 runs 6 um wide over the core: one straight down to ``vr2`` and one each along the upper edge and then down to ``vr1`` and ``vr3``. The core keeps TopMetal2 clear along these runs. Its only TopMetal2 above the emitter straps is stage 3's feedback return, from x = 459 to 476 um and below y = 48 um. The star is part of the design, modelled in ``supply_rail`` on the leads' line model from the drawn pin positions, with each arm's partial inductance (0.24 nH to ``vr2``, 0.38 and 0.39 nH to ``vr1`` and ``vr3``) and the mutual inductance between the runs (a coupling of about 0.15 between neighbouring drops). The returns couple only through the bypassed ``vcc`` node, and a return joined to the wrong pin is the planted circuit fault. With the star at half and twice its drawn length every row of the specification holds, the trimmed flatness is 0.70 to 0.99 dB and mu is at least 1.116 (``make crossings``, extracted). The supply pad and its wire are taken as 0.5 ohm and 0.5 nH. With the core's 20 pF of supply bypass, the star and the choke-return bypasses they resonate near 1.03 GHz, where the supply impedance peaks at 5.9 ohm and mu stays above 1 (``power``, tt, code 777, extracted).
 
 RFIN and RFOUT expect 50 ohm at the core pins. No RF pad is in the benches, so a pad's capacitance and its wire come on top of the figures here; the integrator matches them out at the pad or simulates them with the block's S-parameters. ``make touchstone`` writes the two-port S-parameters of the extracted amplifier at code 333, 1 to 100 GHz, at each corner into ``build/touchstone/`` for the integrator's own simulation.
 

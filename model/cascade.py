@@ -93,21 +93,22 @@ class Best:
 
 
 def search(model, floor=procedure.FLOOR_DB, target=procedure.TARGET_DB, window=procedure.WINDOW_DB):
-    """The procedure's rule on the model's gains at every point of the band.
+    """The best of all 512 codes and the procedure's rule, on the model's gains at every point of the band.
 
-    The best code is the rule's anchor, the flattest code that meets the floor with stage 1 at
-    its lowest allowed code or above; rule_codes is the code that the rule takes from these gains.
-    When no code meets the floor, both are the code with the highest minimum, flagged, as in the
-    procedure.
+    The best code is the flattest code that meets the floor, with no other restriction, so the
+    regret shows what the procedure's own restrictions cost. rule_codes is the code that the rule
+    takes from these gains, with its stage-1 threshold read from the model's code 333. When no
+    code meets the floor, both are the code with the highest minimum, flagged, as in the procedure.
     """
     band = model.gain_db[..., band_mask(model.frequency)]
     try:
-        selection = procedure.select(band, floor, target, window)
+        best = procedure.select(band, floor, target, window, lowest_stage1=0)
+        rule = procedure.select(band, floor, target, window)
     except procedure.TrimError as error:
         raise ModelError(f"search: {error}") from None
-    codes = selection.flattest_codes
-    return Best(codes, float(model.flatness_db[codes]), float(band[codes].min()), selection.below_floor,
-                selection.stage_codes)
+    codes = best.flattest_codes
+    return Best(codes, float(model.flatness_db[codes]), float(band[codes].min()), best.below_floor,
+                rule.stage_codes)
 
 
 def regret(model, codes, best):

@@ -160,7 +160,22 @@ def test_search_without_a_passing_code_returns_the_highest_and_flags_it():
     assert best.below_floor
     assert best.rule_codes == best.codes
     band = model.gain_db[..., cascade.band_mask(model.frequency)]
-    assert best.minimum_db == pytest.approx(band[procedure.STAGE1_LOWEST_CODE:].min(axis=-1).max())
+    assert best.minimum_db == pytest.approx(band.min(axis=-1).max())
+
+
+def test_search_takes_every_code():
+    # stage 1 tilts up by 0.6 dB against a falling band here, so code 0 is flat; the model's code 333
+    # sits under the stage-1 threshold, so the rule keeps stage 1 at 3 or above and the best does not
+    position = (FREQUENCIES_HZ - 26.5e9) / 13.5e9
+    stage1 = [matched(5 + (k - 3) * 0.2 * position + 0.6 * position, f"s1c{k}") for k in range(8)]
+    stage2 = [matched(5.0 + 0 * position, f"s2c{k}") for k in range(8)]
+    stage3 = [matched(k + 0 * position, f"s3c{k}") for k in range(8)]
+    model = cascade.CodeModel([stage1, stage2, stage3])
+    best = cascade.search(model, floor=11)
+    assert best.codes[0] == 0
+    assert best.flatness_db == pytest.approx(0, abs=1e-9)
+    assert best.rule_codes[0] >= procedure.STAGE1_LOWEST_CODE
+    assert cascade.regret(model, best.rule_codes, best) > 0
 
 
 def test_search_applies_the_procedure_rule():

@@ -156,13 +156,50 @@ def test_window_width():
     assert procedure.choose(flat(12.0), GAIN_TABLE, HAND_FLOOR_DB, target=14.0, window=0.2).code == "357"
 
 
-def test_stage1_never_below_its_lowest_code(monkeypatch):
-    # a steep falling tilt is cancelled best by a low stage-1 code, which the floor rules out
+def test_stage1_held_below_the_threshold(monkeypatch):
+    # a steep falling tilt is cancelled best by a low stage-1 code, which a part this slow can't take
     readings = procedure.read_readings(CASES / "trim_stage1_floor.txt")
     choice = procedure.choose(readings, TABLE, HAND_FLOOR_DB, target=11.5)
     assert choice.stage_codes[0] >= procedure.STAGE1_LOWEST_CODE == 3
-    monkeypatch.setattr(procedure, "STAGE1_LOWEST_CODE", 0)
+    assert choice.lowest_stage1 == 3
+    monkeypatch.setattr(procedure, "STAGE1_THRESHOLD_DB", 10.0)
     assert procedure.choose(readings, TABLE, HAND_FLOOR_DB, target=11.5).stage_codes[0] < 3
+
+
+def test_stage1_threshold():
+    assert procedure.stage1_lowest(procedure.STAGE1_THRESHOLD_DB - 0.01) == procedure.NOMINAL_CODE
+    assert procedure.stage1_lowest(procedure.STAGE1_THRESHOLD_DB) == 0
+
+
+def table_regret(readings):
+    # band flatness of the pick less that of the flattest of all 512 codes that reach the floor,
+    # both on the shipped gain table's prediction
+    table = procedure.read_table(procedure.DEFAULT_TABLE)
+    predicted = procedure.predict(procedure.check_readings(readings), table)
+    choice = procedure.choose(readings)
+    best = procedure.select(predicted, lowest_stage1=0).flattest_codes
+    flatness = np.ptp(predicted, axis=-1)
+    return choice, float(flatness[choice.stage_codes] - flatness[best])
+
+
+@pytest.mark.parametrize("case", ["trim_falling_band.txt", "trim_rising_band.txt"])
+def test_tilted_bands_within_the_regret(case):
+    choice, regret = table_regret(procedure.read_readings(CASES / case))
+    assert choice.lowest_stage1 == 0
+    assert not choice.below_floor
+    assert regret <= 0.5
+
+
+def test_slow_part_keeps_stage1(monkeypatch):
+    # 1.7 dB above the ss corner's 14.4 dB at the tester, still slow: without the threshold the
+    # flattest window takes stage 1 down to code 0, where q1's current no longer holds the noise
+    readings = procedure.read_readings(CASES / "trim_slow_part.txt")
+    choice, regret = table_regret(readings)
+    assert choice.lowest_stage1 == 3
+    assert choice.stage_codes[0] >= 3
+    assert regret <= 0.5
+    monkeypatch.setattr(procedure, "STAGE1_THRESHOLD_DB", -20.0)
+    assert procedure.choose(readings).stage_codes[0] < 3
 
 
 def test_no_code_reaches_floor():

@@ -37,8 +37,11 @@ WINDOW_LIMIT_DB = 0.2
 # codes whose predicted minimum gains are closer than this can't be told apart on the tester
 PREDICTION_ERROR_DB = 0.1
 
-# stage 1 is never trimmed below its default code: q1's current holds the noise figure at ss_hot,
-# and a lower stage-1 code flattens the band by tilting it, so the flattest code alone would pick one
+# the tester runs at 1.2 v and 27 c, so it can't tell a hot part from a cold one. a part whose predicted
+# minimum gain at code 333 is under this level is slow (the ss corner reads 14.4 db there, tt 16.8 db),
+# and q1's current at the default code or above holds its noise figure at ss_hot; a faster part may take
+# stage 1 lower to flatten a tilted band
+STAGE1_THRESHOLD_DB = 16.5
 STAGE1_LOWEST_CODE = NOMINAL_CODE
 
 # stage 2 takes most of the input compression, so below its default code it is ranked last among
@@ -87,6 +90,7 @@ class Choice:
     below_floor: bool
     target_db: float
     target_reached: bool
+    lowest_stage1: int
 
 
 @dataclass(frozen=True)
@@ -299,9 +303,15 @@ def first(mask):
     return min((tuple(int(code) for code in codes) for codes in np.argwhere(mask)), key=rank)
 
 
-def select(gains, floor=FLOOR_DB, target=TARGET_DB, window=WINDOW_DB):
+def stage1_lowest(default_minimum_db):
+    """The lowest stage-1 code allowed for a part whose minimum gain at code 333 is given."""
+    return STAGE1_LOWEST_CODE if default_minimum_db < STAGE1_THRESHOLD_DB else CODES[0]
+
+
+def select(gains, floor=FLOOR_DB, target=TARGET_DB, window=WINDOW_DB, lowest_stage1=None):
     """The trim rule on gains[c1, c2, c3, frequency] across the band, predicted or simulated,
-    shared by the procedure, the trim bench and the model's search."""
+    shared by the procedure, the trim bench and the model's search. Stage 1 is held at
+    lowest_stage1 or above; by default that follows the gains at code 333."""
     floor, target, window = check_rule(floor, target, window)
     gains = np.asarray(gains, dtype=float)
     shape = (len(CODES),) * len(STAGES)
@@ -312,7 +322,9 @@ def select(gains, floor=FLOOR_DB, target=TARGET_DB, window=WINDOW_DB):
 
     minimum = gains.min(axis=-1)
     flatness = np.ptp(gains, axis=-1)
-    allowed = np.indices(shape)[0] >= STAGE1_LOWEST_CODE
+    if lowest_stage1 is None:
+        lowest_stage1 = stage1_lowest(minimum[(NOMINAL_CODE,) * len(STAGES)])
+    allowed = np.indices(shape)[0] >= lowest_stage1
     passing = allowed & (minimum >= floor - SLACK_DB)
 
     # highest minimum, then lowest spread, then lowest code
@@ -342,7 +354,8 @@ def choose(readings, table=DEFAULT_TABLE, floor=FLOOR_DB, target=TARGET_DB, wind
     floor, target, window = check_rule(floor, target, window)
 
     predicted = predict(gains, table)
-    selection = select(predicted, floor, target, window)
+    lowest = stage1_lowest(predicted[(NOMINAL_CODE,) * len(STAGES)].min())
+    selection = select(predicted, floor, target, window, lowest)
     band = predicted[selection.stage_codes]
     return Choice(
         code="".join(str(c) for c in selection.stage_codes),
@@ -353,6 +366,7 @@ def choose(readings, table=DEFAULT_TABLE, floor=FLOOR_DB, target=TARGET_DB, wind
         below_floor=selection.below_floor,
         target_db=target,
         target_reached=selection.target_reached,
+        lowest_stage1=lowest,
     )
 
 
@@ -433,6 +447,7 @@ def print_choice(choice, floor, window):
     print(f"target_db = {choice.target_db:g}")
     print(f"target_reached = {int(choice.target_reached)}")
     print(f"below_floor = {int(choice.below_floor)}")
+    print(f"stage1_lowest_code = {choice.lowest_stage1}")
 
 
 def main(argv=None):

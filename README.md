@@ -106,7 +106,7 @@ The core and every coil network are separate, so the coils stay outside the draw
 
 ## Trim
 
-A production tester measures |S21| at 26.5, 33 and 40 GHz at code 333, at 1.2 V and 27 C. `trim/procedure.py` predicts every code at 26.5, 30, 33, 37 and 40 GHz from the readings, the typical-corner bow of the band and the gain change of each stage code in `trim/gain_table.csv`. Within 0.2 dB of the flattest code that reaches the 16 dB floor, it takes the code nearest a 16.5 dB target, and ranks near ties with stage 3 highest, then stage 1 lowest, then stage 2 lowest down to its default code. The command line, the `trim` bench and the model's search share this rule. Stage 1 is never trimmed below its default code, because Q1's current holds the noise figure at ss_hot. The chosen code is then verified on the tester at 26.5, 30, 33, 37 and 40 GHz: every reading at the floor or more, a spread of 3 dB or less, and the table frequencies within 0.25 dB of the prediction, so a stuck high-order trim pin shows. A missing, duplicated, non-numeric, non-finite or out-of-range reading stops the procedure with an error and no code or verdict.
+A production tester measures |S21| at 26.5, 33 and 40 GHz at code 333, at 1.2 V and 27 C. `trim/procedure.py` predicts every code at 26.5, 30, 33, 37 and 40 GHz from the readings, the typical-corner bow of the band and the gain change of each stage code in `trim/gain_table.csv`. Within 0.2 dB of the flattest code that reaches the 16 dB floor, it takes the code nearest a 16.5 dB target, and ranks near ties with stage 3 highest, then stage 1 lowest, then stage 2 lowest down to its default code. The command line, the `trim` bench and the model's search share this rule. A part whose predicted minimum gain at code 333 is under 16.5 dB is taken as slow, and its stage 1 stays at its default code or above, because Q1's current holds the noise figure at ss_hot. The tester's 1.2 V and 27 C can't tell a hot part from a cold one, so the rule reads the part's gain, and a faster part may take stage 1 lower to flatten a tilted band. The chosen code is then verified on the tester at 26.5, 30, 33, 37 and 40 GHz: every reading at the floor or more, a spread of 3 dB or less, and the table frequencies within 0.25 dB of the prediction, so a stuck high-order trim pin shows. A missing, duplicated, non-numeric, non-finite or out-of-range reading stops the procedure with an error and no code or verdict.
 
 ```
 python3 trim/procedure.py readings.txt
@@ -118,7 +118,7 @@ Exit code 0 means a code is chosen or the part passes verify, 1 that the part fa
 
 ## Model
 
-`model/` is the behavioural model, in Python with numpy, scipy and scikit-rf. It cuts the amplifier at the two interstage coupling-cap pins into three sections, takes each section's two-port at all eight codes of its stage from 24 `.sp` runs at a corner, and cascades them exactly as ABCD matrices for all 512 codes. The `model` bench (`benches/section_model.py`) compares the model's gain at 34 GHz and code 333 with the whole amplifier, searches all 512 codes with the procedure's floor at the tester's conditions, prints the procedure's regret and the flatness of every code, and writes `codes.csv`. The `compression` bench (`benches/section_compression.py`) runs each section on the schematic at 34 GHz with stepped power, between the impedances that the rest of the chain presents, cascades the AM-AM curves to the input 1 dB compression point, and runs the whole amplifier on the extracted core beside them.
+`model/` is the behavioural model, in Python with numpy, scipy and scikit-rf. It cuts the amplifier at the two interstage coupling-cap pins into three sections, takes each section's two-port at all eight codes of its stage from 24 `.sp` runs at a corner, and cascades them exactly as ABCD matrices for all 512 codes. The `model` bench (`benches/section_model.py`) compares the model's gain at 34 GHz and code 333 with the whole amplifier, searches all 512 codes with the floor alone at the tester's conditions, prints the procedure's regret and the flatness of every code, and writes `codes.csv`. The `compression` bench (`benches/section_compression.py`) runs each section on the schematic at 34 GHz with stepped power, between the impedances that the rest of the chain presents, cascades the AM-AM curves to the input 1 dB compression point, and runs the whole amplifier on the extracted core beside them.
 
 ## Benches and sign-off
 
