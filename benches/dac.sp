@@ -1,36 +1,20 @@
 trim dac of each stage into its own mirror at codes 0, 3 and 7
 
-* stage mirrors as at idle, collectors on vcc
-* keep these in step with the xdac, xqr, xrr, xcf and xrb lines of circuits/dunkar_core.sp
-.subckt stage1_bias nbias b0 b1 b2 vcc gnd
-xdac nbias b0 b1 b2 out vcc gnd trim_dac wout=460u
-vdac out ref 0
-xqr ref bref gnd gnd npn13G2 Nx=1
-xrr ref bref gnd rppd w=0.5u l=58.78u b=0
-xcf ref gnd cap_cmim w=36.46u l=36.46u
-xrb ref base gnd rppd w=0.5u l=5.63u b=0
+* each stage's bias into its rf device, collector on vcc
+.subckt stage1 nbias b0 b1 b2 vcc gnd
+xbias nbias b0 b1 b2 base vcc gnd stage_bias wout=690u feed=5.63u reference=58.78u
 vcollector vcc collector 0
 xq collector base gnd gnd npn13G2 Nx=10
 .ends
 
-.subckt stage2_bias nbias b0 b1 b2 vcc gnd
-xdac nbias b0 b1 b2 out vcc gnd trim_dac wout=700u
-vdac out ref 0
-xqr ref bref gnd gnd npn13G2 Nx=1
-xrr ref bref gnd rppd w=0.5u l=13.5u b=0
-xcf ref gnd cap_cmim w=36.46u l=36.46u
-xrb ref base gnd rppd w=0.5u l=1.69u b=0
+.subckt stage2 nbias b0 b1 b2 vcc gnd
+xbias nbias b0 b1 b2 base vcc gnd stage_bias wout=1050u feed=1.69u reference=13.5u
 vcollector vcc collector 0
 xq collector base gnd gnd npn13G2 Nx=7
 .ends
 
-.subckt stage3_bias nbias b0 b1 b2 vcc gnd
-xdac nbias b0 b1 b2 out vcc gnd trim_dac wout=980u
-vdac out ref 0
-xqr ref bref gnd gnd npn13G2 Nx=1
-xrr ref bref gnd rppd w=0.5u l=9.19u b=0
-xcf ref gnd cap_cmim w=36.46u l=36.46u
-xrb ref base gnd rppd w=0.5u l=1.3u b=0
+.subckt stage3 nbias b0 b1 b2 vcc gnd
+xbias nbias b0 b1 b2 base vcc gnd stage_bias wout=1470u feed=1.3u reference=9.19u
 vcollector vcc collector 0
 xq collector base gnd gnd npn13G2 Nx=6
 .ends
@@ -40,33 +24,33 @@ xq collector base gnd gnd npn13G2 Nx=6
 * code 0
 xharness0 vcc0 iref0 t1b0_0 t1b1_0 t1b2_0 t2b0_0 t2b1_0 t2b2_0 t3b0_0 t3b1_0 t3b2_0 harness code1=0 code2=0 code3=0
 xbias0 iref0 nbias0 vcc0 0 bias_ref
-xs10 nbias0 t1b0_0 t1b1_0 t1b2_0 vcc0 0 stage1_bias
-xs20 nbias0 t2b0_0 t2b1_0 t2b2_0 vcc0 0 stage2_bias
-xs30 nbias0 t3b0_0 t3b1_0 t3b2_0 vcc0 0 stage3_bias
+xs10 nbias0 t1b0_0 t1b1_0 t1b2_0 vcc0 0 stage1
+xs20 nbias0 t2b0_0 t2b1_0 t2b2_0 vcc0 0 stage2
+xs30 nbias0 t3b0_0 t3b1_0 t3b2_0 vcc0 0 stage3
 
 * code 3
 xharness3 vcc3 iref3 t1b0_3 t1b1_3 t1b2_3 t2b0_3 t2b1_3 t2b2_3 t3b0_3 t3b1_3 t3b2_3 harness code1=3 code2=3 code3=3
 xbias3 iref3 nbias3 vcc3 0 bias_ref
-xs13 nbias3 t1b0_3 t1b1_3 t1b2_3 vcc3 0 stage1_bias
-xs23 nbias3 t2b0_3 t2b1_3 t2b2_3 vcc3 0 stage2_bias
-xs33 nbias3 t3b0_3 t3b1_3 t3b2_3 vcc3 0 stage3_bias
+xs13 nbias3 t1b0_3 t1b1_3 t1b2_3 vcc3 0 stage1
+xs23 nbias3 t2b0_3 t2b1_3 t2b2_3 vcc3 0 stage2
+xs33 nbias3 t3b0_3 t3b1_3 t3b2_3 vcc3 0 stage3
 
 * code 7
 xharness7 vcc7 iref7 t1b0_7 t1b1_7 t1b2_7 t2b0_7 t2b1_7 t2b2_7 t3b0_7 t3b1_7 t3b2_7 harness code1=7 code2=7 code3=7
 xbias7 iref7 nbias7 vcc7 0 bias_ref
-xs17 nbias7 t1b0_7 t1b1_7 t1b2_7 vcc7 0 stage1_bias
-xs27 nbias7 t2b0_7 t2b1_7 t2b2_7 vcc7 0 stage2_bias
-xs37 nbias7 t3b0_7 t3b1_7 t3b2_7 vcc7 0 stage3_bias
+xs17 nbias7 t1b0_7 t1b1_7 t1b2_7 vcc7 0 stage1
+xs27 nbias7 t2b0_7 t2b1_7 t2b2_7 vcc7 0 stage2
+xs37 nbias7 t3b0_7 t3b1_7 t3b2_7 vcc7 0 stage3
 
 .control
 set num_threads=1
 save iref3 vcc7
-save v.xs10.vdac#branch v.xs20.vdac#branch v.xs30.vdac#branch
-save v.xs13.vdac#branch v.xs23.vdac#branch v.xs33.vdac#branch
-save v.xs17.vdac#branch v.xs27.vdac#branch v.xs37.vdac#branch
+save @n.xs10.xbias.xdac.xpo.nsg13_lv_pmos[ids] @n.xs20.xbias.xdac.xpo.nsg13_lv_pmos[ids] @n.xs30.xbias.xdac.xpo.nsg13_lv_pmos[ids]
+save @n.xs13.xbias.xdac.xpo.nsg13_lv_pmos[ids] @n.xs23.xbias.xdac.xpo.nsg13_lv_pmos[ids] @n.xs33.xbias.xdac.xpo.nsg13_lv_pmos[ids]
+save @n.xs17.xbias.xdac.xpo.nsg13_lv_pmos[ids] @n.xs27.xbias.xdac.xpo.nsg13_lv_pmos[ids] @n.xs37.xbias.xdac.xpo.nsg13_lv_pmos[ids]
 save v.xs13.vcollector#branch v.xs23.vcollector#branch v.xs33.vcollector#branch
-save xs17.ref xs27.ref xs37.ref
-save @n.xs17.xdac.xpo.nsg13_lv_pmos[vdss] @n.xs27.xdac.xpo.nsg13_lv_pmos[vdss] @n.xs37.xdac.xpo.nsg13_lv_pmos[vdss]
+save xs17.xbias.ref xs27.xbias.ref xs37.xbias.ref
+save @n.xs17.xbias.xdac.xpo.nsg13_lv_pmos[vdss] @n.xs27.xbias.xdac.xpo.nsg13_lv_pmos[vdss] @n.xs37.xbias.xdac.xpo.nsg13_lv_pmos[vdss]
 tran 10n 2u
 
 * a failed measure keeps the value set here, and a window past a cut-short run reads zero,
@@ -89,13 +73,13 @@ foreach stage 1 2 3
   let vcc = failed
   let vref7 = failed
   let vdsat = failed
-  meas tran i0 avg v.xs{$stage}0.vdac#branch from=1.5u to=2u
-  meas tran i3 avg v.xs{$stage}3.vdac#branch from=1.5u to=2u
-  meas tran i7 avg v.xs{$stage}7.vdac#branch from=1.5u to=2u
+  meas tran i0 avg @n.xs{$stage}0.xbias.xdac.xpo.nsg13_lv_pmos[ids] from=1.5u to=2u
+  meas tran i3 avg @n.xs{$stage}3.xbias.xdac.xpo.nsg13_lv_pmos[ids] from=1.5u to=2u
+  meas tran i7 avg @n.xs{$stage}7.xbias.xdac.xpo.nsg13_lv_pmos[ids] from=1.5u to=2u
   meas tran iq3 avg v.xs{$stage}3.vcollector#branch from=1.5u to=2u
   meas tran vcc avg v(vcc7) from=1.5u to=2u
-  meas tran vref7 avg v(xs{$stage}7.ref) from=1.5u to=2u
-  meas tran vdsat avg @n.xs{$stage}7.xdac.xpo.nsg13_lv_pmos[vdss] from=1.5u to=2u
+  meas tran vref7 avg v(xs{$stage}7.xbias.ref) from=1.5u to=2u
+  meas tran vdsat avg @n.xs{$stage}7.xbias.xdac.xpo.nsg13_lv_pmos[vdss] from=1.5u to=2u
   let valid = complete * (i0 gt 0) * (i3 gt 0) * (i7 gt 0) * (iq3 gt 0) * (vcc gt 0) * (vref7 gt 0) * (vdsat gt 0)
   if valid
     let span_low_s{$stage}_pct = 100*i0/i3

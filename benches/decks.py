@@ -85,7 +85,7 @@ def schematic_netlist(netlist, folder):
     if len(start) != 1 or len(end) != 1 or end[0] < start[0]:
         raise DeckError(f"{netlist} does not hold exactly one dunkar_core")
     includes = "".join(f".include {ROOT / 'circuits' / name}\n"
-                       for name in ("dunkar_core.sp", "bias_ref.sp", "trim_dac.sp"))
+                       for name in ("dunkar_core.sp", "bias_ref.sp", "trim_dac.sp", "stage_bias.sp"))
     path = Path(folder) / "schematic_cells.spice"
     path.write_text(text[:start[0]] + includes + text[end[0]:])
     return path

@@ -6,11 +6,7 @@ xcin in1 rfin cap_cmim w=51.64u l=51.64u $ 4 pf dc block, 1.2 ohm in band, botto
 
 * stage 1
 xq1 c1 b1 e1 gnd npn13G2 Nx=10 $ 4 ma at 0.4 ma per emitter, its 18 ff of cbc lets a coil near 1 nh neutralize it
-xrb1 ref1 b1 gnd rppd w=0.5u l=5.63u b=0 $ 3 kohm, 0.1 db of noise against the 50 ohm source
-xqr1 ref1 bref1 gnd gnd npn13G2 Nx=1 $ one emitter at the density of q1
-xrr1 ref1 bref1 gnd rppd w=0.5u l=58.78u b=0 $ ten times xrb1, so base-current drops cancel
-xcf1 ref1 gnd cap_cmim w=36.46u l=36.46u $ 2 pf bias filter, corner near 2 ghz with the reference's 1/gm
-xdac1 nbias t1b0 t1b1 t1b2 ref1 vcc gnd trim_dac wout=460u $ 0.4 ma into the 1:10 mirror, q1 gain ahead of q2 sets the noise figure at ss_hot
+xbias1 nbias t1b0 t1b1 t1b2 b1 vcc gnd stage_bias wout=690u feed=5.63u reference=58.78u $ 0.4 ma into the 1:10 mirror, a 3 kohm feed for 0.1 db of noise against the 50 ohm source
 
 * neutralization and stabilizer
 xrn nt1 nn1 gnd rppd w=2u l=1.23u b=0 $ 190 ohm, keeps stage-1 k at 1.4 at ff_cold and code 7
@@ -21,11 +17,7 @@ xcc1 c1 x1 cap_cmim w=8.04u l=8.04u $ 98 ff series c, in series resonance near 4
 
 * stage 2
 xq2 c2 b2 e2 gnd npn13G2 Nx=7 $ 4.4 ma at 0.6 ma per emitter
-xrb2 ref2 b2 gnd rppd w=0.5u l=1.69u b=0 $ 1 kohm, a small base-current drop for the dac's headroom
-xqr2 ref2 bref2 gnd gnd npn13G2 Nx=1 $ one emitter at the density of q2
-xrr2 ref2 bref2 gnd rppd w=0.5u l=13.5u b=0 $ seven times xrb2
-xcf2 ref2 gnd cap_cmim w=36.46u l=36.46u $ 2 pf bias filter
-xdac2 nbias t2b0 t2b1 t2b2 ref2 vcc gnd trim_dac wout=700u $ 10 % over the default, as far as the dc power at ff_cold allows
+xbias2 nbias t2b0 t2b1 t2b2 b2 vcc gnd stage_bias wout=1050u feed=1.69u reference=13.5u $ 10 % over the default as far as the dc power at ff_cold allows, a 1 kohm feed for the dac's headroom
 xrs2 b2 st2 gnd rppd w=2.3u l=0.5u b=0 $ 86 ohm base load, with xrt2 holds stage-2 k above 2
 xcs2 st2 gnd cap_cmim w=30.5u l=30.5u $ 1.4 pf
 xrt2 c2 ct2 gnd rppd w=3.98u l=0.5u b=0 $ 50 ohm collector load, stage 2 at 1.4 times the current for the same gain
@@ -34,11 +26,7 @@ xcc2 c2 x2 cap_cmim w=6.89u l=6.89u $ 72 ff series c into q3
 
 * stage 3
 xq3 c3 b3 e3 gnd npn13G2 Nx=6 $ 5.3 ma at 0.9 ma per emitter, near peak ft, so its small cbc leaves a high output resistance for the swing
-xrb3 ref3 b3 gnd rppd w=0.5u l=1.3u b=0 $ 800 ohm, a small base-current drop for the dac's headroom at ss_cold
-xqr3 ref3 bref3 gnd gnd npn13G2 Nx=1 $ one emitter at the density of q3
-xrr3 ref3 bref3 gnd rppd w=0.5u l=9.19u b=0 $ six times xrb3
-xcf3 ref3 gnd cap_cmim w=36.46u l=36.46u $ 2 pf bias filter
-xdac3 nbias t3b0 t3b1 t3b2 ref3 vcc gnd trim_dac wout=980u $ 0.85 ma into the 1:6 mirror, 10 % under the first core for q1's current
+xbias3 nbias t3b0 t3b1 t3b2 b3 vcc gnd stage_bias wout=1470u feed=1.3u reference=9.19u $ 0.85 ma into the 1:6 mirror, an 800 ohm feed for the dac's headroom at ss_cold
 xrf3 c3 fb3 gnd rppd w=1u l=2.86u b=0 $ 800 ohm shunt feedback holds stage-3 k above 1.3, its noise a fifth of a base load's
 xcfb3 b3 fb3 cap_cmim w=30.5u l=30.5u $ 1.4 pf dc block, bottom plate on the feedback node
 xcout c3 rfout cap_cmim w=25u l=25u $ 0.94 pf dc block, nearly a short in band, so the choke alone matches the output

@@ -1,4 +1,4 @@
-.subckt trim_dac nbias b0 b1 b2 out vcc gnd wout=660u
+.subckt trim_dac nbias b0 b1 b2 out vcc gnd wout=1050u
 
 * bit inverters
 xip0 nb0 b0 vcc vcc sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u $ static drive, minimum size
@@ -36,7 +36,7 @@ xu24 tail2 nbias gnd gnd sg13_lv_nmos w=4u l=4u ng=1 as=1.16p ad=1.16p ps=8.58u 
 xso2 sum b2 tail2 gnd sg13_lv_nmos w=4u l=0.13u ng=4 as=1.16p ad=1.16p ps=10.32u pd=10.32u
 xsv2 vcc nb2 tail2 gnd sg13_lv_nmos w=4u l=0.13u ng=4 as=1.16p ad=1.16p ps=10.32u pd=10.32u
 
-* output mirror, wout in 10 um fingers against the six of the diode sets the code 3 current
-xpd sum sum vcc vcc sg13_lv_pmos w=60u l=0.5u ng=6 as=17.4p ad=17.4p ps=123.5u pd=123.5u $ vdsat 0.125 v at ss_cold, a larger mirror slows every extracted transient
-xpo out sum vcc vcc sg13_lv_pmos w={wout} l=0.5u ng={wout/10u} as={wout*0.29u} ad={wout*0.29u} ps={2*(wout+wout/10u*0.29u)} pd={2*(wout+wout/10u*0.29u)} $ fingers of the diode's 10 um, the model's widest
+* output mirror, wout in 10 um fingers against the nine of the diode sets the code 3 current
+xpd sum sum vcc vcc sg13_lv_pmos w=90u l=0.35u ng=9 as=26.1p ad=26.1p ps=185.22u pd=185.22u $ nine fingers, a multiple of three, keep every stage's ratio exact
+xpo out sum vcc vcc sg13_lv_pmos w={wout} l=0.35u ng={wout/10u} as={wout*0.29u} ad={wout*0.29u} ps={2*(wout+wout/10u*0.29u)} pd={2*(wout+wout/10u*0.29u)} $ 0.35 um for 0.108 v of vdsat at ss_cold in 10 um fingers (the model's widest), as many as the extracted transients allow
 .ends

@@ -679,10 +679,11 @@ hwire 4 2.0 $core_right $gnd_rail 2.0
 
 # pmos output mirror over a stage's filter cap, in four rows of 10 um fingers; returns the sum spine's top as x y
 # each row is one device whose odd strips are vcc and whose even strips are sum or out, so the diode and
-# the output share a row. one sum strip in the middle of each of the first three rows gives the diode
-# its six fingers.
+# the output share a row. the diode takes one sum strip in the middle of every row, two fingers each, and
+# the end strip of the lowest row, one finger, for its nine.
+set diode_rows {3 2 2 2}
 proc mirror {stage out_fingers left} {
-    global mirror_row vcc_rail
+    global mirror_row vcc_rail diode_rows
     set hub [dict get $stage hub]
     set cf_top [dict get $stage cf_top]
 
@@ -690,9 +691,9 @@ proc mirror {stage out_fingers left} {
     set y $mirror_row
     set right $left
     for {set row 0} {$row < 4} {incr row} {
-        set fingers [expr {$out_fingers / 4 + ($row < $out_fingers % 4) + ($row < 3 ? 2 : 0)}]
+        set fingers [expr {$out_fingers / 4 + ($row < $out_fingers % 4) + [lindex $diode_rows $row]}]
         # full-length drain and source vias put metal2 within 0.15 um of the gate straps, so they are shortened
-        set cell [device sg13_lv_pmos w 10 l 0.5 nf $fingers guard 1 conn_gates 1 viasrc 70 viadrn 70]
+        set cell [device sg13_lv_pmos w 10 l 0.35 nf $fingers guard 1 conn_gates 1 viasrc 70 viadrn 70]
         lappend rows [place $cell [expr {$left - [left_of $cell]}] [expr {$y - [bottom_of $cell]}]] $fingers
         set right [expr {max($right, $left + [width_of $cell])}]
         set y [expr {$y + [height_of $cell]}]
@@ -706,7 +707,8 @@ proc mirror {stage out_fingers left} {
         set first [x_of $instance D0]
         set step [expr {[x_of $instance S1] - $first}]
         set last [expr {$first + $fingers * $step}]
-        set sums [expr {$row < 3 ? [list [expr {2 * round($fingers / 4.0)}]] : {}}]
+        set sums [list [expr {2 * round($fingers / 4.0)}]]
+        if {[lindex $diode_rows $row] % 2} { lappend sums 0 }
 
         # vcc on metal3, out and sum on metal4, along the row
         hwire 3 $vcc_spine [expr {$last + 0.3}] [expr {$cy - 2.0}] 1.0
@@ -755,10 +757,10 @@ proc mirror {stage out_fingers left} {
     return [list $sum_spine [expr {$top + 0.6}]]
 }
 
-# DACs, each sum node down to its mirror; the finger counts are wout / 10u of xdac1 to xdac3
+# DACs, each sum node down to its mirror; the finger counts are wout / 10u of xbias1 to xbias3
 set dac_x {42.0 180.4 318.8}
 set dac_top [expr {$dac_row + $dac_height}]
-foreach n {1 2 3} x $dac_x left {74.5 269.0 442.0} fingers {46 70 98} {
+foreach n {1 2 3} x $dac_x left {74.5 269.0 442.0} fingers {69 105 147} {
     place trim_dac $x $dac_row
     lassign [mirror [set s$n] $fingers $left] spine_x spine_y
     set line [expr {$x + $sum_line}]

@@ -6,44 +6,44 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "dac.sp"
 CORE = ROOT / "circuits" / "dunkar_core.sp"
+SIZES = r"\b(?:wout|feed|reference|Nx)=\S+"
 
 
-def device(line):
-    """Instance name stripped of its stage digit, and the size parameters."""
-    fields = line.split("$")[0].split()
-    sizes = sorted(field for field in fields if re.match(r"(w|l|wout|Nx)=", field))
-    return sizes
+def sizes(line):
+    return sorted(re.findall(SIZES, line.split("$")[0]))
 
 
-def core_lines(stage):
+def core_stage(stage):
     text = CORE.read_text()
-    lines = {}
-    for name in ("xdac", "xqr", "xrr", "xcf", "xrb"):
-        found = [line for line in text.splitlines() if line.startswith(f"{name}{stage} ")]
-        assert len(found) == 1, f"{name}{stage} appears {len(found)} times in {CORE.name}"
-        lines[name] = found[0]
-    rf = [line for line in text.splitlines() if line.startswith(f"xq{stage} ")]
-    assert len(rf) == 1
-    lines["xq"] = rf[0]
-    return lines
+    bias = re.findall(rf"^xbias{stage} .* stage_bias .*$", text, re.MULTILINE)
+    device = re.findall(rf"^xq{stage} .* npn13G2 .*$", text, re.MULTILINE)
+    assert len(bias) == 1 and len(device) == 1, f"stage {stage} of {CORE.name}"
+    return sizes(bias[0]), sizes(device[0])
 
 
-def bench_lines(stage):
-    text = BENCH.read_text()
-    match = re.search(rf"(?ms)^\.subckt stage{stage}_bias .*?^\.ends", text)
-    assert match, f"no stage{stage}_bias in {BENCH.name}"
-    lines = {}
-    for line in match.group(0).splitlines():
-        name = line.split()[0] if line.split() else ""
-        if name in ("xdac", "xqr", "xrr", "xcf", "xrb", "xq"):
-            lines[name] = line
-    return lines
+def bench_stage(stage):
+    match = re.search(rf"(?ms)^\.subckt stage{stage} .*?^\.ends", BENCH.read_text())
+    assert match, f"no stage{stage} in {BENCH.name}"
+    body = match.group(0)
+    bias = re.findall(r"^x\w+ .* stage_bias .*$", body, re.MULTILINE)
+    device = re.findall(r"^x\w+ .* npn13G2 .*$", body, re.MULTILINE)
+    assert len(bias) == 1 and len(device) == 1, f"stage{stage} of {BENCH.name}"
+    return sizes(bias[0]), sizes(device[0])
 
 
 @pytest.mark.parametrize("stage", (1, 2, 3))
-def test_bench_mirror_matches_core(stage):
-    core = core_lines(stage)
-    bench = bench_lines(stage)
-    assert set(bench) == set(core)
-    for name in core:
-        assert device(bench[name]) == device(core[name]), f"stage {stage} {name}"
+def test_bench_loads_the_core_block_as_the_core_does(stage):
+    assert bench_stage(stage) == core_stage(stage)
+
+
+def test_bench_holds_no_bias_device_of_its_own():
+    text = BENCH.read_text().lower()
+    assert ".subckt stage_bias" not in text and ".subckt trim_dac" not in text
+    assert not re.search(r"^x\w* .* (rppd|cap_cmim|sg13_lv_pmos) ", text, re.MULTILINE)
+    assert len(re.findall(r"npn13g2 nx=", text)) == 3
+
+
+def test_core_biases_every_stage_through_the_block():
+    text = CORE.read_text()
+    assert not re.search(r"^x(dac|qr|rr|cf|rb)\d", text, re.MULTILINE)
+    assert len(re.findall(r"^xbias\d .* stage_bias ", text, re.MULTILINE)) == 3

@@ -87,7 +87,7 @@ def test_schematic_netlist_swaps_the_core(tmp_path):
     text = path.read_text()
     assert "r1 a b 1" not in text
     assert ".subckt coil a b" in text
-    assert text.count(".include") == 3 and "circuits/dunkar_core.sp" in text
+    assert text.count(".include") == 4 and "circuits/dunkar_core.sp" in text
 
 
 @pytest.mark.parametrize("text", ["* no core\n", ".subckt dunkar_core a\n.ends dunkar_core\n" * 2])

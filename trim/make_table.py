@@ -27,7 +27,7 @@ CORNER_LIBRARIES = (
     ("cornerHBT.lib", "hbt_typ"),
     ("cornerDIO.lib", "dio_tt"),
 )
-DRAWN = ("dunkar_core", "bias_ref", "trim_dac")
+DRAWN = ("dunkar_core", "bias_ref", "trim_dac", "stage_bias")
 PORTS = "rfin rfout vcc gnd iref t1b0 t1b1 t1b2 t2b0 t2b1 t2b2 t3b0 t3b1 t3b2"
 
 
