@@ -115,6 +115,7 @@ def run_section(folder, header, netlist, section, schedule, source, load):
 def run_whole(folder, header, netlist, title, text, name="whole"):
     where = folder / name
     text = text.replace(".include circuits/dunkar.sp\n", "")
+    text = text.replace(".include benches/harness.sp\n", f".include {ROOT / 'benches' / 'harness.sp'}\n")
     deck = f"{title}\n{header}.include {netlist}\n.include {ROOT / 'circuits' / 'dunkar.sp'}\n{text}"
     where.mkdir(parents=True, exist_ok=True)
     (where / "p1db.sp").write_text(deck)

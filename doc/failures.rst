@@ -217,3 +217,13 @@ Slow part with fast passives under the tester floor
 ---------------------------------------------------
 
 The crossing runs on the retuned circuit (``make crossings``, ``trim``, extracted) found that a part of slow process with its passives at bcs reads at most 15.1 dB at the tester even at code 777, under the procedure's 16 dB floor, so the procedure flags it and the verify step fails it, although it would ship with 16.77 dB at its own supply and temperature. The retune with the leads traded gain at code 333 for flatness (16.78 dB at tt, where the circuit before the leads had 17.17 dB), and the ss part at the sign-off corners now needs code 777 to reach 16.39 dB at the tester. No fix was made; the case is listed in ``signoff/pending``.
+
+DAC output headroom at 0.35 um
+------------------------------
+
+The review of the margins planned 30 mV of headroom over Vdsat for every DAC output at code 7, from a 0.35 um output PMOS at 1.25 times the width (about 31 mV for stage 3 at ss_cold by estimate). On the kit's model the saturation voltage flattens near 0.1 V at -40 C, while only 0.126 V stands across the stage-3 device at ss_cold, so the estimate did not hold. Four mirrors were run (``dac``, ss_cold, schematic, stage 3 at code 7): 0.35 um at 1.5 times the width gave 18.2 mV, at 2 times 22.6 mV and at 4 times 29.5 mV, and 0.2 um at 2 times gave 33 mV. The 0.2 um mirror meets the row, but the drain voltage then moves its ratio, and it takes 9 to 10 % of every stage's current at ss_cold, so it was not used. The mirror is built at 0.35 um and 1.5 times the width (a nine-finger diode), which keeps 18.2 mV, about eight sigma of the reference HBT's Vbe spread at -40 C, and the row stays open in ``signoff/pending``.
+
+Bench include lost in a copied deck
+-----------------------------------
+
+With the supply feed, the reference and the trim pins moved into ``benches/harness.sp``, the compression tests failed: they run a copy of the ``p1db`` netlist in a scratch folder, and its relative include of the harness no longer resolved there. The compression bench and the test now write the harness include as an absolute path, as they already did for the top level.

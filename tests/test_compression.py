@@ -268,6 +268,7 @@ def run_deck(folder, output="rfout", levels=stepped.SCHEDULE_DBM):
              f"rstage amp {output} 50")
     title, rest = text.split("\n", 1)
     rest = rest.replace(".include circuits/dunkar.sp\n", "")
+    rest = rest.replace(".include benches/harness.sp\n", f".include {ROOT / 'benches' / 'harness.sp'}\n")
     rest = rest.replace(instance.group(0), stage)
     if output != "rfout":
         found = re.findall(r"^rout rfout 0 50$", rest, re.MULTILINE)
