@@ -23,7 +23,8 @@ TOP = "xdut"
 # the summary is the first noise analysis of its deck, so its integrated plot is noise2
 SUMMARY = "noise v(rfout) vin lin 2 33.99g 34.01g 1\nsetplot noise2\nprint all > {name}_summary.txt\n"
 SPOT_NOISE = "noise v(rfout) vin lin 1 34g 34g\nwrdata {name}.txt inoise_spectrum onoise_spectrum\n"
-PIN_VOLTAGES = " ".join(f"v(s{stage}b{bit})" for stage in (1, 2, 3) for bit in range(3))
+# the trim pins' sources inside the bench harness
+PIN_VOLTAGES = " ".join(f"v(xharness.s{stage}b{bit})" for stage in (1, 2, 3) for bit in range(3))
 
 
 class NoiseError(RuntimeError):
@@ -75,13 +76,14 @@ def read_pin_code(path, vdd):
     for stage in (1, 2, 3):
         code = 0
         for bit in range(3):
-            level = values.get(f"v(s{stage}b{bit})")
+            pin = f"v(xharness.s{stage}b{bit})"
+            level = values.get(pin)
             if level is None or not math.isfinite(level):
-                raise NoiseError(f"{path}: no trim pin voltage v(s{stage}b{bit})")
+                raise NoiseError(f"{path}: no trim pin voltage {pin}")
             if abs(level - vdd) < 1e-6:
                 code |= 1 << bit
             elif abs(level) > 1e-6:
-                raise NoiseError(f"{path}: v(s{stage}b{bit}) is {level:g} V, neither 0 nor {vdd:g} V")
+                raise NoiseError(f"{path}: {pin} is {level:g} V, neither 0 nor {vdd:g} V")
         codes.append(code)
     return tuple(codes)
 

@@ -901,8 +901,8 @@ def test_bench_reads_the_code_from_the_trim_pins(tmp_path):
     pins = tmp_path / "pins.txt"
     levels = {"s1b0": 0.0, "s1b1": 1.2, "s1b2": 0.0, "s2b0": 1.2, "s2b1": 1.2, "s2b2": 1.2,
               "s3b0": 1.2, "s3b1": 0.0, "s3b2": 1.2}
-    pins.write_text("".join(f"v({name}) = {level:.10e}\n" for name, level in levels.items()))
+    pins.write_text("".join(f"v(xharness.{name}) = {level:.10e}\n" for name, level in levels.items()))
     assert BENCH.read_pin_code(pins, 1.2) == (2, 7, 5)
-    pins.write_text(pins.read_text().replace("v(s2b1) = 1.2", "v(s2b1) = 0.6"))
+    pins.write_text(pins.read_text().replace("v(xharness.s2b1) = 1.2", "v(xharness.s2b1) = 0.6"))
     with pytest.raises(BENCH.NoiseError, match="neither 0 nor 1.2 V"):
         BENCH.read_pin_code(pins, 1.2)
