@@ -86,8 +86,8 @@ Operating conditions
      - 50 ohm
      -
    * - stage currents at code 333
-     - 4.01, 4.37 and 5.26 mA
-     - tt, ``dac`` bench, each stage's mirror alone, schematic
+     - 4.04, 4.40 and 5.30 mA
+     - tt, ``dac`` bench, each stage's own bias block with its RF device, schematic
    * - DC power at code 777
      - 25.1 mW
      - tt, ``power`` bench, extracted
@@ -101,7 +101,7 @@ The table lists every row that sign-off holds the block to, with the value at ea
 
 .. include:: datasheet_figures.rst
 
-The sign-off tool labels the extracted rows "on the schematic", because the coil networks have no layout; the core in them is the extraction. Figures that no row holds: the neutralized stage's MAG at 34 GHz and stage-1 code 3 is 10.01, 7.93, 9.63 and 12.35 dB at tt, ss_hot, ss_cold and ff_cold (``neutral``, extracted), and the tilt range of each stage over its eight codes, the gain change at 40 GHz less that at 26.5 GHz, is 0.68, 0.26 and 0.21 dB for stages 1, 2 and 3 in the typical-corner table.
+The sign-off tool labels the extracted rows "on the schematic", because the coil networks have no layout; the core in them is the extraction. Figures that no row holds: the neutralized stage's MAG at 34 GHz and stage-1 code 3 is 10.65, 8.48, 10.20 and 13.13 dB at tt, ss_hot, ss_cold and ff_cold (``neutral``, extracted), and the tilt range of each stage over its eight codes, the gain change at 40 GHz less that at 26.5 GHz, is 0.75, 0.38 and 0.16 dB for stages 1, 2 and 3 in the typical-corner table.
 
 Typical curves
 --------------
@@ -143,16 +143,16 @@ The chosen code is then written and measured again at 26.5, 30, 33, 37 and 40 GH
      - Step
      - Seen
    * - bit 2 of stages 1 and 2, bit 1 of stages 1 and 2 at stage codes 0 to 3
-     - 0.86 to 1.87 dB
+     - 0.85 to 1.85 dB
      - at those codes
    * - bit 0 of stages 1 and 2, bit 1 of stages 1 and 2 at stage codes 4 to 7, bit 2 of stage 3
-     - 0.22 to 0.74 dB
+     - 0.22 to 0.73 dB
      - only where the step exceeds the tolerance plus the prediction error
    * - bits 0 and 1 of stage 3
-     - 0.07 to 0.47 dB
+     - 0.06 to 0.46 dB
      - not reliably
 
-A pin that is not seen moves the gain by 0.74 dB or less at the table frequencies, and the floor and spread checks still apply to the part as it runs.
+A pin that is not seen moves the gain by 0.73 dB or less at the table frequencies, and the floor and spread checks still apply to the part as it runs.
 
 A test floor calls the procedure twice. Each readings file holds one ``frequency_ghz gain_db`` line per frequency, and both calls print ``name = value`` lines.
 
@@ -187,24 +187,24 @@ The ``trim`` bench runs the whole flow at each corner on the extracted core: the
      - Verify spread
      - Largest disagreement with the prediction
    * - tt
-     - 707
-     - 16.56 dB
-     - 0.63 dB
+     - 706
+     - 16.58 dB
+     - 0.61 dB
      - 0.00 dB
    * - ss_hot
      - 777
-     - 16.39 dB
+     - 16.38 dB
      - 0.87 dB
      - 0.15 dB
    * - ss_cold
      - 777
-     - 16.39 dB
+     - 16.38 dB
      - 0.87 dB
      - 0.15 dB
    * - ff_cold
      - 503
-     - 17.84 dB
-     - 0.99 dB
+     - 17.95 dB
+     - 0.98 dB
      - 0.10 dB
 
 ss_hot and ss_cold share their tester conditions (slow process, 1.2 V, 27 C), so their tester and verify readings are the same.
@@ -225,31 +225,31 @@ The model in ``model/`` cuts the amplifier at the two interstage coupling-cap pi
      - Search's best
      - Regret
    * - tt
-     - 17.06 dB
-     - 17.06 dB
-     - 707
-     - 731
-     - 0.20 dB
+     - 17.12 dB
+     - 17.11 dB
+     - 706
+     - 721
+     - 0.18 dB
    * - ss_hot
-     - 12.02 dB
-     - 12.02 dB
+     - 12.06 dB
+     - 12.06 dB
      - 777
      - 757
      - 0.09 dB
    * - ss_cold
-     - 16.39 dB
-     - 16.39 dB
+     - 16.27 dB
+     - 16.27 dB
      - 777
      - 757
      - 0.09 dB
    * - ff_cold
-     - 22.62 dB
-     - 22.62 dB
+     - 22.69 dB
+     - 22.69 dB
      - 503
      - 777
      - 0.38 dB
 
-The figures come from the ``model`` bench with the sections on the extracted core. The model is within 0.004 dB of the whole amplifier at 34 GHz and within 0.022 dB at every point of the band at every corner, because the stages couple only weakly, through the bypassed ``vcc`` node at the hub of the supply star and the 1.4 fF of each lead crossing a choke return. The regret at ff_cold, 0.38 dB, is within the specification's 0.5 dB but over the plan's 0.3 dB budget. The bench prints the flatness of every code at the corner's own supply and temperature and writes them, with each code's lowest gain and its figures at the tester's conditions, to ``codes.csv``.
+The figures come from the ``model`` bench with the sections on the extracted core. The model is within 0.004 dB of the whole amplifier at 34 GHz and within 0.022 dB at every point of the band at every corner, because the stages couple only weakly, through the bypassed ``vcc`` node at the hub of the supply star and the 1.4 fF of each lead crossing a choke return. The search's best code keeps stage 1 at code 7 at every corner, so the stage-1 threshold costs nothing there. The regret at ff_cold, 0.38 dB, is within the specification's 0.5 dB but over the plan's 0.3 dB budget. The bench prints the flatness of every code at the corner's own supply and temperature and writes them, with each code's lowest gain and its figures at the tester's conditions, to ``codes.csv``.
 
 For compression, the ``compression`` bench runs each section on the schematic with a single tone at 34 GHz and stepped power, between the source and load impedances that the rest of the chain presents to it at 34 GHz (a resistor in series with an inductor or capacitor), each level held until the output settles (``benches/stepped.py``, which steps ngspice in pipe mode). The model scales each section's S21 by its AM-AM ratio at the power delivered into it and solves the chain for the input 1 dB compression point. The same bench runs the whole amplifier on the extracted core for the transistor figure.
 
@@ -263,9 +263,9 @@ For compression, the ``compression`` bench runs each section on the schematic wi
      - Difference
      - Share of stages 1, 2, 3 at the model's point
    * - tt
-     - -20.38 dBm
+     - -20.40 dBm
      - -20.45 dBm
-     - 0.07 dB
+     - 0.05 dB
      - 0.22, 0.58, 0.23 dB
    * - ss_hot
      - -19.17 dBm
@@ -273,17 +273,46 @@ For compression, the ``compression`` bench runs each section on the schematic wi
      - 0.20 dB
      - 0.37, 0.51, 0.15 dB
    * - ss_cold
-     - -22.01 dBm
-     - -21.94 dBm
-     - 0.07 dB
+     - -22.02 dBm
+     - -21.96 dBm
+     - 0.06 dB
      - 0.22, 0.56, 0.25 dB
    * - ff_cold
-     - -22.37 dBm
-     - -22.90 dBm
-     - 0.53 dB
+     - -22.35 dBm
+     - -22.89 dBm
+     - 0.54 dB
      - 0.17, 0.62, 0.24 dB
 
-Stage 2 still sets the compression point at every corner, with 0.51 to 0.62 dB of the 1 dB against its budget of 0.5 dB, stage 1 takes 0.17 to 0.37 dB against its 0.15 dB, and stage 3 stays inside its 0.35 dB. The model's sections are the schematic core, and its levels are held to 0.005 dB a chunk where the whole amplifier's are held to 0.003 dB; it reads 0.53 dB low at ff_cold, inside the 1 dB that ``model_p1db_agreement`` allows.
+Stage 2 still sets the compression point at every corner, with 0.51 to 0.62 dB of the 1 dB against its budget of 0.5 dB, stage 1 takes 0.17 to 0.37 dB against its 0.15 dB, and stage 3 stays inside its 0.35 dB. The model's sections are the schematic core, and its levels are held to 0.005 dB a chunk where the whole amplifier's are held to 0.003 dB; it reads 0.54 dB low at ff_cold, inside the 1 dB that ``model_p1db_agreement`` allows.
+
+A part ships with its held code, not with 333. ``make compression-held`` runs the whole amplifier on the extracted core at each corner's held code with the same stepped sweep, and keeps its output in ``compression/held.txt``. It runs outside CI, because its sweeps took 9 to 25 minutes a corner beside a sign-off run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 30 30
+
+   * - Corner
+     - Held code
+     - Input 1 dB point, held code
+     - Input 1 dB point, code 333
+   * - tt
+     - 706
+     - -20.46 dBm
+     - -20.40 dBm
+   * - ss_hot
+     - 777
+     - -19.13 dBm
+     - -19.17 dBm
+   * - ss_cold
+     - 777
+     - -21.58 dBm
+     - -22.02 dBm
+   * - ff_cold
+     - 503
+     - -22.31 dBm
+     - -22.35 dBm
+
+Centring costs at most 0.06 dB of the compression point (tt), because a part trimmed down loses gain with its current.
 
 Integration
 -----------
@@ -346,16 +375,16 @@ The plan view below is drawn from the floorplan by ``layout/floorplan.py`` (``ma
 
 Self-resonances come from the ``coil`` bench, which measures each coil without its leads. Each emitter pin (``e1``, ``e2``, ``e3``) must reach the ground plane through the floorplan's 9.5 um strap and a via stack, about 15 pH and 0.3 ohm in all, which the networks carry as an estimate.
 
-The three choke returns are separate pins, each bypassed inside the core. The integrator feeds them from the ``vcc`` pin as a star of TopMetal2 runs 6 um wide over the core: one straight down to ``vr2`` and one each along the upper edge and then down to ``vr1`` and ``vr3``. The core keeps TopMetal2 clear along these runs. Its only TopMetal2 above the emitter straps is stage 3's feedback return, from x = 459 to 476 um and below y = 48 um. The star is part of the design, modelled in ``supply_rail`` on the leads' line model from the drawn pin positions, with each arm's partial inductance (0.24 nH to ``vr2``, 0.38 and 0.39 nH to ``vr1`` and ``vr3``) and the mutual inductance between the runs (a coupling of about 0.15 between neighbouring drops). The returns couple only through the bypassed ``vcc`` node, and a return joined to the wrong pin is the planted circuit fault. With the star at half and twice its drawn length every row of the specification holds, the trimmed flatness is 0.70 to 0.99 dB and mu is at least 1.116 (``make crossings``, extracted). The supply pad and its wire are taken as 0.5 ohm and 0.5 nH. With the core's 20 pF of supply bypass, the star and the choke-return bypasses they resonate near 1.03 GHz, where the supply impedance peaks at 5.9 ohm and mu stays above 1 (``power``, tt, code 777, extracted).
+The three choke returns are separate pins, each bypassed inside the core. The integrator feeds them from the ``vcc`` pin as a star of TopMetal2 runs 6 um wide over the core: one straight down to ``vr2`` and one each along the upper edge and then down to ``vr1`` and ``vr3``. The core keeps TopMetal2 clear along these runs. Its only TopMetal2 above the emitter straps is stage 3's feedback return, from x = 459 to 476 um and below y = 48 um. The star is part of the design, modelled in ``supply_rail`` on the leads' line model from the drawn pin positions, with each arm's partial inductance (0.24 nH to ``vr2``, 0.38 and 0.39 nH to ``vr1`` and ``vr3``) and the mutual inductance between the runs (a coupling of about 0.15 between neighbouring drops). The returns couple only through the bypassed ``vcc`` node, and a return joined to the wrong pin is the planted circuit fault. With the star at half and twice its drawn length every row of the specification holds, the trimmed flatness is 0.65 to 0.97 dB and mu is at least 1.116 (``make crossings``, extracted). The supply pad and its wire are taken as 0.5 ohm and 0.5 nH. With the core's 20 pF of supply bypass, the star and the choke-return bypasses they resonate near 1.03 GHz, where the supply impedance peaks at 5.9 ohm and mu stays above 1 (``power``, tt, code 777, extracted).
 
 RFIN and RFOUT expect 50 ohm at the core pins. No RF pad is in the benches, so a pad's capacitance and its wire come on top of the figures here; the integrator matches them out at the pad or simulates them with the block's S-parameters. ``make touchstone`` writes the two-port S-parameters of the extracted amplifier at code 333, 1 to 100 GHz, at each corner into ``build/touchstone/`` for the integrator's own simulation.
 
 Limitations
 -----------
 
-- The input 1 dB compression point at 34 GHz is -20.38 dBm at tt (``compression``, extracted), against a target of -17 dBm; six recorded attempts did not reach it (``doc/attempts/``). Stage 2 takes most of the 1 dB, and more stage-2 current does not fit under the locked DC power at ff_cold. The specification's stretch of -15 dBm on the model is not met at any corner.
-- The noise figure at 34 GHz meets 7 dB at every corner, and the plan's 6.0 dB at the trimmed code, but at ss_hot and code 333 it is 6.30 dB (``trim``, extracted). Q1 and the input network give 40 to 48 % of the output noise, where the plan asks 55 %.
+- The input 1 dB compression point at 34 GHz is -20.40 dBm at tt (``compression``, extracted), against a target of -17 dBm; six recorded attempts did not reach it (``doc/attempts/``). Stage 2 takes most of the 1 dB, and more stage-2 current does not fit under the locked DC power at ff_cold. The specification's stretch of -15 dBm on the model is not met at any corner.
+- The noise figure at 34 GHz meets 7 dB at every corner, and the plan's 6.0 dB at the trimmed code, but at ss_hot and code 333 it is 6.29 dB (``trim``, extracted). Q1 and the input network give 40 to 49 % of the output noise, where the plan asks 55 %.
 - The supply star, the leads and the emitter returns are estimates from geometry (the star's runs and the leads from their drawn or planned lengths; 15 pH and 0.3 ohm a return). None of them is drawn, the extraction is capacitance only, and the mutual inductance between neighbouring leads and between coils is not modelled.
-- The DAC's output PMOS has a Vdsat of 0.125 V at ss_cold (``dac``, schematic), over the 0.1 V budget; the spans hold at every corner.
-- A part of slow process with its passives at bcs reads at most 15.1 dB at the tester at code 777, under the 16 dB floor, so the procedure flags it and verify fails it, although it would ship with 16.77 dB (``make crossings``, ``trim``, extracted).
-- An ss part is trimmed up to 777, and its band at ss_hot is 0.18 dB less flat than at code 333 (``trim``, extracted). The prediction misses the verify readings of parts trimmed that far by up to 0.29 dB, because the gain table's stage steps are taken at tt and stage 1 tilts the band by 0.68 dB over its codes.
+- The DAC's output PMOS has a Vdsat of 0.108 V at ss_cold (``dac``, schematic), over the 0.1 V budget, and the stage-3 output keeps 18.2 mV over it at code 7, under the plan's 30 mV. Stages 1 and 2 keep 40.6 and 34.6 mV, and the spans hold at every corner.
+- A part of slow process with its passives at bcs reads at most 15.1 dB at the tester at code 777, under the 16 dB floor, so the procedure flags it and verify fails it, although it would ship with 16.68 dB (``make crossings``, ``trim``, extracted).
+- An ss part is trimmed up to 777, and its band at ss_hot is 0.19 dB less flat than at code 333 (``trim``, extracted). The prediction misses the verify readings of parts trimmed that far by up to 0.29 dB, because the gain table's stage steps are taken at tt and stage 1 tilts the band by 0.75 dB over its codes.

@@ -228,7 +228,7 @@ The stage-3 shunt feedback, the moved stage currents, the 50 ohm stage-2 load, t
 Review of the margins, the supply star and the centring trim
 ------------------------------------------------------------
 
-The supply star, the stage-3 shunt feedback, the 130 ohm stage-1 stabilizer, the 50 ohm stage-2 load, the moved stage currents, the DAC mirrors in 10 um fingers and the centring procedure were reviewed by a reviewer who had no part in them, and the planned repairs for its findings were reviewed again before any work (Q1 to Q3 below). The findings of that review on the trim search, the DAC headroom and the bench harness (R23 to R25, Q4 and Q5) are open and listed in ``signoff/pending``.
+The supply star, the stage-3 shunt feedback, the 130 ohm stage-1 stabilizer, the 50 ohm stage-2 load, the moved stage currents, the DAC mirrors in 10 um fingers and the centring procedure were reviewed by a reviewer who had no part in them, and the planned repairs for its findings were reviewed again before any work (Q1 to Q3 below). The findings on the trim search, the DAC headroom and the bench harness (R23 to R25, Q4 and Q5) were built after the floorplan's, and the stage-3 DAC headroom stays open in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -242,13 +242,28 @@ The supply star, the stage-3 shunt feedback, the 130 ohm stage-1 stabilizer, the
    * - R21
      - The leads from the core pins to the coils were not in the netlist: ``x1`` and ``b2`` stand 170 um apart and were joined by a 0.05 nH coil alone. With the two interstage leads added, the flatness at code 333 rose from 0.22 to 0.39 dB to 0.73 to 1.32 dB.
      - major
-     - A floorplan table beside the layout script places every coil against the pins it joins, and a script reads it with the drawn pins, prints every lead and fails on overlaps, crossings, leads over coils and missing pins. Every lead is a TopMetal2 line in its coil network, written with its length and coordinates, on one line model (``tm2_line``) that the supply star also uses. The coils and the interstage caps were sized again with the leads in place, and the trimmed flatness is 0.70 to 0.92 dB at the four corners.
+     - A floorplan table beside the layout script places every coil against the pins it joins, and a script reads it with the drawn pins, prints every lead and fails on overlaps, crossings, leads over coils and missing pins. Every lead is a TopMetal2 line in its coil network, written with its length and coordinates, on one line model (``tm2_line``) that the supply star also uses. The coils and the interstage caps were sized again with the leads in place, and the trimmed flatness is 0.68 to 0.92 dB at the four corners.
      - ``layout/floorplan.py`` and ``tests/test_floorplan.py`` (a known length, overlaps, crossings, interleaved pins, a missing pin, the netlist's leads against the floorplan); ``trim``, ``stability``, ``stages`` and ``neutral`` at every corner; ``make crossings``
    * - R22
      - Each collector's 1 um Metal1 link carried the whole collector current, 4.7 to 8.4 times its rating, and Q3's emitter Metal2 carried 4.2 mA a side against 3.1 mA.
      - blocker
      - Each collector strip is tapped along its length by a Metal2 to Metal4 plate joined to a pillar 6 um long, the link is gone, and Metal3 and Metal4 run along each emitter strip. A DC solve of each path's own metal from the drawn GDS gives the worst ratio of current to rating over metal and vias, 0.53 to 0.65 at the four corners.
      - ``vias`` at every corner (``metal_current``, ``current_density``, ``via_current``); ``tests/test_via_current.py``
+   * - R23
+     - The model's exhaustive search shared the procedure's stage-1 floor, so its best of all 512 codes was the best of 320. A part whose band falls across the tester points (17.80, 17.45 and 17.05 dB) lost 0.288 dB of flatness to that floor alone.
+     - minor
+     - The search takes all 512 codes with the floor alone. The stage-1 floor became a reading threshold (Q5), so the falling part takes stage 1 to code 1 and lands 0.057 dB from the flattest code on the gain table, and a rising band lands 0.200 dB from it. The regret is 0.18, 0.09, 0.09 and 0.38 dB at tt, ss_hot, ss_cold and ff_cold.
+     - ``model`` at every corner (``trim_against_search``); ``tests/test_procedure.py`` (the falling and the rising band); ``tests/test_model.py`` (a search whose best has stage 1 below code 3)
+   * - R24
+     - The stage-3 DAC output sat at the edge of saturation where ss parts ship, 48 uV over Vdsat at ss_cold and code 7.
+     - minor
+     - The output mirrors are 0.35 um long at 1.5 times their width, with the diode scaled to match (nine fingers against 69, 105 and 147). Stages 1 and 2 keep 40.6 and 34.6 mV at ss_cold and stage 3 keeps 18.2 mV, so its 30 mV row is open (Q4). The input compression point at each corner's held code is printed beside the default code's by ``make compression-held``.
+     - ``dac`` for each stage at every corner; ``make compression-held`` (``compression/held.txt``)
+   * - R25
+     - Eight decks and the Python benches each carried the supply feed, the IREF source and the trim pins, the ``dac`` bench measured a copy of each stage's bias, a comment put the supply resonance at 1.6 GHz, and the Python packages were unpinned.
+     - minor
+     - One harness (``benches/harness.sp``) is included by every deck, the Python benches and the table generator. Each stage's bias is one block (``stage_bias``) that the core instances three times and the ``dac`` bench loads with its RF device. The ``power`` bench prints the supply resonance, 0.98 to 1.10 GHz at the four corners, and the comment says so. ``requirements.txt`` pins every package that CI installs.
+     - every bench at tt; ``tests/test_dac_bench.py``
    * - Q1
      - With every coil below the core, coil paths whose pins interleave must cross (b1-nt1 with c1-vr1, x1-b2 with both, c2-vr2 with x2-b3, ``rfout`` inside c3-vr3), and a check of overlaps and missing pins alone passes such a drawing.
      - major
@@ -264,5 +279,17 @@ The supply star, the stage-3 shunt feedback, the 130 ohm stage-1 stabilizer, the
      - major
      - The ``vias`` bench runs at 85 C and 1.32 V with code 777 and the corner's process, reads each RF transistor's self-heating from its thermal node, and derates each path's ratings to that temperature by Black's law (n of 2, 0.9 eV, never above the 105 C rating). The metal runs at 94.9 to 107.7 C.
      - ``vias`` at every corner; ``tests/test_via_current.py`` (a known current and temperature)
+   * - Q4
+     - The 30 mV of DAC headroom does not close with the first fixes. At ss_cold only about 0.125 V stands across the stage-3 output device.
+     - major
+     - The review estimated about 31 mV for a 0.35 um device at 1.25 times the width. On the kit's model the saturation voltage flattens near 0.1 V at -40 C, and four mirrors gave 18.2 to 33 mV for stage 3 (Design failures, DAC output headroom at 0.35 um). The 0.2 um mirror that meets the row loses 9 to 10 % of every stage current at ss_cold, so 0.35 um at 1.5 times is built. The spans stay at 71.5 to 72.8 % and 134.6 to 137.5 % from ss_cold to ff_cold.
+     - ``dac`` for each stage at every corner, with the span rows
+   * - Q5
+     - A stage-1 floor that binds only where a part is slow or hot can't be read at the tester, whose 1.2 V and 27 C give ss_hot and ss_cold parts the same readings.
+     - minor
+     - Stage 1 stays at code 3 or above when the predicted minimum gain at code 333 is under 16.5 dB (``STAGE1_THRESHOLD_DB``). The ss corner reads 14.4 dB there and tt 16.8 dB. An ss part 1.7 dB above its corner (16.64, 16.40 and 16.14 dB) gets 337, where it would get 077 with no threshold, and stays 0.053 dB from the flattest code on the gain table. At ss_hot, 337 gives 6.30 dB of noise figure, as code 333 does (6.29 dB), where 077 would give 6.76 dB (the ``trim`` bench's ss_hot deck run again at those codes, extracted). The specification's 7 dB holds, and the plan's 6.0 dB is missed as it is at code 333, which ``signoff/pending`` lists.
+     - ``tests/test_procedure.py`` (the slow part, the threshold); ``trim`` at every corner (``stage1_lowest_code``)
+
+The review raised one case that a run refuted: centring was expected to cut linearity on fast parts, which ship at lower stage-2 and stage-3 codes. At the held codes (706, 777, 777 and 503) the whole amplifier gives -20.46, -19.13, -21.58 and -22.31 dBm at tt, ss_hot, ss_cold and ff_cold, against -20.40, -19.17, -22.02 and -22.35 dBm at code 333 (``make compression-held`` and ``compression``, extracted). The fast part gains 0.04 dB, because its gain falls with its current, and centring costs 0.06 dB at most (tt).
 
 The floorplan's own choices (the choke returns as underpasses, the neutralization coil in a second row and the branch resistor's run inside the core) follow this review and have had no independent review; they are listed as open in ``signoff/pending``.

@@ -23,37 +23,38 @@ The figures come from the last `signoff run signoff/dunkar.toml`. The core in it
 
 | Figure | Limit | Unit | tt | ss_hot | ss_cold | ff_cold | Source |
 |---|---|---|---|---|---|---|---|
-| \|S21\| minimum, 26.5 to 40 GHz, default code, typical corner | at least 10 dB | dB | 16.78 |  |  |  | extracted, `sparam` |
-| \|S21\| minimum, 26.5 to 40 GHz, trimmed code | at least 10 dB | dB | 16.51 | 13.92 | 18.08 | 21.37 | extracted, `trim` |
-| \|S21\| peak to peak, 26.5 to 40 GHz, trimmed code | at most 3 dB | dB | 0.70 | 0.92 | 0.76 | 0.92 | extracted, `trim` |
-| \|S21\| peak to peak, 26.5 to 40 GHz, default code (printed) | printed | dB | 0.73 | 0.74 | 0.89 | 1.00 | extracted, `trim` |
-| \|S21\| peak to peak after trim, stretch | at most 1 dB (stretch) | dB | 0.70 | 0.92 | 0.76 | 0.92 | extracted, `trim` |
-| \|S11\| maximum, 26.5 to 40 GHz, trimmed code | at most -6 dB | dB | -11.14 | -10.80 | -10.96 | -12.31 | extracted, `trim` |
-| \|S22\| maximum, 26.5 to 40 GHz, trimmed code | at most -6 dB | dB | -10.24 | -12.53 | -10.63 | -8.63 | extracted, `trim` |
-| noise figure at 34 GHz from .noise, 50 ohm source, trimmed code | at most 7 dB | dB | 4.24 | 5.66 | 3.76 | 2.76 | extracted, `trim` |
+| \|S21\| minimum, 26.5 to 40 GHz, default code, typical corner | at least 10 dB | dB | 16.83 |  |  |  | extracted, `sparam` |
+| \|S21\| minimum, 26.5 to 40 GHz, trimmed code | at least 10 dB | dB | 16.53 | 13.94 | 17.97 | 21.46 | extracted, `trim` |
+| \|S21\| peak to peak, 26.5 to 40 GHz, trimmed code | at most 3 dB | dB | 0.68 | 0.92 | 0.77 | 0.91 | extracted, `trim` |
+| \|S21\| peak to peak, 26.5 to 40 GHz, default code (printed) | printed | dB | 0.72 | 0.74 | 0.90 | 0.99 | extracted, `trim` |
+| \|S21\| peak to peak after trim, stretch | at most 1 dB (stretch) | dB | 0.68 | 0.92 | 0.77 | 0.91 | extracted, `trim` |
+| \|S11\| maximum, 26.5 to 40 GHz, trimmed code | at most -6 dB | dB | -11.15 | -10.80 | -10.92 | -12.35 | extracted, `trim` |
+| \|S22\| maximum, 26.5 to 40 GHz, trimmed code | at most -6 dB | dB | -10.43 | -12.52 | -10.67 | -8.61 | extracted, `trim` |
+| noise figure at 34 GHz from .noise, 50 ohm source, trimmed code | at most 7 dB | dB | 4.23 | 5.66 | 3.78 | 2.75 | extracted, `trim` |
 | mu factor minimum, 1 to 100 GHz, trimmed code | at least 1 |  | 1.124 | 1.124 | 1.121 | 1.127 | extracted, `trim` |
 | mu factor minimum, 1 to 100 GHz, all trim bits low | at least 1 |  | 1.128 | 1.127 | 1.125 | 1.130 | extracted, `stability` |
 | mu factor minimum, 1 to 100 GHz, all trim bits high | at least 1 |  | 1.124 | 1.124 | 1.121 | 1.125 | extracted, `stability` |
-| Rollett K minimum of the neutralized first stage, 1 to 100 GHz | at least 1 |  | 1.426 | 1.655 | 1.384 | 1.281 | extracted, `neutral` |
-| DC power from the supply at the all-maximum code | at most 32 mW | mW | 25.1 |  |  |  | extracted, `power` |
-| stage 1 collector current, sigma over mean, default code (printed) | printed |  | 0.115 |  |  |  | extracted, `bias` |
-| stage 2 collector current, sigma over mean, default code (printed) | printed |  | 0.133 |  |  |  | extracted, `bias` |
-| stage 3 collector current, sigma over mean, default code (printed) | printed |  | 0.113 |  |  |  | extracted, `bias` |
+| Rollett K minimum of the neutralized first stage, 1 to 100 GHz | at least 1 |  | 1.427 | 1.655 | 1.384 | 1.283 | extracted, `neutral` |
+| DC power from the supply at the all-maximum code | at most 32 mW | mW | 25.2 |  |  |  | extracted, `power` |
+| stage 1 collector current, sigma over mean, default code (printed) | printed |  | 0.0733 |  |  |  | extracted, `bias` |
+| stage 2 collector current, sigma over mean, default code (printed) | printed |  | 0.118 |  |  |  | extracted, `bias` |
+| stage 3 collector current, sigma over mean, default code (printed) | printed |  | 0.125 |  |  |  | extracted, `bias` |
 | \|model - transistors\| gain at 34 GHz, default code | at most 1 dB | dB | 0.00 | 0.00 | 0.00 | 0.00 | model against extracted, `model` |
-| model flatness at the procedure's code less the best of all 512 codes | at most 0.5 dB | dB | 0.20 | 0.09 | 0.09 | 0.38 | model, `model` |
-| model flatness of the best of all 512 codes (printed) | printed | dB | 0.50 | 0.79 | 0.79 | 0.68 | model, `model` |
-| input 1 dB compression point at 34 GHz, model, stretch | at least -15 dBm (stretch) | dBm | -20.45 | -18.97 | -21.94 | -22.90 | model, `compression` |
+| model flatness at the procedure's code less the best of all 512 codes | at most 0.5 dB | dB | 0.18 | 0.09 | 0.09 | 0.38 | model, `model` |
+| model flatness of the best of all 512 codes (printed) | printed | dB | 0.49 | 0.79 | 0.79 | 0.66 | model, `model` |
+| input 1 dB compression point at 34 GHz, model, stretch | at least -15 dBm (stretch) | dBm | -20.45 | -18.97 | -21.96 | -22.89 | model, `compression` |
 
 The table is generated from that run by `doc/datasheet_table.py --markdown --locked`.
 
-The trimmed code is picked by the procedure from tester readings at the corner's process, 1.2 V and 27 C, and held: 707 at tt, 777 at ss_hot and ss_cold, 503 at ff_cold. The input 1 dB compression point of the whole amplifier at 34 GHz and code 333 is -20.38, -19.17, -22.01 and -22.37 dBm at tt, ss_hot, ss_cold and ff_cold (`compression` bench, extracted), against a target of -17 dBm at tt. The model's figure (sections on the schematic) is within 0.53 dB of it at every corner, and puts 0.51 to 0.62 dB of the 1 dB on stage 2. The trimmed flatness of 0.70 to 0.92 dB comes with the floorplan's leads in every coil network.
+The trimmed code is picked by the procedure from tester readings at the corner's process, 1.2 V and 27 C, and held: 706 at tt, 777 at ss_hot and ss_cold, 503 at ff_cold. The input 1 dB compression point of the whole amplifier at 34 GHz and code 333 is -20.40, -19.17, -22.02 and -22.35 dBm at tt, ss_hot, ss_cold and ff_cold (`compression` bench, extracted), against a target of -17 dBm at tt, and at the held codes it is -20.46, -19.13, -21.58 and -22.31 dBm (`make compression-held`, extracted). The model's figure (sections on the schematic) is within 0.54 dB of the whole amplifier's at code 333 at every corner, and puts 0.51 to 0.62 dB of the 1 dB on stage 2. The trimmed flatness of 0.68 to 0.92 dB comes with the floorplan's leads in every coil network. Against the best of all 512 codes, the procedure's code costs 0.18, 0.09, 0.09 and 0.38 dB of model flatness (`model` bench).
 
 Rows and parts that are not met are listed in `signoff/pending` with their best figures:
 
 - the input 1 dB compression point, -17 dBm wanted at tt, is out of reach after six recorded attempts (`doc/attempts/`), because more stage-2 current does not fit under the locked DC power at ff_cold;
-- the noise figure meets the specification's 7 dB at every corner and the plan's 6.0 dB at the held code (5.66 dB at ss_hot), but not at code 333 at ss_hot (6.30 dB), and Q1 and the input network give 40 to 48 % of the output noise against the plan's 55 %;
-- the ss part's trimmed flatness is 0.18 dB worse than at code 333, and the prediction misses the verify readings of parts trimmed far from code 333 by up to 0.29 dB, against the plan's 0.1 dB for both;
-- the DAC mirrors' Vdsat at ss_cold, an independent review of the floorplan's own choices, and the remaining repairs of the last review (the trim search over every code, the DAC headroom at code 7, the compression point at the held code, one bench harness) are open.
+- the noise figure meets the specification's 7 dB at every corner and the plan's 6.0 dB at the held code (5.66 dB at ss_hot), but not at code 333 at ss_hot (6.29 dB), and Q1 and the input network give 40 to 49 % of the output noise against the plan's 55 %;
+- the ss part's trimmed flatness is 0.19 dB worse than at code 333, and the prediction misses the verify readings of parts trimmed far from code 333 by up to 0.29 dB, against the plan's 0.1 dB for both;
+- the DAC mirrors' Vdsat at ss_cold is 0.108 V against 0.1 V, and the stage-3 DAC output keeps 18.2 mV over it at code 7 against the plan's 30 mV (`dac` bench, ss_cold, schematic);
+- the floorplan's own choices have had no independent review, and a slow part with its passives at bcs reads under the procedure's floor (see Crossings).
 
 ![S-parameters at every corner, code 333, extracted core](doc/sparam_corners.png)
 
@@ -171,12 +172,12 @@ make test
 
 ## Compression at the held code
 
-`make compression-held` runs the whole amplifier on the extracted core at 34 GHz and at the code that the procedure holds for each sign-off corner (the tester readings at code 333, then the same stepped sweep as the `compression` bench), through `compression/held.toml`. It is kept out of CI, because a second whole-amplifier sweep at every corner would take the run past 30 minutes on a loaded machine. Its output is kept in `compression/held.txt`.
+`make compression-held` runs the whole amplifier on the extracted core at 34 GHz and at the code that the procedure holds for each sign-off corner (the tester readings at code 333, then the same stepped sweep as the `compression` bench), through `compression/held.toml`. It is kept out of CI: beside a sign-off run its sweeps took 9 to 25 minutes a corner, which would take CI (about 18 minutes today) past the 30 minutes allowed on a loaded machine. Its output is kept in `compression/held.txt`.
 
 ## Crossings
 
-`make crossings` runs the short benches once, outside CI, at three corners that the specification's ranges allow beyond the four sign-off corners: fast and hot at 1.08 V (`ff_hot_low`), slow and cold with the passives at bcs, and fast and cold with the passives at wcs (`crossings/dunkar_crossings.toml`), on the extracted core. It then runs `sparam`, `trim`, `stability` and `stages` at the four sign-off corners with the supply star at half and twice its drawn length (`crossings/rail_length.toml`, on a copy of `supply_rail` with its scale changed). Its output is kept in `crossings/results.txt`, from a run on the present circuit with the floorplan's leads. At the crossing corners mu is at least 1.113, the first stage's K at least 1.187 and stage 3's at least 1.136, the trimmed |S21| minimum at least 14.85 dB and the DC power at most 31.0 mW. The part that is slow with its passives at bcs reads at most 15.1 dB at the tester even at code 777, under the procedure's 16 dB floor, so the procedure flags it and its verify fails, although it would ship with 16.77 dB at its own supply and temperature; this is listed in `signoff/pending`. The stretch row for 1 dB of trimmed flatness is missed at the two fast crossing corners (1.23 and 1.31 dB). With the star at half and twice its length the trimmed flatness is 0.70 to 0.99 dB, the noise figure at ss_hot and code 333 6.32 and 6.29 dB, mu at least 1.116 and the stage-3 K at least 1.192.
+`make crossings` runs the short benches once, outside CI, at three corners that the specification's ranges allow beyond the four sign-off corners: fast and hot at 1.08 V (`ff_hot_low`), slow and cold with the passives at bcs, and fast and cold with the passives at wcs (`crossings/dunkar_crossings.toml`), on the extracted core. It then runs `sparam`, `trim`, `stability` and `stages` at the four sign-off corners with the supply star at half and twice its drawn length (`crossings/rail_length.toml`, on a copy of `supply_rail` with its scale changed). Its output is kept in `crossings/results.txt`, from a run on the present circuit. At the crossing corners mu is at least 1.112, the first stage's K at least 1.189 and stage 3's at least 1.137, the trimmed |S21| minimum at least 14.98 dB and the DC power at most 31.3 mW. The part that is slow with its passives at bcs reads at most 15.1 dB at the tester even at code 777, under the procedure's 16 dB floor, so the procedure flags it and its verify fails, although it would ship with 16.68 dB at its own supply and temperature; this is listed in `signoff/pending`. The stretch row for 1 dB of trimmed flatness is missed at the two fast crossing corners (1.21 and 1.31 dB). With the star at half and twice its drawn length the trimmed flatness is 0.65 to 0.97 dB, the noise figure at ss_hot and code 333 6.30 and 6.28 dB, mu at least 1.116 and the stage-3 K at least 1.192.
 
 ## Documents
 
-`doc/datasheet.rst` is the datasheet: ports, operating conditions, every figure with its limit, corner values and source, the curves, the trim procedure, the model and how to integrate the block. `doc/design_review.rst` holds the review of the plan, of the first circuit (R11 to R15), of the drawn core (R16 to R20), of the plan's changes after it (P1 to P3) and of the margins, the supply star and the centring trim (R21, R22 and Q1 to Q3, with R23 to R25, Q4 and Q5 open) with the run that now covers each finding, `doc/failures.rst` the design failures met so far with their causes and fixes, and `doc/attempts/` the six recorded attempts at the input compression point.
+`doc/datasheet.rst` is the datasheet: ports, operating conditions, every figure with its limit, corner values and source, the curves, the trim procedure, the model and how to integrate the block. `doc/design_review.rst` holds the review of the plan, of the first circuit (R11 to R15), of the drawn core (R16 to R20), of the plan's changes after it (P1 to P3) and of the margins, the supply star and the centring trim (R21 to R25 and Q1 to Q5, and a case that a run refuted) with the run that now covers each finding, `doc/failures.rst` the design failures met so far with their causes and fixes, and `doc/attempts/` the six recorded attempts at the input compression point.
