@@ -227,3 +227,8 @@ Bench include lost in a copied deck
 -----------------------------------
 
 With the supply feed, the reference and the trim pins moved into ``benches/harness.sp``, the compression tests failed: they run a copy of the ``p1db`` netlist in a scratch folder, and its relative include of the harness no longer resolved there. The compression bench and the test now write the harness include as an absolute path, as they already did for the top level.
+
+Trim pins read outside the harness
+----------------------------------
+
+The first sign-off run with the bench harness stopped the ``trim`` bench at every corner: the step runs print the trim pins' source voltages to check that each code took, and those nodes now sit inside the harness instance, so the printout was empty. The bench now reads ``v(xharness.s1b0)`` and the rest, and its test reads a file of the same names.
