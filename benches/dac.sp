@@ -2,19 +2,19 @@ trim dac of each stage into its own mirror at codes 0, 3 and 7
 
 * each stage's bias into its rf device, collector on vcc
 .subckt stage1 nbias b0 b1 b2 vcc gnd
-xbias nbias b0 b1 b2 base vcc gnd stage_bias wout=690u feed=5.63u reference=58.78u
+xbias nbias b0 b1 b2 base vcc gnd stage1_bias
 vcollector vcc collector 0
 xq collector base gnd gnd npn13G2 Nx=10
 .ends
 
 .subckt stage2 nbias b0 b1 b2 vcc gnd
-xbias nbias b0 b1 b2 base vcc gnd stage_bias wout=1050u feed=1.69u reference=13.5u
+xbias nbias b0 b1 b2 base vcc gnd stage2_bias
 vcollector vcc collector 0
 xq collector base gnd gnd npn13G2 Nx=7
 .ends
 
 .subckt stage3 nbias b0 b1 b2 vcc gnd
-xbias nbias b0 b1 b2 base vcc gnd stage_bias wout=1470u feed=1.3u reference=9.19u
+xbias nbias b0 b1 b2 base vcc gnd stage3_bias
 vcollector vcc collector 0
 xq collector base gnd gnd npn13G2 Nx=6
 .ends
@@ -45,12 +45,12 @@ xs37 nbias7 t3b0_7 t3b1_7 t3b2_7 vcc7 0 stage3
 .control
 set num_threads=1
 save iref3 vcc7
-save @n.xs10.xbias.xdac.xpo.nsg13_lv_pmos[ids] @n.xs20.xbias.xdac.xpo.nsg13_lv_pmos[ids] @n.xs30.xbias.xdac.xpo.nsg13_lv_pmos[ids]
-save @n.xs13.xbias.xdac.xpo.nsg13_lv_pmos[ids] @n.xs23.xbias.xdac.xpo.nsg13_lv_pmos[ids] @n.xs33.xbias.xdac.xpo.nsg13_lv_pmos[ids]
-save @n.xs17.xbias.xdac.xpo.nsg13_lv_pmos[ids] @n.xs27.xbias.xdac.xpo.nsg13_lv_pmos[ids] @n.xs37.xbias.xdac.xpo.nsg13_lv_pmos[ids]
+save @n.xs10.xbias.xbias.xdac.xpo.nsg13_lv_pmos[ids] @n.xs20.xbias.xbias.xdac.xpo.nsg13_lv_pmos[ids] @n.xs30.xbias.xbias.xdac.xpo.nsg13_lv_pmos[ids]
+save @n.xs13.xbias.xbias.xdac.xpo.nsg13_lv_pmos[ids] @n.xs23.xbias.xbias.xdac.xpo.nsg13_lv_pmos[ids] @n.xs33.xbias.xbias.xdac.xpo.nsg13_lv_pmos[ids]
+save @n.xs17.xbias.xbias.xdac.xpo.nsg13_lv_pmos[ids] @n.xs27.xbias.xbias.xdac.xpo.nsg13_lv_pmos[ids] @n.xs37.xbias.xbias.xdac.xpo.nsg13_lv_pmos[ids]
 save v.xs13.vcollector#branch v.xs23.vcollector#branch v.xs33.vcollector#branch
-save xs17.xbias.ref xs27.xbias.ref xs37.xbias.ref
-save @n.xs17.xbias.xdac.xpo.nsg13_lv_pmos[vdss] @n.xs27.xbias.xdac.xpo.nsg13_lv_pmos[vdss] @n.xs37.xbias.xdac.xpo.nsg13_lv_pmos[vdss]
+save xs17.xbias.xbias.ref xs27.xbias.xbias.ref xs37.xbias.xbias.ref
+save @n.xs17.xbias.xbias.xdac.xpo.nsg13_lv_pmos[vdss] @n.xs27.xbias.xbias.xdac.xpo.nsg13_lv_pmos[vdss] @n.xs37.xbias.xbias.xdac.xpo.nsg13_lv_pmos[vdss]
 tran 10n 2u
 
 * a failed measure keeps the value set here, and a window past a cut-short run reads zero,
@@ -73,13 +73,13 @@ foreach stage 1 2 3
   let vcc = failed
   let vref7 = failed
   let vdsat = failed
-  meas tran i0 avg @n.xs{$stage}0.xbias.xdac.xpo.nsg13_lv_pmos[ids] from=1.5u to=2u
-  meas tran i3 avg @n.xs{$stage}3.xbias.xdac.xpo.nsg13_lv_pmos[ids] from=1.5u to=2u
-  meas tran i7 avg @n.xs{$stage}7.xbias.xdac.xpo.nsg13_lv_pmos[ids] from=1.5u to=2u
+  meas tran i0 avg @n.xs{$stage}0.xbias.xbias.xdac.xpo.nsg13_lv_pmos[ids] from=1.5u to=2u
+  meas tran i3 avg @n.xs{$stage}3.xbias.xbias.xdac.xpo.nsg13_lv_pmos[ids] from=1.5u to=2u
+  meas tran i7 avg @n.xs{$stage}7.xbias.xbias.xdac.xpo.nsg13_lv_pmos[ids] from=1.5u to=2u
   meas tran iq3 avg v.xs{$stage}3.vcollector#branch from=1.5u to=2u
   meas tran vcc avg v(vcc7) from=1.5u to=2u
-  meas tran vref7 avg v(xs{$stage}7.xbias.ref) from=1.5u to=2u
-  meas tran vdsat avg @n.xs{$stage}7.xbias.xdac.xpo.nsg13_lv_pmos[vdss] from=1.5u to=2u
+  meas tran vref7 avg v(xs{$stage}7.xbias.xbias.ref) from=1.5u to=2u
+  meas tran vdsat avg @n.xs{$stage}7.xbias.xbias.xdac.xpo.nsg13_lv_pmos[vdss] from=1.5u to=2u
   let valid = complete * (i0 gt 0) * (i3 gt 0) * (i7 gt 0) * (iq3 gt 0) * (vcc gt 0) * (vref7 gt 0) * (vdsat gt 0)
   if valid
     let span_low_s{$stage}_pct = 100*i0/i3

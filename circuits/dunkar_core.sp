@@ -6,7 +6,7 @@ xcin in1 rfin cap_cmim w=51.64u l=51.64u $ 4 pf dc block, 1.2 ohm in band, botto
 
 * stage 1
 xq1 c1 b1 e1 gnd npn13G2 Nx=10 $ 4 ma at 0.4 ma per emitter, its 18 ff of cbc lets a coil near 1 nh neutralize it
-xbias1 nbias t1b0 t1b1 t1b2 b1 vcc gnd stage_bias wout=690u feed=5.63u reference=58.78u $ 0.4 ma into the 1:10 mirror, a 3 kohm feed for 0.1 db of noise against the 50 ohm source
+xbias1 nbias t1b0 t1b1 t1b2 b1 vcc gnd stage1_bias
 
 * neutralization and stabilizer
 xrn nt1 nn1 gnd rppd w=2u l=1.23u b=0 $ 190 ohm, keeps stage-1 k at 1.4 at ff_cold and code 7
@@ -17,7 +17,7 @@ xcc1 c1 x1 cap_cmim w=8.04u l=8.04u $ 98 ff series c, in series resonance near 4
 
 * stage 2
 xq2 c2 b2 e2 gnd npn13G2 Nx=7 $ 4.4 ma at 0.6 ma per emitter
-xbias2 nbias t2b0 t2b1 t2b2 b2 vcc gnd stage_bias wout=1050u feed=1.69u reference=13.5u $ 10 % over the default as far as the dc power at ff_cold allows, a 1 kohm feed for the dac's headroom
+xbias2 nbias t2b0 t2b1 t2b2 b2 vcc gnd stage2_bias
 xrs2 b2 st2 gnd rppd w=2.3u l=0.5u b=0 $ 86 ohm base load, with xrt2 holds stage-2 k above 2
 xcs2 st2 gnd cap_cmim w=30.5u l=30.5u $ 1.4 pf
 xrt2 c2 ct2 gnd rppd w=3.98u l=0.5u b=0 $ 50 ohm collector load, stage 2 at 1.4 times the current for the same gain
@@ -26,7 +26,7 @@ xcc2 c2 x2 cap_cmim w=6.89u l=6.89u $ 72 ff series c into q3
 
 * stage 3
 xq3 c3 b3 e3 gnd npn13G2 Nx=6 $ 5.3 ma at 0.9 ma per emitter, near peak ft, so its small cbc leaves a high output resistance for the swing
-xbias3 nbias t3b0 t3b1 t3b2 b3 vcc gnd stage_bias wout=1470u feed=1.3u reference=9.19u $ 0.85 ma into the 1:6 mirror, an 800 ohm feed for the dac's headroom at ss_cold
+xbias3 nbias t3b0 t3b1 t3b2 b3 vcc gnd stage3_bias
 xrf3 c3 fb3 gnd rppd w=1u l=2.86u b=0 $ 800 ohm shunt feedback holds stage-3 k above 1.3, its noise a fifth of a base load's
 xcfb3 b3 fb3 cap_cmim w=30.5u l=30.5u $ 1.4 pf dc block, bottom plate on the feedback node
 xcout c3 rfout cap_cmim w=25u l=25u $ 0.94 pf dc block, nearly a short in band, so the choke alone matches the output

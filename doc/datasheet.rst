@@ -129,7 +129,7 @@ Gain trim
 
 The tester measures \|S21\| at 26.5, 33 and 40 GHz at code 333, at 1.2 V and 27 C. ``trim/procedure.py`` predicts every one of the 512 codes at 26.5, 30, 33, 37 and 40 GHz. The code-333 gain at 30 and 37 GHz is the straight line between the neighbouring readings plus the typical-corner bow of the band there, and each stage code adds its typical-corner gain change. Both come from ``trim/gain_table.csv``. Flatness is judged on the five points, because a lower code bends the band between the tester frequencies about three times faster than those frequencies show.
 
-The procedure finds the flattest code whose predicted gains all reach the floor. Every code within 0.2 dB of its flatness (``WINDOW_DB``) is a candidate, and the candidate whose predicted minimum gain is nearest the target of 16.5 dB (``TARGET_DB``) is taken. Candidates within the prediction error of 0.1 dB of that gain are ranked by stage 3 highest, for output capacity. Next comes stage 1 lowest, so less gain is ahead of stage 2. Last comes stage 2 lowest down to code 3 and nearest 3 below it, because stage 2 takes most of the input compression. A part whose predicted minimum gain at code 333 is under 16.5 dB (``STAGE1_THRESHOLD_DB``) is taken as slow, and its stage 1 stays at code 3 or above, because Q1's current holds the noise figure at ss_hot. The ss corner reads 14.4 dB there and tt 16.8 dB. The tester runs at 1.2 V and 27 C, so it can't tell a hot part from a cold one, and the threshold reads the part's gain instead. A faster part may take stage 1 lower, which flattens a band that falls across the tester frequencies. The procedure prints the lowest stage-1 code that it allowed (``stage1_lowest_code``). When no candidate comes within 0.1 dB of the target, the nearest is taken and flagged (``target_reached = 0``). When no code reaches the floor, the code with the highest predicted minimum is taken and flagged (``below_floor = 1``). The command line, the ``trim`` bench and the model's search call the same rule. ``--target`` and ``--window`` change the target and the window for one run, and a target outside -20 to 40 dB or a window outside 0 to 0.2 dB exits with 2.
+The procedure finds the flattest code whose predicted gains all reach the floor. Every code within 0.2 dB of its flatness (``WINDOW_DB``) is a candidate, and the candidate whose predicted minimum gain is nearest the target of 16.5 dB (``TARGET_DB``) is taken. Candidates within the prediction error of 0.1 dB of that gain are ranked by stage 3 highest, for output capacity. Next comes stage 1 lowest, so less gain is ahead of stage 2. Last comes stage 2 lowest down to code 3 and nearest 3 below it, because stage 2 takes most of the input compression. A part whose predicted minimum gain at code 333 is under 16.5 dB (``STAGE1_THRESHOLD_DB``) is taken as slow, and its stage 1 stays at code 3 or above, because Q1's current holds the noise figure at ss_hot. The ss corner reads 14.4 dB there and tt 16.8 dB (``trim`` tester readings at code 333, extracted). The tester runs at 1.2 V and 27 C, so it can't tell a hot part from a cold one, and the threshold reads the part's gain instead. A faster part may take stage 1 lower, which flattens a band that falls across the tester frequencies. The procedure prints the lowest stage-1 code that it allowed (``stage1_lowest_code``). When no candidate comes within 0.1 dB of the target, the nearest is taken and flagged (``target_reached = 0``). When no code reaches the floor, the code with the highest predicted minimum is taken and flagged (``below_floor = 1``). The command line, the ``trim`` bench and the model's search call the same rule. ``--target`` and ``--window`` change the target and the window for one run, and a target outside -20 to 40 dB or a window outside 0 to 0.2 dB exits with 2.
 
 The target is the middle of the 16 to 17 dB planned for the trimmed gain at tt. The window is the 0.3 dB regret budget on flatness less the prediction error, because the window can cost its whole width. The floor is 16 dB (``FLOOR_DB``). It is the 13 dB that the design keeps at every corner plus the largest simulated drop from the tester's prediction to a corner's own supply and temperature (2.5 dB, ss process at ss_hot), rounded up to the 16 dB that the first circuit's 2.9 dB set, because the code is held after the tester.
 

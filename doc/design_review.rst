@@ -262,7 +262,7 @@ The supply star, the stage-3 shunt feedback, the 130 ohm stage-1 stabilizer, the
    * - R25
      - Eight decks and the Python benches each carried the supply feed, the IREF source and the trim pins, the ``dac`` bench measured a copy of each stage's bias, a comment put the supply resonance at 1.6 GHz, and the Python packages were unpinned.
      - minor
-     - One harness (``benches/harness.sp``) is included by every deck, the Python benches and the table generator. Each stage's bias is one block (``stage_bias``) that the core instances three times and the ``dac`` bench loads with its RF device. The ``power`` bench prints the supply resonance, 0.98 to 1.10 GHz at the four corners, and the comment says so. ``requirements.txt`` pins every package that CI installs.
+     - One harness (``benches/harness.sp``) is included by every deck, the Python benches and the table generator. Each stage's bias is one block (``stage_bias``), and its sizes for each stage are written once, in ``stage1_bias`` to ``stage3_bias`` beside it, which the core instances and the ``dac`` bench loads with its RF device. The ``power`` bench prints the supply resonance, 0.98 to 1.10 GHz at the four corners (code 777, extracted), and the comment says so. ``requirements.txt`` pins every package that CI installs.
      - every bench at tt; ``tests/test_dac_bench.py``
    * - Q1
      - With every coil below the core, coil paths whose pins interleave must cross (b1-nt1 with c1-vr1, x1-b2 with both, c2-vr2 with x2-b3, ``rfout`` inside c3-vr3), and a check of overlaps and missing pins alone passes such a drawing.
@@ -282,12 +282,12 @@ The supply star, the stage-3 shunt feedback, the 130 ohm stage-1 stabilizer, the
    * - Q4
      - The 30 mV of DAC headroom does not close with the first fixes. At ss_cold only about 0.125 V stands across the stage-3 output device.
      - major
-     - The review estimated about 31 mV for a 0.35 um device at 1.25 times the width. On the kit's model the saturation voltage flattens near 0.1 V at -40 C, and four mirrors gave 18.2 to 33 mV for stage 3 (Design failures, DAC output headroom at 0.35 um). The 0.2 um mirror that meets the row loses 9 to 10 % of every stage current at ss_cold, so 0.35 um at 1.5 times is built. The spans stay at 71.5 to 72.8 % and 134.6 to 137.5 % from ss_cold to ff_cold.
+     - The review estimated about 31 mV for a 0.35 um device at 1.25 times the width. On the kit's model the saturation voltage flattens near 0.1 V at -40 C, and four mirrors gave 18.2 to 33 mV for stage 3 (Design failures, DAC output headroom at 0.35 um). The 0.2 um mirror that meets the row loses 9 to 10 % of every stage current at ss_cold, so 0.35 um at 1.5 times is built. The spans stay at 71.5 to 72.8 % and 134.6 to 137.5 % from ss_cold to ff_cold (``dac``, schematic).
      - ``dac`` for each stage at every corner, with the span rows
    * - Q5
      - A stage-1 floor that binds only where a part is slow or hot can't be read at the tester, whose 1.2 V and 27 C give ss_hot and ss_cold parts the same readings.
      - minor
-     - Stage 1 stays at code 3 or above when the predicted minimum gain at code 333 is under 16.5 dB (``STAGE1_THRESHOLD_DB``). The ss corner reads 14.4 dB there and tt 16.8 dB. An ss part 1.7 dB above its corner (16.64, 16.40 and 16.14 dB) gets 337, where it would get 077 with no threshold, and stays 0.053 dB from the flattest code on the gain table. At ss_hot, 337 gives 6.30 dB of noise figure, as code 333 does (6.29 dB), where 077 would give 6.76 dB (the ``trim`` bench's ss_hot deck run again at those codes, extracted). The specification's 7 dB holds, and the plan's 6.0 dB is missed as it is at code 333, which ``signoff/pending`` lists.
+     - Stage 1 stays at code 3 or above when the predicted minimum gain at code 333 is under 16.5 dB (``STAGE1_THRESHOLD_DB``). The ss corner reads 14.4 dB there and tt 16.8 dB (``trim`` tester readings at code 333, extracted). An ss part 1.7 dB above its corner (16.64, 16.40 and 16.14 dB) gets 337, where it would get 077 with no threshold, and stays 0.053 dB from the flattest code on the gain table. At ss_hot, 337 gives 6.30 dB of noise figure, as code 333 does (6.29 dB), where 077 would give 6.76 dB (the ``trim`` bench's ss_hot deck run again at those codes, extracted). The specification's 7 dB holds, and the plan's 6.0 dB is missed as it is at code 333, which ``signoff/pending`` lists.
      - ``tests/test_procedure.py`` (the slow part, the threshold); ``trim`` at every corner (``stage1_lowest_code``)
 
 The review raised one case that a run refuted: centring was expected to cut linearity on fast parts, which ship at lower stage-2 and stage-3 codes. At the held codes (706, 777, 777 and 503) the whole amplifier gives -20.46, -19.13, -21.58 and -22.31 dBm at tt, ss_hot, ss_cold and ff_cold, against -20.40, -19.17, -22.02 and -22.35 dBm at code 333 (``make compression-held`` and ``compression``, extracted). The fast part gains 0.04 dB, because its gain falls with its current, and centring costs 0.06 dB at most (tt).

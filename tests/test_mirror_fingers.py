@@ -2,7 +2,6 @@ import re
 from pathlib import Path
 
 REPOSITORY = Path(__file__).resolve().parent.parent
-CORE = REPOSITORY / "circuits" / "dunkar_core.sp"
 BLOCK = REPOSITORY / "circuits" / "stage_bias.sp"
 DAC = REPOSITORY / "circuits" / "trim_dac.sp"
 SCRIPT = REPOSITORY / "layout" / "dunkar_core.tcl"
@@ -17,7 +16,8 @@ def schematic_widths():
     default = micron(re.search(r"^\.subckt stage_bias .*\bwout=(\S+)", BLOCK.read_text(), re.MULTILINE).group(1))
     widths = []
     for stage in (1, 2, 3):
-        line = re.search(rf"^xbias{stage} .*$", CORE.read_text(), re.MULTILINE).group(0).split("$")[0]
+        body = re.search(rf"(?ms)^\.subckt stage{stage}_bias .*?^\.ends", BLOCK.read_text()).group(0)
+        line = re.search(r"^xbias .*$", body, re.MULTILINE).group(0).split("$")[0]
         found = re.search(r"\bwout=(\S+)", line)
         widths.append(micron(found.group(1)) if found else default)
     return widths

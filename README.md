@@ -80,7 +80,7 @@ Every block is a hand-written SPICE subcircuit under `circuits/`.
 | `dunkar` | top level, the cut form `dunkar_chain` with its two interstage cuts joined; `dunkar_chain` holds the core, its coil networks and the supply star from vcc to the three choke-return pins, and brings each cut out as the core's coupling-cap pin and the coil network's end |
 | `dunkar_core` | the drawn core: Q1 to Q3 (npn13G2, Nx 10, 7 and 6), three `stage_bias`, cap_cmim DC blocks, the neutralization cap and branch resistor, the stage-1 collector stabilizer, the stage-2 base and collector loads and the stage-3 shunt feedback, the 1 kohm output bleed, a 2 pF bypass and a 3.3 ohm, 5 pF damper at each choke-return pin, 20 pF of supply bypass and `bias_ref` |
 | `bias_ref` | IREF into an NMOS diode, filtered gate line to the three DACs |
-| `stage_bias` | one stage's bias: its `trim_dac`, the Nx=1 reference HBT with its rppd base resistor, the 2 pF filter cap and the rppd feed to the RF base; the core and the `dac` bench use the same block |
+| `stage_bias` | one stage's bias: its `trim_dac`, the Nx=1 reference HBT with its rppd base resistor, the 2 pF filter cap and the rppd feed to the RF base, with each stage's sizes written once in `stage1_bias` to `stage3_bias`, which the core and the `dac` bench both instance |
 | `trim_dac` | seven fixed and 1, 2 and 4 steered NMOS unit sinks, PMOS output mirror in 10 um fingers at 0.35 um, nine for the diode and 69, 105 and 147 for the outputs of stages 1 to 3 |
 | `coil` | a TopMetal2 spiral from its drawn size (outer edge, turns, trace width): modified Wheeler inductance, oxide capacitance from the kit's Magic extraction values, substrate branch from the kit's substrate conductivity, series resistance solved for Q 12 at 35 GHz from Y11 |
 | `tm2_line` | a TopMetal2 run of up to three straight segments at right angles: each segment's partial self inductance, the resistance at 35 GHz with the current in one skin depth, and the capacitance to substrate from the kit's Magic extraction values, half at each end |
