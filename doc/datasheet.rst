@@ -312,7 +312,7 @@ A part ships with its held code, not with 333. ``make compression-held`` runs th
      - -22.31 dBm
      - -22.35 dBm
 
-Centring costs at most 0.06 dB of the compression point (tt), because a part trimmed down loses gain with its current.
+Centring costs at most 0.06 dB of the compression point (tt, ``make compression-held`` against ``compression``, extracted), because a part trimmed down loses gain with its current.
 
 Integration
 -----------
