@@ -21,7 +21,9 @@ tran 0.2n 200n
 let psupply = -v(xharness.supply)*i(v.xharness.vsupply)*1e3
 meas tran pdc_mw avg psupply from=150n to=200n
 
-* supply resonance against the feed
+* supply resonance against the feed; reset first, since ngspice 45 writes freed memory in an ac
+* that follows a tran of the same circuit (valgrind), which crashed one run
+reset
 ac dec 200 100meg 10g
 let zsupply = mag(v(vcc))
 meas ac zsupply_peak_ohm max zsupply

@@ -232,3 +232,8 @@ Trim pins read outside the harness
 ----------------------------------
 
 The first sign-off run with the bench harness stopped the ``trim`` bench at every corner: the step runs print the trim pins' source voltages to check that each code took, and those nodes now sit inside the harness instance, so the printout was empty. The bench now reads ``v(xharness.s1b0)`` and the rest, and its test reads a file of the same names.
+
+Power bench crashed after its transient
+---------------------------------------
+
+A clean-clone CI run stopped with the ``power`` bench at tt ended by a segmentation fault (ngspice exit code -11), so its DC power and supply resonance were not measured; twelve runs of the same deck here and the other three corners of that run ended normally. The deck ran its AC sweep for the supply resonance after the DC power transient, in one circuit. Under valgrind, that AC sweep read and wrote freed memory 48 times in ngspice 45, while the transient alone, an operating point followed by the same AC sweep, and the AC sweep before the transient each ran with no error. Whether a run crashed depended on what the freed block held at the time. The deck now resets the circuit between the transient and the AC sweep, and valgrind finds no error in it; the figures are unchanged (25.18 mW and 1.035 GHz, ``power``, tt, schematic).
