@@ -214,6 +214,16 @@ def noise_shares(path, groups):
     return shares, sum(value ** 2 for value in devices.values()) / total ** 2
 
 
+def tester_choice(work, header, netlist):
+    """The tester's header, its readings at the default code (corner process, 1.2 V, 27 C) and the
+    procedure's choice from them, the code that the part is held at."""
+    tester = decks.header_at(header, decks.TESTER_VDD, decks.TESTER_TEMP)
+    run(work, "tester", tester, netlist, DEFAULT_CODE, sparam_lines("tester"))
+    freq, s = rf.read_sparams(work / "tester.txt")
+    readings = {f: rf.gain_db(freq, s, f * 1e9) for f in procedure.FREQUENCIES_GHZ}
+    return tester, readings, procedure.choose(readings)
+
+
 def main():
     work = Path(os.environ["SIGNOFF_DIR"])
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
@@ -221,15 +231,9 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     groups = input_groups(netlist)
 
-    # tester readings at the default code
-    tester = decks.header_at(header, decks.TESTER_VDD, decks.TESTER_TEMP)
-    run(work, "tester", tester, netlist, DEFAULT_CODE, sparam_lines("tester"))
-    freq, s = rf.read_sparams(work / "tester.txt")
-    readings = {f: rf.gain_db(freq, s, f * 1e9) for f in procedure.FREQUENCIES_GHZ}
+    # tester readings at the default code, and the procedure
+    tester, readings, choice = tester_choice(work, header, netlist)
     (work / "readings.txt").write_text("".join(f"{f:g} {g:.4f}\n" for f, g in readings.items()))
-
-    # procedure
-    choice = procedure.choose(readings)
     for warning in procedure.choice_warnings(choice, procedure.FLOOR_DB, procedure.WINDOW_DB):
         print(f"warning: {warning}")
 

@@ -123,21 +123,12 @@ def run_whole(folder, header, netlist, title, text, name="whole"):
     return levels.read_levels(where / "levels.txt")
 
 
-def held_code(folder, header, netlist):
-    """The code that the procedure holds for this corner's process, from its tester readings."""
-    tester = decks.header_at(header, decks.TESTER_VDD, decks.TESTER_TEMP)
-    production_trim.run(folder, "tester", tester, netlist, (3, 3, 3), production_trim.sparam_lines("tester"))
-    freq, s = rf.read_sparams(folder / "tester.txt")
-    readings = {f: rf.gain_db(freq, s, f * 1e9) for f in procedure.FREQUENCIES_GHZ}
-    return procedure.choose(readings).stage_codes
-
-
 def held():
     """The whole amplifier at the corner's held code, the code that a part ships with."""
     folder = Path(os.environ["SIGNOFF_DIR"])
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
     extracted = os.environ["SIGNOFF_NETLIST"]
-    codes = held_code(folder, header, extracted)
+    codes = production_trim.tester_choice(folder, header, extracted)[2].stage_codes
     title, text = whole_deck()
     default = ".param code1=3 code2=3 code3=3\n"
     if text.count(default) != 1:
@@ -226,6 +217,6 @@ if __name__ == "__main__":
     try:
         sys.exit(main())
     except (BenchError, decks.DeckError, stepped.SteppedError, ModelError, levels.CompressionError,
-            procedure.TrimError, rf.RFError, KeyError, OSError) as error:
+            procedure.TrimError, rf.RFError, production_trim.NoiseError, KeyError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)

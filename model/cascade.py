@@ -97,13 +97,17 @@ def search(model, floor=procedure.FLOOR_DB, target=procedure.TARGET_DB, window=p
 
     The best code is the flattest code that meets the floor, with no other restriction, so the
     regret shows what the procedure's own restrictions cost. rule_codes is the code that the rule
-    takes from these gains, with its stage-1 threshold read from the model's code 333. When no
-    code meets the floor, both are the code with the highest minimum, flagged, as in the procedure.
+    takes from these gains, with its stage-1 threshold read from the model's code 333 at the
+    verify frequencies, as the procedure reads its prediction. When no code meets the floor, both
+    are the code with the highest minimum, flagged, as in the procedure.
     """
     band = model.gain_db[..., band_mask(model.frequency)]
+    # the rule's stage-1 threshold reads code 333 at the verify frequencies, as the procedure does
+    verify = [grid_index(model.frequency, f * 1e9) for f in procedure.VERIFY_FREQUENCIES_GHZ]
+    nominal = model.gain_db[(procedure.NOMINAL_CODE,) * len(procedure.STAGES)][verify]
     try:
         best = procedure.select(band, floor, target, window, lowest_stage1=0)
-        rule = procedure.select(band, floor, target, window)
+        rule = procedure.select(band, floor, target, window, procedure.stage1_lowest(float(nominal.min())))
     except procedure.TrimError as error:
         raise ModelError(f"search: {error}") from None
     codes = best.flattest_codes

@@ -178,6 +178,23 @@ def test_search_takes_every_code():
     assert cascade.regret(model, best.rule_codes, best) > 0
 
 
+def test_search_reads_the_stage1_threshold_at_the_verify_frequencies():
+    # code 333 reads 17 dB or more at every verify frequency and dips to 16 dB at 28 GHz, between
+    # them: the procedure would see a fast part, so the rule may take stage 1 under its default code
+    position = (FREQUENCIES_HZ - 26.5e9) / 13.5e9
+    dip = np.where(np.isclose(FREQUENCIES_HZ, 28e9), -1.0, 0.0)
+    stage1 = [matched(5 + (k - 3) * 0.2 * position + 0.6 * position + dip, f"s1c{k}") for k in range(8)]
+    stage2 = [matched(5.0 + 0 * position, f"s2c{k}") for k in range(8)]
+    stage3 = [matched(k + 4 + 0 * position, f"s3c{k}") for k in range(8)]
+    model = cascade.CodeModel([stage1, stage2, stage3])
+    band = model.gain_db[..., cascade.band_mask(model.frequency)]
+    assert band[3, 3, 3].min() < procedure.STAGE1_THRESHOLD_DB
+    best = cascade.search(model, floor=11)
+    assert best.rule_codes[0] < procedure.STAGE1_LOWEST_CODE
+    whole_band = procedure.select(band, 11, procedure.TARGET_DB, procedure.WINDOW_DB)
+    assert whole_band.stage_codes[0] >= procedure.STAGE1_LOWEST_CODE
+
+
 def test_search_applies_the_procedure_rule():
     # the flattest passing code is 631, 11 dB flat; the rule then goes for the 16.5 dB target
     model = level_model()

@@ -506,6 +506,7 @@ def test_rule_is_shared():
         source = (REPOSITORY / path).read_text()
         assert "FLOOR_DB =" not in source and "TARGET_DB =" not in source and "WINDOW_DB =" not in source
     assert "procedure.choose(readings)" in (REPOSITORY / "benches" / "production_trim.py").read_text()
+    assert "tester_choice(" in (REPOSITORY / "benches" / "section_compression.py").read_text()
     assert "procedure.choose(readings)" in (REPOSITORY / "benches" / "section_model.py").read_text()
     assert "procedure.select(" in (REPOSITORY / "model" / "cascade.py").read_text()
 

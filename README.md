@@ -46,13 +46,13 @@ The figures come from the last `signoff run signoff/dunkar.toml`. The core in it
 
 The table is generated from that run by `doc/datasheet_table.py --markdown --locked`.
 
-The trimmed code is picked by the procedure from tester readings at the corner's process, 1.2 V and 27 C, and held: 706 at tt, 777 at ss_hot and ss_cold, 503 at ff_cold (`trim` bench, extracted). The input 1 dB compression point of the whole amplifier at 34 GHz and code 333 is -20.40, -19.17, -22.02 and -22.35 dBm at tt, ss_hot, ss_cold and ff_cold (`compression` bench, extracted), against a target of -17 dBm at tt, and at the held codes it is -20.46, -19.13, -21.58 and -22.31 dBm (`make compression-held`, extracted). The model's figure (sections on the schematic) is within 0.54 dB of the whole amplifier's at code 333 at every corner, and puts 0.51 to 0.62 dB of the 1 dB on stage 2. The trimmed flatness of 0.68 to 0.92 dB (`trim`, extracted) comes with the floorplan's leads in every coil network. Against the best of all 512 codes, the procedure's code costs 0.18, 0.09, 0.09 and 0.38 dB of model flatness (`model` bench, sections on the extracted core).
+The trimmed code is picked by the procedure from tester readings at the corner's process, 1.2 V and 27 C, and held: 706 at tt, 777 at ss_hot and ss_cold, 503 at ff_cold (`trim` bench, extracted). The input 1 dB compression point of the whole amplifier at 34 GHz and code 333 is -20.40, -19.17, -22.02 and -22.35 dBm at tt, ss_hot, ss_cold and ff_cold (`compression` bench, extracted), against a target of -17 dBm at tt, and at the held codes it is -20.46, -19.13, -21.58 and -22.31 dBm (`make compression-held`, extracted). The model's figure (`compression` bench, sections on the schematic) is within 0.54 dB of the whole amplifier's at code 333 at every corner, and puts 0.51 to 0.62 dB of the 1 dB on stage 2. The trimmed flatness of 0.68 to 0.92 dB (`trim`, extracted) comes with the floorplan's leads in every coil network. Against the best of all 512 codes, the procedure's code costs 0.18, 0.09, 0.09 and 0.38 dB of model flatness (`model` bench, sections on the extracted core).
 
 Rows and parts that are not met are listed in `signoff/pending` with their best figures:
 
 - the input 1 dB compression point, -17 dBm wanted at tt, is out of reach after six recorded attempts (`doc/attempts/`), because more stage-2 current does not fit under the locked DC power at ff_cold;
-- the noise figure meets the specification's 7 dB at every corner and the plan's 6.0 dB at the held code (5.66 dB at ss_hot), but not at code 333 at ss_hot (6.29 dB), and Q1 and the input network give 40 to 49 % of the output noise against the plan's 55 %;
-- the ss part's trimmed flatness is 0.19 dB worse than at code 333, and the prediction misses the verify readings of parts trimmed far from code 333 by up to 0.29 dB, against the plan's 0.1 dB for both;
+- the noise figure meets the specification's 7 dB at every corner and the plan's 6.0 dB at the held code (5.66 dB at ss_hot), but not at code 333 at ss_hot (6.29 dB), and Q1 and the input network give 40 to 49 % of the output noise against the plan's 55 % (`trim` bench, extracted);
+- the ss part's trimmed flatness is 0.19 dB worse than at code 333, and the prediction misses the verify readings of parts trimmed far from code 333 by up to 0.29 dB, against the plan's 0.1 dB for both (`trim` bench, ss_hot and ff_cold, extracted);
 - the DAC mirrors' Vdsat at ss_cold is 0.108 V against 0.1 V, and the stage-3 DAC output keeps 18.2 mV over it at code 7 against the plan's 30 mV (`dac` bench, ss_cold, schematic);
 - the floorplan's own choices have had no independent review, and a slow part with its passives at bcs reads under the procedure's floor (see Crossings).
 
