@@ -105,6 +105,10 @@ def main():
         "verify_pass": int(verdict.passed),
         "verify_reject": int(not verdict.passed),
         "verify_disagreement_db": abs(verdict.worst_disagreement_db),
+        "verify_margin_db": min(allowed - abs(difference)
+                                for allowed, difference in zip(verdict.tolerance_db, verdict.disagreement_db)),
+        "prediction_band_error_db": max(abs(verify_readings[f] - predicted)
+                                        for f, predicted in zip(procedure.VERIFY_FREQUENCIES_GHZ, choice.predicted_db)),
         "verify_min_db": verdict.minimum_db,
         "good_part": int(good),
         "good_part_rejected": int(good and not verdict.passed),

@@ -133,26 +133,46 @@ The procedure finds the flattest code whose predicted gains all reach the floor.
 
 The target is the middle of the 16 to 17 dB planned for the trimmed gain at tt. The window is the 0.3 dB regret budget on flatness less the prediction error, because the window can cost its whole width. The floor is 16 dB (``FLOOR_DB``). It is the 13 dB that the design keeps at every corner plus the largest simulated drop from the tester's prediction to a corner's own supply and temperature (2.5 dB, ss process at ss_hot), rounded up to the 16 dB that the first circuit's 2.9 dB set, because the code is held after the tester.
 
-The chosen code is then written and measured again at 26.5, 30, 33, 37 and 40 GHz, because a gain peak can fall between the table frequencies. The part passes when every verify reading reaches the floor, the five readings span 3 dB or less, and the readings at 26.5, 33 and 40 GHz agree with the prediction for the written code within 0.25 dB. A stuck trim pin shows as that disagreement when its step, the largest change of the three table gains in ``trim/gain_table.csv``, exceeds the tolerance plus the prediction error. The ``trim`` bench sees a prediction error at the table frequencies of 0.004 dB for the tt part, 0.15 dB for the ss part, which is trimmed up to 777, and 0.10 dB for the ff part.
+The chosen code is then written and measured again at 26.5, 30, 33, 37 and 40 GHz, because a gain peak can fall between the table frequencies. The part passes when every verify reading reaches the floor, the five readings span 3 dB or less, and the readings at 26.5, 33 and 40 GHz agree with the prediction for the written code within its tolerance. A part's stage steps follow its own currents and devices, so with the kit's mismatch they differ from the table's. The spread rows of ``trim/gain_table.csv`` give that difference for each stage and frequency as a fraction of the step, one sigma over 96 typical mismatch samples: 8 to 14 % for stage 1, 6 to 11 % for stage 2 and 10 to 26 % for stage 3. The tolerance at each table frequency is 0.1 dB plus three times the spread of each stage's step to the written code, with the three stages added in line, because a part that reads low for its currents is trimmed up where the same currents make its steps larger. It is 0.1 dB at code 333 and 0.86, 0.72 and 0.91 dB at 706. The tolerance allows tester readings that repeat within 0.1 dB, and the 48 typical mismatch samples of the ``trim_mismatch`` bench leave at least 0.09 dB of it unused (extracted). The verify prints each tolerance (``tolerance_26p5_db`` and so on).
+
+For the corner parts, without mismatch, the prediction misses the readings at the table frequencies by 0.004 dB for the tt part, 0.15 dB for the ss part, which is trimmed up to 777, and 0.10 dB for the ff part (``trim``, extracted). With the kit's mismatch it misses them by up to 0.53 dB over 48 typical samples, 0.34 dB over 16 slow and 0.30 dB over 16 fast samples (``trim_mismatch``, extracted), and no sample fails the agreement. Every sample that fails verify fails on the floor: 1 of 48 typical parts, whose predicted gain the procedure already flags under the floor, and 3 of 16 slow parts, two of them flagged as well.
+
+A stuck trim pin shows as a disagreement of its step. It is seen on every part where the step exceeds the tolerance at the written code plus the tolerance at the code that the part runs at, and on a part whose own steps are the table's where it exceeds the tolerance at the written code alone. The table gives the share of the 512 codes at which each pin is seen.
 
 .. list-table::
    :header-rows: 1
-   :widths: 34 36 30
+   :widths: 28 22 25 25
 
    * - Stuck pin
      - Step
-     - Seen
-   * - bit 2 of stages 1 and 2, bit 1 of stages 1 and 2 at stage codes 0 to 3
-     - 0.85 to 1.85 dB
-     - at those codes
-   * - bit 0 of stages 1 and 2, bit 1 of stages 1 and 2 at stage codes 4 to 7, bit 2 of stage 3
-     - 0.22 to 0.73 dB
-     - only where the step exceeds the tolerance plus the prediction error
+     - Seen on every part
+     - Seen where the part's steps are the table's
+   * - bit 2 of stage 2
+     - 1.18 to 1.85 dB
+     - 96 % of codes
+     - every code
+   * - bit 2 of stage 1
+     - 1.08 to 1.74 dB
+     - 88 %
+     - every code
+   * - bit 1 of stages 1 and 2
+     - 0.47 to 1.07 dB
+     - 18 and 30 %
+     - 70 and 83 %
+   * - bit 0 of stages 1 and 2
+     - 0.22 to 0.58 dB
+     - 0 and 2 %
+     - 21 and 35 %
+   * - bit 2 of stage 3
+     - 0.36 to 0.73 dB
+     - 2 %
+     - 37 %
    * - bits 0 and 1 of stage 3
      - 0.06 to 0.46 dB
-     - not reliably
+     - never
+     - 0 and 9 %
 
-A pin that is not seen moves the gain by 0.73 dB or less at the table frequencies, and the floor and spread checks still apply to the part as it runs.
+At code 333 the tolerance is the repeatability alone, and every pin but bits 0 and 1 of stage 3 is seen there. Far from code 333 the spread of the part's own steps hides the smaller steps, so at the held code 706 only bit 2 of stage 2 is seen on every part. A stuck pin that takes the gain further down than the part's margin over the floor still fails the floor check.
 
 A test floor calls the procedure twice. Each readings file holds one ``frequency_ghz gain_db`` line per frequency, and both calls print ``name = value`` lines.
 
@@ -208,6 +228,8 @@ The ``trim`` bench runs the whole flow at each corner on the extracted core: the
      - 0.10 dB
 
 ss_hot and ss_cold share their tester conditions (slow process, 1.2 V, 27 C), so their tester and verify readings are the same.
+
+The ``trim_mismatch`` bench runs the same flow on 48 samples of the typical part with the kit's mismatch, and on 16 slow and 16 fast samples, with the tester at 1.2 V and 27 C. It then holds each part at its code at 1.08 V and 85 C and at 1.32 V and -40 C against the acceptance rows. A typical part whose code reaches the floor and meets every acceptance row at both ends must pass verify (``trim_verify_mismatch``), and all 47 such parts do (extracted).
 
 Behavioural model
 -----------------
@@ -387,4 +409,4 @@ Limitations
 - The supply star, the leads and the emitter returns are estimates from geometry (the star's runs and the leads from their drawn or planned lengths; 15 pH and 0.3 ohm a return). None of them is drawn, the extraction is capacitance only, and the mutual inductance between neighbouring leads and between coils is not modelled.
 - The DAC's output PMOS has a Vdsat of 0.108 V at ss_cold (``dac``, schematic), over the 0.1 V budget, and the stage-3 output keeps 18.2 mV over it at code 7, under the plan's 30 mV. Stages 1 and 2 keep 40.6 and 34.6 mV, and the spans hold at every corner.
 - A part of slow process with its passives at bcs reads at most 15.1 dB at the tester at code 777, under the 16 dB floor, so the procedure flags it and verify fails it, although it would ship with 16.68 dB (``make crossings``, ``trim``, extracted).
-- An ss part is trimmed up to 777, and its band at ss_hot is 0.19 dB less flat than at code 333 (``trim``, extracted). The prediction misses the verify readings of parts trimmed that far by up to 0.29 dB, because the gain table's stage steps are taken at tt and stage 1 tilts the band by 0.75 dB over its codes.
+- An ss part is trimmed up to 777, and its band at ss_hot is 0.19 dB less flat than at code 333 (``trim``, extracted). For the corner parts, without mismatch, the prediction misses the five verify readings of parts trimmed that far by up to 0.29 dB, because the gain table's stage steps are taken at tt and stage 1 tilts the band by 0.75 dB over its codes (``trim``, extracted). Over 48 typical mismatch samples it misses them by up to 0.94 dB, with the largest misses at 30 and 37 GHz, where the typical bow stands in for the part's own (``trim_mismatch``, tt, extracted).

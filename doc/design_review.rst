@@ -293,3 +293,23 @@ The supply star, the stage-3 shunt feedback, the 130 ohm stage-1 stabilizer, the
 The review raised one case that a run refuted: centring was expected to cut linearity on fast parts, which ship at lower stage-2 and stage-3 codes. At the held codes (706, 777, 777 and 503) the whole amplifier gives -20.46, -19.13, -21.58 and -22.31 dBm at tt, ss_hot, ss_cold and ff_cold, against -20.40, -19.17, -22.02 and -22.35 dBm at code 333 (``make compression-held`` and ``compression``, extracted). The fast part gains 0.04 dB, because its gain falls with its current, and centring costs 0.06 dB at most (tt).
 
 The floorplan's own choices (the choke returns as underpasses, the neutralization coil in a second row and the branch resistor's run inside the core) follow this review and have had no independent review; they are listed as open in ``signoff/pending``.
+
+Findings after the reviews
+--------------------------
+
+The case below came from a run of the trim flow on mismatch samples, not from a review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - M1
+     - Verify rejected 10 of 48 good typical mismatch parts, its 0.25 dB tolerance ignoring each part's own stage steps.
+     - major
+     - 0.1 dB plus three sigmas of each stage's step spread, from the gain table.
+     - ``trim_verify_mismatch``; ``tests/test_procedure.py``

@@ -41,11 +41,14 @@ def assert_choice(choice, code, predicted, below_floor=False, target_reached=Tru
     assert choice.target_reached is target_reached
 
 
-def stage_table(stage1, stage2, stage3, bow=(0.0,) * 5):
+NO_SPREAD = np.zeros((3, 5))
+
+
+def stage_table(stage1, stage2, stage3, bow=(0.0,) * 5, spread=NO_SPREAD):
     """A table whose stage code k - 3 scales one row of five gains per stage."""
     steps = np.arange(8)[:, None] - 3
     deltas = np.stack([steps * np.asarray(row, dtype=float) for row in (stage1, stage2, stage3)])
-    return procedure.GainTable(deltas, np.asarray(bow, dtype=float))
+    return procedure.GainTable(deltas, np.asarray(bow, dtype=float), np.asarray(spread, dtype=float))
 
 
 def write_table(path, table):
@@ -53,6 +56,8 @@ def write_table(path, table):
     for stage in range(3):
         for code in range(8):
             lines.append(",".join([str(stage + 1), str(code)] + [f"{v:.6g}" for v in table.deltas[stage, code]]))
+    for stage in range(3):
+        lines.append(",".join([str(stage + 1), "spread"] + [f"{v:.6g}" for v in table.spread[stage]]))
     path.write_text("\n".join(lines) + "\n")
     return path
 
@@ -234,6 +239,9 @@ def test_generated_table_format(tmp_path):
                                                  if not line.startswith("#")) + "\n")
     assert np.array_equal(procedure.read_table(table).deltas, procedure.read_table(TABLE).deltas)
     assert procedure.read_table(TABLE).deltas[1, 7].tolist() == [-1.2, -0.6, 0.0, 0.6, 1.2]
+    assert np.array_equal(procedure.read_table(TABLE).spread, np.full((3, 5), 0.04))
+    spread = procedure.read_table(procedure.DEFAULT_TABLE).spread
+    assert np.all(spread > 0.01) and np.all(spread < 0.5)
 
 
 # against an independent search of all 512 codes
@@ -265,7 +273,7 @@ def test_against_exhaustive_search(seed):
     deltas[:, 3, :] = 0.0
     bow = generator.normal(0.0, 0.2, 5)
     bow[list(procedure.TESTER_INDEX)] = 0.0
-    table = procedure.GainTable(deltas, bow)
+    table = procedure.GainTable(deltas, bow, NO_SPREAD)
     readings = generator.uniform(10.0, 14.0) + generator.normal(0.0, 1.0, 3)
     target = generator.uniform(11.0, 15.0)
     predicted = procedure.predict(readings, table)
@@ -469,6 +477,11 @@ def test_bad_table_refused(case, message):
     (lambda lines: ["stage,code,delta_26p5_db,delta_33_db,delta_40_db"]
      + [",".join(line.split(",")[:2] + line.split(",")[2::2]) for line in lines[1:]], "header must be"),
     (lambda lines: [line.replace("1,4,", "1,x,") for line in lines], "stage and code must be integers"),
+    (lambda lines: [line for line in lines if not line.startswith("3,spread,")], "lacks stage/code rows 3/spread"),
+    (lambda lines: lines + ["2,spread,0.1,0.1,0.1,0.1,0.1"], "the spread row of stage 2 is given twice"),
+    (lambda lines: lines + ["4,spread,0.1,0.1,0.1,0.1,0.1"], "spread row for stage '4'"),
+    (lambda lines: [line.replace("1,spread,0.04,", "1,spread,-0.04,") for line in lines], "spread must be a fraction"),
+    (lambda lines: [line.replace("2,spread,0.04,", "2,spread,1.5,") for line in lines], "spread must be a fraction"),
 ])
 def test_bad_table_rows_refused(tmp_path, change, message):
     lines = [line for line in TABLE.read_text().splitlines() if not line.startswith("#")]
@@ -483,15 +496,22 @@ def test_table_array_checked():
     deltas = good.deltas.copy()
     deltas[2, 6, 1] = np.inf
     with pytest.raises(procedure.TrimError, match="non-finite"):
-        procedure.choose(flat(12.0), procedure.GainTable(deltas, good.bow))
+        procedure.choose(flat(12.0), procedure.GainTable(deltas, good.bow, good.spread))
     with pytest.raises(procedure.TrimError, match="shape"):
-        procedure.choose(flat(12.0), procedure.GainTable(good.deltas[:, :7, :], good.bow))
+        procedure.choose(flat(12.0), procedure.GainTable(good.deltas[:, :7, :], good.bow, good.spread))
     with pytest.raises(procedure.TrimError, match="shape"):
-        procedure.choose(flat(12.0), procedure.GainTable(good.deltas[:, :, ::2], good.bow))
+        procedure.choose(flat(12.0), procedure.GainTable(good.deltas[:, :, ::2], good.bow, good.spread))
+    with pytest.raises(procedure.TrimError, match="spread has shape"):
+        procedure.choose(flat(12.0), procedure.GainTable(good.deltas, good.bow, good.spread[:, ::2]))
+    spread = good.spread.copy()
+    spread[1, 4] = np.nan
+    with pytest.raises(procedure.TrimError, match="non-finite"):
+        procedure.verify(flat(12.0), "333", {f: 12.0 for f in procedure.VERIFY_FREQUENCIES_GHZ}, 11.0,
+                         procedure.GainTable(good.deltas, good.bow, spread))
     deltas = good.deltas.copy()
     deltas[0, 3, 0] = 0.5
     with pytest.raises(procedure.TrimError, match="code 3 must be zero"):
-        procedure.choose(flat(12.0), procedure.GainTable(deltas, good.bow))
+        procedure.choose(flat(12.0), procedure.GainTable(deltas, good.bow, good.spread))
     with pytest.raises(procedure.TrimError, match="GainTable"):
         procedure.choose(flat(12.0), good.deltas)
 
@@ -538,6 +558,7 @@ def test_verify_pass():
     assert verdict.readings_db == pytest.approx((13.45, 13.6, 13.62, 13.7, 13.3), abs=1e-9)
     assert verdict.predicted_db == pytest.approx((13.5, 13.5, 13.5), abs=1e-9)
     assert verdict.disagreement_db == pytest.approx((-0.05, 0.12, -0.2), abs=1e-9)
+    assert verdict.tolerance_db == pytest.approx((0.352, 0.28, 0.28), abs=1e-9)
     assert verdict.worst_disagreement_db == pytest.approx(-0.2, abs=1e-9)
     assert verdict.minimum_db == pytest.approx(13.3, abs=1e-9)
     assert verdict.spread_db == pytest.approx(0.4, abs=1e-9)
@@ -565,9 +586,9 @@ def test_verify_stuck_pin():
     assert verdict.minimum_db == pytest.approx(11.1, abs=1e-9)
     assert verdict.spread_db == pytest.approx(0.8, abs=1e-9)
     assert verdict.reasons == (
-        "reading at 26.5 GHz differs from the prediction for code 643 by -2.40 dB, more than 0.25 dB",
-        "reading at 33 GHz differs from the prediction for code 643 by -2.00 dB, more than 0.25 dB",
-        "reading at 40 GHz differs from the prediction for code 643 by -1.60 dB, more than 0.25 dB",
+        "reading at 26.5 GHz differs from the prediction for code 643 by -2.40 dB, more than its 0.35 dB tolerance",
+        "reading at 33 GHz differs from the prediction for code 643 by -2.00 dB, more than its 0.28 dB tolerance",
+        "reading at 40 GHz differs from the prediction for code 643 by -1.60 dB, more than its 0.28 dB tolerance",
     )
 
 
@@ -617,8 +638,8 @@ def test_verify_every_reason():
     assert verdict.reasons == (
         "reading at 26.5 GHz is 10.50 dB, under the 11 dB floor",
         "spread is 3.50 dB, over 3 dB",
-        "reading at 26.5 GHz differs from the prediction for code 333 by -1.50 dB, more than 0.25 dB",
-        "reading at 40 GHz differs from the prediction for code 333 by +2.00 dB, more than 0.25 dB",
+        "reading at 26.5 GHz differs from the prediction for code 333 by -1.50 dB, more than its 0.10 dB tolerance",
+        "reading at 40 GHz differs from the prediction for code 333 by +2.00 dB, more than its 0.10 dB tolerance",
     )
     assert verdict.worst_disagreement_db == pytest.approx(2.0, abs=1e-9)
 
@@ -650,11 +671,32 @@ def test_verify_minimum_both_orders(dip):
     assert verdict.reasons == (f"reading at {dip:g} GHz is 11.60 dB, under the 11.8 dB floor",)
 
 
-def test_verify_tolerance_is_a_parameter():
-    verdict = verify_case("trim_flat.txt", "643", "trim_verify_pass.txt", tolerance=0.15)
+def test_verify_repeatability_and_sigmas_are_parameters():
+    verdict = verify_case("trim_flat.txt", "643", "trim_verify_pass.txt", sigmas=0.0)
+    assert verdict.tolerance_db == pytest.approx((0.1, 0.1, 0.1), abs=1e-9)
     assert verdict.reasons == (
-        "reading at 40 GHz differs from the prediction for code 643 by -0.20 dB, more than 0.15 dB",
+        "reading at 33 GHz differs from the prediction for code 643 by +0.12 dB, more than its 0.10 dB tolerance",
+        "reading at 40 GHz differs from the prediction for code 643 by -0.20 dB, more than its 0.10 dB tolerance",
     )
+    verdict = verify_case("trim_flat.txt", "643", "trim_verify_pass.txt", repeatability=0.2, sigmas=0.0)
+    assert verdict.reasons == ()
+    for options in ({"repeatability": -0.1}, {"sigmas": -1.0}, {"sigmas": "nan"}):
+        with pytest.raises(procedure.TrimError):
+            verify_case("trim_flat.txt", "643", "trim_verify_pass.txt", **options)
+
+
+def test_agreement_tolerance():
+    # hand table: 0.1 dB plus 3 times 4 % of each stage's step at 26.5, 33 and 40 GHz
+    assert procedure.agreement_tolerance("333", TABLE) == pytest.approx((0.1, 0.1, 0.1), abs=1e-12)
+    assert procedure.agreement_tolerance("643", TABLE) == pytest.approx((0.352, 0.28, 0.28), abs=1e-12)
+    assert procedure.agreement_tolerance("043", TABLE) == pytest.approx((0.352, 0.28, 0.28), abs=1e-12)
+    # stage 3 lifts 33 GHz most, so moving it up or down widens 33 GHz most
+    assert procedure.agreement_tolerance("337", TABLE) == pytest.approx((0.148, 0.244, 0.148), abs=1e-12)
+    assert procedure.agreement_tolerance("331", TABLE) == pytest.approx((0.124, 0.172, 0.124), abs=1e-12)
+    # the generated table at code 333 allows the repeatability alone, and more at every other code
+    assert procedure.agreement_tolerance("333") == pytest.approx((procedure.TESTER_REPEATABILITY_DB,) * 3, abs=1e-12)
+    assert all(np.all(procedure.agreement_tolerance(code) > procedure.TESTER_REPEATABILITY_DB)
+               for code in ("233", "343", "334", "706"))
 
 
 def test_verify_uses_production_floor_by_default():
@@ -667,36 +709,60 @@ def test_verify_uses_production_floor_by_default():
 
 # verify step on the generated table
 
-def stuck_readings(code, stage, bit):
+def stuck_readings(code, stage, bit, worst=False):
+    """Verify readings of a part written with code whose pin is stuck, so it runs with that bit
+    flipped. With worst, its own steps and the tester move every reading toward the prediction by the
+    whole tolerance at the code that it runs at."""
     table = GENERATED_TABLE
     gains = np.array([TESTER_TT_DB[frequency] for frequency in procedure.FREQUENCIES_GHZ])
     stuck = list(code)
     stuck[stage] ^= 1 << bit
-    measured = dict(zip(procedure.VERIFY_FREQUENCIES_GHZ, procedure.predict(gains, table)[tuple(stuck)]))
+    stuck = tuple(stuck)
     at_table = list(procedure.TESTER_INDEX)
     step = table.deltas[stage, stuck[stage], at_table] - table.deltas[stage, code[stage], at_table]
-    return measured, step
+    measured = procedure.predict(gains, table)[stuck].copy()
+    if worst:
+        measured[at_table] -= np.sign(step) * procedure.agreement_tolerance(stuck, table)
+    return dict(zip(procedure.VERIFY_FREQUENCIES_GHZ, measured)), step
 
 
 def agreement_reasons(verdict):
     return [reason for reason in verdict.reasons if "differs from the prediction" in reason]
 
 
-@pytest.mark.parametrize("stage, bit", [(0, 2), (0, 1), (1, 2), (1, 1), (2, 2)])
-def test_stuck_pin_seen_at_every_code(stage, bit):
+def seen_share(stage, bit, worst):
+    seen = 0
     for code in itertools.product(range(8), repeat=3):
-        measured, step = stuck_readings(code, stage, bit)
+        measured, step = stuck_readings(code, stage, bit, worst)
         verdict = procedure.verify(TESTER_TT_DB, code, measured, table=GENERATED_TABLE)
-        assert verdict.disagreement_db == pytest.approx(step, abs=1e-9)
-        assert agreement_reasons(verdict), code
+        if not worst:
+            assert verdict.disagreement_db == pytest.approx(step, abs=1e-9)
+        seen += bool(agreement_reasons(verdict))
+    return round(100 * seen / 512)
 
 
-def test_stuck_stage3_lsb_not_seen_at_high_codes():
-    # a stuck stage-3 lsb at stage codes 4 to 7 moves the gain by 0.12 dB or less
-    for code in itertools.product(range(8), range(8), range(4, 8)):
-        measured, step = stuck_readings(code, 2, 0)
-        assert np.abs(step).max() < 0.13
-        assert not agreement_reasons(procedure.verify(TESTER_TT_DB, code, measured, table=GENERATED_TABLE)), code
+# the datasheet's stuck-pin table: percent of the 512 written codes at which the agreement check sees
+# the pin on every part, and on a part whose own steps are the table's
+@pytest.mark.parametrize("stage, bit, every, table_part", [
+    (1, 2, 96, 100), (0, 2, 88, 100), (0, 1, 18, 70), (1, 1, 30, 83),
+    (0, 0, 0, 21), (1, 0, 2, 35), (2, 2, 2, 37), (2, 1, 0, 9), (2, 0, 0, 0),
+])
+def test_stuck_pin_seen(stage, bit, every, table_part):
+    assert seen_share(stage, bit, worst=True) == every
+    assert seen_share(stage, bit, worst=False) == table_part
+
+
+@pytest.mark.parametrize("code, seen_pins", [
+    # the tolerance at code 333 is the repeatability alone, so only stage 3's two low bits hide there
+    ((3, 3, 3), {(0, 0), (0, 1), (0, 2), (1, 0), (1, 1), (1, 2), (2, 2)}),
+    # at the typical corner's held code only the stage-2 msb stands clear of the part's own spread
+    ((7, 0, 6), {(1, 2)}),
+])
+def test_stuck_pins_seen_on_every_part(code, seen_pins):
+    for stage, bit in itertools.product(range(3), range(3)):
+        measured, _ = stuck_readings(code, stage, bit, worst=True)
+        seen = agreement_reasons(procedure.verify(TESTER_TT_DB, code, measured, table=GENERATED_TABLE))
+        assert bool(seen) == ((stage, bit) in seen_pins), (stage, bit)
 
 
 # verify command line
@@ -713,6 +779,8 @@ def test_verify_cli_pass():
     assert float(values["disagreement_33_db"]) == pytest.approx(0.12, abs=1e-3)
     assert float(values["disagreement_40_db"]) == pytest.approx(-0.2, abs=1e-3)
     assert float(values["verify_disagreement_db"]) == pytest.approx(0.2, abs=1e-3)
+    assert float(values["tolerance_26p5_db"]) == pytest.approx(0.352, abs=1e-3)
+    assert float(values["tolerance_40_db"]) == pytest.approx(0.28, abs=1e-3)
     assert float(values["verify_min_db"]) == pytest.approx(13.3, abs=1e-3)
     assert float(values["verify_spread_db"]) == pytest.approx(0.4, abs=1e-3)
     assert "fail:" not in result.stdout
@@ -720,7 +788,7 @@ def test_verify_cli_pass():
 
 @pytest.mark.parametrize("tester, code, case, reason", [
     ("trim_flat.txt", "643", "trim_verify_stuck_pin.txt",
-     "fail: reading at 26.5 GHz differs from the prediction for code 643 by -2.40 dB, more than 0.25 dB"),
+     "fail: reading at 26.5 GHz differs from the prediction for code 643 by -2.40 dB, more than its 0.35 dB tolerance"),
     ("trim_flat.txt", "643", "trim_verify_low.txt", "fail: reading at 37 GHz is 10.80 dB, under the 11 dB floor"),
     ("trim_tilt_down.txt", "703", "trim_verify_tilted.txt", "fail: spread is 3.40 dB, over 3 dB"),
 ])

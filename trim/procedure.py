@@ -18,6 +18,7 @@ GAIN_RANGE_DB = (-20.0, 40.0)
 VERIFY_SPREAD_DB = 3.0
 TABLE_COLUMNS = ("stage", "code", "delta_26p5_db", "delta_30_db", "delta_33_db", "delta_37_db", "delta_40_db")
 BOW_ROW = ("bow", "333")
+SPREAD_CODE = "spread"
 DEFAULT_TABLE = Path(__file__).resolve().parent / "gain_table.csv"
 
 # the code is chosen at 1.2 v and 27 c and then held, so the floor is the 13 db kept at every corner
@@ -48,8 +49,14 @@ STAGE1_LOWEST_CODE = NOMINAL_CODE
 # equal gains; it is not barred, because stages 1 and 3 alone can't bring a typical part to the target
 STAGE2_LOWEST_CODE = NOMINAL_CODE
 
-# over the 0.11 db largest prediction error at the trim bench corners, under the 0.84 db step of bit 1 of stages 1 and 2
-AGREEMENT_TOLERANCE_DB = 0.25
+# the prediction and the verify reading come from two tester readings of the part, so the agreement
+# allows for readings that repeat within this much
+TESTER_REPEATABILITY_DB = 0.1
+
+# a part's stage steps follow its own currents and devices, and differ from the table's by the table's
+# spread (one sigma, a fraction of the step). the stages' errors add in line, not in quadrature, because
+# a part that reads low for its currents is trimmed up where the same currents make its steps larger
+AGREEMENT_SIGMAS = 3.0
 
 EXIT_PASS = 0
 EXIT_VERIFY_FAIL = 1
@@ -70,6 +77,7 @@ class TrimError(ValueError):
 class GainTable:
     deltas: np.ndarray
     bow: np.ndarray
+    spread: np.ndarray
 
 
 @dataclass(frozen=True)
@@ -100,6 +108,7 @@ class Verdict:
     readings_db: tuple
     predicted_db: tuple
     disagreement_db: tuple
+    tolerance_db: tuple
     minimum_db: float
     spread_db: float
     worst_disagreement_db: float
@@ -198,22 +207,28 @@ def check_table(table):
         raise TrimError("gain table must be a GainTable or a file")
     deltas = np.asarray(table.deltas, dtype=float)
     bow = np.asarray(table.bow, dtype=float)
+    spread = np.asarray(table.spread, dtype=float)
     shape = (len(STAGES), len(CODES), len(VERIFY_FREQUENCIES_GHZ))
     if deltas.shape != shape:
         raise TrimError(f"gain table has shape {deltas.shape}, expected {shape}")
     if bow.shape != shape[2:]:
         raise TrimError(f"gain table bow has shape {bow.shape}, expected {shape[2:]}")
-    if not (np.all(np.isfinite(deltas)) and np.all(np.isfinite(bow))):
+    if spread.shape != (shape[0], shape[2]):
+        raise TrimError(f"gain table spread has shape {spread.shape}, expected {(shape[0], shape[2])}")
+    if not (np.all(np.isfinite(deltas)) and np.all(np.isfinite(bow)) and np.all(np.isfinite(spread))):
         raise TrimError("gain table has a non-finite value")
+    if np.any(spread < 0) or np.any(spread >= 1):
+        raise TrimError("gain table spread must be a fraction of the step, from 0 to under 1")
     if np.any(np.abs(deltas[:, NOMINAL_CODE, :]) > NOMINAL_ROW_LIMIT_DB):
         raise TrimError("gain table rows for code 3 must be zero")
     if np.any(np.abs(bow[list(TESTER_INDEX)]) > NOMINAL_ROW_LIMIT_DB):
         raise TrimError(f"gain table bow must be zero at {frequency_list(FREQUENCIES_GHZ)} GHz")
-    return GainTable(deltas, bow)
+    return GainTable(deltas, bow, spread)
 
 
 def read_table(path):
     deltas = np.full((len(STAGES), len(CODES), len(VERIFY_FREQUENCIES_GHZ)), np.nan)
+    spread = np.full((len(STAGES), len(VERIFY_FREQUENCIES_GHZ)), np.nan)
     bow = None
     seen = set()
     with open(path, newline="") as handle:
@@ -236,10 +251,20 @@ def read_table(path):
                 raise TrimError(f"{where}: the bow row is given twice")
             bow = np.array(values)
             continue
+        if fields[1] == SPREAD_CODE:
+            stage = int(fields[0]) if fields[0].isdigit() else None
+            if stage not in STAGES:
+                raise TrimError(f"{where}: spread row for stage '{fields[0]}', not 1 to 3")
+            if (stage, SPREAD_CODE) in seen:
+                raise TrimError(f"{where}: the spread row of stage {stage} is given twice")
+            seen.add((stage, SPREAD_CODE))
+            spread[stage - 1] = values
+            continue
         try:
             stage, code = int(fields[0]), int(fields[1])
         except ValueError:
-            raise TrimError(f"{where}: stage and code must be integers, or '{','.join(BOW_ROW)}'") from None
+            raise TrimError(f"{where}: stage and code must be integers, '{SPREAD_CODE}' as the code, "
+                            f"or '{','.join(BOW_ROW)}'") from None
         if stage not in STAGES or code not in CODES:
             raise TrimError(f"{where}: stage {stage} code {code} out of range")
         if (stage, code) in seen:
@@ -247,12 +272,12 @@ def read_table(path):
         seen.add((stage, code))
         deltas[stage - 1, code] = values
 
-    missing = [f"{s}/{c}" for s in STAGES for c in CODES if (s, c) not in seen]
+    missing = [f"{s}/{c}" for s in STAGES for c in CODES + (SPREAD_CODE,) if (s, c) not in seen]
     if missing:
         raise TrimError(f"{path}: gain table lacks stage/code rows {' '.join(missing)}")
     if bow is None:
         raise TrimError(f"{path}: gain table lacks the bow row")
-    return check_table(GainTable(deltas, bow))
+    return check_table(GainTable(deltas, bow, spread))
 
 
 def load_table(table):
@@ -370,14 +395,29 @@ def choose(readings, table=DEFAULT_TABLE, floor=FLOOR_DB, target=TARGET_DB, wind
     )
 
 
+def agreement_tolerance(code, table=DEFAULT_TABLE, repeatability=TESTER_REPEATABILITY_DB,
+                        sigmas=AGREEMENT_SIGMAS):
+    """The largest |reading - prediction| that verify accepts at each tester frequency for a written
+    code: the tester's repeatability plus each stage's table step to its code times the step's spread."""
+    stage_codes = check_code(code)
+    table = load_table(table)
+    repeatability = parse_number(repeatability, "tester repeatability")
+    sigmas = parse_number(sigmas, "agreement sigmas")
+    if repeatability < 0 or sigmas < 0:
+        raise TrimError("tester repeatability and agreement sigmas can't be negative")
+    tester = list(TESTER_INDEX)
+    steps = np.abs(table.deltas[list(range(len(STAGES))), list(stage_codes)][:, tester])
+    return repeatability + sigmas * (table.spread[:, tester] * steps).sum(axis=0)
+
+
 def verify(readings, code, verify_readings, floor=FLOOR_DB, table=DEFAULT_TABLE,
-           tolerance=AGREEMENT_TOLERANCE_DB):
+           repeatability=TESTER_REPEATABILITY_DB, sigmas=AGREEMENT_SIGMAS):
     gains = check_readings(readings)
     stage_codes = check_code(code)
     measured = check_readings(verify_readings, VERIFY_FREQUENCIES_GHZ, "verify reading")
     table = load_table(table)
     floor = parse_number(floor, "floor")
-    tolerance = parse_number(tolerance, "agreement tolerance")
+    tolerance = agreement_tolerance(stage_codes, table, repeatability, sigmas)
     code = "".join(str(c) for c in stage_codes)
 
     predicted = predict(gains, table)[stage_codes][list(TESTER_INDEX)]
@@ -392,10 +432,10 @@ def verify(readings, code, verify_readings, floor=FLOOR_DB, table=DEFAULT_TABLE,
             reasons.append(f"reading at {frequency:g} GHz is {gain:.2f} dB, under the {floor:g} dB floor")
     if spread > VERIFY_SPREAD_DB + SLACK_DB:
         reasons.append(f"spread is {spread:.2f} dB, over {VERIFY_SPREAD_DB:g} dB")
-    for frequency, difference in zip(FREQUENCIES_GHZ, disagreement):
-        if abs(difference) > tolerance + SLACK_DB:
+    for frequency, difference, allowed in zip(FREQUENCIES_GHZ, disagreement, tolerance):
+        if abs(difference) > allowed + SLACK_DB:
             reasons.append(f"reading at {frequency:g} GHz differs from the prediction for code {code} "
-                           f"by {difference:+.2f} dB, more than {tolerance:g} dB")
+                           f"by {difference:+.2f} dB, more than its {allowed:.2f} dB tolerance")
 
     return Verdict(
         passed=not reasons,
@@ -403,6 +443,7 @@ def verify(readings, code, verify_readings, floor=FLOOR_DB, table=DEFAULT_TABLE,
         readings_db=tuple(float(g) for g in measured),
         predicted_db=tuple(float(g) for g in predicted),
         disagreement_db=tuple(float(d) for d in disagreement),
+        tolerance_db=tuple(float(t) for t in tolerance),
         minimum_db=float(minimum),
         spread_db=float(spread),
         worst_disagreement_db=float(worst),
@@ -418,6 +459,8 @@ def print_verdict(verdict):
         print(f"predicted_{frequency_label(frequency)}_db = {gain:.3f}")
     for frequency, difference in zip(FREQUENCIES_GHZ, verdict.disagreement_db):
         print(f"disagreement_{frequency_label(frequency)}_db = {difference:.3f}")
+    for frequency, allowed in zip(FREQUENCIES_GHZ, verdict.tolerance_db):
+        print(f"tolerance_{frequency_label(frequency)}_db = {allowed:.3f}")
     print(f"verify_min_db = {verdict.minimum_db:.3f}")
     print(f"verify_spread_db = {verdict.spread_db:.3f}")
     print(f"verify_disagreement_db = {abs(verdict.worst_disagreement_db):.3f}")

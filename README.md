@@ -52,7 +52,7 @@ Rows and parts that are not met are listed in `signoff/pending` with their best 
 
 - the input 1 dB compression point, -17 dBm wanted at tt, is out of reach after six recorded attempts (`doc/attempts/`), because more stage-2 current does not fit under the locked DC power at ff_cold;
 - the noise figure meets the specification's 7 dB at every corner and the plan's 6.0 dB at the held code (5.66 dB at ss_hot), but not at code 333 at ss_hot (6.29 dB), and Q1 and the input network give 40 to 49 % of the output noise against the plan's 55 % (`trim` bench, extracted);
-- the ss part's trimmed flatness is 0.19 dB worse than at code 333, and the prediction misses the verify readings of parts trimmed far from code 333 by up to 0.29 dB, against the plan's 0.1 dB for both (`trim` bench, ss_hot and ff_cold, extracted);
+- the ss part's trimmed flatness is 0.19 dB worse than at code 333, and the prediction misses the verify readings of parts trimmed far from code 333 by up to 0.29 dB for the corner parts, without mismatch (`trim` bench, ss_hot and ff_cold, extracted), and by up to 0.94 dB over 48 typical mismatch samples (`trim_mismatch` bench, tt, extracted), against the plan's 0.1 dB for both;
 - the DAC mirrors' Vdsat at ss_cold is 0.108 V against 0.1 V, and the stage-3 DAC output keeps 18.2 mV over it at code 7 against the plan's 30 mV (`dac` bench, ss_cold, schematic);
 - the floorplan's own choices have had no independent review, and a slow part with its passives at bcs reads under the procedure's floor (see Crossings).
 
@@ -108,7 +108,7 @@ The core and every coil network are separate, so the coils stay outside the draw
 
 ## Trim
 
-A production tester measures |S21| at 26.5, 33 and 40 GHz at code 333, at 1.2 V and 27 C. `trim/procedure.py` predicts every code at 26.5, 30, 33, 37 and 40 GHz from the readings, the typical-corner bow of the band and the gain change of each stage code in `trim/gain_table.csv`. Within 0.2 dB of the flattest code that reaches the 16 dB floor, it takes the code nearest a 16.5 dB target, and ranks near ties with stage 3 highest, then stage 1 lowest, then stage 2 lowest down to its default code. The command line, the `trim` bench and the model's search share this rule. A part whose predicted minimum gain at code 333 is under 16.5 dB is taken as slow, and its stage 1 stays at its default code or above, because Q1's current holds the noise figure at ss_hot. The tester's 1.2 V and 27 C can't tell a hot part from a cold one, so the rule reads the part's gain, and a faster part may take stage 1 lower to flatten a tilted band. The chosen code is then verified on the tester at 26.5, 30, 33, 37 and 40 GHz: every reading at the floor or more, a spread of 3 dB or less, and the table frequencies within 0.25 dB of the prediction, so a stuck high-order trim pin shows. A missing, duplicated, non-numeric, non-finite or out-of-range reading stops the procedure with an error and no code or verdict.
+A production tester measures |S21| at 26.5, 33 and 40 GHz at code 333, at 1.2 V and 27 C. `trim/procedure.py` predicts every code at 26.5, 30, 33, 37 and 40 GHz from the readings, the typical-corner bow of the band and the gain change of each stage code in `trim/gain_table.csv`. Within 0.2 dB of the flattest code that reaches the 16 dB floor, it takes the code nearest a 16.5 dB target, and ranks near ties with stage 3 highest, then stage 1 lowest, then stage 2 lowest down to its default code. The command line, the `trim` bench and the model's search share this rule. A part whose predicted minimum gain at code 333 is under 16.5 dB is taken as slow, and its stage 1 stays at its default code or above, because Q1's current holds the noise figure at ss_hot. The tester's 1.2 V and 27 C can't tell a hot part from a cold one, so the rule reads the part's gain, and a faster part may take stage 1 lower to flatten a tilted band. The chosen code is then verified on the tester at 26.5, 30, 33, 37 and 40 GHz: every reading at the floor or more, a spread of 3 dB or less, and the table frequencies within a tolerance of the prediction. The tolerance is 0.1 dB, for tester readings that repeat within 0.1 dB, plus three times the spread of each stage's step to the written code, which the gain table gives for the kit's mismatch, so it is 0.1 dB at code 333 and grows with the distance trimmed. A stuck trim pin shows where its step exceeds the tolerance. A missing, duplicated, non-numeric, non-finite or out-of-range reading stops the procedure with an error and no code or verdict.
 
 ```
 python3 trim/procedure.py readings.txt
@@ -116,7 +116,7 @@ python3 trim/procedure.py readings.txt --target 16.5 --window 0.2
 python3 trim/procedure.py readings.txt --code 337 --verify verify.txt
 ```
 
-Exit code 0 means a code is chosen or the part passes verify, 1 that the part fails verify, with a `fail:` line for each reason, and 2 bad input. The datasheet describes the floor, the tolerance and which stuck pins the verify step can see. `trim/gain_table.csv` is generated by `trim/make_table.py` (`make table`) from 25 typical-corner runs of the whole amplifier with the extracted core, and is committed with it.
+Exit code 0 means a code is chosen or the part passes verify, 1 that the part fails verify, with a `fail:` line for each reason, and 2 bad input. The datasheet describes the floor, the tolerance and which stuck pins the verify step can see. `trim/gain_table.csv` is generated by `trim/make_table.py` (`make table`) from 25 typical-corner runs of the whole amplifier with the extracted core and 96 typical mismatch samples, and is committed with it.
 
 ## Model
 
@@ -136,6 +136,7 @@ Benches are plain ngspice decks under `benches/`. Every deck, the Python benches
 | `model` | the three sections at all eight codes of their stage, at the corner's supply and temperature and at the tester's, and the whole amplifier at code 333; the model's gain error, search and regret |
 | `compression` | the whole amplifier at 34 GHz and code 333 on the extracted core, driven through 50 ohm with stepped available power (the netlist `benches/p1db.sp`, stepped by `benches/stepped.py` through ngspice in pipe mode), each level held until the output fundamental settles, up to the second level compressed by 1 dB, and each section on the schematic with the same drive between the chain's impedances; `benches/compression.py` reads the levels |
 | `power` | DC power at code 777 from a transient, and the supply resonance from an AC current into `vcc` |
+| `trim_mismatch` | the `trim` bench's tester readings, procedure and verify on 48 typical, 16 slow and 16 fast mismatch samples, then each part held at its code at 1.08 V and 85 C and at 1.32 V and -40 C against the acceptance rows |
 | `bias` | stage collector currents at code 333 from a transient, 20 mismatch samples |
 | `dac` | each stage's own bias block (`stage_bias`, as the core instances it) with its RF device at codes 0, 3 and 7: span, current and the output PMOS's Vds, Vdsat and headroom |
 | `vias` | emitter currents and each RF transistor's self-heating at code 777, 85 C and 1.32 V with the corner's process, from a transient, then `layout/via_current.py` on the drawn core with those currents and temperatures |
