@@ -95,7 +95,18 @@ def read_values(path):
                     continue
                 if not math.isfinite(value):
                     raise TableError(f"{path}: {record['row']} at {record['where']} is {record['value']}")
-                values[(record["row"], corner)] = value
+
+                # a row judged on every sample gives one line a sample, "tt sample 5"
+                words = corner.split()
+                if len(words) == 3 and words[1] == "sample":
+                    found = values.setdefault((record["row"], words[0]), [])
+                    if not isinstance(found, list):
+                        raise TableError(f"{path}: {record['row']} at {words[0]} has a value and samples")
+                    found.append(value)
+                elif (record["row"], corner) in values:
+                    raise TableError(f"{path}: {record['row']} at {corner} is given twice")
+                else:
+                    values[(record["row"], corner)] = value
     except (OSError, KeyError) as error:
         raise TableError(f"{path}: {error}") from None
     if not values:
@@ -103,14 +114,22 @@ def read_values(path):
     return values
 
 
+def worst(row, samples):
+    """The sample that a row judged on every sample stands or falls by: the lowest against a lone
+    minimum, otherwise the highest."""
+    return min(samples) if "min" in row and "max" not in row else max(samples)
+
+
 def cells_of(row, values):
     """The row's value at each corner, and an error for a corner that the row covers but
     the run did not give."""
-    expected = ("tt",) if "samples" in row else tuple(row.get("corners", CORNERS))
+    default = ("tt",) if "samples" in row else CORNERS
+    expected = tuple(row.get("corners", default))
     missing = [corner for corner in expected if (row["name"], corner) not in values]
     if missing:
         raise TableError(f"row {row['name']} has no value at {', '.join(missing)} in the run")
-    return [values.get((row["name"], corner)) for corner in CORNERS]
+    cells = [values.get((row["name"], corner)) for corner in CORNERS]
+    return [worst(row, cell) if isinstance(cell, list) else cell for cell in cells]
 
 
 def table(rows, values, runs):

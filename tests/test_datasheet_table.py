@@ -79,3 +79,46 @@ def test_missing_values_file_fails(tmp_path):
 def test_missing_run_folder_fails(tmp_path):
     with pytest.raises(sheet.TableError, match="no run of bench trim"):
         sheet.source_of("trim.s21_min_db", tmp_path / "spec")
+
+
+SAMPLED = [
+    {"name": "rejected", "figure": "trim_mismatch.good_part_rejected", "max": 0, "samples": 3, "corners": ["tt"],
+     "about": "good parts rejected"},
+    {"name": "margin", "figure": "trim_mismatch.verify_margin_db", "min": 0, "samples": 3, "corners": ["tt"],
+     "unit": "dB", "about": "verify margin"},
+    {"name": "slow", "figure": "trim_mismatch.verify_reject", "stretch": True, "samples": 3, "statistic": "mean",
+     "corners": ["ss_hot"], "about": "slow rejections"},
+]
+
+
+def sampled_folder(tmp_path):
+    folder = tmp_path / "spec" / "trim_mismatch" / "tt_sample_1"
+    folder.mkdir(parents=True)
+    (folder / "cells.spice").write_text(f"{sheet.EXTRACTED}\n")
+    return tmp_path / "spec"
+
+
+@pytest.mark.parametrize("order", [(0.0, 1.0, 0.0), (1.0, 0.0, 0.0)])
+def test_sampled_rows_give_their_worst_sample(tmp_path, order):
+    lines = [f"rejected,tt sample {index + 1},{value},,schematic" for index, value in enumerate(order)]
+    margins = (0.3, 0.09, 0.5) if order[0] == 0.0 else (0.09, 0.5, 0.3)
+    lines += [f"margin,tt sample {index + 1},{value},dB,schematic" for index, value in enumerate(margins)]
+    lines += ['slow,"ss_hot, mean of 3 samples",0.333,,schematic']
+    text = sheet.markdown(SAMPLED, sheet.read_values(values_file(tmp_path, lines)), sampled_folder(tmp_path))
+    rows = text.splitlines()[2:]
+    assert rows[0] == "| good parts rejected | at most 0 |  | 1.000 |  |  |  | extracted, `trim_mismatch` |"
+    assert rows[1] == "| verify margin | at least 0 dB | dB | 0.09 |  |  |  | extracted, `trim_mismatch` |"
+    assert rows[2] == "| slow rejections | printed |  |  | 0.333 |  |  | extracted, `trim_mismatch` |"
+
+
+def test_sampled_row_missing_its_corner_fails(tmp_path):
+    lines = ["rejected,tt sample 1,0,,schematic", "margin,tt sample 1,0.2,dB,schematic"]
+    with pytest.raises(sheet.TableError, match="slow has no value at ss_hot"):
+        sheet.markdown(SAMPLED, sheet.read_values(values_file(tmp_path, lines)), sampled_folder(tmp_path))
+
+
+def test_value_given_twice_fails(tmp_path):
+    with pytest.raises(sheet.TableError, match="given twice"):
+        sheet.read_values(values_file(tmp_path, GOOD + ["gain,tt,18.0,dB,schematic"]))
+    with pytest.raises(sheet.TableError, match="has a value and samples"):
+        sheet.read_values(values_file(tmp_path, ["rejected,tt,0,,schematic", "rejected,tt sample 1,0,,schematic"]))
