@@ -1,3 +1,4 @@
+import math
 import re
 import subprocess
 from pathlib import Path
@@ -16,6 +17,15 @@ HARNESS = (f".include {ROOT / 'benches' / 'harness.sp'}\n"
 
 class DeckError(RuntimeError):
     pass
+
+
+def print_figures(figures):
+    """Print a bench's figures as 'name = value' lines, none of them before all are known to be finite."""
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            raise DeckError(f"{name} is {value}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
 
 
 def header_at(header, vdd, temp):

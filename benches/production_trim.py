@@ -224,6 +224,31 @@ def tester_choice(work, header, netlist):
     return tester, readings, procedure.choose(readings)
 
 
+def tester_verify(work, tester, netlist, readings, choice):
+    """The tester's verify readings of the chosen code, the verdict on them and the largest miss of the
+    prediction over the verify frequencies."""
+    run(work, "tester_verify", tester, netlist, choice.stage_codes, sparam_lines("tester_verify"))
+    freq, s = rf.read_sparams(work / "tester_verify.txt")
+    verify_readings = {f: rf.gain_db(freq, s, f * 1e9) for f in procedure.VERIFY_FREQUENCIES_GHZ}
+    verdict = procedure.verify(readings, choice, verify_readings)
+    band_error = max(abs(verify_readings[f] - predicted)
+                     for f, predicted in zip(procedure.VERIFY_FREQUENCIES_GHZ, choice.predicted_db))
+    return verify_readings, verdict, band_error
+
+
+def band_figures(work, name):
+    """The acceptance figures of a run that wrote name.txt (sparam_lines) and name_noise.txt (SPOT_NOISE)."""
+    freq, s = rf.read_sparams(work / f"{name}.txt")
+    return {
+        "s21_min_db": rf.s21_min_db(freq, s),
+        "flatness_db": rf.flatness_db(freq, s),
+        "s11_max_db": rf.s11_max_db(freq, s),
+        "s22_max_db": rf.s22_max_db(freq, s),
+        "mu_min": rf.mu_min(freq, s),
+        "nf34_db": rf.nf_db(*rf.read_noise(work / f"{name}_noise.txt")),
+    }
+
+
 def main():
     work = Path(os.environ["SIGNOFF_DIR"])
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
@@ -238,25 +263,20 @@ def main():
         print(f"warning: {warning}")
 
     # tester verify at the chosen code
-    run(work, "tester_verify", tester, netlist, choice.stage_codes, sparam_lines("tester_verify"))
-    freq, s = rf.read_sparams(work / "tester_verify.txt")
-    verify_readings = {f: rf.gain_db(freq, s, f * 1e9) for f in procedure.VERIFY_FREQUENCIES_GHZ}
+    verify_readings, verdict, band_error = tester_verify(work, tester, netlist, readings, choice)
     (work / "verify_readings.txt").write_text("".join(f"{f:g} {g:.4f}\n" for f, g in verify_readings.items()))
-    verdict = procedure.verify(readings, choice, verify_readings, floor=procedure.FLOOR_DB)
     differences = ", ".join(f"{d:+.3f}" for d in verdict.disagreement_db)
     print(f"verify: code {verdict.code}, reading minus prediction {differences} dB at 26.5, 33 and 40 GHz",
           file=sys.stderr)
     for reason in verdict.reasons:
         print(f"verify fail: {reason}", file=sys.stderr)
-    band_error = max(abs(verify_readings[f] - predicted)
-                     for f, predicted in zip(procedure.VERIFY_FREQUENCIES_GHZ, choice.predicted_db))
 
     # held code, default code and the held code's neighbours at the corner
     run(work, "verify", header, netlist, choice.stage_codes, band_lines("verify"))
     run(work, "untrimmed", header, netlist, DEFAULT_CODE, band_lines("untrimmed"))
     run(work, "steps", header, netlist, choice.stage_codes, step_lines(choice.stage_codes))
-    freq, s = rf.read_sparams(work / "verify.txt")
-    untrimmed_freq, untrimmed = rf.read_sparams(work / "untrimmed.txt")
+    held = band_figures(work, "verify")
+    untrimmed = band_figures(work, "untrimmed")
     held_shares, held_sum = noise_shares(work / "verify_summary.txt", groups)
     default_shares, default_sum = noise_shares(work / "untrimmed_summary.txt", groups)
 
@@ -270,8 +290,6 @@ def main():
     table = procedure.read_table(procedure.DEFAULT_TABLE)
     low, high = procedure.TESTER_INDEX[0], procedure.TESTER_INDEX[-1]
     tilt = table.deltas[:, :, high] - table.deltas[:, :, low]
-    flatness = rf.flatness_db(freq, s)
-    flatness_untrimmed = rf.flatness_db(untrimmed_freq, untrimmed)
     figures = {
         "code1": choice.stage_codes[0],
         "code2": choice.stage_codes[1],
@@ -282,15 +300,10 @@ def main():
         "predicted_flatness_db": choice.spread_db,
         "prediction_band_error_db": band_error,
         "trimmed_tester_gain_db": verdict.minimum_db,
-        "s21_min_db": rf.s21_min_db(freq, s),
-        "flatness_db": flatness,
-        "flatness_untrimmed_db": flatness_untrimmed,
-        "flatness_trim_change_db": flatness - flatness_untrimmed,
-        "s11_max_db": rf.s11_max_db(freq, s),
-        "s22_max_db": rf.s22_max_db(freq, s),
-        "mu_min": rf.mu_min(freq, s),
-        "nf34_db": rf.nf_db(*rf.read_noise(work / "verify_noise.txt")),
-        "nf34_default_db": rf.nf_db(*rf.read_noise(work / "untrimmed_noise.txt")),
+        **held,
+        "flatness_untrimmed_db": untrimmed["flatness_db"],
+        "flatness_trim_change_db": held["flatness_db"] - untrimmed["flatness_db"],
+        "nf34_default_db": untrimmed["nf34_db"],
     }
     figures.update({f"nf34_step_{name}_db": value for name, value in step_nf.items()})
     figures.update({
@@ -309,11 +322,7 @@ def main():
         "verify_spread_db": verdict.spread_db,
         "verify_disagreement_db": abs(verdict.worst_disagreement_db),
     })
-    for name, value in figures.items():
-        if not math.isfinite(value):
-            raise NoiseError(f"{name} is {value}")
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    decks.print_figures(figures)
     return 0
 
 

@@ -117,8 +117,7 @@ def main():
     }
     for codes in np.ndindex(corner.flatness_db.shape):
         figures[f"flatness_{cascade.code_name(codes)}_db"] = float(corner.flatness_db[codes])
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    decks.print_figures(figures)
     return 0
 
 

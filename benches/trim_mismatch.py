@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-import math
 import os
 import sys
 import tomllib
@@ -16,7 +15,8 @@ from trim import procedure
 
 LIMITS = ROOT / "signoff" / "dunkar.limits.toml"
 
-# the part is held at its code at both ends of the supply and temperature range, as the corners pair them
+# the part is held at its code where the corners give the least gain (low supply, hot) and the most
+# (high supply, cold)
 HELD_ENDS = (("hot", 1.08, 85.0), ("cold", 1.32, -40.0))
 
 # acceptance rows of the specification and the figure of a held run that each one judges
@@ -46,6 +46,15 @@ def acceptance_limits(path=LIMITS):
     return limits
 
 
+def worst(figures_at_ends, limits):
+    """Each acceptance figure at the end where it stands nearest its row's limit."""
+    found = {}
+    for name, figure in ACCEPTANCE.items():
+        values = [figures[figure] for figures in figures_at_ends]
+        found[figure] = min(values) if limits[name][0] is not None else max(values)
+    return found
+
+
 def misses(figures, limits):
     """The acceptance rows that a held run's figures miss."""
     missed = []
@@ -60,15 +69,7 @@ def misses(figures, limits):
 def held_figures(work, name, header, netlist, code):
     lines = production_trim.sparam_lines(name) + production_trim.SPOT_NOISE.format(name=f"{name}_noise")
     production_trim.run(work, name, header, netlist, code, lines)
-    freq, s = rf.read_sparams(work / f"{name}.txt")
-    return {
-        "s21_min_db": rf.s21_min_db(freq, s),
-        "flatness_db": rf.flatness_db(freq, s),
-        "s11_max_db": rf.s11_max_db(freq, s),
-        "s22_max_db": rf.s22_max_db(freq, s),
-        "mu_min": rf.mu_min(freq, s),
-        "nf34_db": rf.nf_db(*rf.read_noise(work / f"{name}_noise.txt")),
-    }
+    return production_trim.band_figures(work, name)
 
 
 def main():
@@ -79,11 +80,7 @@ def main():
 
     # tester readings at code 333, the procedure and the verify readings of its code
     tester, readings, choice = production_trim.tester_choice(work, header, netlist)
-    production_trim.run(work, "tester_verify", tester, netlist, choice.stage_codes,
-                        production_trim.sparam_lines("tester_verify"))
-    freq, s = rf.read_sparams(work / "tester_verify.txt")
-    verify_readings = {f: rf.gain_db(freq, s, f * 1e9) for f in procedure.VERIFY_FREQUENCIES_GHZ}
-    verdict = procedure.verify(readings, choice, verify_readings)
+    _, verdict, band_error = production_trim.tester_verify(work, tester, netlist, readings, choice)
     for reason in verdict.reasons:
         print(f"verify fail: {reason}", file=sys.stderr)
 
@@ -107,21 +104,13 @@ def main():
         "verify_disagreement_db": abs(verdict.worst_disagreement_db),
         "verify_margin_db": min(allowed - abs(difference)
                                 for allowed, difference in zip(verdict.tolerance_db, verdict.disagreement_db)),
-        "prediction_band_error_db": max(abs(verify_readings[f] - predicted)
-                                        for f, predicted in zip(procedure.VERIFY_FREQUENCIES_GHZ, choice.predicted_db)),
+        "prediction_band_error_db": band_error,
         "verify_min_db": verdict.minimum_db,
         "good_part": int(good),
         "good_part_rejected": int(good and not verdict.passed),
     }
-    for figure in ACCEPTANCE.values():
-        values = [held[end][figure] for end, _, _ in HELD_ENDS]
-        worst = min(values) if figure in ("s21_min_db", "mu_min") else max(values)
-        figures[f"held_{figure}"] = worst
-    for name, value in figures.items():
-        if not math.isfinite(value):
-            raise BenchError(f"{name} is {value}")
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    figures.update({f"held_{figure}": value for figure, value in worst(held.values(), limits).items()})
+    decks.print_figures(figures)
     return 0
 
 

@@ -133,11 +133,11 @@ The procedure finds the flattest code whose predicted gains all reach the floor.
 
 The target is the middle of the 16 to 17 dB planned for the trimmed gain at tt. The window is the 0.3 dB regret budget on flatness less the prediction error, because the window can cost its whole width. The floor is 16 dB (``FLOOR_DB``). It is the 13 dB that the design keeps at every corner plus the largest simulated drop from the tester's prediction to a corner's own supply and temperature (2.5 dB, ss process at ss_hot), rounded up to the 16 dB that the first circuit's 2.9 dB set, because the code is held after the tester.
 
-The chosen code is then written and measured again at 26.5, 30, 33, 37 and 40 GHz, because a gain peak can fall between the table frequencies. The part passes when every verify reading reaches the floor, the five readings span 3 dB or less, and the readings at 26.5, 33 and 40 GHz agree with the prediction for the written code within its tolerance. A part's stage steps follow its own currents and devices, so with the kit's mismatch they differ from the table's. The spread rows of ``trim/gain_table.csv`` give that difference for each stage and frequency as a fraction of the step, one sigma over 96 typical mismatch samples: 8 to 14 % for stage 1, 6 to 11 % for stage 2 and 10 to 26 % for stage 3. The tolerance at each table frequency is 0.1 dB plus three times the spread of each stage's step to the written code, with the three stages added in line, because a part that reads low for its currents is trimmed up where the same currents make its steps larger. It is 0.1 dB at code 333 and 0.86, 0.72 and 0.91 dB at 706. The tolerance allows tester readings that repeat within 0.1 dB, and the 48 typical mismatch samples of the ``trim_mismatch`` bench leave at least 0.09 dB of it unused (extracted). The verify prints each tolerance (``tolerance_26p5_db`` and so on).
+The chosen code is then written and measured again at 26.5, 30, 33, 37 and 40 GHz, because a gain peak can fall between the table frequencies. The part passes when every verify reading reaches the floor, the five readings span 3 dB or less, and the readings at 26.5, 33 and 40 GHz agree with the prediction for the written code within its tolerance. A part's stage steps follow its own currents and devices, so with the kit's mismatch they differ from the table's. The spread rows of ``trim/gain_table.csv`` give that difference for each stage and frequency as a fraction of the step, one sigma over 96 typical mismatch samples: 8 to 14 % for stage 1, 6 to 11 % for stage 2 and 10 to 26 % for stage 3 (``make table``, extracted). The tolerance at each table frequency is 0.1 dB plus three times the spread of each stage's step to the written code, with the three stages added in line, because a part that reads low for its currents is trimmed up where the same currents make its steps larger. It is 0.1 dB at code 333 and 0.86, 0.72 and 0.91 dB at 706 (``trim/procedure.py`` on that table). The tolerance allows tester readings that repeat within 0.1 dB, and the 48 typical mismatch samples of the ``trim_mismatch`` bench leave at least 0.09 dB of it unused (extracted). The verify prints each tolerance (``tolerance_26p5_db`` and so on).
 
 For the corner parts, without mismatch, the prediction misses the readings at the table frequencies by 0.004 dB for the tt part, 0.15 dB for the ss part, which is trimmed up to 777, and 0.10 dB for the ff part (``trim``, extracted). With the kit's mismatch it misses them by up to 0.53 dB over 48 typical samples, 0.34 dB over 16 slow and 0.30 dB over 16 fast samples (``trim_mismatch``, extracted), and no sample fails the agreement. Every sample that fails verify fails on the floor: 1 of 48 typical parts, whose predicted gain the procedure already flags under the floor, and 3 of 16 slow parts. Two of those are flagged as well, and the third reads 15.97 dB at 30 GHz although it meets every acceptance row at both ends of the supply and temperature range, so the floor turns away a good slow part there.
 
-A stuck trim pin shows as a disagreement of its step. It is seen on every part where the step exceeds the tolerance at the written code plus the tolerance at the code that the part runs at, and on a part whose own steps are the table's where it exceeds the tolerance at the written code alone. The table gives the share of the 512 codes at which each pin is seen.
+A stuck trim pin shows as a disagreement of its step. It is seen on every part where the step exceeds the tolerance at the written code plus the tolerance at the code that the part runs at, and on a part whose own steps are the table's where it exceeds the tolerance at the written code alone. The table gives the share of the 512 codes at which each pin is seen, counted on the generated gain table by ``tests/test_procedure.py``.
 
 .. list-table::
    :header-rows: 1

@@ -67,3 +67,20 @@ def test_missing_figure_fails():
     del figures["nf34_db"]
     with pytest.raises(KeyError):
         trim_mismatch.misses(figures, trim_mismatch.acceptance_limits())
+
+
+@pytest.mark.parametrize("hot, cold", [(0, 1), (1, 0)])
+def test_worst_end_of_each_figure(hot, cold):
+    low = {**GOOD, "s21_min_db": 11.0, "flatness_db": 2.5, "mu_min": 1.05, "nf34_db": 6.5}
+    ends = [GOOD, low]
+    found = trim_mismatch.worst([ends[hot], ends[cold]], trim_mismatch.acceptance_limits())
+    assert found == {"s21_min_db": 11.0, "flatness_db": 2.5, "s11_max_db": -10.0, "s22_max_db": -9.0,
+                     "nf34_db": 6.5, "mu_min": 1.05}
+
+
+def test_figures_print_only_when_all_finite(capsys):
+    trim_mismatch.decks.print_figures({"verify_pass": 1, "verify_margin_db": 0.0937486})
+    assert capsys.readouterr().out == "verify_pass = 1\nverify_margin_db = 0.0937486\n"
+    with pytest.raises(trim_mismatch.decks.DeckError, match="held_nf34_db is nan"):
+        trim_mismatch.decks.print_figures({"verify_pass": 1, "held_nf34_db": float("nan")})
+    assert capsys.readouterr().out == ""

@@ -50,7 +50,7 @@ STAGE1_LOWEST_CODE = NOMINAL_CODE
 STAGE2_LOWEST_CODE = NOMINAL_CODE
 
 # the prediction and the verify reading come from two tester readings of the part, so the agreement
-# allows for readings that repeat within this much
+# allows for readings that repeat within this much, the tester's figure that the datasheet asks for
 TESTER_REPEATABILITY_DB = 0.1
 
 # a part's stage steps follow its own currents and devices, and differ from the table's by the table's
