@@ -89,7 +89,7 @@ Operating conditions
      - 4.04, 4.40 and 5.30 mA
      - tt, ``dac`` bench, each stage's own bias block with its RF device, schematic
    * - DC power at code 777
-     - 25.1 mW
+     - 25.2 mW
      - tt, ``power`` bench, extracted
 
 The sign-off corners are tt (typical, 1.2 V, 27 C), ss_hot (slow, 1.08 V, 85 C), ss_cold (slow, 1.08 V, -40 C) and ff_cold (fast, 1.32 V, -40 C). The slow corners take the resistors, capacitors and HBTs at wcs, the fast corner at bcs.
@@ -101,7 +101,7 @@ The table lists every row that sign-off holds the block to, with the value at ea
 
 .. include:: datasheet_figures.rst
 
-The sign-off tool labels the extracted rows "on the schematic", because the coil networks have no layout; the core in them is the extraction. Figures that no row holds: the neutralized stage's MAG at 34 GHz and stage-1 code 3 is 10.65, 8.48, 10.20 and 13.13 dB at tt, ss_hot, ss_cold and ff_cold (``neutral``, extracted), and the tilt range of each stage over its eight codes, the gain change at 40 GHz less that at 26.5 GHz, is 0.75, 0.38 and 0.16 dB for stages 1, 2 and 3 in the typical-corner table.
+The sign-off tool labels the extracted rows "on the schematic", because the coil networks have no layout; the core in them is the extraction. Figures that no row holds: the neutralized stage's MAG at 34 GHz and stage-1 code 3 is 10.65, 8.48, 10.20 and 13.13 dB at tt, ss_hot, ss_cold and ff_cold (``neutral``, extracted), and the tilt range of each stage over its eight codes, the gain change at 40 GHz less that at 26.5 GHz, is 0.75, 0.36 and 0.26 dB for stages 1, 2 and 3 in the typical-corner table.
 
 Typical curves
 --------------
@@ -129,13 +129,13 @@ Gain trim
 
 The tester measures \|S21\| at 26.5, 33 and 40 GHz at code 333, at 1.2 V and 27 C. ``trim/procedure.py`` predicts every one of the 512 codes at 26.5, 30, 33, 37 and 40 GHz. The code-333 gain at 30 and 37 GHz is the straight line between the neighbouring readings plus the typical-corner bow of the band there, and each stage code adds its typical-corner gain change. Both come from ``trim/gain_table.csv``. Flatness is judged on the five points, because a lower code bends the band between the tester frequencies about three times faster than those frequencies show.
 
-The procedure finds the flattest code whose predicted gains all reach the floor. Every code within 0.2 dB of its flatness (``WINDOW_DB``) is a candidate, and the candidate whose predicted minimum gain is nearest the target of 16.5 dB (``TARGET_DB``) is taken. Candidates within the prediction error of 0.1 dB of that gain are ranked by stage 3 highest, for output capacity. Next comes stage 1 lowest, so less gain is ahead of stage 2. Last comes stage 2 lowest down to code 3 and nearest 3 below it, because stage 2 takes most of the input compression. A part whose predicted minimum gain at code 333 is under 16.5 dB (``STAGE1_THRESHOLD_DB``) is taken as slow, and its stage 1 stays at code 3 or above, because Q1's current holds the noise figure at ss_hot. The ss corner reads 14.4 dB there and tt 16.8 dB (``trim`` tester readings at code 333, extracted). The tester runs at 1.2 V and 27 C, so it can't tell a hot part from a cold one, and the threshold reads the part's gain instead. A faster part may take stage 1 lower, which flattens a band that falls across the tester frequencies. The procedure prints the lowest stage-1 code that it allowed (``stage1_lowest_code``). When no candidate comes within 0.1 dB of the target, the nearest is taken and flagged (``target_reached = 0``). When no code reaches the floor, the code with the highest predicted minimum is taken and flagged (``below_floor = 1``). The command line, the ``trim`` bench and the model's search call the same rule. ``--target`` and ``--window`` change the target and the window for one run, and a target outside -20 to 40 dB or a window outside 0 to 0.2 dB exits with 2.
+The procedure finds the flattest code whose predicted gains all reach the floor. Every code within 0.2 dB of its flatness (``WINDOW_DB``) is a candidate, and the candidate whose predicted minimum gain is nearest the target of 16.5 dB (``TARGET_DB``) is taken. Candidates within the prediction error of 0.1 dB of that gain are ranked by stage 3 highest, for output capacity. Next comes stage 1 lowest, so less gain is ahead of stage 2. Last comes stage 2 lowest down to code 3 and nearest 3 below it, because stage 2 takes most of the input compression. A part whose predicted minimum gain at code 333 is under 16.5 dB (``STAGE1_THRESHOLD_DB``) is taken as slow, and its stage 1 stays at code 3 or above, because Q1's current holds the noise figure at ss_hot. The ss corner reads 14.8 dB there and tt 16.9 dB (``trim`` tester readings at code 333, extracted). The tester runs at 1.2 V and 27 C, so it can't tell a hot part from a cold one, and the threshold reads the part's gain instead. A faster part may take stage 1 lower, which flattens a band that falls across the tester frequencies. The procedure prints the lowest stage-1 code that it allowed (``stage1_lowest_code``). When no candidate comes within 0.1 dB of the target, the nearest is taken and flagged (``target_reached = 0``). When no code reaches the floor, the code with the highest predicted minimum is taken and flagged (``below_floor = 1``). The command line, the ``trim`` bench and the model's search call the same rule. ``--target`` and ``--window`` change the target and the window for one run, and a target outside -20 to 40 dB or a window outside 0 to 0.2 dB exits with 2.
 
 The target is the middle of the 16 to 17 dB planned for the trimmed gain at tt. The window is the 0.3 dB regret budget on flatness less the prediction error, because the window can cost its whole width. The floor is 16 dB (``FLOOR_DB``). It is the 13 dB that the design keeps at every corner plus the largest simulated drop from the tester's prediction to a corner's own supply and temperature (2.5 dB, ss process at ss_hot), rounded up to the 16 dB that the first circuit's 2.9 dB set, because the code is held after the tester.
 
-The chosen code is then written and measured again at 26.5, 30, 33, 37 and 40 GHz, because a gain peak can fall between the table frequencies. The part passes when every verify reading reaches the floor, the five readings span 3 dB or less, and the readings at 26.5, 33 and 40 GHz agree with the prediction for the written code within its tolerance. A part's stage steps follow its own currents and devices, so with the kit's mismatch they differ from the table's. The spread rows of ``trim/gain_table.csv`` give that difference for each stage and frequency as a fraction of the step, one sigma over 96 typical mismatch samples: 8 to 14 % for stage 1, 6 to 11 % for stage 2 and 10 to 26 % for stage 3 (``make table``, extracted). The tolerance at each table frequency is 0.1 dB plus three times the spread of each stage's step to the written code, with the three stages added in line, because a part that reads low for its currents is trimmed up where the same currents make its steps larger. It is 0.1 dB at code 333 and 0.86, 0.72 and 0.91 dB at 706 (``trim/procedure.py`` on that table). The tolerance allows tester readings that repeat within 0.1 dB, and the 48 typical mismatch samples of the ``trim_mismatch`` bench leave at least 0.09 dB of it unused (extracted). The verify prints each tolerance (``tolerance_26p5_db`` and so on).
+The chosen code is then written and measured again at 26.5, 30, 33, 37 and 40 GHz, because a gain peak can fall between the table frequencies. The part passes when every verify reading reaches the floor, the five readings span 3 dB or less, and the readings at 26.5, 33 and 40 GHz agree with the prediction for the written code within its tolerance. A part's stage steps follow its own currents and devices, so with the kit's mismatch they differ from the table's. The spread rows of ``trim/gain_table.csv`` give that difference for each stage and frequency as a fraction of the step, one sigma over 96 typical mismatch samples: 8 to 14 % for stage 1, 6 to 11 % for stage 2 and 10 to 24 % for stage 3 (``make table``, extracted). The tolerance at each table frequency is 0.1 dB plus three times the spread of each stage's step to the written code, with the three stages added in line, because a part that reads low for its currents is trimmed up where the same currents make its steps larger. It is 0.1 dB at code 333 and 0.81, 0.62 and 0.80 dB at 507, the typical part's held code (``trim/procedure.py`` on that table). The tolerance allows tester readings that repeat within 0.1 dB, and the 48 typical mismatch samples of the ``trim_mismatch`` bench leave at least 0.12 dB of it unused (extracted). The verify prints each tolerance (``tolerance_26p5_db`` and so on).
 
-For the corner parts, without mismatch, the prediction misses the readings at the table frequencies by 0.004 dB for the tt part, 0.15 dB for the ss part, which is trimmed up to 777, and 0.10 dB for the ff part (``trim``, extracted). With the kit's mismatch it misses them by up to 0.53 dB over 48 typical samples, 0.34 dB over 16 slow and 0.30 dB over 16 fast samples (``trim_mismatch``, extracted), and no sample fails the agreement. Every sample that fails verify fails on the floor: 1 of 48 typical parts, whose predicted gain the procedure already flags under the floor, and 3 of 16 slow parts. Two of those are flagged as well, and the third reads 15.97 dB at 30 GHz although it meets every acceptance row at both ends of the supply and temperature range, so the floor turns away a good slow part there.
+For the corner parts, without mismatch, the prediction misses the readings at the table frequencies by 0.004 dB for the tt part, 0.14 dB for the ss part, which is trimmed up to 477, and 0.11 dB for the ff part (``trim``, extracted). With the kit's mismatch it misses them by up to 0.52 dB over 48 typical samples, 0.32 dB over 16 slow and 0.50 dB over 16 fast samples (``trim_mismatch``, extracted), and no sample fails the agreement. One of 48 typical parts fails verify, on a spread of 3.07 dB over the 3 dB allowed, and held at its code 467 it misses the flatness row (3.21 dB at one end of the supply and temperature range). One of 16 slow parts fails on the floor, at code 777, which the procedure already flags, and no fast part fails. One more typical part is flagged under the floor at code 777 but reads 16.14 dB at verify, passes, and meets every acceptance row at both ends.
 
 A stuck trim pin shows as a disagreement of its step. It is seen on every part where the step exceeds the tolerance at the written code plus the tolerance at the code that the part runs at, and on a part whose own steps are the table's where it exceeds the tolerance at the written code alone. The table gives the share of the 512 codes at which each pin is seen, counted on the generated gain table by ``tests/test_procedure.py``.
 
@@ -152,8 +152,8 @@ A stuck trim pin shows as a disagreement of its step. It is seen on every part w
      - 96 % of codes
      - every code
    * - bit 2 of stage 1
-     - 1.08 to 1.74 dB
-     - 88 %
+     - 1.08 to 1.75 dB
+     - 87 %
      - every code
    * - bit 1 of stages 1 and 2
      - 0.47 to 1.07 dB
@@ -162,17 +162,17 @@ A stuck trim pin shows as a disagreement of its step. It is seen on every part w
    * - bit 0 of stages 1 and 2
      - 0.22 to 0.58 dB
      - 0 and 2 %
-     - 21 and 35 %
+     - 20 and 34 %
    * - bit 2 of stage 3
-     - 0.36 to 0.73 dB
+     - 0.42 to 0.82 dB
      - 2 %
-     - 37 %
+     - 48 %
    * - bits 0 and 1 of stage 3
-     - 0.06 to 0.46 dB
+     - 0.08 to 0.51 dB
      - never
-     - 0 and 9 %
+     - 1 and 14 %
 
-At code 333 the tolerance is the repeatability alone, and every pin but bits 0 and 1 of stage 3 is seen there. Far from code 333 the spread of the part's own steps hides the smaller steps, so at the held code 706 only bit 2 of stage 2 is seen on every part. A stuck pin that takes the gain further down than the part's margin over the floor still fails the floor check.
+At code 333 the tolerance is the repeatability alone, and every pin but bit 0 of stage 3 is seen there. Far from code 333 the spread of the part's own steps hides the smaller steps, so at the typical part's held code 507 only bit 2 of stages 1 and 2 and bit 1 of stage 2 are seen on every part. A stuck pin that takes the gain further down than the part's margin over the floor still fails the floor check.
 
 A test floor calls the procedure twice. Each readings file holds one ``frequency_ghz gain_db`` line per frequency, and both calls print ``name = value`` lines.
 
@@ -207,29 +207,29 @@ The ``trim`` bench runs the whole flow at each corner on the extracted core: the
      - Verify spread
      - Largest disagreement with the prediction
    * - tt
-     - 706
-     - 16.58 dB
-     - 0.61 dB
+     - 507
+     - 16.54 dB
+     - 0.88 dB
      - 0.00 dB
    * - ss_hot
-     - 777
-     - 16.38 dB
-     - 0.87 dB
-     - 0.15 dB
+     - 477
+     - 16.41 dB
+     - 0.78 dB
+     - 0.14 dB
    * - ss_cold
-     - 777
-     - 16.38 dB
-     - 0.87 dB
-     - 0.15 dB
+     - 477
+     - 16.41 dB
+     - 0.78 dB
+     - 0.14 dB
    * - ff_cold
-     - 503
-     - 17.95 dB
-     - 0.98 dB
-     - 0.10 dB
+     - 407
+     - 18.15 dB
+     - 1.45 dB
+     - 0.11 dB
 
 ss_hot and ss_cold share their tester conditions (slow process, 1.2 V, 27 C), so their tester and verify readings are the same.
 
-The ``trim_mismatch`` bench runs the same flow on 48 samples of the typical part with the kit's mismatch, and on 16 slow and 16 fast samples, with the tester at 1.2 V and 27 C. It then holds each part at its code at 1.08 V and 85 C and at 1.32 V and -40 C against the acceptance rows. A typical part whose code reaches the floor and meets every acceptance row at both ends must pass verify (``trim_verify_mismatch``), and all 47 such parts do (extracted).
+The ``trim_mismatch`` bench runs the same flow on 48 samples of the typical part with the kit's mismatch, and on 16 slow and 16 fast samples, with the tester at 1.2 V and 27 C. It then holds each part at its code at 1.08 V and 85 C and at 1.32 V and -40 C against the acceptance rows. A typical part whose code reaches the floor and meets every acceptance row at both ends must pass verify (``trim_verify_mismatch``), and all 46 such parts do (extracted).
 
 Behavioural model
 -----------------
@@ -247,31 +247,31 @@ The model in ``model/`` cuts the amplifier at the two interstage coupling-cap pi
      - Search's best
      - Regret
    * - tt
-     - 17.12 dB
-     - 17.11 dB
-     - 706
-     - 721
+     - 17.63 dB
+     - 17.63 dB
+     - 507
+     - 777
      - 0.18 dB
    * - ss_hot
-     - 12.06 dB
-     - 12.06 dB
-     - 777
-     - 757
-     - 0.09 dB
+     - 12.51 dB
+     - 12.50 dB
+     - 477
+     - 645
+     - 0.08 dB
    * - ss_cold
-     - 16.27 dB
-     - 16.27 dB
-     - 777
-     - 757
-     - 0.09 dB
+     - 16.78 dB
+     - 16.78 dB
+     - 477
+     - 645
+     - 0.08 dB
    * - ff_cold
-     - 22.69 dB
-     - 22.69 dB
-     - 503
+     - 23.28 dB
+     - 23.27 dB
+     - 407
      - 777
-     - 0.38 dB
+     - 0.28 dB
 
-The figures come from the ``model`` bench with the sections on the extracted core. The model is within 0.004 dB of the whole amplifier at 34 GHz and within 0.022 dB at every point of the band at every corner, because the stages couple only weakly, through the bypassed ``vcc`` node at the hub of the supply star and the 1.4 fF of each lead crossing a choke return. The search's best code keeps stage 1 at code 7 at every corner, so the stage-1 threshold costs nothing there. The regret at ff_cold, 0.38 dB, is within the specification's 0.5 dB but over the plan's 0.3 dB budget. The bench prints the flatness of every code at the corner's own supply and temperature and writes them, with each code's lowest gain and its figures at the tester's conditions, to ``codes.csv``.
+The figures come from the ``model`` bench with the sections on the extracted core. The model is within 0.004 dB of the whole amplifier at 34 GHz and within 0.022 dB at every point of the band at every corner, because the stages couple only weakly, through the bypassed ``vcc`` node at the hub of the supply star and the 1.4 fF of each lead crossing a choke return. The search's best code keeps stage 1 at code 6 or 7 at every corner, so the stage-1 threshold costs nothing there. The largest regret, 0.28 dB at ff_cold, is within the specification's 0.5 dB and the plan's 0.3 dB budget. The bench prints the flatness of every code at the corner's own supply and temperature and writes them, with each code's lowest gain and its figures at the tester's conditions, to ``codes.csv``.
 
 For compression, the ``compression`` bench runs each section on the schematic with a single tone at 34 GHz and stepped power, between the source and load impedances that the rest of the chain presents to it at 34 GHz (a resistor in series with an inductor or capacitor), each level held until the output settles (``benches/stepped.py``, which steps ngspice in pipe mode). The model scales each section's S21 by its AM-AM ratio at the power delivered into it and solves the chain for the input 1 dB compression point. The same bench runs the whole amplifier on the extracted core for the transistor figure.
 
@@ -285,27 +285,27 @@ For compression, the ``compression`` bench runs each section on the schematic wi
      - Difference
      - Share of stages 1, 2, 3 at the model's point
    * - tt
-     - -20.40 dBm
+     - -20.55 dBm
      - -20.45 dBm
-     - 0.05 dB
+     - 0.10 dB
      - 0.22, 0.58, 0.23 dB
    * - ss_hot
-     - -19.17 dBm
+     - -19.25 dBm
      - -18.97 dBm
-     - 0.20 dB
+     - 0.28 dB
      - 0.37, 0.51, 0.15 dB
    * - ss_cold
-     - -22.02 dBm
+     - -22.15 dBm
      - -21.96 dBm
-     - 0.06 dB
+     - 0.20 dB
      - 0.22, 0.56, 0.25 dB
    * - ff_cold
-     - -22.35 dBm
+     - -22.60 dBm
      - -22.89 dBm
-     - 0.54 dB
+     - 0.29 dB
      - 0.17, 0.62, 0.24 dB
 
-Stage 2 still sets the compression point at every corner, with 0.51 to 0.62 dB of the 1 dB against its budget of 0.5 dB, stage 1 takes 0.17 to 0.37 dB against its 0.15 dB, and stage 3 stays inside its 0.35 dB. The model's sections are the schematic core, and its levels are held to 0.005 dB a chunk where the whole amplifier's are held to 0.003 dB; it reads 0.54 dB low at ff_cold, inside the 1 dB that ``model_p1db_agreement`` allows.
+Stage 2 still sets the compression point at every corner, with 0.51 to 0.62 dB of the 1 dB against its budget of 0.5 dB, stage 1 takes 0.17 to 0.37 dB against its 0.15 dB, and stage 3 stays inside its 0.35 dB. The model's sections are the schematic core, and its levels are held to 0.005 dB a chunk where the whole amplifier's are held to 0.003 dB; it reads 0.29 dB low at ff_cold, inside the 1 dB that ``model_p1db_agreement`` allows.
 
 A part ships with its held code, not with 333. ``make compression-held`` runs the whole amplifier on the extracted core at each corner's held code with the same stepped sweep, and keeps its output in ``compression/held.txt``. It runs outside CI, because its sweeps took 9 to 25 minutes a corner beside a sign-off run.
 
@@ -318,23 +318,23 @@ A part ships with its held code, not with 333. ``make compression-held`` runs th
      - Input 1 dB point, held code
      - Input 1 dB point, code 333
    * - tt
-     - 706
-     - -20.46 dBm
-     - -20.40 dBm
+     - 507
+     - -20.17 dBm
+     - -20.55 dBm
    * - ss_hot
-     - 777
-     - -19.13 dBm
-     - -19.17 dBm
+     - 477
+     - -18.94 dBm
+     - -19.25 dBm
    * - ss_cold
-     - 777
-     - -21.58 dBm
-     - -22.02 dBm
+     - 477
+     - -21.37 dBm
+     - -22.15 dBm
    * - ff_cold
-     - 503
-     - -22.31 dBm
-     - -22.35 dBm
+     - 407
+     - -21.94 dBm
+     - -22.60 dBm
 
-Centring costs at most 0.06 dB of the compression point (tt, ``make compression-held`` against ``compression``, extracted), because a part trimmed down loses gain with its current.
+Centring raises the compression point by 0.31 to 0.78 dB at the held codes, which all take stage 3 to code 7 (``make compression-held`` against ``compression``, extracted).
 
 Integration
 -----------
@@ -397,16 +397,17 @@ The plan view below is drawn from the floorplan by ``layout/floorplan.py`` (``ma
 
 Self-resonances come from the ``coil`` bench, which measures each coil without its leads. Each emitter pin (``e1``, ``e2``, ``e3``) must reach the ground plane through the floorplan's 9.5 um strap and a via stack, about 15 pH and 0.3 ohm in all, which the networks carry as an estimate.
 
-The three choke returns are separate pins, each bypassed inside the core. The integrator feeds them from the ``vcc`` pin as a star of TopMetal2 runs 6 um wide over the core: one straight down to ``vr2`` and one each along the upper edge and then down to ``vr1`` and ``vr3``. The core keeps TopMetal2 clear along these runs. Its only TopMetal2 above the emitter straps is stage 3's feedback return, from x = 459 to 476 um and below y = 48 um. The star is part of the design, modelled in ``supply_rail`` on the leads' line model from the drawn pin positions, with each arm's partial inductance (0.24 nH to ``vr2``, 0.38 and 0.39 nH to ``vr1`` and ``vr3``) and the mutual inductance between the runs (a coupling of about 0.15 between neighbouring drops). The returns couple only through the bypassed ``vcc`` node, and a return joined to the wrong pin is the planted circuit fault. With the star at half and twice its drawn length every row of the specification holds, the trimmed flatness is 0.65 to 0.97 dB and mu is at least 1.116 (``make crossings``, extracted). The supply pad and its wire are taken as 0.5 ohm and 0.5 nH. With the core's 20 pF of supply bypass, the star and the choke-return bypasses they resonate near 1.03 GHz, where the supply impedance peaks at 5.9 ohm and mu stays above 1 (``power``, tt, code 777, extracted).
+The three choke returns are separate pins, each bypassed inside the core. The integrator feeds them from the ``vcc`` pin as a star of TopMetal2 runs 6 um wide over the core: one straight down to ``vr2`` and one each along the upper edge and then down to ``vr1`` and ``vr3``. The core keeps TopMetal2 clear along these runs. Its only TopMetal2 above the emitter straps is stage 3's feedback return, from x = 459 to 476 um and below y = 49 um. The star is part of the design, modelled in ``supply_rail`` on the leads' line model from the drawn pin positions, with each arm's partial inductance (0.24 nH to ``vr2``, 0.38 and 0.39 nH to ``vr1`` and ``vr3``) and the mutual inductance between the runs (a coupling of about 0.15 between neighbouring drops). The returns couple only through the bypassed ``vcc`` node, and a return joined to the wrong pin is the planted circuit fault. With the star at half and twice its drawn length every row of the specification holds but the 1 dB stretch of trimmed flatness at ff_cold (1.53 and 1.44 dB), the trimmed flatness is 0.81 to 1.53 dB and mu is at least 1.117 (``make crossings``, extracted). The supply pad and its wire are taken as 0.5 ohm and 0.5 nH. With the core's 20 pF of supply bypass, the star and the choke-return bypasses they resonate near 1.03 GHz, where the supply impedance peaks at 5.7 ohm and mu stays above 1 (``power``, tt, code 777, extracted).
 
 RFIN and RFOUT expect 50 ohm at the core pins. No RF pad is in the benches, so a pad's capacitance and its wire come on top of the figures here; the integrator matches them out at the pad or simulates them with the block's S-parameters. ``make touchstone`` writes the two-port S-parameters of the extracted amplifier at code 333, 1 to 100 GHz, at each corner into ``build/touchstone/`` for the integrator's own simulation.
 
 Limitations
 -----------
 
-- The input 1 dB compression point at 34 GHz is -20.40 dBm at tt (``compression``, extracted), against a target of -17 dBm; six recorded attempts did not reach it (``doc/attempts/``). Stage 2 takes most of the 1 dB, and more stage-2 current does not fit under the locked DC power at ff_cold. The specification's stretch of -15 dBm on the model is not met at any corner.
-- The noise figure at 34 GHz meets 7 dB at every corner, and the plan's 6.0 dB at the trimmed code, but at ss_hot and code 333 it is 6.29 dB (``trim``, extracted). Q1 and the input network give 40 to 49 % of the output noise, where the plan asks 55 %.
+- The input 1 dB compression point at 34 GHz is -20.55 dBm at tt (``compression``, extracted), against a target of -17 dBm; six recorded attempts did not reach it (``doc/attempts/``). Stage 2 takes most of the 1 dB, and more stage-2 current does not fit under the locked DC power at ff_cold. The specification's stretch of -15 dBm on the model is not met at any corner.
+- The noise figure at 34 GHz meets 7 dB at every corner, and the plan's 6.0 dB at the trimmed code, but at ss_hot and code 333 it is 6.29 dB (``trim``, extracted). Q1 and the input network give 37 to 48 % of the output noise, where the plan asks 55 %.
 - The supply star, the leads and the emitter returns are estimates from geometry (the star's runs and the leads from their drawn or planned lengths; 15 pH and 0.3 ohm a return). None of them is drawn, the extraction is capacitance only, and the mutual inductance between neighbouring leads and between coils is not modelled.
 - The DAC's output PMOS has a Vdsat of 0.108 V at ss_cold (``dac``, schematic), over the 0.1 V budget, and the stage-3 output keeps 18.2 mV over it at code 7, under the plan's 30 mV. Stages 1 and 2 keep 40.6 and 34.6 mV, and the spans hold at every corner.
-- A part of slow process with its passives at bcs reads at most 15.1 dB at the tester at code 777, under the 16 dB floor, so the procedure flags it and verify fails it, although it would ship with 16.68 dB (``make crossings``, ``trim``, extracted).
-- An ss part is trimmed up to 777, and its band at ss_hot is 0.19 dB less flat than at code 333 (``trim``, extracted). For the corner parts, without mismatch, the prediction misses the five verify readings of parts trimmed that far by up to 0.29 dB, because the gain table's stage steps are taken at tt and stage 1 tilts the band by 0.75 dB over its codes (``trim``, extracted). Over 48 typical mismatch samples it misses them by up to 0.94 dB, with the largest misses at 30 and 37 GHz, where the typical bow stands in for the part's own (``trim_mismatch``, tt, extracted).
+- A part of slow process with its passives at bcs reads at most 15.4 dB at the tester at code 777, under the 16 dB floor, so the procedure flags it and verify fails it, although it would ship with 16.71 dB (``make crossings``, ``trim``, extracted).
+- The trimmed flatness is 1.46 dB at ff_cold (``trim``, extracted), over the specification's stretch of 1 dB, and no code is flatter than 1.15 dB at that corner's own supply and temperature (``model``, sections on the extracted core). The three crossing corners (1.20 to 1.62 dB) and the supply star at half and twice its length (1.53 and 1.44 dB at ff_cold) miss it too (``make crossings``, extracted).
+- For the corner parts, without mismatch, the prediction misses the five verify readings of parts trimmed far from code 333 by up to 0.27 dB, because the gain table's stage steps are taken at tt and stage 1 tilts the band by 0.75 dB over its codes (``trim``, extracted). Over 48 typical mismatch samples it misses them by up to 0.98 dB, with the largest misses at 30 and 37 GHz, where the typical bow stands in for the part's own (``trim_mismatch``, tt, extracted).

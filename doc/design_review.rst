@@ -287,10 +287,10 @@ The supply star, the stage-3 shunt feedback, the 130 ohm stage-1 stabilizer, the
    * - Q5
      - A stage-1 floor that binds only where a part is slow or hot can't be read at the tester, whose 1.2 V and 27 C give ss_hot and ss_cold parts the same readings.
      - minor
-     - Stage 1 stays at code 3 or above when the predicted minimum gain at code 333 is under 16.5 dB (``STAGE1_THRESHOLD_DB``). The ss corner reads 14.4 dB there and tt 16.8 dB (``trim`` tester readings at code 333, extracted). An ss part 1.7 dB above its corner (16.64, 16.40 and 16.14 dB) gets 337, where it would get 077 with no threshold, and stays 0.053 dB from the flattest code on the gain table. At ss_hot, 337 gives 6.30 dB of noise figure, as code 333 does (6.29 dB), where 077 would give 6.76 dB (the ``trim`` bench's ss_hot deck run again at those codes, extracted). The specification's 7 dB holds, and the plan's 6.0 dB is missed as it is at code 333, which ``signoff/pending`` lists.
+     - Stage 1 stays at code 3 or above when the predicted minimum gain at code 333 is under 16.5 dB (``STAGE1_THRESHOLD_DB``). The ss corner reads 14.8 dB there and tt 16.9 dB (``trim`` tester readings at code 333, extracted). An ss part 1.4 dB above its corner (16.64, 16.40 and 16.14 dB) gets 337, where it would get 077 with no threshold, and stays 0.072 dB from the flattest code on the gain table. At ss_hot, 337 gives 6.31 dB of noise figure, as code 333 does (6.29 dB), where 077 would give 6.77 dB (the ``trim`` bench's ss_hot deck run again at those codes, extracted). The specification's 7 dB holds, and the plan's 6.0 dB is missed as it is at code 333, which ``signoff/pending`` lists.
      - ``tests/test_procedure.py`` (the slow part, the threshold); ``trim`` at every corner (``stage1_lowest_code``)
 
-The review raised one case that a run refuted: centring was expected to cut linearity on fast parts, which ship at lower stage-2 and stage-3 codes. At the held codes (706, 777, 777 and 503) the whole amplifier gives -20.46, -19.13, -21.58 and -22.31 dBm at tt, ss_hot, ss_cold and ff_cold, against -20.40, -19.17, -22.02 and -22.35 dBm at code 333 (``make compression-held`` and ``compression``, extracted). The fast part gains 0.04 dB, because its gain falls with its current, and centring costs 0.06 dB at most (tt).
+The review raised one case that a run refuted: centring was expected to cut linearity on fast parts, which ship at lower stage-2 and stage-3 codes. At the held codes (507, 477, 477 and 407) the whole amplifier gives -20.17, -18.94, -21.37 and -21.94 dBm at tt, ss_hot, ss_cold and ff_cold, against -20.55, -19.25, -22.15 and -22.60 dBm at code 333 (``make compression-held`` and ``compression``, extracted). The fast part gains 0.66 dB, and centring gains 0.31 to 0.78 dB at every corner.
 
 The floorplan's own choices (the choke returns as underpasses, the neutralization coil in a second row and the branch resistor's run inside the core) follow this review and have had no independent review; they are listed as open in ``signoff/pending``.
 

@@ -244,3 +244,8 @@ Verify rejected good parts with mismatch
 The ``trim_mismatch`` bench, which runs the trim flow on 48 typical mismatch samples of the extracted core, found that verify rejected 11 of them. Ten of those reach the floor and meet every acceptance row at 1.08 V and 85 C and at 1.32 V and -40 C, and fail on the agreement check alone, by up to 0.53 dB against the 0.25 dB tolerance. It also rejected 6 of 16 slow and 2 of 16 fast samples. The tolerance was sized on the prediction error of the four corner parts without mismatch (0.004 to 0.15 dB). A part's stage steps follow its own currents, which the kit's mismatch spreads by 7 to 13 % sigma (``bias``, tt, extracted), so a part trimmed several steps from code 333 misses the typical steps of the gain table although its code is right. The stage's own current explains most of the miss: on runs of the first 48 samples, outside the project, it took the rms error of stage 1's step from code 3 to 0 at 26.5 GHz from 0.095 to 0.016 dB.
 
 The gain table now carries a spread row for each stage, the rms difference between a part's steps and the table's as a fraction of the step, from 96 mismatch samples whose seeds are apart from the bench's. The tolerance is 0.1 dB of tester repeatability plus three times that spread of each stage's step to the written code. The errors of the three stages were first added in quadrature. With the spread taken from samples 49 to 96 of the exploratory runs, the largest miss over samples 1 to 96 at tt (the bench's 48 among them) and 32 slow and 32 fast samples reached 4.2 sigma, because a part that reads low for its currents is trimmed up where the same currents make its steps larger, so the stages' errors share a sign. Added in line, the largest was 2.8 sigma, and three sigmas were taken. The bench now rejects no part on the agreement check (``trim_mismatch``, extracted), and the samples that fail verify fail on the floor. The price is the stuck-pin coverage far from code 333, which the datasheet's table gives.
+
+Core spacing beside wide metal
+------------------------------
+
+The drawn core broke two wide-line spacing rules of the kit that its KLayout deck, as the sign-off runs it, does not report. Each collector plate on Metal2 to Metal4 started 1.0 um from its transistor's axis, 0.23 um from the emitter strap, where Mn.e asks 0.24 um beside a line wider than 0.39 um; and the stage-3 feedback cap stood on a fixed floor 0.3 um above the output cap, whose Metal5 plates are both wider than 10 um, where Mn.f asks 0.6 um. The plate now starts at the collector strip's edge (0.25 um), and the feedback cap's floor is the output cap's top plus 0.6 um. The extraction then gave 2.6 fF in place of 4.5 fF between ``rfout`` and the feedback cap's bottom plate, which stands at stage 3's base in band, and 0.6 to 1.0 fF less from each collector to its emitter. With these the held codes moved to 507, 477 and 407, and the trimmed flatness at ff_cold rose from 0.91 to 1.46 dB, over the specification's 1 dB stretch, with every locked row still met (``trim``, extracted). No circuit change was made with the fix.

@@ -422,10 +422,11 @@ proc stage {n xq emitters feed reference filter {base_pin 8.25}} {
     rect metal7 [expr {$xq - 1.75}] 0 [expr {$xq + 1.75}] [expr {$ey2 + 6.3}]
     pin e$n 7 [expr {$xq - 1.75}] 0 [expr {$xq + 1.75}] 3
 
-    # collector plate on Metal2 to Metal4, tapped along the device's 0.44 um metal1 strip and joined to the pillar
+    # collector plate on Metal2 to Metal4, tapped along the device's 0.44 um metal1 strip and joined to the pillar;
+    # it starts at the strip's edge, 0.25 um from the emitter strap, since both are wider than 0.39 um (Mn.e)
     lassign [dict get $::collector_lengths $n] low high
     rect via1 [expr {$cx1 + 0.12}] [expr {$cy1 + 0.1}] [expr {$cx2 - 0.12}] [expr {$cy2 - 0.1}]
-    stack [expr {$xq + 1.0}] $cy1 [expr {$xq + 5.5}] $cy2 2 4
+    stack $cx1 $cy1 [expr {$xq + 5.5}] $cy2 2 4
     stack [expr {$xq + 5.0}] [expr {$ym + 0.75 - $low}] [expr {$xq + 8.25}] [expr {$ym + 0.75}] 2 4
 
     # base and collector, straight down to their pins
@@ -655,9 +656,12 @@ set cr2 [choke_return vr2 [expr {[dict get $s2 xq] + 37.0}] 36.46 30 0.5 51.59 6
 
 # stage 3 and the output, with the bleed resistor from rfout to the bypass ground plate
 set s3 [stage 3 468.0 6 1.3 9.19 36.46]
-feedback $s3 1 2.86 30.5 31.0
-# the output cap stands clear of its own plate pin's TopMetal1
-lassign [series_cap $s3 25 4.5] cout cout_left cout_bottom cout_right cout_top
+# the output cap stands clear of its own plate pin's TopMetal1, and the feedback cap 0.6 um above the output
+# cap's cell, size plus 1.2 um tall, since both Metal5 plates are wider than 10 um (Mn.f)
+set cout_size 25
+set cout_floor 4.5
+feedback $s3 1 2.86 30.5 [expr {$cout_floor + $cout_size + 1.2 + 0.6}]
+lassign [series_cap $s3 $cout_size $cout_floor] cout cout_left cout_bottom cout_right cout_top
 plate_pin rfout [expr {($cout_left + $cout_right) / 2.0}] [expr {$cout_bottom + 0.6}]
 set cr3 [choke_return vr3 [expr {[dict get $s3 xq] + 43.0}] 36.46 30 0.5 51.59 64.61]
 set bleed [rppd_at 0.5 1.69 [expr {[dict get $s3 xq] + 39.4}] 20.0 R1]

@@ -196,7 +196,7 @@ def test_tilted_bands_within_the_regret(case):
 
 
 def test_slow_part_keeps_stage1(monkeypatch):
-    # 1.7 dB above the ss corner's 14.4 dB at the tester, still slow: without the threshold the
+    # 1.4 dB above the ss corner's 14.8 dB at the tester, still slow: without the threshold the
     # flattest window takes stage 1 down to code 0, where q1's current no longer holds the noise
     readings = procedure.read_readings(CASES / "trim_slow_part.txt")
     choice, regret = table_regret(readings)
@@ -283,8 +283,8 @@ def test_against_exhaustive_search(seed):
 
 
 # tester readings at code 333 from the trim bench at tt and ss_hot (1.2 V and 27 C)
-TESTER_TT_DB = {26.5: 17.3151, 33.0: 17.2241, 40.0: 17.2832}
-TESTER_SS_DB = {26.5: 14.9399, 33.0: 14.7047, 40.0: 14.6221}
+TESTER_TT_DB = {26.5: 16.9479, 33.0: 17.4780, 40.0: 17.7195}
+TESTER_SS_DB = {26.5: 14.7700, 33.0: 14.9952, 40.0: 14.9640}
 GENERATED_TABLE = procedure.read_table(procedure.DEFAULT_TABLE)
 
 
@@ -744,8 +744,8 @@ def seen_share(stage, bit, worst):
 # the datasheet's stuck-pin table: percent of the 512 written codes at which the agreement check sees
 # the pin on every part, and on a part whose own steps are the table's
 @pytest.mark.parametrize("stage, bit, every, table_part", [
-    (1, 2, 96, 100), (0, 2, 88, 100), (0, 1, 18, 70), (1, 1, 30, 83),
-    (0, 0, 0, 21), (1, 0, 2, 35), (2, 2, 2, 37), (2, 1, 0, 9), (2, 0, 0, 0),
+    (1, 2, 96, 100), (0, 2, 87, 100), (0, 1, 18, 70), (1, 1, 30, 83),
+    (0, 0, 0, 20), (1, 0, 2, 34), (2, 2, 2, 48), (2, 1, 0, 14), (2, 0, 0, 1),
 ])
 def test_stuck_pin_seen(stage, bit, every, table_part):
     assert seen_share(stage, bit, worst=True) == every
@@ -753,10 +753,11 @@ def test_stuck_pin_seen(stage, bit, every, table_part):
 
 
 @pytest.mark.parametrize("code, seen_pins", [
-    # the tolerance at code 333 is the repeatability alone, so only stage 3's two low bits hide there
-    ((3, 3, 3), {(0, 0), (0, 1), (0, 2), (1, 0), (1, 1), (1, 2), (2, 2)}),
-    # at the typical corner's held code only the stage-2 msb stands clear of the part's own spread
-    ((7, 0, 6), {(1, 2)}),
+    # the tolerance at code 333 is the repeatability alone, so only stage 3's lsb hides there
+    ((3, 3, 3), {(0, 0), (0, 1), (0, 2), (1, 0), (1, 1), (1, 2), (2, 1), (2, 2)}),
+    # at the typical corner's held code the spread of the part's own steps hides all but the two
+    # largest steps of stage 2 and the msb of stage 1
+    ((5, 0, 7), {(0, 2), (1, 1), (1, 2)}),
 ])
 def test_stuck_pins_seen_on_every_part(code, seen_pins):
     for stage, bit in itertools.product(range(3), range(3)):

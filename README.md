@@ -23,36 +23,37 @@ The figures come from the last `signoff run signoff/dunkar.toml`. The core in it
 
 | Figure | Limit | Unit | tt | ss_hot | ss_cold | ff_cold | Source |
 |---|---|---|---|---|---|---|---|
-| \|S21\| minimum, 26.5 to 40 GHz, default code, typical corner | at least 10 dB | dB | 16.83 |  |  |  | extracted, `sparam` |
-| \|S21\| minimum, 26.5 to 40 GHz, trimmed code | at least 10 dB | dB | 16.53 | 13.94 | 17.97 | 21.46 | extracted, `trim` |
-| \|S21\| peak to peak, 26.5 to 40 GHz, trimmed code | at most 3 dB | dB | 0.68 | 0.92 | 0.77 | 0.91 | extracted, `trim` |
-| \|S21\| peak to peak, 26.5 to 40 GHz, default code (printed) | printed | dB | 0.72 | 0.74 | 0.90 | 0.99 | extracted, `trim` |
-| \|S21\| peak to peak after trim, stretch | at most 1 dB (stretch) | dB | 0.68 | 0.92 | 0.77 | 0.91 | extracted, `trim` |
-| \|S11\| maximum, 26.5 to 40 GHz, trimmed code | at most -6 dB | dB | -11.15 | -10.80 | -10.92 | -12.35 | extracted, `trim` |
-| \|S22\| maximum, 26.5 to 40 GHz, trimmed code | at most -6 dB | dB | -10.43 | -12.52 | -10.67 | -8.61 | extracted, `trim` |
-| noise figure at 34 GHz from .noise, 50 ohm source, trimmed code | at most 7 dB | dB | 4.23 | 5.66 | 3.78 | 2.75 | extracted, `trim` |
-| mu factor minimum, 1 to 100 GHz, trimmed code | at least 1 |  | 1.124 | 1.124 | 1.121 | 1.127 | extracted, `trim` |
-| mu factor minimum, 1 to 100 GHz, all trim bits low | at least 1 |  | 1.128 | 1.127 | 1.125 | 1.130 | extracted, `stability` |
-| mu factor minimum, 1 to 100 GHz, all trim bits high | at least 1 |  | 1.124 | 1.124 | 1.121 | 1.125 | extracted, `stability` |
-| Rollett K minimum of the neutralized first stage, 1 to 100 GHz | at least 1 |  | 1.427 | 1.655 | 1.384 | 1.283 | extracted, `neutral` |
+| \|S21\| minimum, 26.5 to 40 GHz, default code, typical corner | at least 10 dB | dB | 16.95 |  |  |  | extracted, `sparam` |
+| \|S21\| minimum, 26.5 to 40 GHz, trimmed code | at least 10 dB | dB | 16.54 | 13.87 | 17.85 | 21.60 | extracted, `trim` |
+| \|S21\| peak to peak, 26.5 to 40 GHz, trimmed code | at most 3 dB | dB | 0.93 | 0.83 | 0.90 | 1.46 | extracted, `trim` |
+| \|S21\| peak to peak, 26.5 to 40 GHz, default code (printed) | printed | dB | 1.14 | 0.84 | 0.93 | 1.64 | extracted, `trim` |
+| \|S21\| peak to peak after trim, stretch | at most 1 dB (stretch) | dB | 0.93 | 0.83 | 0.90 | 1.46 | extracted, `trim` |
+| \|S11\| maximum, 26.5 to 40 GHz, trimmed code | at most -6 dB | dB | -10.84 | -10.55 | -10.56 | -12.00 | extracted, `trim` |
+| \|S22\| maximum, 26.5 to 40 GHz, trimmed code | at most -6 dB | dB | -11.19 | -13.34 | -11.69 | -8.84 | extracted, `trim` |
+| noise figure at 34 GHz from .noise, 50 ohm source, trimmed code | at most 7 dB | dB | 4.37 | 5.96 | 3.94 | 2.80 | extracted, `trim` |
+| mu factor minimum, 1 to 100 GHz, trimmed code | at least 1 |  | 1.126 | 1.126 | 1.124 | 1.127 | extracted, `trim` |
+| mu factor minimum, 1 to 100 GHz, all trim bits low | at least 1 |  | 1.130 | 1.129 | 1.127 | 1.131 | extracted, `stability` |
+| mu factor minimum, 1 to 100 GHz, all trim bits high | at least 1 |  | 1.126 | 1.126 | 1.124 | 1.127 | extracted, `stability` |
+| Rollett K minimum of the neutralized first stage, 1 to 100 GHz | at least 1 |  | 1.420 | 1.646 | 1.377 | 1.277 | extracted, `neutral` |
 | DC power from the supply at the all-maximum code | at most 32 mW | mW | 25.2 |  |  |  | extracted, `power` |
-| stage 1 collector current, sigma over mean, default code (printed) | printed |  | 0.0733 |  |  |  | extracted, `bias` |
-| stage 2 collector current, sigma over mean, default code (printed) | printed |  | 0.118 |  |  |  | extracted, `bias` |
-| stage 3 collector current, sigma over mean, default code (printed) | printed |  | 0.125 |  |  |  | extracted, `bias` |
+| stage 1 collector current, sigma over mean, default code (printed) | printed |  | 0.0722 |  |  |  | extracted, `bias` |
+| stage 2 collector current, sigma over mean, default code (printed) | printed |  | 0.12 |  |  |  | extracted, `bias` |
+| stage 3 collector current, sigma over mean, default code (printed) | printed |  | 0.126 |  |  |  | extracted, `bias` |
 | \|model - transistors\| gain at 34 GHz, default code | at most 1 dB | dB | 0.00 | 0.00 | 0.00 | 0.00 | model against extracted, `model` |
-| model flatness at the procedure's code less the best of all 512 codes | at most 0.5 dB | dB | 0.18 | 0.09 | 0.09 | 0.38 | model, `model` |
-| model flatness of the best of all 512 codes (printed) | printed | dB | 0.49 | 0.79 | 0.79 | 0.66 | model, `model` |
+| model flatness at the procedure's code less the best of all 512 codes | at most 0.5 dB | dB | 0.18 | 0.08 | 0.08 | 0.28 | model, `model` |
+| model flatness of the best of all 512 codes (printed) | printed | dB | 0.73 | 0.71 | 0.71 | 1.25 | model, `model` |
 | input 1 dB compression point at 34 GHz, model, stretch | at least -15 dBm (stretch) | dBm | -20.45 | -18.97 | -21.96 | -22.89 | model, `compression` |
 
 The table is generated from that run by `doc/datasheet_table.py --markdown --locked`.
 
-The trimmed code is picked by the procedure from tester readings at the corner's process, 1.2 V and 27 C, and held: 706 at tt, 777 at ss_hot and ss_cold, 503 at ff_cold (`trim` bench, extracted). The input 1 dB compression point of the whole amplifier at 34 GHz and code 333 is -20.40, -19.17, -22.02 and -22.35 dBm at tt, ss_hot, ss_cold and ff_cold (`compression` bench, extracted), against a target of -17 dBm at tt, and at the held codes it is -20.46, -19.13, -21.58 and -22.31 dBm (`make compression-held`, extracted). The model's figure (`compression` bench, sections on the schematic) is within 0.54 dB of the whole amplifier's at code 333 at every corner, and puts 0.51 to 0.62 dB of the 1 dB on stage 2. The trimmed flatness of 0.68 to 0.92 dB (`trim`, extracted) comes with the floorplan's leads in every coil network. Against the best of all 512 codes, the procedure's code costs 0.18, 0.09, 0.09 and 0.38 dB of model flatness (`model` bench, sections on the extracted core).
+The trimmed code is picked by the procedure from tester readings at the corner's process, 1.2 V and 27 C, and held: 507 at tt, 477 at ss_hot and ss_cold, 407 at ff_cold (`trim` bench, extracted). The input 1 dB compression point of the whole amplifier at 34 GHz and code 333 is -20.55, -19.25, -22.15 and -22.60 dBm at tt, ss_hot, ss_cold and ff_cold (`compression` bench, extracted), against a target of -17 dBm at tt, and at the held codes it is -20.17, -18.94, -21.37 and -21.94 dBm (`make compression-held`, extracted). The model's figure (`compression` bench, sections on the schematic) is within 0.29 dB of the whole amplifier's at code 333 at every corner, and puts 0.51 to 0.62 dB of the 1 dB on stage 2. The trimmed flatness of 0.83 to 1.46 dB (`trim`, extracted) comes with the floorplan's leads in every coil network. Against the best of all 512 codes, the procedure's code costs 0.18, 0.08, 0.08 and 0.28 dB of model flatness (`model` bench, sections on the extracted core).
 
 Rows and parts that are not met are listed in `signoff/pending` with their best figures:
 
 - the input 1 dB compression point, -17 dBm wanted at tt, is out of reach after six recorded attempts (`doc/attempts/`), because more stage-2 current does not fit under the locked DC power at ff_cold;
-- the noise figure meets the specification's 7 dB at every corner and the plan's 6.0 dB at the held code (5.66 dB at ss_hot), but not at code 333 at ss_hot (6.29 dB), and Q1 and the input network give 40 to 49 % of the output noise against the plan's 55 % (`trim` bench, extracted);
-- the ss part's trimmed flatness is 0.19 dB worse than at code 333, and the prediction misses the verify readings of parts trimmed far from code 333 by up to 0.29 dB for the corner parts, without mismatch (`trim` bench, ss_hot and ff_cold, extracted), and by up to 0.94 dB over 48 typical mismatch samples (`trim_mismatch` bench, tt, extracted), against the plan's 0.1 dB for both;
+- the noise figure meets the specification's 7 dB at every corner and the plan's 6.0 dB at the held code (5.96 dB at ss_hot), but not at code 333 at ss_hot (6.29 dB), and Q1 and the input network give 37 to 48 % of the output noise against the plan's 55 % (`trim` bench, extracted);
+- the prediction misses the verify readings of parts trimmed far from code 333 by up to 0.27 dB for the corner parts, without mismatch (`trim` bench, ss_hot and ff_cold, extracted), and by up to 0.98 dB over 48 typical mismatch samples (`trim_mismatch` bench, tt, extracted), against the plan's 0.1 dB for both;
+- the stretch row for 1 dB of trimmed flatness is missed at ff_cold (1.46 dB, `trim`, extracted), where no code of the 512 is flatter than 1.15 dB at the corner's own supply and temperature (`model`, sections on the extracted core);
 - the DAC mirrors' Vdsat at ss_cold is 0.108 V against 0.1 V, and the stage-3 DAC output keeps 18.2 mV over it at code 7 against the plan's 30 mV (`dac` bench, ss_cold, schematic);
 - the floorplan's own choices have had no independent review, and a slow part with its passives at bcs reads under the procedure's floor (see Crossings).
 
@@ -106,6 +107,8 @@ The core and every coil network are separate, so the coils stay outside the draw
 
 `signoff/core.toml` holds the core alone at tt, ss_hot and ff_cold: zero DRC errors, LVS matched, capacitance-only extraction, and an idle-current row (`core_idle` bench). The plot is drawn by `layout/render.py` (`make doc/dunkar_core_layout.png`).
 
+The kit's KLayout deck, as the sign-off runs it, does not report the wide-line spacing rules Mn.e (0.24 um beside a line wider than 0.39 um over a run of more than 1 um) and Mn.f (0.6 um beside a line wider than 10 um over more than 10 um), so the script keeps them itself: each collector plate starts at its collector strip's edge, 0.25 um from the emitter strap on Metal2 to Metal4, and the stage-3 feedback cap stands 0.6 um above the output cap's Metal5 plate. A KLayout script run outside the project on the drawn core found no other Metal2 to Metal5 space under either rule; no check in the project repeats it.
+
 ## Trim
 
 A production tester measures |S21| at 26.5, 33 and 40 GHz at code 333, at 1.2 V and 27 C. `trim/procedure.py` predicts every code at 26.5, 30, 33, 37 and 40 GHz from the readings, the typical-corner bow of the band and the gain change of each stage code in `trim/gain_table.csv`. Within 0.2 dB of the flattest code that reaches the 16 dB floor, it takes the code nearest a 16.5 dB target, and ranks near ties with stage 3 highest, then stage 1 lowest, then stage 2 lowest down to its default code. The command line, the `trim` bench and the model's search share this rule. A part whose predicted minimum gain at code 333 is under 16.5 dB is taken as slow, and its stage 1 stays at its default code or above, because Q1's current holds the noise figure at ss_hot. The tester's 1.2 V and 27 C can't tell a hot part from a cold one, so the rule reads the part's gain, and a faster part may take stage 1 lower to flatten a tilted band. The chosen code is then verified on the tester at 26.5, 30, 33, 37 and 40 GHz: every reading at the floor or more, a spread of 3 dB or less, and the table frequencies within a tolerance of the prediction. The tolerance is 0.1 dB, for tester readings that repeat within 0.1 dB, plus three times the spread of each stage's step to the written code, which the gain table gives for the kit's mismatch, so it is 0.1 dB at code 333 and grows with the distance trimmed. A stuck trim pin shows where its step exceeds the tolerance. A missing, duplicated, non-numeric, non-finite or out-of-range reading stops the procedure with an error and no code or verdict.
@@ -157,7 +160,7 @@ The three planted faults are patches under `tests/faults/`, each applied by `sig
 | Fault | Caught by |
 |---|---|
 | a fourth turn on the neutralization coil | the neutralization coil's self-resonance row (`coil_srf_neut`) |
-| the stage-2 choke returned to the stage-3 return pin, so two stages share one bypass | the model's band agreement (`model_band_agreement`, 0.2 dB): the two stages couple through the shared bypass, so the whole amplifier departs from the cascade of its sections by 0.23 dB at tt and 0.32 dB at ff_cold, where the design is within 0.01 dB |
+| the stage-2 choke returned to the stage-3 return pin, so two stages share one bypass | the model's band agreement (`model_band_agreement`, 0.2 dB): the two stages couple through the shared bypass, so the whole amplifier departs from the cascade of its sections by 0.33 to 0.81 dB across the band at the four corners (0.53 dB at tt), where the design is within 0.022 dB |
 | a strap in the layout script that stops 0.25 um short of the neutralization branch resistor, a legal gap that leaves the branch open | LVS (`signoff/core.toml`) |
 
 ## Use
@@ -177,7 +180,7 @@ make test
 
 ## Crossings
 
-`make crossings` runs the short benches once, outside CI, at three corners that the specification's ranges allow beyond the four sign-off corners: fast and hot at 1.08 V (`ff_hot_low`), slow and cold with the passives at bcs, and fast and cold with the passives at wcs (`crossings/dunkar_crossings.toml`), on the extracted core. It then runs `sparam`, `trim`, `stability` and `stages` at the four sign-off corners with the supply star at half and twice its drawn length (`crossings/rail_length.toml`, on a copy of `supply_rail` with its scale changed). Its output is kept in `crossings/results.txt`, from a run on the present circuit. At the crossing corners mu is at least 1.112, the first stage's K at least 1.189 and stage 3's at least 1.137, the trimmed |S21| minimum at least 14.98 dB and the DC power at most 31.3 mW. The part that is slow with its passives at bcs reads at most 15.1 dB at the tester even at code 777, under the procedure's 16 dB floor, so the procedure flags it and its verify fails, although it would ship with 16.68 dB at its own supply and temperature; this is listed in `signoff/pending`. The stretch row for 1 dB of trimmed flatness is missed at the two fast crossing corners (1.21 and 1.31 dB). With the star at half and twice its drawn length the trimmed flatness is 0.65 to 0.97 dB, the noise figure at ss_hot and code 333 6.30 and 6.28 dB, mu at least 1.116 and the stage-3 K at least 1.192.
+`make crossings` runs the short benches once, outside CI, at three corners that the specification's ranges allow beyond the four sign-off corners: fast and hot at 1.08 V (`ff_hot_low`), slow and cold with the passives at bcs, and fast and cold with the passives at wcs (`crossings/dunkar_crossings.toml`), on the extracted core. It then runs `sparam`, `trim`, `stability` and `stages` at the four sign-off corners with the supply star at half and twice its drawn length (`crossings/rail_length.toml`, on a copy of `supply_rail` with its scale changed). Its output is kept in `crossings/results.txt`, from a run on the present circuit. At the crossing corners mu is at least 1.114, the first stage's K at least 1.183 and stage 3's at least 1.188, the trimmed |S21| minimum at least 15.24 dB and the DC power at most 31.3 mW. The part that is slow with its passives at bcs reads at most 15.4 dB at the tester even at code 777, under the procedure's 16 dB floor, so the procedure flags it and its verify fails, although it would ship with 16.71 dB at its own supply and temperature; this is listed in `signoff/pending`. The stretch row for 1 dB of trimmed flatness is missed at all three crossing corners (1.20 to 1.62 dB). With the star at half and twice its drawn length the trimmed flatness is 0.81 to 1.53 dB, missing the stretch at ff_cold, the noise figure at ss_hot and code 333 6.31 and 6.28 dB, mu at least 1.117 and the stage-3 K at least 1.240.
 
 ## Documents
 
