@@ -248,7 +248,7 @@ The gain table now carries a spread row for each stage, the rms difference betwe
 Core spacing beside wide metal
 ------------------------------
 
-The drawn core broke two wide-line spacing rules of the kit that its KLayout deck, as the sign-off runs it, does not report. Each collector plate on Metal2 to Metal4 started 1.0 um from its transistor's axis, 0.23 um from the emitter strap, where Mn.e asks 0.24 um beside a line wider than 0.39 um; and the stage-3 feedback cap stood on a fixed floor 0.3 um above the output cap, whose Metal5 plates are both wider than 10 um, where Mn.f asks 0.6 um. The plate now starts at the collector strip's edge (0.25 um), and the feedback cap's floor is the output cap's top plus 0.6 um. The extraction then gave 2.6 fF in place of 4.5 fF between ``rfout`` and the feedback cap's bottom plate, which stands at stage 3's base in band, and 0.6 to 1.0 fF less from each collector to its emitter. With these the held codes moved to 507, 477 and 407, and the trimmed flatness at ff_cold rose from 0.91 to 1.46 dB, over the specification's 1 dB stretch, with every locked row still met (``trim``, extracted). No circuit change was made with the fix.
+The drawn core broke two wide-line spacing rules of the kit that its KLayout deck, as the sign-off runs it, does not report. Each collector plate on Metal2 to Metal4 started 1.0 um from its transistor's axis, 0.23 um from the emitter strap, where Mn.e asks 0.24 um beside a line wider than 0.39 um; and the stage-3 feedback cap stood on a fixed floor 0.3 um above the output cap, whose Metal5 plates are both wider than 10 um, where Mn.f asks 0.6 um. The plate now starts at the collector strip's edge (0.25 um), and the feedback cap's floor is the output cap's top plus 0.6 um. Both rules are now judged by ``layout/wide_spacing.py`` in the unit tests. The extraction (``signoff extract``, capacitance only) then gave 2.6 fF in place of 4.5 fF between ``rfout`` and the feedback cap's bottom plate, which stands at stage 3's base in band, and 0.6 to 1.0 fF less from each collector to its emitter. With these the held codes moved to 507, 477 and 407, and the trimmed flatness at ff_cold rose from 0.91 to 1.46 dB, over the specification's 1 dB stretch, with every locked row still met (``trim``, extracted). No circuit change was made with the fix.
 
 Bus error in a compression section run
 --------------------------------------

@@ -657,12 +657,10 @@ set cr2 [choke_return vr2 [expr {[dict get $s2 xq] + 37.0}] 36.46 30 0.5 51.59 6
 # stage 3 and the output, with the bleed resistor from rfout to the bypass ground plate
 set s3 [stage 3 468.0 6 1.3 9.19 36.46]
 # the output cap stands clear of its own plate pin's TopMetal1, and the feedback cap 0.6 um above the output
-# cap's cell, size plus 1.2 um tall, since both Metal5 plates are wider than 10 um (Mn.f)
-set cout_size 25
-set cout_floor 4.5
-feedback $s3 1 2.86 30.5 [expr {$cout_floor + $cout_size + 1.2 + 0.6}]
-lassign [series_cap $s3 $cout_size $cout_floor] cout cout_left cout_bottom cout_right cout_top
+# cap's cell, since both Metal5 plates are wider than 10 um (Mn.f)
+lassign [series_cap $s3 25 4.5] cout cout_left cout_bottom cout_right cout_top
 plate_pin rfout [expr {($cout_left + $cout_right) / 2.0}] [expr {$cout_bottom + 0.6}]
+feedback $s3 1 2.86 30.5 [expr {$cout_top + 0.6}]
 set cr3 [choke_return vr3 [expr {[dict get $s3 xq] + 43.0}] 36.46 30 0.5 51.59 64.61]
 set bleed [rppd_at 0.5 1.69 [expr {[dict get $s3 xq] + 39.4}] 20.0 R1]
 set x [x_of $bleed R1]

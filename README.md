@@ -107,7 +107,7 @@ The core and every coil network are separate, so the coils stay outside the draw
 
 `signoff/core.toml` holds the core alone at tt, ss_hot and ff_cold: zero DRC errors, LVS matched, capacitance-only extraction, and an idle-current row (`core_idle` bench). The plot is drawn by `layout/render.py` (`make doc/dunkar_core_layout.png`).
 
-The kit's KLayout deck, as the sign-off runs it, does not report the wide-line spacing rules Mn.e (0.24 um beside a line wider than 0.39 um over a run of more than 1 um) and Mn.f (0.6 um beside a line wider than 10 um over more than 10 um), so the script keeps them itself: each collector plate starts at its collector strip's edge, 0.25 um from the emitter strap on Metal2 to Metal4, and the stage-3 feedback cap stands 0.6 um above the output cap's Metal5 plate. A KLayout script run outside the project on the drawn core found no other Metal2 to Metal5 space under either rule; no check in the project repeats it.
+The kit's KLayout deck, as the sign-off runs it, does not report the wide-line spacing rules Mn.e (0.24 um beside a line wider than 0.39 um over a run of more than 1 um) and Mn.f (0.6 um beside a line wider than 10 um over more than 10 um), so the script keeps them itself: each collector plate starts at its collector strip's edge, 0.25 um from the emitter strap on Metal2 to Metal4, and the stage-3 feedback cap stands 0.6 um above the output cap's Metal5 plate. `layout/wide_spacing.py` judges both rules on Metal2 to Metal5 of the drawn GDS and finds no error; `tests/test_wide_spacing.py` runs it on the core in CI and on cases of its own, and `signoff/pending` keeps the deck's gap open as a tool row. Metal1 and the top metals, whose rules differ, are not judged by it.
 
 ## Trim
 
